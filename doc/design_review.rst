@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan of the D-LDO was reviewed twice before the block was built. The first review had three parts (ordinary operation, limits and mode changes, budgets), and its fixes are already part of the plan. The second review was made by reading the plan and the specification. This table holds every finding of both, the fix, and the test or run that covers it. A covering test that belongs to a later step of the work is named as such, and it does not exist yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 25 22 23
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - Resolution was sized at the typical corner.
+     - critical
+     - At fast_hot and 0.1 mA with N = 200 the unit carries 30.7 uA and R_eff is 1.03 kohm, so one unit moves the output by 31.5 mV and the quantisation error alone reaches 15.8 mV.
+     - N is sized from the strongest unit at light load and the weakest unit at full load (about 300 units), and it is an output of the sizing tool.
+     - Not built yet. A unit test of the sampled model (fast_hot, 0.1 mA, N = 200 must report about 31.5 mV and fail the DC budget) and the loop bench at 0.1 mA and fast_hot belong to the sampled-model and block steps.
+   * - 2
+     - Mode-2 gaps lie between mode-1 load bands.
+     - critical
+     - N = 200, C_L = 40 pF, fast_hot, 0.107 mA gives tau / T_S = 0.38. Table I allows only mode 1, but no mode-1 orbit exists and the loop runs mode 2 with 66 mV ripple.
+     - C_L is kept small enough that tau / T_S is about 0.15 or less at light load. The predicted mode comes from the sampled model at the bench point, and the load sweep reports mode-1 coverage.
+     - Not built yet. A sweep test at 0.107 mA and 40 pF that must report mode 2, and the long-form dense sweep near 0.1 mA at fast_hot, belong to the sampled-model step.
+   * - 3
+     - Table I approximates the plant phase.
+     - major
+     - With the exact P(z) of equation (2), beta = 2 and M = 2 give a solution phi in (0, pi/2) at every tau, so mode 2 is always allowed.
+     - The describing-function module reports both the Table I form and the exact form. The paper's qualitative results are tested with Table I.
+     - Not built yet. Tests of both forms at the paper's 1 mA, 1 nF, 1 MHz point belong to the describing-function step.
+   * - 4
+     - The beta = 1 copy cannot fail the ripple row in a passing design.
+     - major
+     - Where beta = 2 passes (tau / T_S of 0.2 or less), both copies have the same ripple (N = 263, 10 pF gives 24.0 mV for both).
+     - The fault entry stays, the design is not weakened, and the miss is listed with the analysis.
+     - The pending row ``mission:fault:beta1_ripple`` lists it. The fault entry and the study's figures belong to the sampled-model and block steps.
+   * - 5
+     - The bench read the slew from the preset as steady state.
+     - major
+     - A preset 32 codes away, 48 periods run and the last 32 read gives, at 0.1 mA and fast_hot, a mean run length of 1.68 (mode 2), 97 mV ripple and +33 mV error.
+     - The preset lies within half a group of the predicted code, the loop settles 16 periods after the first reversal, and a window that opens with a run longer than four decisions fails.
+     - Not built yet. Tests of the decision module with a slewing window (must fail) and a settled one belong to the sampled-model step.
+   * - 6
+     - CI time and memory did not close.
+     - critical
+     - The 2-core budget summed to 72 minutes, and six parallel whole-block runs needed about 30 GB.
+     - The loop bench simulates a window of the core and four register groups, CI is budgeted on 2 cores, and the whole-block run moved to the long form.
+     - ``.ci/run`` prints the wall time of every step. The comparator benches' read time, time per simulated microsecond and memory are in ``doc/comparator_runs.md``. The timing of the first extracted loop run belongs to the block step.
+   * - 7
+     - Leakage of an off unit was quoted at the simulator's gmin floor.
+     - minor
+     - 0.14 pA/um is gmin times VDS, and the probe had no junction areas.
+     - The wording of the plan was corrected. Leakage is measured on the extracted array with its junction areas.
+     - Not built yet. The loop bench's IQ at fast_hot belongs to the block step.
+   * - 8
+     - The register leaks too much at 125 C (found while fixing the plan).
+     - major
+     - A dfxtp_1 leaks 14 nA and a mux2_1 6 nA at ff and 100 C (Liberty), about 6 uA for 300 bits, and roughly three times as much at 125 C.
+     - The hot corner is 100 C, which is also the hot Liberty corner, and the IQ budget carries leakage explicitly.
+     - The locked corner fast_hot (100 C). The IQ row at fast_hot belongs to the block step.
+
+Second review
+-------------
+
+The second review was made from the plan and the specification alone. Each case was checked with the shortest simulation that could show it where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 25 23
+
+   * - #
+     - case
+     - finding
+     - fix
+     - status and cover
+   * - 1
+     - A re-trim at every corner hides offset drift.
+     - The offset bench measured and trimmed at each corner's own temperature and supply, so the drift of a part trimmed once in production was never seen. The trim capacitors' effect depends on the pair's overdrive, while a threshold mismatch does not.
+     - The offset bench trims once at 27 C and 1.8 V on the corner's process and mismatch sample, freezes the code, and then measures the threshold at the corner's temperature and supply.
+     - Fixed in ``benches/offset.sp``. The comparator's ``offset_residual`` row now holds the drift at every corner. The loop bench must use the same frozen code, which belongs to the block step.
+   * - 2
+     - A clock-gated UPQ goes stale at a group boundary.
+     - If the clock gate also clocks the UPQ capture, a group that stopped after a reversal keeps an old decision, and a later down step can set a bit above the code and lock the register.
+     - UPQ is captured on the ungated clock. A group's clock is enabled whenever the code's boundary lies inside the group or at either of its edges, and this rule is written down with the register.
+     - Not built yet. An RTL test that reverses at and beside every group boundary belongs to the register step.
+   * - 3
+     - A wrong threshold is invisible at the fixed light load.
+     - At fast_hot four and five units give 791 and 814 mV at 0.1 mA, so any threshold between them gives the same mean. A threshold moved to 792 mV by coupling reads 2.5 mV of error at 0.1 mA but 21 mV at 0.124 mA.
+     - Each loop run steps the load from the row's value through one unit current, staying inside 0.1 to 2 mA, and reports the worst DC error, for the mismatch samples too.
+     - Not built yet. It belongs to the loop bench, and the pending row of ``dc_error`` names it.
+   * - 4
+     - Comparator noise exceeds half a step at 2 mA.
+     - At slow_cold and 2 mA one unit moves the output by about 0.3 mV, so mode 1 leaves the comparator about 0.15 mV of overdrive. Transient runs without device noise cannot show wrong decisions.
+     - A noise budget against half a step at 2 mA, checked with a noise run of the comparator. If the comparator's current limit cannot meet it, several main units switch per step at high load, with the auxiliary units scaled to match.
+     - Still open. The pending row of ``mode`` names it.
+   * - 5
+     - A mixed limit cycle passes as mode 1.
+     - The sequence U D UU D U DD has a mean run length of 1.33, which rounds to 1 although Sum covers three levels.
+     - Mode M is reported only when every complete run of the steady-state window has length M, and a window with mixed run lengths fails.
+     - Not built yet. It belongs to the decision module, and the pending row of ``mode`` names it.
+   * - 6
+     - The load's own capacitance is missing from the mode-1 limit.
+     - A user such as the delay line that adds 10 pF raises tau to 26 ns at light load, so about 4 % of load positions run mode 2 with about 47 mV ripple.
+     - A maximum load capacitance on VOUT is stated, and the sizing subtracts it and the wiring from the allowed total. The loop bench and the sweeps run with no added load and with the maximum.
+     - Not built yet. It belongs to the sizing step, and the pending row of ``mode`` names it.
+
+Found while building the comparator
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - finding
+     - case
+     - fix and cover
+   * - SR latch state loads the regeneration nodes.
+     - With a NAND SR latch on the StrongARM outputs, the latch's previous state changed the load on the two output nodes. At tt the decision followed the old state for inputs within about 3 mV of the threshold.
+     - Two equal inverters now sit between the output nodes and a NOR SR latch, so both nodes carry the same load before every decision. The offset bench's threshold search covers it.
+   * - Series trim legs act as capacitors.
+     - Trim legs made of a long input device and two series switches moved the threshold the wrong way, and not monotonically, because the long device's channel charge dominated its current.
+     - The trim is a set of binary-weighted MOS capacitors on the integration nodes, switched by their drain and source line. The offset bench measures the trim gain on every sample.

@@ -1,0 +1,48 @@
+# dldo_sizer and the SKY130 D-LDO
+
+This project holds two parts that are built and checked together. `dldo_sizer` is a Python tool that predicts the limit cycle oscillation (LCO) of a digital LDO with a sampled comparator, a bidirectional shift-register integrator and beta auxiliary units driven straight from the comparator, and it sizes the unit PMOS, the output capacitor and the comparator's trim range. `dldo` is a SKY130 D-LDO (0.9 V in, 0.8 V out, beta = 2) sized by the tool, drawn by the project's own klayout.db generators and router, and signed off after extraction.
+
+The analysis follows "Limit Cycle Oscillation Reduction for Digital Low Dropout Regulators" (Huang et al., IEEE TCAS-II, 2016), Sections II and III.
+
+## Status
+
+The StrongARM comparator `cmp` is the first cell. Its schematic, layout generator and benches exist. The sizing tool and the rest of the block are not built yet. `signoff/pending` lists every item that is not met or not built, with its reason.
+
+## Set-up and use
+
+The main job builds every layout and netlist from source and signs off the comparator and the block:
+
+    make layout && signoff run signoff/comparator.toml && signoff run signoff/dldo.toml
+
+The tests run with:
+
+    python3 -m pytest
+
+`bash .ci/run` does both from a clean tree, installs what it uses, prints `signoff/pending` and the wall time of each step, and fails when any step fails.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS and extraction of every cell, and the specification's rows on extracted netlists over corners and mismatch |
+| ngspice 45 | every bench |
+| KLayout (klayout.db in Python 3.11) | layout generators and the router |
+| Magic and Netgen | used by `signoff` for extraction and LVS |
+| SKY130 PDK (`$PDK_ROOT/sky130A`) | models, technology files and rules |
+| Python 3.11 with pytest and NumPy | the tool and its tests |
+
+`signoff` decides sign-off. Its last line is one of SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| `dldo_sizer/` | the tool, and the post-processing of the benches |
+| `cells/` | SPICE schematics of the project's own cells |
+| `layout/` | klayout.db generators, technology reader and router |
+| `benches/` | ngspice benches |
+| `signoff/` | sign-off configurations, copies of the locked limits, the pending list |
+| `tests/` | unit tests, with inputs in `tests/cases/` and `tests/fixtures/` |
+| `doc/` | design review table and run records |
+
+Nothing in `build/` is committed.
