@@ -1,0 +1,292 @@
+import argparse
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import klayout.db as db
+
+from layout.devices import Rules, box, draw_mos, draw_tap, gate_head, mos_size, snap
+from layout.router import Router, RouteError
+from layout.tech import Tech
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "cells" / "cmp.spice"
+PORTS = ("CLK", "VREF", "VFB", "UP", "UPB", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "VDD", "VSS")
+QUAD = (("xina1", "xinb1"), ("xinb2", "xina2"))
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    w: float
+    l: float
+    d: str
+    g: str
+    s: str
+    b: str
+
+
+# schematic
+
+def read_subckts(path=SCHEMATIC):
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    subckts, current = {}, None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1]
+            subckts[current] = {"ports": words[2:], "body": []}
+        elif head == ".ends":
+            current = None
+        elif current:
+            subckts[current]["body"].append(words)
+    return subckts
+
+
+def flatten(subckts, name="cmp", prefix="", mapping=None):
+    mapping = mapping or {port: port for port in subckts[name]["ports"]}
+    devices = []
+    for words in subckts[name]["body"]:
+        if not words[0].lower().startswith("x"):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        cell, nodes = nodes[-1], [mapping.get(node, prefix + node) for node in nodes[:-1]]
+        if cell in subckts:
+            inner = dict(zip(subckts[cell]["ports"], nodes))
+            devices += flatten(subckts, cell, prefix + words[0] + "_", inner)
+        else:
+            devices.append(Device(prefix + words[0], cell, float(params["w"]), float(params["l"]), *nodes))
+    return devices
+
+
+def schematic_devices(path=SCHEMATIC):
+    return flatten(read_subckts(path))
+
+
+# placement
+
+class Placer:
+    def __init__(self, layout, cell, tech, devices):
+        self.layout, self.cell, self.tech = layout, cell, tech
+        self.rules = Rules(tech)
+        self.devices = {device.name: device for device in devices}
+        self.drawn = {}
+        self.pins = []
+
+    def width(self, name):
+        device = self.devices[name]
+        return mos_size(self.rules, device.w, device.l)[0]
+
+    def place(self, name, x, y, tie=None):
+        device = self.devices[name]
+        mos = draw_mos(self.layout, self.cell, self.tech, name, device.model, device.w, device.l, x, y, tie=tie)
+        self.drawn[name] = mos
+        nets = {"d": device.d, "g": device.g, "s": device.s}
+        for terminal, shape in mos.pins.items():
+            self.pins.append((nets[terminal], "met1", shape))
+        return mos
+
+    def dummy(self, model, w, l, x, y, net="VSS"):
+        mos = draw_mos(self.layout, self.cell, self.tech, "dummy", model, w, l, x, y, tie="all")
+        for shape in mos.pins.values():
+            self.pins.append((net, "met1", shape))
+        return mos
+
+    def row(self, names, x, y, gap, ties=None):
+        ties = ties or {}
+        for name in names:
+            width = self.width(name)
+            self.place(name, x + width / 2, y, tie=ties.get(name))
+            x += width + gap
+        return x - gap
+
+    def tap(self, kind, x1, y, x2, net):
+        shapes = draw_tap(self.layout, self.cell, self.tech, kind, x1, y, x2)
+        self.pins.append((net, "met1", shapes["met1"]))
+        return shapes
+
+
+def device_top(rules, w, kind="n"):
+    return gate_head(rules, w, kind) + rules.licon + rules.poly_licon
+
+
+def gate_columns(devices, gates):
+    columns = []
+    for gate in gates:
+        inside = [device for device in devices if device.name.startswith(gate + "_")]
+        columns.append((gate, sorted(d.name for d in inside if "pfet" in d.model),
+                        sorted(d.name for d in inside if "nfet" in d.model)))
+    return columns
+
+
+def cmp(tech=None, schematic=SCHEMATIC):
+    tech = tech or Tech.load()
+    rules = Rules(tech)
+    layout = db.Layout()
+    layout.dbu = tech.dbu
+    cell = layout.create_cell("cmp")
+    devices = schematic_devices(schematic)
+    placer = Placer(layout, cell, tech, devices)
+    by_name = placer.devices
+    gap = snap(rules.nwell_ndiff + rules.nwell_pdiff + 0.5)
+    column = snap(tech.metal("met2").pitch * 2)
+    channel = snap(tech.metal("met1").pitch * 5)
+    tap_half = (rules.licon + 2 * rules.diff_licon) / 2
+
+    # input quad with dummies
+    pair = by_name["xina1"]
+    pair_width = mos_size(rules, pair.w, pair.l)[0]
+    step = snap(pair_width + column)
+    quad_y = []
+    y = tap_half + channel + pair.w / 2 + rules.endcap
+    for row in QUAD:
+        quad_y.append(y)
+        xs = [-1.5 * step, -0.5 * step, 0.5 * step, 1.5 * step]
+        placer.dummy(pair.model, pair.w, pair.l, xs[0], y)
+        placer.place(row[0], xs[1], y)
+        placer.place(row[1], xs[2], y)
+        placer.dummy(pair.model, pair.w, pair.l, xs[3], y)
+        y += device_top(rules, pair.w) + channel + pair.w / 2 + rules.endcap
+    y -= pair.w / 2 + rules.endcap
+    core_half = 1.5 * step + pair_width / 2
+
+    # trim capacitors beside the pair
+    caps_a = sorted((n for n in by_name if n.startswith("xca")), key=lambda n: by_name[n].w)
+    caps_b = sorted((n for n in by_name if n.startswith("xcb")), key=lambda n: by_name[n].w)
+    x = core_half + column
+    for a, b in zip(caps_a, caps_b):
+        width = placer.width(a)
+        placer.place(b, x + width / 2, quad_y[0], tie="sd")
+        placer.place(a, -x - width / 2, quad_y[0], tie="sd")
+        x += width + column
+    caps_half = x
+
+    # tail and latch nmos
+    small_y = y + max(by_name["xna"].w, by_name["xtail"].w) / 2 + rules.endcap
+    placer.place("xtail", 0, small_y)
+    offset = snap(placer.width("xtail") / 2 + column + placer.width("xna") / 2)
+    placer.place("xna", -offset, small_y)
+    placer.place("xnb", offset, small_y)
+    y = small_y + by_name["xna"].w / 2 + device_top(rules, by_name["xna"].w) + channel / 2
+    mid_tap_y = y + tap_half
+    y = mid_tap_y + tap_half + rules.nwell_ptap + rules.nwell_pdiff + channel / 2
+
+    # latch and reset pmos, mirrored
+    pmos_w = max(by_name[n].w for n in ("xpa", "xra", "xrp"))
+    pmos_y = y + pmos_w / 2
+    x = column / 2
+    for a, b in (("xpa", "xpb"), ("xrp", "xrq"), ("xra", "xrb")):
+        width = placer.width(a)
+        placer.place(a, -x - width / 2, pmos_y)
+        placer.place(b, x + width / 2, pmos_y)
+        x += width + column
+    pmos_top = pmos_y + pmos_w / 2 + device_top(rules, pmos_w, "p")
+
+    # decode gates and SR latch in a row each side
+    left = ["xsign"] + [f"xda{i}" for i in (3, 2, 1, 0)]
+    right = [f"xdb{i}" for i in (0, 1, 2, 3)] + ["xia", "xib", "xsa", "xsb"]
+    nmos_w = max(d.w for d in devices if "_" in d.name and "nfet" in d.model)
+    logic_w = max(d.w for d in devices if "_" in d.name and "pfet" in d.model)
+    logic_px = placer.width("xia_xp")
+    edge = max(caps_half, x) + column
+
+    def logic(gates, start, direction):
+        cursor = start
+        for gate, pfets, nfets in gate_columns(devices, gates):
+            for p, n in zip(pfets, nfets):
+                center = cursor + direction * logic_px / 2
+                placer.place(p, center, pmos_y)
+                placer.place(n, center, small_y)
+                cursor += direction * (logic_px + column)
+        return cursor
+
+    right_end = logic(right, edge, 1)
+    left_end = logic(left, -edge, -1)
+    del nmos_w, logic_w
+
+    # taps and well
+    x1, x2 = snap(left_end - column, up=False), snap(right_end + column)
+    placer.tap("p", x1, 0, x2, "VSS")
+    placer.tap("p", x1, mid_tap_y, x2, "VSS")
+    top_tap_y = pmos_top + channel / 2 + tap_half
+    placer.tap("n", x1, top_tap_y, x2, "VDD")
+    well_bottom = mid_tap_y + tap_half + rules.nwell_ptap
+    well = box(x1 - rules.nwell_ntap, well_bottom, x2 + rules.nwell_ntap, top_tap_y + tap_half + rules.nwell_ntap)
+    cell.shapes(layout.layer(*tech.layer("nwell"))).insert(well)
+    close_implants(layout, cell, tech, rules)
+
+    # routing
+    outline = box(x1 - 2 * column, -channel, x2 + 2 * column, well.top + channel)
+    route(layout, cell, tech, placer.pins, outline)
+    label_ports(layout, cell, tech, placer.pins)
+    return layout
+
+
+def close_implants(layout, cell, tech, rules):
+    # Implants and wells of neighbouring devices are merged across gaps narrower than their spacing rule.
+    spaces = {"nsdm": tech.rule("nsdm.1"), "psdm": tech.rule("psdm.1"), "lvtn": tech.rule("lvtn.2"),
+              "npc": tech.rule("npc.2"), "nwell": rules.nwell_space}
+    for name, space in spaces.items():
+        index = layout.layer(*tech.layer(name))
+        half = tech.to_dbu(space / 2)
+        region = db.Region(cell.shapes(index)).merged().sized(half).sized(-half)
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(region)
+
+
+def route(layout, cell, tech, pins, outline):
+    router = Router(tech, (outline.left, outline.bottom, outline.right, outline.top),
+                    layers=("met1", "met2", "met3", "met4"))
+    nets = {}
+    for net, layer, shape in pins:
+        router.add_pin(net, layer, (shape.left, shape.bottom, shape.right, shape.top))
+        nets.setdefault(net, 0)
+        nets[net] += 1
+    for net, count in nets.items():
+        if count > 1:
+            router.add_net(net)
+    router.route()
+    router.draw(layout, cell)
+
+
+def label_ports(layout, cell, tech, pins):
+    pin_layer = layout.layer(*tech.pin_layer("met1"))
+    label_layer = layout.layer(*tech.label_layer("met1"))
+    for port in PORTS:
+        shape = next(shape for net, layer, shape in pins if net == port)
+        cell.shapes(pin_layer).insert(shape)
+        text = db.DText(port, db.DTrans(shape.center().x, shape.center().y))
+        cell.shapes(label_layer).insert(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="layout.cmp")
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "cmp.gds"))
+    parser.add_argument("--schematic", default=str(SCHEMATIC))
+    args = parser.parse_args(argv)
+    try:
+        layout = cmp(schematic=args.schematic)
+    except RouteError as error:
+        print(f"cmp: routing failed: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(args.out)
+    print(f"cmp: wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
