@@ -250,16 +250,57 @@ def close_implants(layout, cell, tech, rules):
 def route(layout, cell, tech, pins, outline):
     router = Router(tech, (outline.left, outline.bottom, outline.right, outline.top),
                     layers=("met1", "met2", "met3", "met4"))
-    nets = {}
+    own = {}
     for net, layer, shape in pins:
         router.add_pin(net, layer, (shape.left, shape.bottom, shape.right, shape.top))
-        nets.setdefault(net, 0)
-        nets[net] += 1
-    for net, count in nets.items():
-        if count > 1:
+        own.setdefault(net, []).append((layer, shape))
+    for net, shapes in own.items():
+        if len(shapes) > 1:
             router.add_net(net)
-    router.route()
-    router.draw(layout, cell)
+    result = router.route()
+    draw_routes(layout, cell, tech, result, own)
+    return result
+
+
+def draw_routes(layout, cell, tech, result, pins):
+    # Same-net gaps under the spacing rule are closed here on the 5 nm grid, because the
+    # router's own fill leaves sliver and off-grid shapes between a wire and a device pin.
+    dbu = layout.dbu
+    for net, routed in result.nets.items():
+        regions = {}
+        for layer, shape in routed.wires:
+            regions.setdefault(layer, db.Region()).insert(db.DBox(*shape).to_itype(dbu))
+        for layer, shape in routed.vias:
+            regions.setdefault(layer, db.Region()).insert(db.DBox(*shape).to_itype(dbu))
+        for layer, region in regions.items():
+            if layer.startswith("met"):
+                for pin_layer, shape in pins.get(net, []):
+                    if pin_layer == layer:
+                        region.insert(shape.to_itype(dbu))
+                region = heal(region, tech, layer)
+            cell.shapes(layout.layer(*tech.layer(layer))).insert(region.merged())
+
+
+def heal(region, tech, layer):
+    metal = tech.metal(layer)
+    half = tech.to_dbu(metal.spacing / 2)
+    width = tech.to_dbu(metal.width)
+    grid = tech.to_dbu(tech.grid)
+    region = region.merged().sized(half).sized(-half)
+    for _ in range(4):
+        necks = region.width_check(width)
+        if necks.is_empty():
+            break
+        for pair in necks.each():
+            bbox = pair.bbox()
+            grow_x = max(0, (width - bbox.width() + 1) // 2)
+            grow_y = max(0, (width - bbox.height() + 1) // 2)
+            bbox = bbox.enlarged(db.Vector(grow_x, grow_y))
+            bbox = db.Box(bbox.left // grid * grid, bbox.bottom // grid * grid,
+                          -(-bbox.right // grid) * grid, -(-bbox.top // grid) * grid)
+            region.insert(bbox)
+        region.merge()
+    return region
 
 
 def label_ports(layout, cell, tech, pins):
