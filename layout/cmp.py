@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -84,6 +83,7 @@ class Placer:
         self.rules = Rules(tech)
         self.devices = {device.name: device for device in devices}
         self.drawn = {}
+        self.dummies = []
         self.pins = []
 
     def width(self, name):
@@ -101,6 +101,7 @@ class Placer:
 
     def dummy(self, model, w, l, x, y, net="VSS"):
         mos = draw_mos(self.layout, self.cell, self.tech, "dummy", model, w, l, x, y, tie="all")
+        self.dummies.append(mos)
         for shape in mos.pins.values():
             self.pins.append((net, "met1", shape))
         return mos
@@ -133,6 +134,10 @@ def gate_columns(devices, gates):
 
 
 def cmp(tech=None, schematic=SCHEMATIC):
+    return build(tech, schematic)[0]
+
+
+def build(tech=None, schematic=SCHEMATIC):
     tech = tech or Tech.load()
     rules = Rules(tech)
     layout = db.Layout()
@@ -175,17 +180,18 @@ def cmp(tech=None, schematic=SCHEMATIC):
     caps_half = x
 
     # tail and latch nmos
-    small_y = y + max(by_name["xna"].w, by_name["xtail"].w) / 2 + rules.endcap
+    nmos_w = max(d.w for d in devices if "nfet" in d.model and (d.name in ("xna", "xnb", "xtail") or "_" in d.name))
+    small_y = y + nmos_w / 2 + rules.endcap
     placer.place("xtail", 0, small_y)
     offset = snap(placer.width("xtail") / 2 + column + placer.width("xna") / 2)
     placer.place("xna", -offset, small_y)
     placer.place("xnb", offset, small_y)
-    y = small_y + by_name["xna"].w / 2 + device_top(rules, by_name["xna"].w) + channel / 2
+    y = small_y + device_top(rules, nmos_w) + channel / 2
     mid_tap_y = y + tap_half
     y = mid_tap_y + tap_half + rules.nwell_ptap + rules.nwell_pdiff + channel / 2
 
     # latch and reset pmos, mirrored
-    pmos_w = max(by_name[n].w for n in ("xpa", "xra", "xrp"))
+    pmos_w = max(d.w for d in devices if "pfet" in d.model)
     pmos_y = y + pmos_w / 2
     x = column / 2
     for a, b in (("xpa", "xpb"), ("xrp", "xrq"), ("xra", "xrb")):
@@ -198,9 +204,7 @@ def cmp(tech=None, schematic=SCHEMATIC):
     # decode gates and SR latch in a row each side
     left = ["xsign"] + [f"xda{i}" for i in (3, 2, 1, 0)]
     right = [f"xdb{i}" for i in (0, 1, 2, 3)] + ["xia", "xib", "xsa", "xsb"]
-    nmos_w = max(d.w for d in devices if "_" in d.name and "nfet" in d.model)
-    logic_w = max(d.w for d in devices if "_" in d.name and "pfet" in d.model)
-    logic_px = placer.width("xia_xp")
+    logic_px = max(placer.width(d.name) for d in devices if "_" in d.name)
     edge = max(caps_half, x) + column
 
     def logic(gates, start, direction):
@@ -215,7 +219,6 @@ def cmp(tech=None, schematic=SCHEMATIC):
 
     right_end = logic(right, edge, 1)
     left_end = logic(left, -edge, -1)
-    del nmos_w, logic_w
 
     # taps and well
     x1, x2 = snap(left_end - column, up=False), snap(right_end + column)
@@ -232,7 +235,7 @@ def cmp(tech=None, schematic=SCHEMATIC):
     outline = box(x1 - 2 * column, -channel, x2 + 2 * column, well.top + channel)
     route(layout, cell, tech, placer.pins, outline)
     label_ports(layout, cell, tech, placer.pins)
-    return layout
+    return layout, placer
 
 
 def close_implants(layout, cell, tech, rules):

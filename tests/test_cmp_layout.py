@@ -1,0 +1,97 @@
+from collections import Counter
+
+import pytest
+
+db = pytest.importorskip("klayout.db")
+
+from layout.cmp import PORTS, QUAD, build, schematic_devices
+from layout.tech import Tech
+
+
+@pytest.fixture(scope="module")
+def tech():
+    return Tech.load()
+
+
+@pytest.fixture(scope="module")
+def built(tech, tmp_path_factory):
+    layout, placer = build(tech)
+    path = tmp_path_factory.mktemp("gds") / "cmp.gds"
+    layout.write(str(path))
+    written = db.Layout()
+    written.read(str(path))
+    return written, placer
+
+
+def region(layout, tech, name):
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*tech.layer(name)))).merged()
+
+
+def test_generator_writes_top_cell(built):
+    layout, _ = built
+    assert layout.top_cell().name == "cmp"
+    assert not layout.top_cell().dbbox().empty()
+
+
+def test_quad_is_common_centroid(built, tech):
+    _, placer = built
+    grid = tech.grid
+
+    def centroid(names):
+        centres = [placer.drawn[name].gate.center() for name in names]
+        return sum(c.x for c in centres) / len(centres), sum(c.y for c in centres) / len(centres)
+
+    a = [name for row in QUAD for name in row if name.startswith("xina")]
+    b = [name for row in QUAD for name in row if name.startswith("xinb")]
+    assert len(a) == len(b) == 2
+    (ax, ay), (bx, by) = centroid(a), centroid(b)
+    assert abs(ax - bx) <= grid and abs(ay - by) <= grid
+
+
+def test_quad_rows_alternate_and_have_dummies(built):
+    _, placer = built
+    rows = {}
+    for name in ("xina1", "xinb1", "xina2", "xinb2"):
+        gate = placer.drawn[name].gate.center()
+        rows.setdefault(round(gate.y, 3), []).append((gate.x, name[:4]))
+    orders = [[side for _, side in sorted(row)] for _, row in sorted(rows.items())]
+    assert orders == [["xina", "xinb"], ["xinb", "xina"]] or orders == [["xinb", "xina"], ["xina", "xinb"]]
+    assert len(placer.dummies) == 4
+
+
+def test_every_port_is_labelled_on_metal(built, tech):
+    layout, _ = built
+    cell = layout.top_cell()
+    found = {}
+    for metal in ("met1", "met2", "met3", "met4"):
+        labels = layout.layer(*tech.label_layer(metal))
+        drawn = region(layout, tech, metal)
+        for shape in cell.shapes(labels).each():
+            if shape.is_text():
+                point = db.Point(shape.text.x, shape.text.y)
+                assert drawn.interacting(db.Region(db.Box(point, point).enlarged(1))).count(), shape.text.string
+                found[shape.text.string] = metal
+    assert set(found) == set(PORTS)
+
+
+def test_devices_match_schematic(built, tech):
+    layout, placer = built
+    gates = region(layout, tech, "poly") & region(layout, tech, "diff")
+    lvt = region(layout, tech, "lvtn")
+    well = region(layout, tech, "nwell")
+    drawn = Counter()
+    for polygon in gates.each():
+        gate = db.Region(polygon)
+        box = polygon.bbox()
+        if (gate & well).count():
+            model = "sky130_fd_pr__pfet_01v8"
+        elif (gate & lvt).count():
+            model = "sky130_fd_pr__nfet_01v8_lvt"
+        else:
+            model = "sky130_fd_pr__nfet_01v8"
+        drawn[(model, round(box.height() * layout.dbu, 3), round(box.width() * layout.dbu, 3))] += 1
+    for mos in placer.dummies:
+        drawn[(mos.model, mos.w, mos.l)] -= 1
+    expected = Counter((d.model, d.w, d.l) for d in schematic_devices())
+    assert +drawn == expected
+    assert len(placer.drawn) == sum(expected.values())
