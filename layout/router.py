@@ -1,0 +1,842 @@
+import bisect
+import heapq
+import itertools
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .tech import TechError
+
+OBSTACLE = "<obstacle>"
+BUCKET = 2000
+
+
+class RouteError(Exception):
+    def __init__(self, nets, detail=""):
+        self.nets = list(nets)
+        message = "unrouted nets: " + ", ".join(self.nets)
+        if detail:
+            message += f" ({detail})"
+        super().__init__(message)
+
+
+@dataclass
+class Shape:
+    layer: str
+    box: tuple
+    net: str
+    kind: str
+    marks: list = field(default_factory=list)
+
+
+@dataclass
+class NetRoute:
+    net: str
+    wires: list = field(default_factory=list)
+    vias: list = field(default_factory=list)
+    length: float = 0.0
+
+
+@dataclass
+class Result:
+    nets: dict
+    attempts: int
+    order: list
+
+    @property
+    def via_count(self):
+        return sum(len(route.vias) for route in self.nets.values())
+
+    @property
+    def wirelength(self):
+        return sum(route.length for route in self.nets.values())
+
+
+class _Index:
+    def __init__(self):
+        self.buckets = {}
+
+    def _keys(self, box):
+        for bx in range(box[0] // BUCKET, box[2] // BUCKET + 1):
+            for by in range(box[1] // BUCKET, box[3] // BUCKET + 1):
+                yield bx, by
+
+    def add(self, sid, box):
+        for key in self._keys(box):
+            self.buckets.setdefault(key, set()).add(sid)
+
+    def remove(self, sid, box):
+        for key in self._keys(box):
+            self.buckets[key].discard(sid)
+
+    def near(self, box):
+        found = set()
+        for key in self._keys(box):
+            found |= self.buckets.get(key, set())
+        return found
+
+
+def _as_box(box, dbu):
+    if isinstance(box, db.DBox):
+        values = (box.left, box.bottom, box.right, box.top)
+    elif isinstance(box, db.Box):
+        return (box.left, box.bottom, box.right, box.top)
+    else:
+        values = tuple(box)
+    if len(values) != 4:
+        raise ValueError(f"box needs four coordinates: {box!r}")
+    x1, y1, x2, y2 = (int(round(v / dbu)) for v in values)
+    return (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def _overlap_open(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+def _grow(box, dx, dy=None):
+    dy = dx if dy is None else dy
+    return (box[0] - dx, box[1] - dy, box[2] + dx, box[3] + dy)
+
+
+class Router:
+    """Maze router on the met1..met4 track grid.
+
+    Coordinates are microns at the API and database units inside. Pins and
+    obstacles are blocked for other nets with the layer spacing kept; route()
+    raises RouteError naming every net it could not connect.
+    """
+
+    def __init__(self, tech, bbox_um, layers=("met1", "met2", "met3", "met4"),
+                 wrong_way=3.0, via_cost=None, retries=6):
+        self.tech = tech
+        self.dbu = tech.dbu
+        self.layers = tuple(layers)
+        self.wrong_way = wrong_way
+        self.retries = retries
+        self.bbox = _as_box(bbox_um, self.dbu)
+        self.grid = max(1, int(round(tech.grid / self.dbu)))
+
+        self.metal = {name: tech.metal(name) for name in self.layers}
+        self.width = {name: self._d(m.width) for name, m in self.metal.items()}
+        self.spacing = {name: self._d(m.spacing) for name, m in self.metal.items()}
+        self.area = {name: self._d(self._d(m.area)) for name, m in self.metal.items()}
+        self.horizontal = {name: m.horizontal for name, m in self.metal.items()}
+        self.vias = []
+        for lower, upper in zip(self.layers, self.layers[1:]):
+            self.vias.append(tech.via_between(lower, upper))
+        self.cut_layers = [via.name for via in self.vias]
+        self.via_cost = self._d(via_cost) if via_cost is not None else 4 * max(self._d(m.pitch) for m in self.metal.values())
+
+        self._build_grid()
+
+        self.shapes = {}
+        self.index = {name: _Index() for name in self.layers + tuple(self.cut_layers)}
+        self.sid = itertools.count()
+        self.node_block = {}
+        self.edge_block = {}
+        self.pins = {}
+        self.net_width = {}
+        self.net_shapes = {}
+        self.tree = {}
+        self.routed = {}
+        self.result = None
+
+    def _d(self, value):
+        return int(round(value / self.dbu))
+
+    # track grid
+
+    def _tracks(self, low, high, offset, pitch):
+        first = -((-(low - offset)) // pitch)
+        return [offset + k * pitch for k in range(first, (high - offset) // pitch + 1)]
+
+    def _build_grid(self):
+        margin = 0
+        for via in self.vias:
+            for layer, enclosure in ((via.bottom, via.bottom_enclosure), (via.top, via.top_enclosure)):
+                if layer in self.layers:
+                    margin = max(margin, self._d(via.cut / 2 + max(enclosure)))
+        margin = max([margin] + [w // 2 for w in self.width.values()])
+        x1, y1, x2, y2 = self.bbox
+        x1, y1, x2, y2 = x1 + margin, y1 + margin, x2 - margin, y2 - margin
+
+        def base(horizontal):
+            own = [n for n in self.layers if self.horizontal[n] == horizontal]
+            if own:
+                return min(own, key=lambda n: self.metal[n].pitch)
+            other = [n for n in self.tech.metals if n != "li1" and self.tech.metal(n).horizontal == horizontal]
+            if not other:
+                raise TechError("no routing layer for the cross axis")
+            return other[0]
+
+        bx, by = base(False), base(True)
+        mx, my = self.tech.metal(bx), self.tech.metal(by)
+        self.pitch_x, self.offset_x = self._d(mx.pitch), self._d(mx.offset)
+        self.pitch_y, self.offset_y = self._d(my.pitch), self._d(my.offset)
+        self.xs = self._tracks(x1, x2, self.offset_x, self.pitch_x)
+        self.ys = self._tracks(y1, y2, self.offset_y, self.pitch_y)
+        self.nx, self.ny, self.nl = len(self.xs), len(self.ys), len(self.layers)
+        if self.nx < 1 or self.ny < 1:
+            raise RouteError([], "bounding box holds no routing track")
+
+        # every layer keeps its own pitch on a subset of the base tracks
+        self.valid = []
+        for name in self.layers:
+            metal = self.metal[name]
+            pitch, offset = self._d(metal.pitch), self._d(metal.offset)
+            base_pitch, base_offset, coords = (
+                (self.pitch_y, self.offset_y, self.ys) if metal.horizontal else (self.pitch_x, self.offset_x, self.xs))
+            if pitch % base_pitch:
+                raise TechError(f"{name} pitch is not a multiple of the base track pitch")
+            step = pitch // base_pitch
+            phase = ((offset - base_offset) // base_pitch) % step
+            self.valid.append([((c - base_offset) // base_pitch) % step == phase for c in coords])
+        self.next_track = []
+        for valid in self.valid:
+            up, down = [-1] * len(valid), [-1] * len(valid)
+            last = -1
+            for i in range(len(valid)):
+                down[i] = last
+                if valid[i]:
+                    last = i
+            last = -1
+            for i in reversed(range(len(valid))):
+                up[i] = last
+                if valid[i]:
+                    last = i
+            self.next_track.append((up, down))
+
+    def node(self, li, ix, iy):
+        return (li * self.ny + iy) * self.nx + ix
+
+    def unpack(self, nid):
+        ix = nid % self.nx
+        rest = nid // self.nx
+        return rest // self.ny, ix, rest % self.ny
+
+    def node_valid(self, li, ix, iy):
+        name = self.layers[li]
+        return self.valid[li][iy] if self.horizontal[name] else self.valid[li][ix]
+
+    def xy(self, nid):
+        li, ix, iy = self.unpack(nid)
+        return self.xs[ix], self.ys[iy]
+
+    # keepout marks
+
+    def _mark(self, shape, sign):
+        name = shape.layer
+        if name not in self.layers:
+            return
+        li = self.layers.index(name)
+        hw = self.width[name] // 2
+        keep = _grow(shape.box, self.spacing[name] + hw)
+        if sign > 0:
+            shape.marks = list(self._marks(li, keep))
+        for key in shape.marks:
+            table = self.node_block if isinstance(key, int) else self.edge_block
+            owners = table.setdefault(key, {})
+            owners[shape.net] = owners.get(shape.net, 0) + sign
+            if owners[shape.net] <= 0:
+                del owners[shape.net]
+                if not owners:
+                    del table[key]
+
+    def _marks(self, li, keep):
+        horizontal = self.horizontal[self.layers[li]]
+        xs, ys = self.xs, self.ys
+        valid = self.valid[li]
+        up = self.next_track[li][0]
+        ix0, ix1 = bisect.bisect_right(xs, keep[0]), bisect.bisect_left(xs, keep[2])
+        iy0, iy1 = bisect.bisect_right(ys, keep[1]), bisect.bisect_left(ys, keep[3])
+
+        # nodes strictly inside
+        for iy in range(iy0, iy1):
+            for ix in range(ix0, ix1):
+                if valid[iy] if horizontal else valid[ix]:
+                    yield self.node(li, ix, iy)
+
+        # edges along x whose open span meets the keepout
+        for iy in range(iy0, iy1):
+            if horizontal and not valid[iy]:
+                continue
+            for ix in range(max(0, ix0 - 8), min(self.nx, ix1 + 1)):
+                if horizontal:
+                    nxt = ix + 1 if ix + 1 < self.nx else -1
+                else:
+                    nxt = up[ix] if valid[ix] else -1
+                if nxt >= 0 and xs[ix] < keep[2] and xs[nxt] > keep[0]:
+                    yield (self.node(li, ix, iy), 0)
+
+        # edges along y
+        for ix in range(ix0, ix1):
+            if not horizontal and not valid[ix]:
+                continue
+            for iy in range(max(0, iy0 - 8), min(self.ny, iy1 + 1)):
+                if horizontal:
+                    nxt = up[iy] if valid[iy] else -1
+                else:
+                    nxt = iy + 1 if iy + 1 < self.ny else -1
+                if nxt >= 0 and ys[iy] < keep[3] and ys[nxt] > keep[1]:
+                    yield (self.node(li, ix, iy), 1)
+
+    # shapes
+
+    def _add_shape(self, layer, box, net, kind):
+        sid = next(self.sid)
+        shape = Shape(layer, box, net, kind)
+        self.shapes[sid] = shape
+        self.index[layer].add(sid, box)
+        self._mark(shape, +1)
+        self.net_shapes.setdefault(net, []).append(sid)
+        return sid
+
+    def _remove_shape(self, sid):
+        shape = self.shapes.pop(sid)
+        self.index[shape.layer].remove(sid, shape.box)
+        self._mark(shape, -1)
+        self.net_shapes[shape.net].remove(sid)
+
+    def _conflict(self, layer, box, net, distance, same_net_too=False):
+        probe = _grow(box, distance)
+        for sid in self.index[layer].near(probe):
+            shape = self.shapes[sid]
+            if (same_net_too or shape.net != net) and _overlap_open(shape.box, probe):
+                if same_net_too and shape.net == net and shape.box == box:
+                    continue
+                return True
+        return False
+
+    def _inside(self, box):
+        x1, y1, x2, y2 = self.bbox
+        return box[0] >= x1 and box[1] >= y1 and box[2] <= x2 and box[3] <= y2
+
+    # public api
+
+    def add_obstacle(self, layer, box_um, net=None):
+        """Blocks box on layer for every net but net (None blocks all)."""
+        self._check_layer(layer)
+        self._add_shape(layer, _as_box(box_um, self.dbu), OBSTACLE if net is None else net, "obstacle")
+
+    def add_pin(self, net, layer, box_um):
+        self._check_layer(layer)
+        box = _as_box(box_um, self.dbu)
+        sid = self._add_shape(layer, box, net, "pin")
+        self.pins.setdefault(net, []).append((layer, box, sid))
+
+    def add_net(self, net, pins=None, width=None):
+        """Declares a net, optionally with (layer, box) pins and a wire width in um."""
+        self.pins.setdefault(net, [])
+        for layer, box in pins or ():
+            self.add_pin(net, layer, box)
+        if width is not None:
+            self.net_width[net] = self._d(width)
+
+    def _check_layer(self, layer):
+        if layer not in self.index:
+            raise TechError(f"layer {layer} is not one of the router layers {self.layers}")
+
+    # geometry of a net
+
+    def _half_width(self, net, layer):
+        w = max(self.width[layer], self.net_width.get(net, 0))
+        w += w % (2 * self.grid)
+        return w // 2
+
+    def _spacing(self, net, layer):
+        metal = self.metal[layer]
+        width = self.net_width.get(net, 0)
+        if metal.wide_width is not None and width and width > self._d(metal.wide_width):
+            return self._d(metal.wide_spacing)
+        return self.spacing[layer]
+
+    def _via_shapes(self, vi, x, y):
+        via = self.vias[vi]
+        half = self._d(via.cut) // 2
+        cut = (x - half, y - half, x + half, y + half)
+        pads = []
+        for layer, enclosure in ((via.bottom, via.bottom_enclosure), (via.top, via.top_enclosure)):
+            small, large = (self._d(e) for e in enclosure)
+            if self.horizontal[layer]:
+                pads.append((layer, _grow(cut, large, small)))
+            else:
+                pads.append((layer, _grow(cut, small, large)))
+        return cut, pads
+
+    def _pad_box(self, net, layer, box):
+        hw = self._half_width(net, layer)
+        cx, cy = (box[0] + box[2]) // 2, (box[1] + box[3]) // 2
+        return (min(box[0], cx - hw), min(box[1], cy - hw), max(box[2], cx + hw), max(box[3], cy + hw))
+
+    def _via_legal(self, net, vi, x, y):
+        cut, pads = self._via_shapes(vi, x, y)
+        via = self.vias[vi]
+        if self._conflict(via.name, cut, net, self._d(via.spacing), same_net_too=True):
+            return False
+        for layer, pad in pads:
+            pad = self._pad_box(net, layer, pad)
+            if not self._inside(pad) or self._conflict(layer, pad, net, self._spacing(net, layer)):
+                return False
+        return True
+
+    def _stub(self, net, nid, layer, box):
+        x, y = self.xy(nid)
+        hw = self._half_width(net, layer)
+
+        # reach at least a wire width into the pin, so that no neck forms
+        def reach(value, low, high):
+            if high - low <= 2 * hw:
+                return (low + high) // 2
+            return min(max(value, low + hw), high - hw)
+
+        g = self.grid
+        cx = g * round(reach(x, box[0], box[2]) / g)
+        cy = g * round(reach(y, box[1], box[3]) / g)
+        return (min(x, cx) - hw, min(y, cy) - hw, max(x, cx) + hw, max(y, cy) + hw)
+
+    def _stub_cost(self, net, nid, layer, box):
+        x, y = self.xy(nid)
+        dx = max(box[0] - x, 0, x - box[2])
+        dy = max(box[1] - y, 0, y - box[3])
+        return int(self.wrong_way * (dx + dy))
+
+    def _access(self, net, layer, box):
+        li = self.layers.index(layer)
+        horizontal = self.horizontal[layer]
+        reach_x = self.pitch_x * (1 if horizontal else 2)
+        reach_y = self.pitch_y * (2 if horizontal else 1)
+        found = {}
+        for iy, y in enumerate(self.ys):
+            if y < box[1] - reach_y or y > box[3] + reach_y:
+                continue
+            for ix, x in enumerate(self.xs):
+                if x < box[0] - reach_x or x > box[2] + reach_x:
+                    continue
+                if not self.node_valid(li, ix, iy):
+                    continue
+                nid = self.node(li, ix, iy)
+                stub = self._stub(net, nid, layer, box)
+                if not self._inside(stub) or self._conflict(layer, stub, net, self._spacing(net, layer)):
+                    continue
+                if not self._usable(net, nid):
+                    continue
+                if net in self.net_width and not self._wide_node_ok(net, nid):
+                    continue
+                found[nid] = (layer, box)
+        return found
+
+    def _usable(self, net, key, table=None):
+        owners = (self.node_block if table is None else table).get(key)
+        if not owners:
+            return True
+        return len(owners) == 1 and net in owners
+
+    def _wide_node_ok(self, net, nid):
+        li, ix, iy = self.unpack(nid)
+        layer = self.layers[li]
+        hw = self._half_width(net, layer)
+        x, y = self.xs[ix], self.ys[iy]
+        box = (x - hw, y - hw, x + hw, y + hw)
+        return not self._conflict(layer, box, net, self._spacing(net, layer))
+
+    def _wide_edge_ok(self, net, a, b):
+        li = self.unpack(a)[0]
+        layer = self.layers[li]
+        hw = self._half_width(net, layer)
+        (xa, ya), (xb, yb) = self.xy(a), self.xy(b)
+        box = (min(xa, xb) - hw, min(ya, yb) - hw, max(xa, xb) + hw, max(ya, yb) + hw)
+        return self._inside(box) and not self._conflict(layer, box, net, self._spacing(net, layer))
+
+    # search
+
+    def _search(self, net, sources, targets, finish):
+        """A* from sources {node: start cost} to targets; finish {node: stub cost} is paid on arrival."""
+        done = {}
+        wide = net in self.net_width and any(self._half_width(net, n) > self.width[n] // 2 for n in self.layers)
+        tx = [self.xy(t)[0] for t in targets]
+        ty = [self.xy(t)[1] for t in targets]
+        box = (min(tx), min(ty), max(tx), max(ty))
+        xs, ys, nx, ny = self.xs, self.ys, self.nx, self.ny
+        node_block, edge_block = self.node_block, self.edge_block
+        wrong = self.wrong_way
+        via_cost = self.via_cost
+
+        def heuristic(nid):
+            ix = nid % nx
+            iy = (nid // nx) % ny
+            x, y = xs[ix], ys[iy]
+            dx = box[0] - x if x < box[0] else (x - box[2] if x > box[2] else 0)
+            dy = box[1] - y if y < box[1] else (y - box[3] if y > box[3] else 0)
+            return dx + dy
+
+        def free_node(nid):
+            owners = node_block.get(nid)
+            if owners and (len(owners) > 1 or net not in owners):
+                return False
+            return not wide or self._wide_node_ok(net, nid)
+
+        def free_edge(key, a, b):
+            owners = edge_block.get(key)
+            if owners and (len(owners) > 1 or net not in owners):
+                return False
+            return not wide or self._wide_edge_ok(net, a, b)
+
+        counter = itertools.count()
+        best = {}
+        parent = {}
+        heap = []
+        for nid, start in sources.items():
+            best[nid] = start
+            parent[nid] = None
+            heapq.heappush(heap, (start + heuristic(nid), next(counter), start, nid))
+        via_ok = {}
+        layers = self.layers
+        horizontal = [self.horizontal[n] for n in layers]
+        valid = self.valid
+        next_track = self.next_track
+        per_layer = nx * ny
+
+        while heap:
+            _, _, cost, nid = heapq.heappop(heap)
+            if nid < 0:
+                nid = -1 - nid
+                path = []
+                while nid is not None:
+                    path.append(nid)
+                    nid = parent[nid]
+                return path[::-1]
+            if cost > best.get(nid, cost):
+                continue
+            if nid in targets:
+                final = cost + finish[nid]
+                if final < done.get(nid, final + 1):
+                    done[nid] = final
+                    heapq.heappush(heap, (final, next(counter), final, -1 - nid))
+            li = nid // per_layer
+            rest = nid - li * per_layer
+            iy, ix = divmod(rest, nx)
+            moves = []
+            h = horizontal[li]
+            # along x
+            if h:
+                steps = ((ix + 1, 0, nid + 1, (nid, 0)), (ix - 1, 0, nid - 1, (nid - 1, 0)))
+                for jx, _, other, key in steps:
+                    if 0 <= jx < nx:
+                        moves.append((other, abs(xs[jx] - xs[ix]), key))
+                up, down = next_track[li]
+                for jy in (up[iy], down[iy]):
+                    if jy >= 0:
+                        other = nid + (jy - iy) * nx
+                        key = (nid, 1) if jy > iy else (other, 1)
+                        moves.append((other, wrong * abs(ys[jy] - ys[iy]), key))
+            else:
+                for jy in (iy + 1, iy - 1):
+                    if 0 <= jy < ny:
+                        other = nid + (jy - iy) * nx
+                        key = (nid, 1) if jy > iy else (other, 1)
+                        moves.append((other, abs(ys[jy] - ys[iy]), key))
+                up, down = next_track[li]
+                for jx in (up[ix], down[ix]):
+                    if jx >= 0:
+                        other = nid + (jx - ix)
+                        key = (nid, 0) if jx > ix else (other, 0)
+                        moves.append((other, wrong * abs(xs[jx] - xs[ix]), key))
+            for other, step, key in moves:
+                new = cost + step
+                if new >= best.get(other, new + 1):
+                    continue
+                if not free_edge(key, nid, other) or not free_node(other):
+                    continue
+                best[other] = new
+                parent[other] = nid
+                heapq.heappush(heap, (new + heuristic(other), next(counter), new, other))
+            # vias
+            for lj in (li - 1, li + 1):
+                if lj < 0 or lj >= self.nl:
+                    continue
+                if not (valid[lj][iy] if horizontal[lj] else valid[lj][ix]):
+                    continue
+                other = nid + (lj - li) * per_layer
+                new = cost + via_cost
+                if new >= best.get(other, new + 1):
+                    continue
+                if not free_node(other):
+                    continue
+                vi = min(li, lj)
+                key = (vi, ix, iy)
+                if key not in via_ok:
+                    via_ok[key] = self._via_legal(net, vi, xs[ix], ys[iy])
+                if not via_ok[key]:
+                    continue
+                best[other] = new
+                parent[other] = nid
+                heapq.heappush(heap, (new + heuristic(other), next(counter), new, other))
+        return None
+
+    # commit
+
+    def _path_shapes(self, net, path, access):
+        wires = []
+        vias = []
+        for end in (path[0], path[-1]):
+            if end in access:
+                layer, box = access[end]
+                wires.append((layer, self._stub(net, end, layer, box)))
+        i = 0
+        while i < len(path) - 1:
+            li, ix, iy = self.unpack(path[i])
+            lj, jx, jy = self.unpack(path[i + 1])
+            if li != lj:
+                cut, pads = self._via_shapes(min(li, lj), self.xs[ix], self.ys[iy])
+                vias.append((self.vias[min(li, lj)].name, cut))
+                for layer, pad in pads:
+                    wires.append((layer, self._pad_box(net, layer, pad)))
+                i += 1
+                continue
+            j = i + 1
+            dx, dy = jx - ix, jy - iy
+            while j < len(path) - 1:
+                lk, kx, ky = self.unpack(path[j + 1])
+                if lk != li or (dx and ky != iy) or (dy and kx != ix):
+                    break
+                j += 1
+            layer = self.layers[li]
+            hw = self._half_width(net, layer)
+            (xa, ya), (xb, yb) = self.xy(path[i]), self.xy(path[j])
+            wires.append((layer, (min(xa, xb) - hw, min(ya, yb) - hw, max(xa, xb) + hw, max(ya, yb) + hw)))
+            i = j
+        return wires, vias
+
+    def _min_area(self, net, wires):
+        added = []
+        for layer in self.layers:
+            new = [box for name, box in wires if name == layer]
+            if not new or not self.area[layer]:
+                continue
+            region = db.Region()
+            for box in new:
+                region.insert(db.Box(*box))
+            touching = db.Region()
+            for sid in self.net_shapes.get(net, []):
+                shape = self.shapes[sid]
+                if shape.layer == layer:
+                    touching.insert(db.Box(*shape.box))
+            merged = (region + touching).merged()
+            for polygon in merged.each():
+                if polygon.area() >= self.area[layer]:
+                    continue
+                if not db.Region(polygon).interacting(region).count():
+                    continue
+                fix = self._grow_to_area(net, layer, polygon.bbox())
+                if fix is None:
+                    return None
+                added.append((layer, fix))
+        return added
+
+    def _grow_to_area(self, net, layer, bbox):
+        box = (bbox.left, bbox.bottom, bbox.right, bbox.top)
+        need = self.area[layer]
+        step = 2 * self.grid
+        spacing = self._spacing(net, layer)
+        axes = (0, 1) if self.horizontal[layer] else (1, 0)
+        for axis in axes:
+            cross = (box[3] - box[1]) if axis == 0 else (box[2] - box[0])
+            length = -(-need // cross)
+            length = -(-length // step) * step
+            have = (box[2] - box[0]) if axis == 0 else (box[3] - box[1])
+            extra = max(0, length - have)
+            options = ((extra // 2, extra - extra // 2), (0, extra), (extra, 0))
+            for low, high in options:
+                if axis == 0:
+                    grown = (box[0] - low, box[1], box[2] + high, box[3])
+                else:
+                    grown = (box[0], box[1] - low, box[2], box[3] + high)
+                grown = tuple(self.grid * (v // self.grid) for v in grown[:2]) + tuple(
+                    -self.grid * (-v // self.grid) for v in grown[2:])
+                if self._inside(grown) and not self._conflict(layer, grown, net, spacing):
+                    return grown
+        return None
+
+    def _commit(self, net, path, access):
+        wires, vias = self._path_shapes(net, path, access)
+        for layer, box in wires:
+            if self._conflict(layer, box, net, self._spacing(net, layer)):
+                return None
+        padding = self._min_area(net, wires)
+        if padding is None:
+            return None
+        wires += padding
+        sids = []
+        for layer, box in wires:
+            sids.append(self._add_shape(layer, box, net, "wire"))
+        for name, box in vias:
+            sids.append(self._add_shape(name, box, net, "via"))
+        return sids
+
+    def _route_net(self, net):
+        pins = self.pins.get(net, [])
+        accesses = []
+        for layer, box, _ in pins:
+            found = self._access(net, layer, box)
+            if not found:
+                return False, f"pin {layer} {self._um(box)} has no legal access"
+            accesses.append(found)
+        tree = set(accesses[0])
+        access = dict(accesses[0])
+        connected = [0]
+        remaining = list(range(1, len(pins)))
+        sids = []
+        banned = set()
+        while remaining:
+            targets = {}
+            for k in remaining:
+                for nid, info in accesses[k].items():
+                    if nid not in banned:
+                        targets.setdefault(nid, (k, info))
+            drawn = self.tree.get(net, set())
+            sources = {nid: (0 if nid in drawn or nid not in access else self._stub_cost(net, nid, *access[nid]))
+                       for nid in sorted(tree) if nid not in banned}
+            finish = {nid: self._stub_cost(net, nid, *info[1]) for nid, info in targets.items()}
+            path = self._search(net, sources, targets, finish) if targets and sources else None
+            if path is None:
+                for sid in sids:
+                    self._remove_shape(sid)
+                self.tree.pop(net, None)
+                return False, f"no path to pin {pins[remaining[0]][0]} {self._um(pins[remaining[0]][1])}"
+            k, info = targets[path[-1]]
+            ends = {}
+            if path[0] in access and path[0] not in self.tree.get(net, set()):
+                ends[path[0]] = access[path[0]]
+            ends[path[-1]] = info
+            committed = self._commit(net, path, ends)
+            if committed is None:
+                banned.add(path[-1])
+                if len(banned) > 200:
+                    for sid in sids:
+                        self._remove_shape(sid)
+                    self.tree.pop(net, None)
+                    return False, "no legal minimum-area padding"
+                continue
+            sids += committed
+            self.tree.setdefault(net, set()).update(path)
+            tree.update(path)
+            tree.update(accesses[k])
+            access.update(accesses[k])
+            remaining.remove(k)
+            connected.append(k)
+        self.routed[net] = sids
+        return True, ""
+
+    def _unroute(self, net):
+        for sid in self.routed.pop(net, []):
+            if sid in self.shapes:
+                self._remove_shape(sid)
+        self.tree.pop(net, None)
+
+    def _um(self, box):
+        return tuple(round(v * self.dbu, 4) for v in box)
+
+    def route(self, order=None):
+        """Routes every net with two or more pins; order lists nets to route first."""
+        nets = [net for net, pins in self.pins.items() if len(pins) >= 2]
+        if order:
+            unknown = [net for net in order if net not in self.pins]
+            if unknown:
+                raise RouteError(unknown, "not declared")
+            nets = [net for net in order if net in nets] + [net for net in nets if net not in order]
+        for net in list(self.routed):
+            self._unroute(net)
+        failures = {}
+        attempt = 0
+        current = list(nets)
+        while True:
+            attempt += 1
+            failures = {}
+            for net in current:
+                ok, why = self._route_net(net)
+                if not ok:
+                    failures[net] = why
+            if not failures or attempt > self.retries:
+                break
+            # net ordering retry: failed nets first
+            for net in current:
+                self._unroute(net)
+            failed = [net for net in current if net in failures]
+            current = failed + [net for net in current if net not in failures]
+        if failures:
+            detail = "; ".join(f"{net}: {why}" for net, why in failures.items())
+            raise RouteError(list(failures), detail)
+        self.result = self._collect(current, attempt)
+        return self.result
+
+    def _collect(self, order, attempts):
+        nets = {}
+        for net in order:
+            route = NetRoute(net)
+            for sid in self.routed.get(net, []):
+                shape = self.shapes[sid]
+                if shape.layer in self.cut_layers:
+                    route.vias.append((shape.layer, self._um(shape.box)))
+                else:
+                    route.wires.append((shape.layer, self._um(shape.box)))
+                    b = shape.box
+                    route.length += max(b[2] - b[0], b[3] - b[1]) * self.dbu
+            nets[net] = route
+        return Result(nets, attempts, order)
+
+    # drawing
+
+    def net_region(self, net, layer):
+        """Drawn shapes of net on layer, merged, with same-net gaps below spacing filled."""
+        own = db.Region()
+        pins = db.Region()
+        for sid in self.routed.get(net, []):
+            shape = self.shapes[sid]
+            if shape.layer == layer:
+                own.insert(db.Box(*shape.box))
+        if own.is_empty():
+            return own
+        for sid in self.net_shapes.get(net, []):
+            shape = self.shapes[sid]
+            if shape.layer == layer and shape.kind != "wire" and shape.kind != "via":
+                pins.insert(db.Box(*shape.box))
+        if layer in self.layers:
+            spacing = self._spacing(net, layer)
+            width = self.width[layer]
+            for _ in range(4):
+                merged = (own + pins).merged()
+                gaps = merged.space_check(spacing)
+                if gaps.is_empty():
+                    break
+                for pair in gaps.each():
+                    box = pair.bbox()
+                    if box.width() < width:
+                        box = box.enlarged(db.Vector((width - box.width() + 1) // 2, 0))
+                    if box.height() < width:
+                        box = box.enlarged(db.Vector(0, (width - box.height() + 1) // 2))
+                    g = self.grid
+                    box = db.Box(g * (box.left // g), g * (box.bottom // g), -g * (-box.right // g), -g * (-box.top // g))
+                    own.insert(box)
+        return own.merged()
+
+    def draw(self, layout, cell):
+        """Draws wires, via cuts and pads of every routed net into cell."""
+        if self.result is None:
+            raise RouteError([], "route() has not run")
+        scale = self.dbu / layout.dbu
+        transform = db.ICplxTrans(scale)
+        for net in self.result.order:
+            for layer in self.layers + tuple(self.cut_layers):
+                region = self.net_region(net, layer) if layer in self.layers else self._cut_region(net, layer)
+                if region.is_empty():
+                    continue
+                index = layout.layer(*self.tech.layer(layer))
+                cell.shapes(index).insert(region.transformed(transform))
+
+    def _cut_region(self, net, layer):
+        region = db.Region()
+        for sid in self.routed.get(net, []):
+            shape = self.shapes[sid]
+            if shape.layer == layer:
+                region.insert(db.Box(*shape.box))
+        return region.merged()
