@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "cmp.spice"
 PORTS = ("CLK", "VREF", "VFB", "UP", "UPB", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "VDD", "VSS")
 QUAD = (("xina1", "xinb1"), ("xinb2", "xina2"))
+SYMMETRIC = ("tail", "p", "q", "outa", "outb", "VREF", "VFB", "seta", "setb")
 
 
 @dataclass
@@ -202,8 +203,8 @@ def build(tech=None, schematic=SCHEMATIC):
     pmos_top = pmos_y + pmos_w / 2 + device_top(rules, pmos_w, "p")
 
     # decode gates and SR latch in a row each side
-    left = ["xsign"] + [f"xda{i}" for i in (3, 2, 1, 0)]
-    right = [f"xdb{i}" for i in (0, 1, 2, 3)] + ["xia", "xib", "xsa", "xsb"]
+    left = ["xia"] + [f"xda{i}" for i in range(4)] + ["xsign"]
+    right = ["xib"] + [f"xdb{i}" for i in range(4)] + ["xsa", "xsb"]
     logic_px = max(placer.width(d.name) for d in devices if "_" in d.name)
     edge = max(caps_half, x) + column
 
@@ -260,7 +261,7 @@ def route(layout, cell, tech, pins, outline):
     for net, shapes in own.items():
         if len(shapes) > 1:
             router.add_net(net)
-    result = router.route()
+    result = router.route(order=[net for net in SYMMETRIC if net in own])
     draw_routes(layout, cell, tech, result, own)
     return result
 
