@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -29,6 +30,7 @@ class Device:
     g: str
     s: str
     b: str
+    group: str = ""
 
 
 # schematic
@@ -55,7 +57,7 @@ def read_subckts(path=SCHEMATIC):
     return subckts
 
 
-def flatten(subckts, name="cmp", prefix="", mapping=None):
+def flatten(subckts, name="cmp", prefix="", mapping=None, group=""):
     mapping = mapping or {port: port for port in subckts[name]["ports"]}
     devices = []
     for words in subckts[name]["body"]:
@@ -66,9 +68,9 @@ def flatten(subckts, name="cmp", prefix="", mapping=None):
         cell, nodes = nodes[-1], [mapping.get(node, prefix + node) for node in nodes[:-1]]
         if cell in subckts:
             inner = dict(zip(subckts[cell]["ports"], nodes))
-            devices += flatten(subckts, cell, prefix + words[0] + "_", inner)
+            devices += flatten(subckts, cell, prefix + words[0] + "_", inner, group or words[0])
         else:
-            devices.append(Device(prefix + words[0], cell, float(params["w"]), float(params["l"]), *nodes))
+            devices.append(Device(prefix + words[0], cell, float(params["w"]), float(params["l"]), *nodes, group=group))
     return devices
 
 
@@ -87,17 +89,24 @@ class Placer:
         self.dummies = []
         self.pins = []
 
-    def width(self, name):
-        device = self.devices[name]
-        return mos_size(self.rules, device.w, device.l)[0]
+    def width(self, unit):
+        names = [unit] if isinstance(unit, str) else unit
+        device = self.devices[names[0]]
+        return mos_size(self.rules, device.w, device.l, gates=len(names))[0]
 
-    def place(self, name, x, y, tie=None):
-        device = self.devices[name]
-        mos = draw_mos(self.layout, self.cell, self.tech, name, device.model, device.w, device.l, x, y, tie=tie)
-        self.drawn[name] = mos
-        nets = {"d": device.d, "g": device.g, "s": device.s}
+    def place(self, unit, x, y, tie=None):
+        names = [unit] if isinstance(unit, str) else list(unit)
+        chain = [self.devices[name] for name in names]
+        first = chain[0]
+        mos = draw_mos(self.layout, self.cell, self.tech, "_".join(names), first.model, first.w, first.l, x, y,
+                       tie=tie, gates=len(chain))
+        for name in names:
+            self.drawn[name] = mos
+        left, right = series_ends(chain)
+        nets = {"s": left, "d": right} | {f"g{i}": device.g for i, device in enumerate(chain)}
         for terminal, shape in mos.pins.items():
-            self.pins.append((nets[terminal], "met1", shape))
+            if terminal != "g":
+                self.pins.append((nets[terminal], "met1", shape))
         return mos
 
     def dummy(self, model, w, l, x, y, net="VSS"):
@@ -125,13 +134,86 @@ def device_top(rules, w, kind="n"):
     return gate_head(rules, w, kind) + rules.licon + rules.poly_licon
 
 
+def series_ends(chain):
+    if len(chain) == 1:
+        return chain[0].s, chain[0].d
+    ends = []
+    for i, device in enumerate(chain):
+        inner = set()
+        if i:
+            inner |= {device.s, device.d} & {chain[i - 1].s, chain[i - 1].d}
+        if i < len(chain) - 1:
+            inner |= {device.s, device.d} & {chain[i + 1].s, chain[i + 1].d}
+        ends += [net for net in (device.s, device.d) if net not in inner]
+    return ends[0], ends[-1]
+
+
+def series_units(inside, devices):
+    """Groups devices that share a source or drain net touched by nothing else into one series stack."""
+    uses = {}
+    for device in devices:
+        for net in (device.d, device.g, device.s):
+            uses[net] = uses.get(net, 0) + 1
+    units = [[device] for device in sorted(inside, key=lambda d: d.name)]
+    merged = True
+    while merged:
+        merged = False
+        for a, b in itertools.combinations(units, 2):
+            shared = {a[-1].s, a[-1].d} & {b[0].s, b[0].d}
+            same = (a[0].model, a[0].w, a[0].l) == (b[0].model, b[0].w, b[0].l)
+            if len(shared) == 1 and uses[next(iter(shared))] == 2 and same and next(iter(shared)) not in PORTS:
+                units.remove(b)
+                a += b
+                merged = True
+                break
+    return [[device.name for device in unit] for unit in units]
+
+
 def gate_columns(devices, gates):
     columns = []
     for gate in gates:
-        inside = [device for device in devices if device.name.startswith(gate + "_")]
-        columns.append((gate, sorted(d.name for d in inside if "pfet" in d.model),
-                        sorted(d.name for d in inside if "nfet" in d.model)))
+        inside = [device for device in devices if device.group == gate]
+        pfets = series_units([d for d in inside if "pfet" in d.model], devices)
+        nfets = series_units([d for d in inside if "nfet" in d.model], devices)
+        columns.append((gate, list(itertools.zip_longest(pfets, nfets))))
     return columns
+
+
+def logic_sides(devices, columns_of):
+    """Splits the logic gates between the a side (left) and the b side (right) by their distance to each half
+    of the core, and hands gates that are as near to both to the shorter side."""
+    gates = sorted({d.group for d in devices if d.group})
+    nets = {gate: {n for d in devices if d.group == gate for n in (d.d, d.g, d.s)} - {"VDD", "VSS"}
+            for gate in gates}
+
+    def distances(seeds):
+        reached, frontier, found, depth = set(seeds), set(seeds), {}, 0
+        while frontier:
+            depth += 1
+            nxt = set()
+            for gate in gates:
+                if gate not in found and nets[gate] & frontier:
+                    found[gate] = depth
+                    nxt |= nets[gate] - reached
+            reached |= nxt
+            frontier = nxt
+        return found
+
+    core = [d for d in devices if not d.group]
+    side_a = {"outa", "p"} | {d.d for d in core if d.g == "p" and d.d == d.s}
+    side_b = {"outb", "q"} | {d.d for d in core if d.g == "q" and d.d == d.s}
+    to_a, to_b = distances(side_a), distances(side_b)
+    far = len(gates) + 1
+    left, right, shared = [], [], []
+    for gate in gates:
+        a, b = to_a.get(gate, far), to_b.get(gate, far)
+        (left if a < b else right if b < a else shared).append((min(a, b), gate))
+    left, right = [g for _, g in sorted(left)], [g for _, g in sorted(right)]
+    for _, gate in sorted(shared):
+        width_left = sum(columns_of(g) for g in left)
+        width_right = sum(columns_of(g) for g in right)
+        (left if width_left <= width_right else right).append(gate)
+    return left, right
 
 
 def cmp(tech=None, schematic=SCHEMATIC):
@@ -181,7 +263,7 @@ def build(tech=None, schematic=SCHEMATIC):
     caps_half = x
 
     # tail and latch nmos
-    nmos_w = max(d.w for d in devices if "nfet" in d.model and (d.name in ("xna", "xnb", "xtail") or "_" in d.name))
+    nmos_w = max(d.w for d in devices if "nfet" in d.model and (d.name in ("xna", "xnb", "xtail") or d.group))
     small_y = y + nmos_w / 2 + rules.endcap
     placer.place("xtail", 0, small_y)
     offset = snap(placer.width("xtail") / 2 + column + placer.width("xna") / 2)
@@ -203,19 +285,20 @@ def build(tech=None, schematic=SCHEMATIC):
     pmos_top = pmos_y + pmos_w / 2 + device_top(rules, pmos_w, "p")
 
     # decode gates and SR latch in a row each side
-    left = ["xia"] + [f"xda{i}" for i in range(4)] + ["xsign"]
-    right = ["xib"] + [f"xdb{i}" for i in range(4)] + ["xsa", "xsb"]
-    logic_px = max(placer.width(d.name) for d in devices if "_" in d.name)
     edge = max(caps_half, x) + column
+    left, right = logic_sides(devices, lambda gate: len(gate_columns(devices, [gate])[0][1]))
 
     def logic(gates, start, direction):
         cursor = start
-        for gate, pfets, nfets in gate_columns(devices, gates):
-            for p, n in zip(pfets, nfets):
-                center = cursor + direction * logic_px / 2
-                placer.place(p, center, pmos_y)
-                placer.place(n, center, small_y)
-                cursor += direction * (logic_px + column)
+        for gate, pairs in gate_columns(devices, gates):
+            for p, n in pairs:
+                width = max(placer.width(unit) for unit in (p, n) if unit)
+                center = snap(cursor + direction * width / 2)
+                if p:
+                    placer.place(p, center, pmos_y)
+                if n:
+                    placer.place(n, center, small_y)
+                cursor += direction * (width + column)
         return cursor
 
     right_end = logic(right, edge, 1)

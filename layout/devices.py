@@ -100,10 +100,8 @@ def model_kind(model):
     return ("p" if base.startswith("pfet") else "n"), base.endswith("_lvt")
 
 
-def mos_size(rules, w, l, kind="n"):
-    sd = rules.licon_gate + rules.licon + rules.diff_licon_end
-    half = l / 2 + sd
-    return 2 * half, gate_head(rules, w, kind)
+def mos_size(rules, w, l, kind="n", gates=1):
+    return stack_width(rules, w, l, gates), gate_head(rules, w, kind)
 
 
 def _contact_column(cell, lay, rules, x, y1, y2):
@@ -136,47 +134,67 @@ def gate_head(rules, w, kind="n"):
     return snap(w / 2 + contact)
 
 
-def draw_mos(layout, cell, tech, name, model, w, l, x, y, tie=None):
-    """Draws one finger centred on (x, y) with the gate vertical and the gate contact on top.
+def gate_pitch(rules, l):
+    pad = 2 * max(l / 2, rules.licon / 2 + rules.poly_licon_end) + rules.poly_space
+    li = rules.licon + 2 * rules.li_licon_end + rules.li_space
+    m1 = 2 * max(rules.mcon / 2 + rules.m1_mcon_end, snap(rules.m1_area / (2 * (rules.mcon / 2 + rules.m1_mcon)) / 2))
+    return snap(max(pad, li, m1 + rules.m1_space, l + rules.poly_space))
 
+
+def stack_width(rules, w, l, gates=1):
+    sd = rules.licon_gate + rules.licon + rules.diff_licon_end
+    return 2 * snap(l / 2 + sd) + (gates - 1) * gate_pitch(rules, l)
+
+
+def _gate(cell, lay, rules, x, y, w, l, kind):
+    licon_low = y + gate_head(rules, w, kind)
+    pad_half = max(l / 2, rules.licon / 2 + rules.poly_licon_end)
+    gate = box(x - l / 2, y - w / 2 - rules.endcap, x + l / 2, licon_low)
+    cell.shapes(lay["poly"]).insert(gate)
+    pad = box(x - pad_half, licon_low - rules.poly_licon, x + pad_half, licon_low + rules.licon + rules.poly_licon)
+    cell.shapes(lay["poly"]).insert(pad)
+    contact = box(x - rules.licon / 2, licon_low, x + rules.licon / 2, licon_low + rules.licon)
+    cell.shapes(lay["licon"]).insert(contact)
+    npc = pad.enlarged(max(0, (rules.npc_width - pad.width()) / 2), max(0, (rules.npc_width - pad.height()) / 2))
+    cell.shapes(lay["npc"]).insert(npc)
+    li_half = rules.licon / 2 + rules.li_licon_end
+    gate_li = box(x - li_half, licon_low, x + li_half, licon_low + rules.licon)
+    if gate_li.area() < rules.li_area:
+        grow = snap((rules.li_area / gate_li.width() - gate_li.height()) / 2)
+        gate_li = gate_li.enlarged(0, grow)
+    cell.shapes(lay["li1"]).insert(gate_li)
+    cell.shapes(lay["mcon"]).insert(contact)
+    m1_high = rules.mcon / 2 + rules.m1_mcon
+    m1_wide = max(rules.mcon / 2 + rules.m1_mcon_end, snap(rules.m1_area / (2 * m1_high) / 2))
+    gate_m1 = box(x - m1_wide, contact.center().y - m1_high, x + m1_wide, contact.center().y + m1_high)
+    cell.shapes(lay["met1"]).insert(gate_m1)
+    return gate_li, gate_m1, gate + pad
+
+
+def draw_mos(layout, cell, tech, name, model, w, l, x, y, tie=None, gates=1):
+    """Draws a device centred on (x, y) with vertical gates and the gate contacts on top.
+
+    gates > 1 draws that many devices in series on one diffusion, with no contact between them.
     tie="sd" joins source and drain on li1; tie="all" also joins the gate (a shorted dummy).
     """
     rules = Rules(tech)
     lay = layers(layout, tech)
     kind, lvt = model_kind(model)
     shapes = cell.shapes
-    sd = rules.licon_gate + rules.licon + rules.diff_licon_end
-    half = snap(l / 2 + sd)
+    pitch = gate_pitch(rules, l)
+    half = stack_width(rules, w, l, gates) / 2
     diff = box(x - half, y - w / 2, x + half, y + w / 2)
     shapes(lay["diff"]).insert(diff)
 
-    # gate and its contact
-    licon_low = y + gate_head(rules, w, kind)
-    pad_half = max(l / 2, rules.licon / 2 + rules.poly_licon_end)
-    gate = box(x - l / 2, y - w / 2 - rules.endcap, x + l / 2, licon_low)
-    shapes(lay["poly"]).insert(gate)
-    pad = box(x - pad_half, licon_low - rules.poly_licon, x + pad_half, licon_low + rules.licon + rules.poly_licon)
-    shapes(lay["poly"]).insert(pad)
-    contact = box(x - rules.licon / 2, licon_low, x + rules.licon / 2, licon_low + rules.licon)
-    shapes(lay["licon"]).insert(contact)
-    npc = pad.enlarged(max(0, (rules.npc_width - pad.width()) / 2), max(0, (rules.npc_width - pad.height()) / 2))
-    shapes(lay["npc"]).insert(npc)
-    li_half = rules.licon / 2 + rules.li_licon_end
-    gate_li = box(x - li_half, licon_low, x + li_half, licon_low + rules.licon)
-    if gate_li.area() < rules.li_area:
-        grow = snap((rules.li_area / gate_li.width() - gate_li.height()) / 2)
-        gate_li = gate_li.enlarged(0, grow)
-    shapes(lay["li1"]).insert(gate_li)
-    shapes(lay["mcon"]).insert(contact)
-    m1_high = rules.mcon / 2 + rules.m1_mcon
-    m1_wide = max(rules.mcon / 2 + rules.m1_mcon_end, snap(rules.m1_area / (2 * m1_high) / 2))
-    gate_m1 = box(x - m1_wide, contact.center().y - m1_high, x + m1_wide, contact.center().y + m1_high)
-    shapes(lay["met1"]).insert(gate_m1)
+    # gates and their contacts
+    centres = [snap(x - (gates - 1) * pitch / 2 + i * pitch) for i in range(gates)]
+    drawn = [_gate(cell, lay, rules, xg, y, w, l, kind) for xg in centres]
+    gate_li = drawn[0][0]
 
     # source and drain columns
     column = l / 2 + rules.licon_gate + rules.licon / 2
-    source_li, source_m1 = _contact_column(cell, lay, rules, x - column, y - w / 2, y + w / 2)
-    drain_li, drain_m1 = _contact_column(cell, lay, rules, x + column, y - w / 2, y + w / 2)
+    source_li, source_m1 = _contact_column(cell, lay, rules, centres[0] - column, y - w / 2, y + w / 2)
+    drain_li, drain_m1 = _contact_column(cell, lay, rules, centres[-1] + column, y - w / 2, y + w / 2)
     if tie in ("sd", "all"):
         low = min(source_li.bottom, drain_li.bottom)
         shapes(lay["li1"]).insert(box(source_li.left, low, drain_li.right, low + rules.li_width))
@@ -188,8 +206,8 @@ def draw_mos(layout, cell, tech, name, model, w, l, x, y, tie=None):
     implant = diff.enlarged(rules.implant, rules.implant)
     implant = implant.enlarged(max(0, (rules.implant_width - implant.width()) / 2), 0)
     shapes(lay["psdm" if kind == "p" else "nsdm"]).insert(implant)
-    shapes_out = {"diff": diff, "poly": gate + pad, "implant": implant, "li1": source_li + drain_li + gate_li,
-                  "met1": source_m1 + drain_m1 + gate_m1}
+    shapes_out = {"diff": diff, "implant": implant, "li1": source_li + drain_li + gate_li,
+                  "met1": source_m1 + drain_m1 + drawn[-1][1] + drawn[0][1]}
     if lvt:
         marker = implant.enlarged(max(0, (rules.lvtn_width - implant.width()) / 2), 0)
         shapes(lay["lvtn"]).insert(marker)
@@ -198,8 +216,10 @@ def draw_mos(layout, cell, tech, name, model, w, l, x, y, tie=None):
         well = diff.enlarged(rules.nwell_pdiff, rules.nwell_pdiff)
         shapes(lay["nwell"]).insert(well)
         shapes_out["nwell"] = well
-    pins = {"s": source_m1, "d": drain_m1, "g": gate_m1}
-    return Mos(name, model, w, l, pins, shapes_out, gate=box(x - l / 2, y - w / 2, x + l / 2, y + w / 2))
+    pins = {"s": source_m1, "d": drain_m1, "g": drawn[0][1]}
+    pins |= {f"g{i}": gate[1] for i, gate in enumerate(drawn)}
+    gate_box = box(centres[0] - l / 2, y - w / 2, centres[-1] + l / 2, y + w / 2)
+    return Mos(name, model, w, l, pins, shapes_out, gate=gate_box)
 
 
 def draw_tap(layout, cell, tech, kind, x1, y, x2):
