@@ -27,6 +27,8 @@ class Shape:
     net: str
     kind: str
     marks: list = field(default_factory=list)
+    keep: int = 0
+    owner: object = None
 
 
 @dataclass
@@ -107,12 +109,13 @@ class Router:
     """
 
     def __init__(self, tech, bbox_um, layers=("met1", "met2", "met3", "met4"),
-                 wrong_way=3.0, via_cost=None, retries=6):
+                 wrong_way=3.0, via_cost=None, retries=3, rip_limit=3):
         self.tech = tech
         self.dbu = tech.dbu
         self.layers = tuple(layers)
         self.wrong_way = wrong_way
         self.retries = retries
+        self.rip_limit = rip_limit
         self.bbox = _as_box(bbox_um, self.dbu)
         self.grid = max(1, int(round(tech.grid / self.dbu)))
 
@@ -126,14 +129,23 @@ class Router:
             self.vias.append(tech.via_between(lower, upper))
         self.cut_layers = [via.name for via in self.vias]
         self.via_cost = self._d(via_cost) if via_cost is not None else 4 * max(self._d(m.pitch) for m in self.metal.values())
+        self.rip_penalty = 20 * self.via_cost
 
         self._build_grid()
+        self.pad_half = {}
+        for vi in range(len(self.vias)):
+            _, pads = self._via_shapes(vi, 0, 0)
+            for layer, pad in pads:
+                pad = self._pad_box(None, layer, pad)
+                self.pad_half[(vi, layer)] = (pad[2], pad[3])
 
         self.shapes = {}
         self.index = {name: _Index() for name in self.layers + tuple(self.cut_layers)}
         self.sid = itertools.count()
         self.node_block = {}
         self.edge_block = {}
+        self.via_block = {}
+        self.reach = {}
         self.pins = {}
         self.net_width = {}
         self.net_shapes = {}
@@ -224,23 +236,64 @@ class Router:
 
     # keepout marks
 
+    def _keep(self, layer, box, spacing=None):
+        """Spacing that a shape demands on its layer, the wide-metal value above the wide width."""
+        if spacing is None:
+            spacing = self.spacing.get(layer, 0)
+        metal = self.metal.get(layer)
+        if metal is not None and metal.wide_width is not None:
+            if min(box[2] - box[0], box[3] - box[1]) > self._d(metal.wide_width):
+                spacing = max(spacing, self._d(metal.wide_spacing))
+        return spacing
+
     def _mark(self, shape, sign):
-        name = shape.layer
-        if name not in self.layers:
-            return
-        li = self.layers.index(name)
-        hw = self.width[name] // 2
-        keep = _grow(shape.box, self.spacing[name] + hw)
         if sign > 0:
-            shape.marks = list(self._marks(li, keep))
-        for key in shape.marks:
-            table = self.node_block if isinstance(key, int) else self.edge_block
+            shape.marks = list(self._all_marks(shape))
+        tables = (self.node_block, self.edge_block, self.via_block)
+        for which, key, owner in shape.marks:
+            table = tables[which]
             owners = table.setdefault(key, {})
-            owners[shape.net] = owners.get(shape.net, 0) + sign
-            if owners[shape.net] <= 0:
-                del owners[shape.net]
+            owners[owner] = owners.get(owner, 0) + sign
+            if owners[owner] <= 0:
+                del owners[owner]
                 if not owners:
                     del table[key]
+
+    def _all_marks(self, shape):
+        name = shape.layer
+        if name in self.layers:
+            li = self.layers.index(name)
+            keep = _grow(shape.box, shape.keep + self.width[name] // 2)
+            for key in self._marks(li, keep):
+                yield (0 if isinstance(key, int) else 1), key, shape.owner
+            for vi, via in enumerate(self.vias):
+                for layer in (via.bottom, via.top):
+                    if layer == name:
+                        hx, hy = self.pad_half[(vi, layer)]
+                        grown = _grow(shape.box, shape.keep + hx, shape.keep + hy)
+                        for key in self._via_marks(vi, grown):
+                            yield 2, key, shape.owner
+        elif name in self.cut_layers:
+            vi = self.cut_layers.index(name)
+            half = self._d(self.vias[vi].cut) // 2
+            grown = _grow(shape.box, self._d(self.vias[vi].spacing) + half)
+            # cut spacing holds between cuts of one net too
+            for key in self._via_marks(vi, grown):
+                yield 2, key, shape.owner
+
+    def _via_marks(self, vi, keep):
+        low, high = self.valid[vi], self.valid[vi + 1]
+        horizontal_low = self.horizontal[self.layers[vi]]
+        ix0, ix1 = bisect.bisect_right(self.xs, keep[0]), bisect.bisect_left(self.xs, keep[2])
+        iy0, iy1 = bisect.bisect_right(self.ys, keep[1]), bisect.bisect_left(self.ys, keep[3])
+        for iy in range(iy0, iy1):
+            for ix in range(ix0, ix1):
+                if horizontal_low:
+                    ok = low[iy] and high[ix]
+                else:
+                    ok = low[ix] and high[iy]
+                if ok:
+                    yield (vi * self.ny + iy) * self.nx + ix
 
     def _marks(self, li, keep):
         horizontal = self.horizontal[self.layers[li]]
@@ -285,8 +338,16 @@ class Router:
     def _add_shape(self, layer, box, net, kind):
         sid = next(self.sid)
         shape = Shape(layer, box, net, kind)
+        shape.keep = self._keep(layer, box, self._spacing(net, layer) if layer in self.layers else None)
+        if kind == "wire" or net == OBSTACLE:
+            shape.owner = net
+        elif kind == "via":
+            shape.owner = (net, "cut")
+        else:
+            shape.owner = (net, "pin")
         self.shapes[sid] = shape
         self.index[layer].add(sid, box)
+        self.reach[layer] = max(self.reach.get(layer, 0), shape.keep)
         self._mark(shape, +1)
         self.net_shapes.setdefault(net, []).append(sid)
         return sid
@@ -297,13 +358,18 @@ class Router:
         self._mark(shape, -1)
         self.net_shapes[shape.net].remove(sid)
 
-    def _conflict(self, layer, box, net, distance, same_net_too=False):
-        probe = _grow(box, distance)
-        for sid in self.index[layer].near(probe):
+    def _conflict(self, layer, box, net, distance, same_net_too=False, ignore=(), found=None):
+        distance = self._keep(layer, box, distance)
+        reach = max(distance, self.reach.get(layer, distance))
+        for sid in sorted(self.index[layer].near(_grow(box, reach))):
             shape = self.shapes[sid]
-            if (same_net_too or shape.net != net) and _overlap_open(shape.box, probe):
-                if same_net_too and shape.net == net and shape.box == box:
-                    continue
+            if shape.net == net and (not same_net_too or shape.box == box):
+                continue
+            if shape.net in ignore and shape.kind in ("wire", "via"):
+                if found is not None and _overlap_open(shape.box, _grow(box, max(distance, shape.keep))):
+                    found.add(shape.net)
+                continue
+            if _overlap_open(shape.box, _grow(box, max(distance, shape.keep))):
                 return True
         return False
 
@@ -364,7 +430,7 @@ class Router:
         return cut, pads
 
     def _pad_box(self, net, layer, box):
-        hw = self._half_width(net, layer)
+        hw = self._half_width(net, layer) if net is not None else self.width[layer] // 2
         cx, cy = (box[0] + box[2]) // 2, (box[1] + box[3]) // 2
         return (min(box[0], cx - hw), min(box[1], cy - hw), max(box[2], cx + hw), max(box[3], cy + hw))
 
@@ -400,7 +466,7 @@ class Router:
         dy = max(box[1] - y, 0, y - box[3])
         return int(self.wrong_way * (dx + dy))
 
-    def _access(self, net, layer, box):
+    def _access(self, net, layer, box, ignore=()):
         li = self.layers.index(layer)
         horizontal = self.horizontal[layer]
         reach_x = self.pitch_x * (1 if horizontal else 2)
@@ -416,20 +482,18 @@ class Router:
                     continue
                 nid = self.node(li, ix, iy)
                 stub = self._stub(net, nid, layer, box)
-                if not self._inside(stub) or self._conflict(layer, stub, net, self._spacing(net, layer)):
+                if not self._inside(stub) or self._conflict(layer, stub, net, self._spacing(net, layer), ignore=ignore):
                     continue
-                if not self._usable(net, nid):
+                if not self._usable(net, nid, ignore):
                     continue
                 if net in self.net_width and not self._wide_node_ok(net, nid):
                     continue
                 found[nid] = (layer, box)
         return found
 
-    def _usable(self, net, key, table=None):
-        owners = (self.node_block if table is None else table).get(key)
-        if not owners:
-            return True
-        return len(owners) == 1 and net in owners
+    def _usable(self, net, key, ignore=()):
+        pin = (net, "pin")
+        return all(owner == net or owner == pin or owner in ignore for owner in self.node_block.get(key, ()))
 
     def _wide_node_ok(self, net, nid):
         li, ix, iy = self.unpack(nid)
@@ -449,55 +513,55 @@ class Router:
 
     # search
 
-    def _search(self, net, sources, targets, finish):
-        """A* from sources {node: start cost} to targets; finish {node: stub cost} is paid on arrival."""
-        done = {}
+    def _search(self, net, sources, targets, finish, penalty=None):
+        """A* from sources {node: start cost} to targets; finish {node: stub cost} is paid on arrival.
+
+        With penalty, nodes and edges held by routed wires of other nets are passed at that
+        extra cost instead of being blocked, and the returned path names the nets it crosses.
+        """
         wide = net in self.net_width and any(self._half_width(net, n) > self.width[n] // 2 for n in self.layers)
         tx = [self.xy(t)[0] for t in targets]
         ty = [self.xy(t)[1] for t in targets]
-        box = (min(tx), min(ty), max(tx), max(ty))
-        xs, ys, nx, ny = self.xs, self.ys, self.nx, self.ny
-        node_block, edge_block = self.node_block, self.edge_block
+        bx1, by1, bx2, by2 = min(tx), min(ty), max(tx), max(ty)
+        xs, ys, nx, ny, nl = self.xs, self.ys, self.nx, self.ny, self.nl
+        node_block, edge_block, via_block = self.node_block, self.edge_block, self.via_block
         wrong = self.wrong_way
         via_cost = self.via_cost
+        horizontal = [self.horizontal[n] for n in self.layers]
+        valid = self.valid
+        next_track = self.next_track
+        per_layer = nx * ny
+        soft = self._soft_owners(net) if penalty else None
 
-        def heuristic(nid):
-            ix = nid % nx
-            iy = (nid // nx) % ny
-            x, y = xs[ix], ys[iy]
-            dx = box[0] - x if x < box[0] else (x - box[2] if x > box[2] else 0)
-            dy = box[1] - y if y < box[1] else (y - box[3] if y > box[3] else 0)
-            return dx + dy
+        pin = (net, "pin")
 
-        def free_node(nid):
-            owners = node_block.get(nid)
-            if owners and (len(owners) > 1 or net not in owners):
-                return False
-            return not wide or self._wide_node_ok(net, nid)
-
-        def free_edge(key, a, b):
-            owners = edge_block.get(key)
-            if owners and (len(owners) > 1 or net not in owners):
-                return False
-            return not wide or self._wide_edge_ok(net, a, b)
+        def blocked(owners):
+            if not owners:
+                return 0
+            extra = 0
+            for owner in owners:
+                if owner == net or owner == pin:
+                    continue
+                if soft is None or owner not in soft:
+                    return None
+                extra = penalty
+            return extra
 
         counter = itertools.count()
         best = {}
         parent = {}
         heap = []
+        done = {}
+        via_ok = {}
+        push = heapq.heappush
+        pop = heapq.heappop
         for nid, start in sources.items():
             best[nid] = start
             parent[nid] = None
-            heapq.heappush(heap, (start + heuristic(nid), next(counter), start, nid))
-        via_ok = {}
-        layers = self.layers
-        horizontal = [self.horizontal[n] for n in layers]
-        valid = self.valid
-        next_track = self.next_track
-        per_layer = nx * ny
+            push(heap, (start, next(counter), start, nid))
 
         while heap:
-            _, _, cost, nid = heapq.heappop(heap)
+            _, _, cost, nid = pop(heap)
             if nid < 0:
                 nid = -1 - nid
                 path = []
@@ -505,72 +569,86 @@ class Router:
                     path.append(nid)
                     nid = parent[nid]
                 return path[::-1]
-            if cost > best.get(nid, cost):
+            if cost > best[nid]:
                 continue
             if nid in targets:
                 final = cost + finish[nid]
                 if final < done.get(nid, final + 1):
                     done[nid] = final
-                    heapq.heappush(heap, (final, next(counter), final, -1 - nid))
-            li = nid // per_layer
-            rest = nid - li * per_layer
+                    push(heap, (final, next(counter), final, -1 - nid))
+            li, rest = divmod(nid, per_layer)
             iy, ix = divmod(rest, nx)
-            moves = []
-            h = horizontal[li]
-            # along x
-            if h:
-                steps = ((ix + 1, 0, nid + 1, (nid, 0)), (ix - 1, 0, nid - 1, (nid - 1, 0)))
-                for jx, _, other, key in steps:
-                    if 0 <= jx < nx:
-                        moves.append((other, abs(xs[jx] - xs[ix]), key))
-                up, down = next_track[li]
-                for jy in (up[iy], down[iy]):
-                    if jy >= 0:
-                        other = nid + (jy - iy) * nx
-                        key = (nid, 1) if jy > iy else (other, 1)
-                        moves.append((other, wrong * abs(ys[jy] - ys[iy]), key))
+            x, y = xs[ix], ys[iy]
+            up, down = next_track[li]
+            if horizontal[li]:
+                moves = []
+                if ix + 1 < nx:
+                    moves.append((nid + 1, xs[ix + 1] - x, (nid, 0)))
+                if ix > 0:
+                    moves.append((nid - 1, x - xs[ix - 1], (nid - 1, 0)))
+                jy = up[iy]
+                if jy >= 0:
+                    moves.append((nid + (jy - iy) * nx, wrong * (ys[jy] - y), (nid, 1)))
+                jy = down[iy]
+                if jy >= 0:
+                    other = nid + (jy - iy) * nx
+                    moves.append((other, wrong * (y - ys[jy]), (other, 1)))
             else:
-                for jy in (iy + 1, iy - 1):
-                    if 0 <= jy < ny:
-                        other = nid + (jy - iy) * nx
-                        key = (nid, 1) if jy > iy else (other, 1)
-                        moves.append((other, abs(ys[jy] - ys[iy]), key))
-                up, down = next_track[li]
-                for jx in (up[ix], down[ix]):
-                    if jx >= 0:
-                        other = nid + (jx - ix)
-                        key = (nid, 0) if jx > ix else (other, 0)
-                        moves.append((other, wrong * abs(xs[jx] - xs[ix]), key))
+                moves = []
+                if iy + 1 < ny:
+                    moves.append((nid + nx, ys[iy + 1] - y, (nid, 1)))
+                if iy > 0:
+                    moves.append((nid - nx, y - ys[iy - 1], (nid - nx, 1)))
+                jx = up[ix]
+                if jx >= 0:
+                    moves.append((nid + jx - ix, wrong * (xs[jx] - x), (nid, 0)))
+                jx = down[ix]
+                if jx >= 0:
+                    other = nid + jx - ix
+                    moves.append((other, wrong * (x - xs[jx]), (other, 0)))
+            for lj in (li - 1, li + 1):
+                if 0 <= lj < nl and (valid[lj][iy] if horizontal[lj] else valid[lj][ix]):
+                    vi = li if lj > li else lj
+                    moves.append((nid + (lj - li) * per_layer, via_cost, ("via", vi)))
             for other, step, key in moves:
                 new = cost + step
                 if new >= best.get(other, new + 1):
                     continue
-                if not free_edge(key, nid, other) or not free_node(other):
+                if key[0] == "via":
+                    vi = key[1]
+                    if wide:
+                        vkey = (vi, ix, iy)
+                        if vkey not in via_ok:
+                            via_ok[vkey] = self._via_legal(net, vi, x, y)
+                        if not via_ok[vkey]:
+                            continue
+                    else:
+                        extra = blocked(via_block.get((vi * ny + iy) * nx + ix))
+                        if extra is None:
+                            continue
+                        new += extra
+                else:
+                    extra = blocked(edge_block.get(key))
+                    if extra is None:
+                        continue
+                    new += extra
+                    if wide and not self._wide_edge_ok(net, nid, other):
+                        continue
+                extra = blocked(node_block.get(other))
+                if extra is None:
                     continue
-                best[other] = new
-                parent[other] = nid
-                heapq.heappush(heap, (new + heuristic(other), next(counter), new, other))
-            # vias
-            for lj in (li - 1, li + 1):
-                if lj < 0 or lj >= self.nl:
+                new += extra
+                if wide and not self._wide_node_ok(net, other):
                     continue
-                if not (valid[lj][iy] if horizontal[lj] else valid[lj][ix]):
-                    continue
-                other = nid + (lj - li) * per_layer
-                new = cost + via_cost
                 if new >= best.get(other, new + 1):
                     continue
-                if not free_node(other):
-                    continue
-                vi = min(li, lj)
-                key = (vi, ix, iy)
-                if key not in via_ok:
-                    via_ok[key] = self._via_legal(net, vi, xs[ix], ys[iy])
-                if not via_ok[key]:
-                    continue
                 best[other] = new
                 parent[other] = nid
-                heapq.heappush(heap, (new + heuristic(other), next(counter), new, other))
+                ox = xs[other % nx]
+                oy = ys[(other // nx) % ny]
+                h = (bx1 - ox if ox < bx1 else (ox - bx2 if ox > bx2 else 0)) + (
+                    by1 - oy if oy < by1 else (oy - by2 if oy > by2 else 0))
+                push(heap, (new + h, next(counter), new, other))
         return None
 
     # commit
@@ -673,59 +751,100 @@ class Router:
             sids.append(self._add_shape(name, box, net, "via"))
         return sids
 
-    def _route_net(self, net):
+    def _soft_owners(self, net):
+        owners = set()
+        for other in self.routed:
+            if other != net:
+                owners.add(other)
+                owners.add((other, "cut"))
+        return owners
+
+    def _route_net(self, net, penalty=None):
+        """Routes net and commits it; with penalty, only finds the routed nets in its way."""
+        soft = self._soft_owners(net) if penalty else set()
+        ignore = {owner for owner in soft if isinstance(owner, str)}
+        victims = set()
         pins = self.pins.get(net, [])
         accesses = []
         for layer, box, _ in pins:
-            found = self._access(net, layer, box)
+            found = self._access(net, layer, box, ignore)
             if not found:
                 return False, f"pin {layer} {self._um(box)} has no legal access"
             accesses.append(found)
         tree = set(accesses[0])
         access = dict(accesses[0])
-        connected = [0]
         remaining = list(range(1, len(pins)))
         sids = []
+        drawn = set()
         banned = set()
+
+        def undo():
+            for sid in sids:
+                self._remove_shape(sid)
+            self.tree.pop(net, None)
+
         while remaining:
             targets = {}
             for k in remaining:
                 for nid, info in accesses[k].items():
                     if nid not in banned:
                         targets.setdefault(nid, (k, info))
-            drawn = self.tree.get(net, set())
             sources = {nid: (0 if nid in drawn or nid not in access else self._stub_cost(net, nid, *access[nid]))
                        for nid in sorted(tree) if nid not in banned}
             finish = {nid: self._stub_cost(net, nid, *info[1]) for nid, info in targets.items()}
-            path = self._search(net, sources, targets, finish) if targets and sources else None
+            path = self._search(net, sources, targets, finish, penalty) if targets and sources else None
             if path is None:
-                for sid in sids:
-                    self._remove_shape(sid)
-                self.tree.pop(net, None)
+                undo()
                 return False, f"no path to pin {pins[remaining[0]][0]} {self._um(pins[remaining[0]][1])}"
             k, info = targets[path[-1]]
             ends = {}
-            if path[0] in access and path[0] not in self.tree.get(net, set()):
+            if path[0] in access and path[0] not in drawn:
                 ends[path[0]] = access[path[0]]
             ends[path[-1]] = info
-            committed = self._commit(net, path, ends)
-            if committed is None:
-                banned.add(path[-1])
-                if len(banned) > 200:
-                    for sid in sids:
-                        self._remove_shape(sid)
-                    self.tree.pop(net, None)
-                    return False, "no legal minimum-area padding"
-                continue
-            sids += committed
-            self.tree.setdefault(net, set()).update(path)
+            if penalty:
+                victims |= self._crossed(net, path, ends, soft)
+            else:
+                committed = self._commit(net, path, ends)
+                if committed is None:
+                    banned.add(path[-1])
+                    if len(banned) > 200:
+                        undo()
+                        return False, "no legal minimum-area padding"
+                    continue
+                sids += committed
+                self.tree.setdefault(net, set()).update(path)
+            drawn.update(path)
             tree.update(path)
             tree.update(accesses[k])
             access.update(accesses[k])
             remaining.remove(k)
-            connected.append(k)
+        if penalty:
+            return True, victims
         self.routed[net] = sids
         return True, ""
+
+    def _crossed(self, net, path, ends, soft):
+        found = set()
+
+        def take(owners):
+            for owner in owners or ():
+                if owner in soft:
+                    found.add(owner if isinstance(owner, str) else owner[0])
+
+        for a, b in zip(path, path[1:]):
+            la, ia, ja = self.unpack(a)
+            lb = self.unpack(b)[0]
+            take(self.node_block.get(b))
+            if la != lb:
+                take(self.via_block.get((min(la, lb) * self.ny + ja) * self.nx + ia))
+            else:
+                take(self.edge_block.get((min(a, b), 0 if self.unpack(b)[2] == ja else 1)))
+        take(self.node_block.get(path[0]))
+        ignore = {owner for owner in soft if isinstance(owner, str)}
+        for nid, (layer, box) in ends.items():
+            self._conflict(layer, self._stub(net, nid, layer, box), net, self._spacing(net, layer),
+                           ignore=ignore, found=found)
+        return found
 
     def _unroute(self, net):
         for sid in self.routed.pop(net, []):
@@ -737,30 +856,26 @@ class Router:
         return tuple(round(v * self.dbu, 4) for v in box)
 
     def route(self, order=None):
-        """Routes every net with two or more pins; order lists nets to route first."""
+        """Routes every net with two or more pins; order lists nets to route first.
+
+        A net that finds no path rips up the routed nets in its way and they are routed again
+        after it; when that does not settle, the whole set is retried with the failed nets first.
+        """
         nets = [net for net, pins in self.pins.items() if len(pins) >= 2]
         if order:
             unknown = [net for net in order if net not in self.pins]
             if unknown:
                 raise RouteError(unknown, "not declared")
             nets = [net for net in order if net in nets] + [net for net in nets if net not in order]
-        for net in list(self.routed):
-            self._unroute(net)
-        failures = {}
-        attempt = 0
         current = list(nets)
+        attempt = 0
         while True:
             attempt += 1
-            failures = {}
-            for net in current:
-                ok, why = self._route_net(net)
-                if not ok:
-                    failures[net] = why
+            for net in list(self.routed):
+                self._unroute(net)
+            failures = self._rip_and_route(current)
             if not failures or attempt > self.retries:
                 break
-            # net ordering retry: failed nets first
-            for net in current:
-                self._unroute(net)
             failed = [net for net in current if net in failures]
             current = failed + [net for net in current if net not in failures]
         if failures:
@@ -768,6 +883,32 @@ class Router:
             raise RouteError(list(failures), detail)
         self.result = self._collect(current, attempt)
         return self.result
+
+    def _rip_and_route(self, nets):
+        rank = {net: i for i, net in enumerate(nets)}
+        queue = list(nets)
+        ripped = {}
+        failures = {}
+        budget = 4 * len(nets) + 10
+        while queue:
+            net = queue.pop(0)
+            failures.pop(net, None)
+            ok, why = self._route_net(net)
+            if ok:
+                continue
+            budget -= 1
+            found, victims = self._route_net(net, penalty=self.rip_penalty) if budget > 0 else (False, None)
+            if not found or not victims or any(ripped.get(v, 0) >= self.rip_limit for v in victims):
+                failures[net] = why
+                continue
+            for victim in sorted(victims, key=rank.get):
+                self._unroute(victim)
+                ripped[victim] = ripped.get(victim, 0) + 1
+            ok, why = self._route_net(net)
+            if not ok:
+                failures[net] = why
+            queue += [v for v in sorted(victims, key=rank.get) if v not in queue]
+        return failures
 
     def _collect(self, order, attempts):
         nets = {}
