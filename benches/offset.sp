@@ -1,22 +1,141 @@
-* probe deck
-xdut clk vref vfb up upb tr0 tr1 tr2 tr3 tr4 vdd vss cmp
-vdd vdd 0 {vdd}
+* comparator threshold and production trim
+.option noinit
+.param vdd=1.8
+.param code=0 vs={vdd}
+.param mag={abs(code)}
+
+xdut clk vref vfb up upb tr0 tr1 tr2 tr3 tr4 vsup vss cmp
+vsup vsup 0 {vs}
 vss vss 0 0
 vref vref 0 0.8
-vfb vfb 0 0.801
-vclk clk 0 pulse(0 {vdd} 20n 0.1n 0.1n 50n 100n)
-v0 tr0 0 0
-v1 tr1 0 0
-v2 tr2 0 0
-v3 tr3 0 0
-v4 tr4 0 0
+vfb vfb 0 0.8
+vclk clk 0 pulse(0 {vs} 0.5n 0.1n 0.1n 20n 40n)
+btemp tk 0 v=temper
+
+* sign and magnitude of the trim code
+v0 tr0 0 {vs*(mag - 2*floor(mag/2))}
+v1 tr1 0 {vs*(floor(mag/2) - 2*floor(mag/4))}
+v2 tr2 0 {vs*(floor(mag/4) - 2*floor(mag/8))}
+v3 tr3 0 {vs*floor(mag/8)}
+v4 tr4 0 {vs*(code < 0)}
+
 .control
-tran 0.1n 100n
-meas tran iavg avg i(vdd) from=0 to=100n
-let raw_mv = -iavg*1e6
-echo "raw_mv = $&iq_ua"
-echo "residual_mv = 1"
-echo "kickback_mv = 0.1"
-showmod
+* search range
+let full = 4096
+let unit = 0.1/full
+
+* corner conditions
+let tcorner = 0
+let vcorner = 0
+op
+let tcorner = v(tk)
+let vcorner = v(vsup)
+echo "corner $&tcorner $&vcorner" > offset.dat
+echo "range 0.1 $&full" >> offset.dat
+destroy all
+
+* nominal conditions
+let tnow = 27
+alterparam vs=1.8
+
+* trim plan
+let fs = 15
+let c = 0
+let best = 0
+let bestabs = 1e9
+let step = 0
+while step < 8
+
+  * code of this step
+  let code = 0
+  if step = 1
+    let code = fs
+  end
+  if step >= 2
+    if step <= 4
+      let code = c + step - 3
+    end
+  end
+  if step = 7
+    let code = best
+  end
+  if code > 15
+    let code = 15
+  end
+  if code < -15
+    let code = -15
+  end
+
+  * corner conditions
+  if step = 6
+    let tnow = tcorner
+    alterparam vs=$&vcorner
+  end
+  alterparam code=$&code
+  reset
+  option temp=$&tnow
+
+  * threshold search
+  let lo = -full
+  let hi = full
+  let undecided = 0
+  let t = 0
+  let s = 0
+  repeat 13
+    let mid = floor((lo + hi)/2)
+    let vv = 0.8 + mid*unit
+    alter vfb dc=$&vv
+    tran 10p 5n 0 10p
+    let n = length(time)
+    let u = v(up)[n-1] - v(upb)[n-1]
+    let t = v(tk)[0]
+    let s = v(vsup)[0]
+    if abs(u) < 0.5*s
+      let undecided = undecided + 1
+    end
+    if u > 0
+      let lo = mid
+    else
+      let hi = mid
+    end
+    destroy all
+  end
+  echo "search $&step $&code $&t $&s $&lo $&hi $&undecided" >> offset.dat
+  let th = (lo + hi)/2
+
+  * trim code
+  if step = 0
+    let th0 = th
+    if th0 < 0
+      let fs = -15
+    end
+  end
+  if step = 1
+    let gain = (th0 - th)/fs
+    if gain > 0
+      let c = floor(abs(th0)/gain + 0.5)
+      if c > 15
+        let c = 15
+      end
+      if th0 < 0
+        let c = -c
+      end
+    end
+    echo "code $&c" >> offset.dat
+  end
+  if step >= 2
+    if step <= 4
+      if abs(th) < bestabs
+        let best = code
+        let bestabs = abs(th)
+      end
+    end
+  end
+  if step = 4
+    echo "best $&best" >> offset.dat
+  end
+
+  let step = step + 1
+end
 .endc
 .end
