@@ -387,7 +387,9 @@ def heal(region, tech, layer):
                           -(-bbox.right // grid) * grid, -(-bbox.top // grid) * grid)
             region.insert(bbox)
         region.merge()
-    return region
+    hole = tech.rule(f"m{layer[-1]}.7") / tech.dbu ** 2
+    small = region.holes().with_area(0, int(hole), False)
+    return (region + small).merged() if not small.is_empty() else region
 
 
 def label_ports(layout, cell, tech, pins):
