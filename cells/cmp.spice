@@ -13,13 +13,6 @@ xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends
 
-.subckt cmp_nand2 A B Y VDD VSS
-xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xn1 Y A mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xn2 mid B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-.ends
-
 .subckt cmp CLK VREF VFB UP UPB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
 * tail
 xtail tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
@@ -50,16 +43,30 @@ xib outb setb VDD VSS cmp_inv
 xsa setb UPB UP VDD VSS cmp_nor2
 xsb seta UP UPB VDD VSS cmp_nor2
 
-* trim: a MOS capacitor on p or q is inverted while its line is low and slows that side
+* trim decode: every line ends in an inverter, so an idle line has the same driver on both sides
 xsign TRIM4 sgnb VDD VSS cmp_inv
-xda0 TRIM0 sgnb lna0 VDD VSS cmp_nand2
-xdb0 TRIM0 TRIM4 lnb0 VDD VSS cmp_nand2
-xda1 TRIM1 sgnb lna1 VDD VSS cmp_nand2
-xdb1 TRIM1 TRIM4 lnb1 VDD VSS cmp_nand2
-xda2 TRIM2 sgnb lna2 VDD VSS cmp_nand2
-xdb2 TRIM2 TRIM4 lnb2 VDD VSS cmp_nand2
-xda3 TRIM3 sgnb lna3 VDD VSS cmp_nand2
-xdb3 TRIM3 TRIM4 lnb3 VDD VSS cmp_nand2
+xtb0 TRIM0 trimb0 VDD VSS cmp_inv
+xtb1 TRIM1 trimb1 VDD VSS cmp_inv
+xtb2 TRIM2 trimb2 VDD VSS cmp_inv
+xtb3 TRIM3 trimb3 VDD VSS cmp_inv
+xea0 trimb0 TRIM4 ena0 VDD VSS cmp_nor2
+xeb0 trimb0 sgnb enb0 VDD VSS cmp_nor2
+xea1 trimb1 TRIM4 ena1 VDD VSS cmp_nor2
+xeb1 trimb1 sgnb enb1 VDD VSS cmp_nor2
+xea2 trimb2 TRIM4 ena2 VDD VSS cmp_nor2
+xeb2 trimb2 sgnb enb2 VDD VSS cmp_nor2
+xea3 trimb3 TRIM4 ena3 VDD VSS cmp_nor2
+xeb3 trimb3 sgnb enb3 VDD VSS cmp_nor2
+xla0 ena0 lna0 VDD VSS cmp_inv
+xlb0 enb0 lnb0 VDD VSS cmp_inv
+xla1 ena1 lna1 VDD VSS cmp_inv
+xlb1 enb1 lnb1 VDD VSS cmp_inv
+xla2 ena2 lna2 VDD VSS cmp_inv
+xlb2 enb2 lnb2 VDD VSS cmp_inv
+xla3 ena3 lna3 VDD VSS cmp_inv
+xlb3 enb3 lnb3 VDD VSS cmp_inv
+
+* trim capacitors: a MOS capacitor on p or q is inverted while its line is low and slows that side
 xca0 lna0 p lna0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xcb0 lnb0 q lnb0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xca1 lna1 p lna1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
