@@ -109,7 +109,7 @@ class Router:
     """
 
     def __init__(self, tech, bbox_um, layers=("met1", "met2", "met3", "met4"),
-                 wrong_way=3.0, via_cost=None, retries=3, rip_limit=3):
+                 wrong_way=3.0, via_cost=None, retries=3, rip_limit=6):
         self.tech = tech
         self.dbu = tech.dbu
         self.layers = tuple(layers)
@@ -146,12 +146,15 @@ class Router:
         self.edge_block = {}
         self.via_block = {}
         self.reach = {}
+        self.history = {}
+        self.contested = set()
         self.pins = {}
         self.net_width = {}
         self.net_shapes = {}
         self.tree = {}
         self.routed = {}
         self.result = None
+        self.fills = {}
 
     def _d(self, value):
         return int(round(value / self.dbu))
@@ -531,6 +534,7 @@ class Router:
         valid = self.valid
         next_track = self.next_track
         per_layer = nx * ny
+        history = self.history
         soft = self._soft_owners(net) if penalty else None
 
         pin = (net, "pin")
@@ -637,7 +641,7 @@ class Router:
                 extra = blocked(node_block.get(other))
                 if extra is None:
                     continue
-                new += extra
+                new += extra + history.get(other, 0)
                 if wide and not self._wide_node_ok(net, other):
                     continue
                 if new >= best.get(other, new + 1):
@@ -826,20 +830,21 @@ class Router:
     def _crossed(self, net, path, ends, soft):
         found = set()
 
-        def take(owners):
+        def take(owners, nid):
             for owner in owners or ():
                 if owner in soft:
                     found.add(owner if isinstance(owner, str) else owner[0])
+                    self.contested.add(nid)
 
         for a, b in zip(path, path[1:]):
             la, ia, ja = self.unpack(a)
             lb = self.unpack(b)[0]
-            take(self.node_block.get(b))
+            take(self.node_block.get(b), b)
             if la != lb:
-                take(self.via_block.get((min(la, lb) * self.ny + ja) * self.nx + ia))
+                take(self.via_block.get((min(la, lb) * self.ny + ja) * self.nx + ia), b)
             else:
-                take(self.edge_block.get((min(a, b), 0 if self.unpack(b)[2] == ja else 1)))
-        take(self.node_block.get(path[0]))
+                take(self.edge_block.get((min(a, b), 0 if self.unpack(b)[2] == ja else 1)), b)
+        take(self.node_block.get(path[0]), path[0])
         ignore = {owner for owner in soft if isinstance(owner, str)}
         for nid, (layer, box) in ends.items():
             self._conflict(layer, self._stub(net, nid, layer, box), net, self._spacing(net, layer),
@@ -873,6 +878,7 @@ class Router:
             attempt += 1
             for net in list(self.routed):
                 self._unroute(net)
+            self.history.clear()
             failures = self._rip_and_route(current)
             if not failures or attempt > self.retries:
                 break
@@ -899,8 +905,13 @@ class Router:
             budget -= 1
             found, victims = self._route_net(net, penalty=self.rip_penalty) if budget > 0 else (False, None)
             if not found or not victims or any(ripped.get(v, 0) >= self.rip_limit for v in victims):
+                self.contested.clear()
                 failures[net] = why
                 continue
+            # contested nodes cost more from now on, so that two nets do not keep swapping
+            for nid in self.contested:
+                self.history[nid] = self.history.get(nid, 0) + self.via_cost
+            self.contested.clear()
             for victim in sorted(victims, key=rank.get):
                 self._unroute(victim)
                 ripped[victim] = ripped.get(victim, 0) + 1
@@ -912,6 +923,7 @@ class Router:
 
     def _collect(self, order, attempts):
         nets = {}
+        self.fills = {}
         for net in order:
             route = NetRoute(net)
             for sid in self.routed.get(net, []):
@@ -922,13 +934,15 @@ class Router:
                     route.wires.append((shape.layer, self._um(shape.box)))
                     b = shape.box
                     route.length += max(b[2] - b[0], b[3] - b[1]) * self.dbu
+            for layer in self.layers:
+                fills = self._fills(net, layer)
+                self.fills[(net, layer)] = fills
+                route.wires += [(layer, self._um(box)) for box in fills]
             nets[net] = route
         return Result(nets, attempts, order)
 
-    # drawing
-
-    def net_region(self, net, layer):
-        """Drawn shapes of net on layer, merged, with same-net gaps below spacing filled."""
+    def _fills(self, net, layer):
+        """Boxes that close same-net gaps and necks below the layer rules, where other nets allow."""
         own = db.Region()
         pins = db.Region()
         for sid in self.routed.get(net, []):
@@ -936,29 +950,66 @@ class Router:
             if shape.layer == layer:
                 own.insert(db.Box(*shape.box))
         if own.is_empty():
-            return own
+            return []
         for sid in self.net_shapes.get(net, []):
             shape = self.shapes[sid]
-            if shape.layer == layer and shape.kind != "wire" and shape.kind != "via":
+            if shape.layer == layer and shape.kind not in ("wire", "via"):
                 pins.insert(db.Box(*shape.box))
-        if layer in self.layers:
-            spacing = self._spacing(net, layer)
-            width = self.width[layer]
-            for _ in range(4):
-                merged = (own + pins).merged()
-                gaps = merged.space_check(spacing)
-                if gaps.is_empty():
-                    break
-                for pair in gaps.each():
-                    box = pair.bbox()
-                    if box.width() < width:
-                        box = box.enlarged(db.Vector((width - box.width() + 1) // 2, 0))
-                    if box.height() < width:
-                        box = box.enlarged(db.Vector(0, (width - box.height() + 1) // 2))
-                    g = self.grid
-                    box = db.Box(g * (box.left // g), g * (box.bottom // g), -g * (-box.right // g), -g * (-box.top // g))
-                    own.insert(box)
-        return own.merged()
+        spacing = self._spacing(net, layer)
+        width = self.width[layer]
+        g = self.grid
+        fills = []
+        for _ in range(4):
+            merged = (own + pins).merged()
+            pairs = [(pair, False) for pair in merged.space_check(spacing).each()]
+            pairs += [(pair, True) for pair in merged.width_check(width).each()]
+            added = False
+            for pair, neck in pairs:
+                box = self._gap_box(pair)
+                if neck and box.width() < width:
+                    box = box.enlarged(db.Vector((width - box.width() + 1) // 2, 0))
+                if neck and box.height() < width:
+                    box = box.enlarged(db.Vector(0, (width - box.height() + 1) // 2))
+                if box.width() == 0 or box.height() == 0:
+                    continue
+                box = (g * (box.left // g), g * (box.bottom // g), -g * (-box.right // g), -g * (-box.top // g))
+                if not own.interacting(db.Region(db.Box(*box).enlarged(1, 1))).is_empty() and \
+                        not self._conflict(layer, box, net, spacing) and box not in fills:
+                    own.insert(db.Box(*box))
+                    fills.append(box)
+                    added = True
+            if not added:
+                break
+        return fills
+
+    @staticmethod
+    def _gap_box(pair):
+        first, second = pair.first, pair.second
+        box = pair.bbox()
+        if first.dx() == 0 and second.dx() == 0:
+            low = max(min(first.y1, first.y2), min(second.y1, second.y2))
+            high = min(max(first.y1, first.y2), max(second.y1, second.y2))
+            if low < high:
+                return db.Box(box.left, low, box.right, high)
+        if first.dy() == 0 and second.dy() == 0:
+            low = max(min(first.x1, first.x2), min(second.x1, second.x2))
+            high = min(max(first.x1, first.x2), max(second.x1, second.x2))
+            if low < high:
+                return db.Box(low, box.bottom, high, box.top)
+        return box
+
+    # drawing
+
+    def net_region(self, net, layer):
+        """Drawn shapes of net on layer, merged, with same-net gaps below spacing filled."""
+        region = db.Region()
+        for sid in self.routed.get(net, []):
+            shape = self.shapes[sid]
+            if shape.layer == layer:
+                region.insert(db.Box(*shape.box))
+        for box in self.fills.get((net, layer), ()):
+            region.insert(db.Box(*box))
+        return region.merged()
 
     def draw(self, layout, cell):
         """Draws wires, via cuts and pads of every routed net into cell."""
@@ -968,16 +1019,8 @@ class Router:
         transform = db.ICplxTrans(scale)
         for net in self.result.order:
             for layer in self.layers + tuple(self.cut_layers):
-                region = self.net_region(net, layer) if layer in self.layers else self._cut_region(net, layer)
+                region = self.net_region(net, layer)
                 if region.is_empty():
                     continue
                 index = layout.layer(*self.tech.layer(layer))
                 cell.shapes(index).insert(region.transformed(transform))
-
-    def _cut_region(self, net, layer):
-        region = db.Region()
-        for sid in self.routed.get(net, []):
-            shape = self.shapes[sid]
-            if shape.layer == layer:
-                region.insert(db.Box(*shape.box))
-        return region.merged()

@@ -131,17 +131,9 @@ def route_case(tech, case):
     return router
 
 
-def test_routed_cell_is_drc_clean(tech, tmp_path):
+def run_drc(tech, layout, tmp_path):
     klayout = shutil.which("klayout")
     assert klayout, "klayout is needed for the DRC check"
-    case = json.loads((CASES / "router_drc.json").read_text())
-    router = route_case(tech, case)
-    assert set(router.result.nets) == {net for net, _, _ in case["pins"]}
-    wide = router.net_region("vdd", "met1")
-    assert wide.is_empty() or min(p.bbox().height() for p in wide.each()) >= 500
-
-    layout, top = build(tech, router, [(l, b) for _, l, b in case["pins"]], case["obstacles"])
-    check_connectivity(tech, layout, top, case["pins"])
     gds = tmp_path / "route_test.gds"
     report = tmp_path / "route_test.xml"
     layout.write(str(gds))
@@ -153,5 +145,35 @@ def test_routed_cell_is_drc_clean(tech, tmp_path):
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     database = rdb.ReportDatabase("")
     database.load(str(report))
-    violations = {cat.name(): cat.num_items() for cat in database.each_category() if cat.num_items()}
-    assert violations == {}
+    return {cat.name(): cat.num_items() for cat in database.each_category() if cat.num_items()}
+
+
+def test_routed_cell_is_drc_clean(tech, tmp_path):
+    case = json.loads((CASES / "router_drc.json").read_text())
+    router = route_case(tech, case)
+    assert set(router.result.nets) == {net for net, _, _ in case["pins"]}
+    wide = router.net_region("vdd", "met1")
+    assert wide.is_empty() or min(p.bbox().height() for p in wide.each()) >= 500
+
+    layout, top = build(tech, router, [(l, b) for _, l, b in case["pins"]], case["obstacles"])
+    check_connectivity(tech, layout, top, case["pins"])
+    assert run_drc(tech, layout, tmp_path) == {}
+
+
+def test_congestion_needs_rip_up(tech, tmp_path):
+    case = json.loads((CASES / "router_congested.json").read_text())
+
+    def router(**options):
+        r = Router(tech, case["bbox"], layers=case["layers"], **options)
+        for net, layer, box in case["pins"]:
+            r.add_pin(net, layer, box)
+        return r
+
+    with pytest.raises(RouteError):
+        router(retries=0, rip_limit=0).route()
+    routed = router()
+    result = routed.route()
+    assert len(result.nets) == len({net for net, _, _ in case["pins"]})
+    layout, top = build(tech, routed, [(l, b) for _, l, b in case["pins"]])
+    check_connectivity(tech, layout, top, case["pins"])
+    assert run_drc(tech, layout, tmp_path) == {}
