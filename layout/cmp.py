@@ -284,39 +284,62 @@ def build(tech=None, schematic=SCHEMATIC):
         x += width + column
     pmos_top = pmos_y + pmos_w / 2 + device_top(rules, pmos_w, "p")
 
-    # decode gates and SR latch in a row each side
+    # decode gates and SR latch, two tiers each side
     edge = max(caps_half, x) + column
     left, right = logic_sides(devices, lambda gate: len(gate_columns(devices, [gate])[0][1]))
 
-    def logic(gates, start, direction):
+    def columns(gate):
+        return [max(placer.width(unit) for unit in pair if unit) + column for pair in gate_columns(devices, [gate])[0][1]]
+
+    def split(gates):
+        total = sum(sum(columns(gate)) for gate in gates)
+        near, used = [], 0
+        for gate in gates:
+            if edge + used + sum(columns(gate)) > (edge + total) / 2:
+                break
+            near.append(gate)
+            used += sum(columns(gate))
+        return near, gates[len(near):]
+
+    def logic(gates, start, direction, p_y, n_y):
         cursor = start
         for gate, pairs in gate_columns(devices, gates):
             for p, n in pairs:
                 width = max(placer.width(unit) for unit in (p, n) if unit)
                 center = snap(cursor + direction * width / 2)
                 if p:
-                    placer.place(p, center, pmos_y)
+                    placer.place(p, center, p_y)
                 if n:
-                    placer.place(n, center, small_y)
+                    placer.place(n, center, n_y)
                 cursor += direction * (width + column)
         return cursor
 
-    right_end = logic(right, edge, 1)
-    left_end = logic(left, -edge, -1)
+    top_tap_y = pmos_top + channel / 2 + tap_half
+    # The router joins a pin to a same-net pin whose access tracks it shares without drawing the second stub,
+    # so source stubs that face a tap of their own net are kept four met1 tracks clear of it.
+    clear = 4 * tech.metal("met1").pitch + tech.metal("met1").width
+    upper_pmos_y = top_tap_y + tap_half + max(clear, channel / 2 + rules.endcap) + pmos_w / 2
+    well_top = upper_pmos_y + device_top(rules, pmos_w, "p")
+    upper_tap_y = well_top + rules.nwell_ptap + tap_half
+    upper_nmos_y = upper_tap_y + tap_half + max(clear, channel / 2 + rules.endcap) + nmos_w / 2
+    (left_near, left_far), (right_near, right_far) = split(left), split(right)
+    ends = [logic(right_near, edge, 1, pmos_y, small_y), logic(right_far, column / 2, 1, upper_pmos_y, upper_nmos_y),
+            logic(left_near, -edge, -1, pmos_y, small_y), logic(left_far, -column / 2, -1, upper_pmos_y, upper_nmos_y)]
 
     # taps and well
-    x1, x2 = snap(left_end - column, up=False), snap(right_end + column)
+    x1, x2 = snap(min(ends) - column, up=False), snap(max(ends) + column)
     placer.tap("p", x1, 0, x2, "VSS")
     placer.tap("p", x1, mid_tap_y, x2, "VSS")
-    top_tap_y = pmos_top + channel / 2 + tap_half
     placer.tap("n", x1, top_tap_y, x2, "VDD")
+    placer.tap("p", x1, upper_tap_y, x2, "VSS")
     well_bottom = mid_tap_y + tap_half + rules.nwell_ptap
-    well = box(x1 - rules.nwell_ntap, well_bottom, x2 + rules.nwell_ntap, top_tap_y + tap_half + rules.nwell_ntap)
+    well = box(x1 - rules.nwell_ntap, well_bottom, x2 + rules.nwell_ntap, well_top)
     cell.shapes(layout.layer(*tech.layer("nwell"))).insert(well)
     close_implants(layout, cell, tech, rules)
+    top = upper_nmos_y + device_top(rules, nmos_w)
 
     # routing
-    outline = box(x1 - 2 * column, -channel, x2 + 2 * column, well.top + channel)
+    outline = box(x1 - 2 * column, -channel, x2 + 2 * column, top + channel)
     route(layout, cell, tech, placer.pins, outline)
     label_ports(layout, cell, tech, placer.pins)
     return layout, placer
