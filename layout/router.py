@@ -131,6 +131,7 @@ class Router:
         self.via_cost = self._d(via_cost) if via_cost is not None else 4 * max(self._d(m.pitch) for m in self.metal.values())
         self.rip_penalty = 20 * self.via_cost
 
+        self.net_width = {}
         self._build_grid()
         self.pad_half = {}
         for vi in range(len(self.vias)):
@@ -149,7 +150,6 @@ class Router:
         self.history = {}
         self.contested = set()
         self.pins = {}
-        self.net_width = {}
         self.net_shapes = {}
         self.tree = {}
         self.routed = {}
@@ -419,18 +419,34 @@ class Router:
             return self._d(metal.wide_spacing)
         return self.spacing[layer]
 
-    def _via_shapes(self, vi, x, y):
+    def _via_shapes(self, vi, x, y, net=None):
+        """Cuts and landing pads of a via at (x, y); a wide net gets as many cuts as its width holds."""
         via = self.vias[vi]
-        half = self._d(via.cut) // 2
-        cut = (x - half, y - half, x + half, y + half)
+        size = self._d(via.cut)
+        half = size // 2
+        count = 1
+        if net in self.net_width and via.array_pitch:
+            width = min(2 * self._half_width(net, layer) for layer in (via.bottom, via.top))
+            enclosure = self._d(max(via.bottom_enclosure + via.top_enclosure))
+            pitch = self._d(via.array_pitch)
+            count = max(1, 1 + (width - 2 * enclosure - size) // pitch)
+        pitch = self._d(via.array_pitch) if count > 1 else 0
+        start = -(count - 1) * pitch // 2
+        start -= start % self.grid
+        cuts = []
+        for i in range(count):
+            for j in range(count):
+                cx, cy = x + start + i * pitch, y + start + j * pitch
+                cuts.append((cx - half, cy - half, cx + half, cy + half))
+        extent = (cuts[0][0], cuts[0][1], cuts[-1][2], cuts[-1][3])
         pads = []
         for layer, enclosure in ((via.bottom, via.bottom_enclosure), (via.top, via.top_enclosure)):
             small, large = (self._d(e) for e in enclosure)
             if self.horizontal[layer]:
-                pads.append((layer, _grow(cut, large, small)))
+                pads.append((layer, _grow(extent, large, small)))
             else:
-                pads.append((layer, _grow(cut, small, large)))
-        return cut, pads
+                pads.append((layer, _grow(extent, small, large)))
+        return cuts, pads
 
     def _pad_box(self, net, layer, box):
         hw = self._half_width(net, layer) if net is not None else self.width[layer] // 2
@@ -438,10 +454,11 @@ class Router:
         return (min(box[0], cx - hw), min(box[1], cy - hw), max(box[2], cx + hw), max(box[3], cy + hw))
 
     def _via_legal(self, net, vi, x, y):
-        cut, pads = self._via_shapes(vi, x, y)
+        cuts, pads = self._via_shapes(vi, x, y, net)
         via = self.vias[vi]
-        if self._conflict(via.name, cut, net, self._d(via.spacing), same_net_too=True):
-            return False
+        for cut in cuts:
+            if self._conflict(via.name, cut, net, self._d(via.spacing), same_net_too=True):
+                return False
         for layer, pad in pads:
             pad = self._pad_box(net, layer, pad)
             if not self._inside(pad) or self._conflict(layer, pad, net, self._spacing(net, layer)):
@@ -475,12 +492,10 @@ class Router:
         reach_x = self.pitch_x * (1 if horizontal else 2)
         reach_y = self.pitch_y * (2 if horizontal else 1)
         found = {}
-        for iy, y in enumerate(self.ys):
-            if y < box[1] - reach_y or y > box[3] + reach_y:
-                continue
-            for ix, x in enumerate(self.xs):
-                if x < box[0] - reach_x or x > box[2] + reach_x:
-                    continue
+        columns = range(bisect.bisect_left(self.xs, box[0] - reach_x), bisect.bisect_right(self.xs, box[2] + reach_x))
+        rows = range(bisect.bisect_left(self.ys, box[1] - reach_y), bisect.bisect_right(self.ys, box[3] + reach_y))
+        for iy in rows:
+            for ix in columns:
                 if not self.node_valid(li, ix, iy):
                     continue
                 nid = self.node(li, ix, iy)
@@ -669,8 +684,8 @@ class Router:
             li, ix, iy = self.unpack(path[i])
             lj, jx, jy = self.unpack(path[i + 1])
             if li != lj:
-                cut, pads = self._via_shapes(min(li, lj), self.xs[ix], self.ys[iy])
-                vias.append((self.vias[min(li, lj)].name, cut))
+                cuts, pads = self._via_shapes(min(li, lj), self.xs[ix], self.ys[iy], net)
+                vias += [(self.vias[min(li, lj)].name, cut) for cut in cuts]
                 for layer, pad in pads:
                     wires.append((layer, self._pad_box(net, layer, pad)))
                 i += 1

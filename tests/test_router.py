@@ -177,3 +177,18 @@ def test_congestion_needs_rip_up(tech, tmp_path):
     layout, top = build(tech, routed, [(l, b) for _, l, b in case["pins"]])
     check_connectivity(tech, layout, top, case["pins"])
     assert run_drc(tech, layout, tmp_path) == {}
+
+
+def test_wide_net_gets_via_arrays(tech, tmp_path):
+    router = Router(tech, (0, 0, 12, 12))
+    pins = [("vin", "met1", (1, 1, 3, 3)), ("vin", "met4", (8, 8, 11, 11)),
+            ("sig", "met1", (1, 9, 1.5, 9.3)), ("sig", "met2", (9, 1, 9.3, 1.5))]
+    router.add_net("vin", width=1.0)
+    for net, layer, box in pins:
+        router.add_pin(net, layer, box)
+    result = router.route()
+    cuts = [layer for layer, _ in result.nets["vin"].vias]
+    assert cuts.count("via") >= 4 and cuts.count("via2") >= 4 and cuts.count("via3") >= 4
+    layout, top = build(tech, router, [(l, b) for _, l, b in pins])
+    check_connectivity(tech, layout, top, pins)
+    assert run_drc(tech, layout, tmp_path) == {}
