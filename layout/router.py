@@ -544,6 +544,7 @@ class Router:
         xs, ys, nx, ny, nl = self.xs, self.ys, self.nx, self.ny, self.nl
         node_block, edge_block, via_block = self.node_block, self.edge_block, self.via_block
         wrong = self.wrong_way
+        slack = max(0.0, wrong - 1.0)
         via_cost = self.via_cost
         horizontal = [self.horizontal[n] for n in self.layers]
         valid = self.valid
@@ -665,8 +666,11 @@ class Router:
                 parent[other] = nid
                 ox = xs[other % nx]
                 oy = ys[(other // nx) % ny]
-                h = (bx1 - ox if ox < bx1 else (ox - bx2 if ox > bx2 else 0)) + (
-                    by1 - oy if oy < by1 else (oy - by2 if oy > by2 else 0))
+                dx = bx1 - ox if ox < bx1 else (ox - bx2 if ox > bx2 else 0)
+                dy = by1 - oy if oy < by1 else (oy - by2 if oy > by2 else 0)
+                # the cross distance costs either wrong-way wire or at least one via
+                cross = dy if horizontal[other // per_layer] else dx
+                h = dx + dy + (min(via_cost, int(slack * cross)) if cross else 0)
                 push(heap, (new + h, next(counter), new, other))
         return None
 
