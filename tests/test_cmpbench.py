@@ -1,0 +1,410 @@
+import math
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from dldo_sizer import cmpbench
+from dldo_sizer.cmpbench import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+UNIT_MV = 0.1 / 4096 * 1e3
+
+
+def limit(figure):
+    specification = tomllib.loads((ROOT / "signoff" / "comparator.limits.toml").read_text())
+    return next(row["max"] for row in specification["spec"] if row["figure"] == figure)
+
+
+def offset_text(name="cmp_offset_tt_sample1.dat"):
+    return (CASES / name).read_text()
+
+
+def replace_line(text, old, new):
+    assert old in text.splitlines()
+    return "\n".join(new if line == old else line for line in text.splitlines()) + "\n"
+
+
+def offset(text, **corner):
+    return cmpbench.offset_figures(cmpbench.parse_offset(text), **corner)
+
+
+# trim code arithmetic
+
+@pytest.mark.parametrize("th0, th_full, expected", [
+    (10.0, -20.0, 5),
+    (-10.0, 20.0, -5),
+    (2.5, -12.5, 3),
+    (2.49, -12.51, 2),
+    (-2.5, 12.5, -3),
+    (40.0, 10.0, 15),
+    (-40.0, -10.0, -15),
+    (0.0, -30.0, 0),
+])
+def test_trim_code(th0, th_full, expected):
+    assert cmpbench.trim_code(th0, th_full) == expected
+
+
+def test_full_scale_follows_sign():
+    assert cmpbench.full_scale_code(3.0) == 15
+    assert cmpbench.full_scale_code(-3.0) == -15
+    assert cmpbench.full_scale_code(0.0) == 15
+
+
+def test_trim_wrong_way_fails():
+    with pytest.raises(BenchError, match="wrong way"):
+        cmpbench.trim_code(10.0, 20.0)
+    with pytest.raises(BenchError, match="wrong way"):
+        cmpbench.trim_code(-10.0, -10.0)
+
+
+def test_neighbours_clamp():
+    assert cmpbench.neighbour_codes(3) == [2, 3, 4]
+    assert cmpbench.neighbour_codes(15) == [14, 15, 15]
+    assert cmpbench.neighbour_codes(-15) == [-15, -15, -14]
+
+
+@pytest.mark.parametrize("tried", [
+    [(1, 0.5), (2, -0.3), (3, -1.1)],
+    [(3, -1.1), (2, -0.3), (1, 0.5)],
+    [(2, -0.3), (1, 0.31)],
+    [(1, 0.31), (2, -0.3)],
+])
+def test_best_code_picks_smallest_magnitude(tried):
+    assert cmpbench.best_code(tried) == 2
+
+
+def test_best_code_tie_keeps_first():
+    assert cmpbench.best_code([(4, 0.2), (5, -0.2)]) == 4
+
+
+# offset figures
+
+def test_offset_sample():
+    figures = offset(offset_text())
+    assert figures["raw_mv"] == pytest.approx(-83.5 * UNIT_MV)
+    assert figures["residual_mv"] == pytest.approx(12.5 * UNIT_MV)
+    assert figures["code"] == -1
+    assert figures["residual_nominal_mv"] == pytest.approx(12.5 * UNIT_MV)
+    assert figures["trim_step_mv"] == pytest.approx((1145.5 + 83.5) / 15 * UNIT_MV)
+    assert figures["alterparam_drift_mv"] == 0
+
+
+def test_raw_offset_keeps_sign():
+    text = replace_line(offset_text(), "search 6 0 27 1.8 -84 -83 0", "search 6 0 27 1.8 83 84 0")
+    assert offset(text)["raw_mv"] == pytest.approx(83.5 * UNIT_MV)
+
+
+@pytest.mark.parametrize("lo, hi, passes", [(81, 82, True), (82, 83, False), (-83, -82, False), (-82, -81, True)])
+def test_residual_at_the_limit(lo, hi, passes):
+    text = replace_line(offset_text(), "search 7 -1 27 1.8 12 13 0", f"search 7 -1 27 1.8 {lo} {hi} 0")
+    assert (offset(text)["residual_mv"] <= limit("offset.residual_mv")) is passes
+
+
+def test_deck_code_differs_fails():
+    text = replace_line(offset_text(), "code -1", "code -2")
+    with pytest.raises(BenchError, match="computed trim code -2"):
+        offset(text)
+
+
+def test_deck_best_differs_fails():
+    text = replace_line(offset_text(), "best -1", "best -2")
+    text = replace_line(text, "search 7 -1 27 1.8 12 13 0", "search 7 -2 27 1.8 12 13 0")
+    with pytest.raises(BenchError, match="kept trim code -2"):
+        offset(text)
+
+
+def test_better_neighbour_is_kept():
+    text = replace_line(offset_text(), "search 2 -2 27 1.8 106 107 0", "search 2 -2 27 1.8 -10 -9 0")
+    with pytest.raises(BenchError, match="kept trim code -1, the thresholds give -2"):
+        offset(text)
+
+
+@pytest.mark.parametrize("shift, passes", [(1, True), (2, False), (-2, False)])
+def test_mismatch_drift_across_alterparam(shift, passes):
+    text = replace_line(offset_text(), "search 5 0 27 1.8 -84 -83 0", f"search 5 0 27 1.8 {-84 + shift} {-83 + shift} 0")
+    if passes:
+        assert offset(text)["alterparam_drift_mv"] == pytest.approx(shift * UNIT_MV)
+    else:
+        with pytest.raises(BenchError, match="mismatch changed across alterparam"):
+            offset(text)
+
+
+def test_end_of_range_with_offset_outside_fails():
+    with pytest.raises(BenchError, match="beyond the trim range"):
+        offset(offset_text("cmp_offset_end_of_range.dat"))
+
+
+def test_end_of_range_with_offset_inside_passes():
+    assert offset(offset_text("cmp_offset_end_inside.dat"))["code"] == 15
+
+
+def test_end_of_range_negative_side():
+    text = offset_text("cmp_offset_end_of_range.dat")
+    mirrored = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[0] == "search":
+            code, lo, hi = int(words[2]), int(words[5]), int(words[6])
+            words[2], words[5], words[6] = str(-code), str(-hi), str(-lo)
+        elif words[0] in ("code", "best"):
+            words[1] = str(-int(words[1]))
+        mirrored.append(words)
+    mirrored[5][2:], mirrored[7][2:] = mirrored[7][2:], mirrored[5][2:]
+    with pytest.raises(BenchError, match="beyond the trim range"):
+        offset("\n".join(" ".join(words) for words in mirrored))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("search 6 0 27 1.8 -84 -83 0", "search 6 0 27 1.8 -4096 -4095 0", "edge of the search range"),
+    ("search 6 0 27 1.8 -84 -83 0", "search 6 0 27 1.8 -84 -82 0", "did not converge"),
+    ("search 3 -1 27 1.8 12 13 0", "search 3 -1 27 1.8 12 13 1", "undecided"),
+    ("search 0 0 27 1.8 -84 -83 0", "search 0 0 -40 1.8 -84 -83 0", "ran at -40 C"),
+    ("search 7 -1 27 1.8 12 13 0", "search 7 -1 27 1.6 12 13 0", "ran at 27 C and 1.6 V"),
+])
+def test_search_checks(old, new, message):
+    with pytest.raises(BenchError, match=message):
+        offset(replace_line(offset_text(), old, new))
+
+
+def test_corner_must_match_environment():
+    with pytest.raises(BenchError, match="the corner is 100 C"):
+        offset(offset_text(), corner_temp=100.0, corner_vdd=1.95)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("cmp_offset_cut.dat", "garbled"),
+    ("cmp_offset_nan.dat", "not a finite number"),
+])
+def test_broken_offset_files(name, message):
+    with pytest.raises(BenchError, match=message):
+        offset(offset_text(name))
+
+
+def test_missing_search_line_fails():
+    text = "\n".join(line for line in offset_text().splitlines() if not line.startswith("search 7"))
+    with pytest.raises(BenchError, match="holds 7 searches"):
+        offset(text)
+
+
+def test_search_out_of_order_fails():
+    text = replace_line(offset_text(), "search 3 -1 27 1.8 12 13 0", "search 4 -1 27 1.8 12 13 0")
+    with pytest.raises(BenchError, match="search 4 found where search 3 was due"):
+        offset(text)
+
+
+# command line
+
+def test_main_prints_figures(tmp_path, capsys):
+    (tmp_path / "offset.dat").write_text(offset_text())
+    assert cmpbench.main(["offset", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "code = -1" in lines
+    assert all(" = " in line for line in lines)
+
+
+def test_main_missing_file(tmp_path, capsys):
+    assert cmpbench.main(["offset", str(tmp_path)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("error:") and "offset.dat is missing" in lines[0]
+
+
+def test_main_garbled_file(tmp_path, capsys):
+    (tmp_path / "offset.dat").write_text(offset_text("cmp_offset_cut.dat"))
+    assert cmpbench.main(["offset", str(tmp_path)]) == 1
+    assert len(capsys.readouterr().out.splitlines()) == 1
+
+
+def test_main_without_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert cmpbench.main(["decide"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().out
+
+
+# decide waveforms
+
+PERIOD = 100e-9
+FIRST_EDGE = 0.5e-9
+EDGES = 6
+
+
+def waveform(rise_ns=0.4, fall_ns=0.35, iq_ua=0.6, kick_up_mv=0.5, kick_down_mv=0.5, vdd=1.8, stuck=False):
+    rows = []
+    times = sorted({t for k in range(EDGES + 1) for t in edge_times(k, rise_ns, fall_ns)} | {0.0, 505e-9})
+    for t in times:
+        if t > 505e-9:
+            continue
+        rows.append([t, clock(t, vdd), level_up(t, rise_ns, fall_ns, vdd, stuck), 0.0, reference(t), feedback(t, kick_up_mv, kick_down_mv),
+                     -iq_ua * 1e-6])
+        rows[-1][3] = vdd - rows[-1][2]
+    header = " " + "  ".join(cmpbench.STIFF_COLUMNS)
+    return header + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n"
+
+
+def edge_times(k, rise_ns, fall_ns):
+    start = FIRST_EDGE + k * PERIOD
+    delay = (rise_ns if k % 2 else fall_ns) * 1e-9
+    points = [start - 1e-12, start, start + 0.1e-9, start + 50e-9, start + 50.1e-9, start + 75e-9, start + 76e-9]
+    points += [start + 0.05e-9 + delay - 10e-12, start + 0.05e-9 + delay + 10e-12]
+    points += [start + 0.05e-9 + s * 0.05e-9 for s in range(40)]
+    return points
+
+
+def clock(t, vdd):
+    phase = (t - FIRST_EDGE) % PERIOD if t >= FIRST_EDGE else -1
+    if phase < 0:
+        return 0.0
+    if phase < 0.1e-9:
+        return vdd * phase / 0.1e-9
+    if phase < 50e-9:
+        return vdd
+    if phase < 50.1e-9:
+        return vdd * (1 - (phase - 50e-9) / 0.1e-9)
+    return 0.0
+
+
+def reference(t):
+    return 0.801 if int((t - 75e-9) // PERIOD) % 2 == 0 and t >= 75e-9 else 0.799
+
+
+def level_up(t, rise_ns, fall_ns, vdd, stuck):
+    if t < FIRST_EDGE:
+        return 0.8
+    k = int((t - FIRST_EDGE) // PERIOD)
+
+    def level(j):
+        return vdd if j % 2 == 1 and not stuck else 0.0
+
+    before, after = (0.8 if k == 0 else level(k - 1)), level(k)
+    cross = FIRST_EDGE + k * PERIOD + 0.05e-9 + (rise_ns if after else fall_ns) * 1e-9
+    if t <= cross - 10e-12:
+        return before
+    if t >= cross + 10e-12:
+        return after
+    return before + (after - before) * (t - cross + 10e-12) / 20e-12
+
+
+def feedback(t, kick_up_mv, kick_down_mv):
+    if t < FIRST_EDGE:
+        return 0.8
+    k = int((t - FIRST_EDGE) // PERIOD)
+    phase = t - FIRST_EDGE - k * PERIOD
+    kick = (kick_up_mv if k % 2 else kick_down_mv) * 1e-3
+    return 0.8 - kick if 0.2e-9 <= phase < 50e-9 else 0.8
+
+
+def decide_dat(vdd=1.8):
+    return f"range 0.1 4096\nsearch 27 {vdd} -49 -48 0\nfeed 1e9 10p\n"
+
+
+def decide(**shape):
+    text = waveform(**shape)
+    return cmpbench.decide_figures(decide_dat(), text, text)
+
+
+def test_decide_synthetic():
+    figures = decide()
+    assert figures["t_up_ns"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["t_down_ns"] == pytest.approx(0.35, abs=1e-3)
+    assert figures["iq_ua"] == pytest.approx(0.6)
+    assert figures["kickback_mv"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.6, 0.3), (0.3, 0.6)])
+def test_decision_time_is_worst_edge(rise, fall):
+    assert decide(rise_ns=rise, fall_ns=fall)["t_decide_ns"] == pytest.approx(0.6, abs=1e-3)
+
+
+@pytest.mark.parametrize("delay, passes", [(9.98, True), (10.02, False)])
+def test_decision_time_at_the_limit(delay, passes):
+    assert (decide(rise_ns=delay)["t_decide_ns"] <= limit("decide.t_decide_ns")) is passes
+
+
+@pytest.mark.parametrize("iq, passes", [(2.99, True), (3.01, False)])
+def test_current_at_the_limit(iq, passes):
+    assert (decide(iq_ua=iq)["iq_ua"] <= limit("decide.iq_ua")) is passes
+
+
+@pytest.mark.parametrize("up, down", [(0.7, 0.9), (0.9, 0.7)])
+def test_kickback_is_worst_decision(up, down):
+    assert decide(kick_up_mv=up, kick_down_mv=down)["kickback_mv"] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("kick, passes", [(0.99, True), (1.01, False)])
+def test_kickback_at_the_limit(kick, passes):
+    assert (decide(kick_up_mv=kick)["kickback_mv"] <= limit("decide.kickback_mv")) is passes
+
+
+def test_stuck_decision_fails():
+    with pytest.raises(BenchError, match="is UP low, not high"):
+        decide(stuck=True)
+
+
+def test_late_decision_is_reported():
+    assert decide(rise_ns=60.0)["t_decide_ns"] == pytest.approx(60.0, abs=1e-3)
+
+
+def test_decide_garbled_table():
+    text = waveform()
+    lines = text.splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2][:30]
+    with pytest.raises(BenchError, match="garbled"):
+        cmpbench.decide_figures(decide_dat(), "\n".join(lines), text)
+
+
+def test_decide_nan_in_table():
+    text = waveform()
+    lines = text.splitlines()
+    words = lines[len(lines) // 2].split()
+    words[6] = "nan"
+    lines[len(lines) // 2] = " ".join(words)
+    with pytest.raises(BenchError, match="not a finite number"):
+        cmpbench.decide_figures(decide_dat(), text, "\n".join(lines))
+
+
+def test_decide_wrong_columns():
+    text = waveform().replace("i(vsup)", "i(vdd)", 1)
+    with pytest.raises(BenchError, match="columns"):
+        cmpbench.decide_figures(decide_dat(), text, text)
+
+
+def test_decide_missing_file(tmp_path, capsys):
+    (tmp_path / "decide.dat").write_text(decide_dat())
+    (tmp_path / "decide_stiff.dat").write_text(waveform())
+    assert cmpbench.main(["decide", str(tmp_path)]) == 1
+    assert "decide_kick.dat is missing" in capsys.readouterr().out
+
+
+def test_decide_unconverged_threshold():
+    text = waveform()
+    with pytest.raises(BenchError, match="did not converge"):
+        cmpbench.decide_figures("range 0.1 4096\nsearch 27 1.8 -49 -46 0\nfeed 1e9 10p\n", text, text)
+
+
+# hand estimate of the decision time at tt
+
+def test_decision_time_against_hand_estimate():
+    # Every device figure comes from `ngspice -b tests/cases/cmp_latch_probe.sp` in the project root (tt, 27 C,
+    # no mismatch); the overlaps are cgdo times W from the model listing, about 0.25 fF/um.
+    vdd = 1.8
+    overdrive = 1e-3
+    edge = 0.05e-9                      # CLK 50 % to full swing, 0.1 ns rise in benches/decide.sp
+    side_current = 135.2e-6 / 2         # xtail id with p and q at 1.3 V
+    gm_input = 2 * 449e-6               # xin1 gm at that bias, two devices a side
+    c_p = 7.4e-15                       # p node, input-pair current over dv(p)/dt at 0.65 ns
+    vth_n = 0.963                       # xn vth with its source at 1.8 V
+    vth_p = 0.710                       # xp vth, same op
+    c_out = 0.44e-15 + 0.57e-15 + 0.70e-15 + 0.45e-15 + 0.30e-15   # xnb, xpb, xia cgg, drain overlaps, cross cgd
+    gm_latch = 102.6e-6 + 55.0e-6       # xna and xpa gm at the metastable op, CLK high
+    buffers = 2 * 50e-12                # xia and the nor2, about one FO4 delay each at tt
+
+    integration = (c_p * vth_n + c_out * vth_p) / side_current
+    start = gm_input * overdrive / side_current * vth_p
+    tau = c_out / gm_latch
+    regeneration = tau * math.log(vdd / 2 / start)
+    estimate = edge + integration + regeneration + buffers
+
+    figures = dict(line.split(" = ") for line in (CASES / "cmp_decide_tt.txt").read_text().splitlines() if " = " in line)
+    simulated = float(figures["t_decide_ns"]) * 1e-9
+    assert 0.7 < simulated / estimate < 1.45
