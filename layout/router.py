@@ -882,6 +882,9 @@ class Router:
     def route(self, order=None):
         """Routes every net with two or more pins; order lists nets to route first.
 
+        Returns a Result whose nets map each net to a NetRoute with wires [(layer, box um)],
+        including the same-net fills, and vias [(cut layer, box um)].
+
         A net that finds no path rips up the routed nets in its way and they are routed again
         after it; when that does not settle, the whole set is retried with the failed nets first.
         """
