@@ -373,8 +373,8 @@ def route(layout, cell, tech, pins, outline):
 
 
 def draw_routes(layout, cell, tech, result, pins):
-    # Same-net gaps under the spacing rule are closed here on the 5 nm grid, because the
-    # router's own fill leaves sliver and off-grid shapes between a wire and a device pin.
+    # Routes are drawn here rather than by Router.draw, which leaves a same-net hole under the
+    # minimum hole area (m1.7) where a wire loops around a device pin; gaps, necks and such holes are closed per net.
     dbu = layout.dbu
     for net, routed in result.nets.items():
         regions = {}
