@@ -116,14 +116,6 @@ class Placer:
             self.pins.append((net, "met1", shape))
         return mos
 
-    def row(self, names, x, y, gap, ties=None):
-        ties = ties or {}
-        for name in names:
-            width = self.width(name)
-            self.place(name, x + width / 2, y, tie=ties.get(name))
-            x += width + gap
-        return x - gap
-
     def tap(self, kind, x1, y, x2, net):
         shapes = draw_tap(self.layout, self.cell, self.tech, kind, x1, y, x2)
         self.pins.append((net, "met1", shapes["met1"]))
