@@ -95,6 +95,12 @@ def _overlap_open(a, b):
     return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
 
 
+def _touch(a, b):
+    dx = min(a[2], b[2]) - max(a[0], b[0])
+    dy = min(a[3], b[3]) - max(a[1], b[1])
+    return dx >= 0 and dy >= 0 and dx + dy > 0
+
+
 def _grow(box, dx, dy=None):
     dy = dx if dy is None else dy
     return (box[0] - dx, box[1] - dy, box[2] + dx, box[3] + dy)
@@ -676,13 +682,11 @@ class Router:
 
     # commit
 
-    def _path_shapes(self, net, path, access):
+    def _path_shapes(self, net, path, ends):
         wires = []
         vias = []
-        for end in (path[0], path[-1]):
-            if end in access:
-                layer, box = access[end]
-                wires.append((layer, self._stub(net, end, layer, box)))
+        for nid, layer, box in ends:
+            wires.append((layer, self._stub(net, nid, layer, box)))
         i = 0
         while i < len(path) - 1:
             li, ix, iy = self.unpack(path[i])
@@ -758,8 +762,8 @@ class Router:
                     return grown
         return None
 
-    def _commit(self, net, path, access):
-        wires, vias = self._path_shapes(net, path, access)
+    def _commit(self, net, path, ends):
+        wires, vias = self._path_shapes(net, path, ends)
         for layer, box in wires:
             if self._conflict(layer, box, net, self._spacing(net, layer)):
                 return None
@@ -819,11 +823,13 @@ class Router:
             if path is None:
                 undo()
                 return False, f"no path to pin {pins[remaining[0]][0]} {self._um(pins[remaining[0]][1])}"
+            # a one-node path can serve two pins at once, so both stubs are kept
             k, info = targets[path[-1]]
-            ends = {}
+            ends = []
             if path[0] in access and path[0] not in drawn:
-                ends[path[0]] = access[path[0]]
-            ends[path[-1]] = info
+                ends.append((path[0], *access[path[0]]))
+            if (path[-1], *info) not in ends:
+                ends.append((path[-1], *info))
             if penalty:
                 victims |= self._crossed(net, path, ends, soft)
             else:
@@ -865,7 +871,7 @@ class Router:
                 take(self.edge_block.get((min(a, b), 0 if self.unpack(b)[2] == ja else 1)), b)
         take(self.node_block.get(path[0]), path[0])
         ignore = {owner for owner in soft if isinstance(owner, str)}
-        for nid, (layer, box) in ends.items():
+        for nid, layer, box in ends:
             self._conflict(layer, self._stub(net, nid, layer, box), net, self._spacing(net, layer),
                            ignore=ignore, found=found)
         return found
@@ -909,8 +915,46 @@ class Router:
         if failures:
             detail = "; ".join(f"{net}: {why}" for net, why in failures.items())
             raise RouteError(list(failures), detail)
-        self.result = self._collect(current, attempt)
+        result = self._collect(current, attempt)
+        open_nets = {net: self._unreached(net) for net in current}
+        open_nets = {net: pins for net, pins in open_nets.items() if pins}
+        if open_nets:
+            detail = "; ".join(f"{net}: pin {', '.join(pins)} not reached" for net, pins in open_nets.items())
+            raise RouteError(list(open_nets), detail)
+        self.result = result
         return self.result
+
+    def _unreached(self, net):
+        """Pins of net that its wires, vias and fills leave apart from the first pin."""
+        shapes = [(layer, box) for layer, box, _ in self.pins.get(net, [])]
+        count = len(shapes)
+        shapes += [(self.shapes[sid].layer, self.shapes[sid].box) for sid in self.routed.get(net, [])]
+        for layer in self.layers:
+            shapes += [(layer, box) for box in self.fills.get((net, layer), ())]
+        parent = list(range(len(shapes)))
+
+        def find(i):
+            while parent[i] != i:
+                parent[i] = parent[parent[i]]
+                i = parent[i]
+            return i
+
+        cuts = {via.name: (via.bottom, via.top) for via in self.vias}
+        by_layer = {}
+        for i, (layer, _) in enumerate(shapes):
+            by_layer.setdefault(layer, []).append(i)
+        for layer, members in by_layer.items():
+            for a, b in itertools.combinations(members, 2):
+                if _touch(shapes[a][1], shapes[b][1]):
+                    parent[find(a)] = find(b)
+        for cut, metals in cuts.items():
+            for a in by_layer.get(cut, []):
+                for layer in metals:
+                    for b in by_layer.get(layer, []):
+                        if _overlap_open(shapes[a][1], shapes[b][1]):
+                            parent[find(a)] = find(b)
+        root = find(0) if count else None
+        return [f"{layer} {self._um(box)}" for i, (layer, box) in enumerate(shapes[:count]) if find(i) != root]
 
     def _rip_and_route(self, nets):
         rank = {net: i for i, net in enumerate(nets)}

@@ -90,6 +90,30 @@ def test_crossing_nets_use_two_layers(tech):
     check_connectivity(tech, layout, top, pins)
 
 
+def test_pins_sharing_an_access_node_are_both_connected(tech):
+    case = json.loads((CASES / "router_shared_access.json").read_text())
+    router = Router(tech, case["bbox"])
+    for net, layer, box in case["pins"]:
+        router.add_pin(net, layer, box)
+    router.route()
+    layout, top = build(tech, router, [(l, b) for _, l, b in case["pins"]])
+    check_connectivity(tech, layout, top, case["pins"])
+
+
+def test_route_fails_when_a_pin_is_left_open(tech, monkeypatch):
+    case = json.loads((CASES / "router_drc.json").read_text())
+    path_shapes = Router._path_shapes
+
+    # every pin stub is dropped, so wires end short of their pins
+    def without_stubs(self, net, path, ends):
+        wires, vias = path_shapes(self, net, path, ends)
+        return wires[len(ends):], vias
+
+    monkeypatch.setattr(Router, "_path_shapes", without_stubs)
+    with pytest.raises(RouteError, match="not reached"):
+        route_case(tech, case)
+
+
 def test_impossible_route_names_the_net(tech):
     router = Router(tech, (0, 0, 10, 10))
     router.add_pin("ok", "met1", (1, 8, 1.5, 8.3))
