@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from layout.tech import Tech, TechError, default_paths
+from layout.tech import Tech, TechError, _parse_magic, default_paths
 
 CASES = Path(__file__).parent / "cases"
 
@@ -54,6 +54,21 @@ def test_feol_rules_from_magic(tech):
     assert tech.rule("nwell.1") == 0.84
     assert tech.rule("li.6") == pytest.approx(0.0561)
     assert tech.rules("poly.1a")[0].source.endswith(".tech")
+
+
+def test_plain_width_rules_from_magic(tech):
+    expected = {"licon.1": 0.17, "mcon.1": 0.17, "met1.1": 0.14, "diff/tap.1": 0.15}
+    for rule_id, value in expected.items():
+        rules = tech.rules(rule_id)
+        assert rules[0].kind == "width" and rules[0].source.endswith(".tech"), rule_id
+        assert {rule.value for rule in rules} == {value}, rule_id
+
+
+def test_width_takes_the_number_after_the_layer_list():
+    rules, unit = _parse_magic(CASES / "width_rules.tech")
+    assert unit == pytest.approx(0.01)
+    values = {rule_id: found[0].value for rule_id, found in rules.items()}
+    assert values == {"licon.1": 0.17, "diff/tap.1": 0.15, "met1.1": 0.14, "met1.2": 0.14}
 
 
 def test_rules_missing_from_magic_come_from_the_deck(tech):
