@@ -12,7 +12,7 @@ vfb vfb 0 0.8
 vclk clk 0 pulse(0 {vs} 0.5n 0.1n 0.1n 20n 40n)
 btemp tk 0 v=temper
 
-* sign and magnitude of the trim code
+* trim code lines
 v0 tr0 0 {vs*(mag - 2*floor(mag/2))}
 v1 tr1 0 {vs*(floor(mag/2) - 2*floor(mag/4))}
 v2 tr2 0 {vs*(floor(mag/4) - 2*floor(mag/8))}
@@ -25,6 +25,7 @@ let full = 4096
 let unit = 0.1/full
 
 * corner conditions
+* Vectors are made here, before any analysis, so that they live in the const plot and survive destroy all.
 let tcorner = 0
 let vcorner = 0
 op
@@ -71,6 +72,7 @@ while step < 8
     let tnow = tcorner
     alterparam vs=$&vcorner
   end
+  * reset brings back the corner's .temp, so the temperature is set again after it
   alterparam code=$&code
   reset
   option temp=$&tnow
@@ -85,6 +87,7 @@ while step < 8
     let mid = floor((lo + hi)/2)
     let vv = 0.8 + mid*unit
     alter vfb dc=$&vv
+    * a 20 ps step already moves the threshold by one search unit, so the step is held at 10 ps
     tran 10p 5n 0 10p
     let n = length(time)
     let u = v(up)[n-1] - v(upb)[n-1]
