@@ -360,51 +360,8 @@ def route(layout, cell, tech, pins, outline):
         if len(shapes) > 1:
             router.add_net(net)
     result = router.route(order=[net for net in SYMMETRIC if net in own])
-    draw_routes(layout, cell, tech, result, own)
+    router.draw(layout, cell)
     return result
-
-
-def draw_routes(layout, cell, tech, result, pins):
-    # Routes are drawn here rather than by Router.draw, which leaves a same-net hole under the
-    # minimum hole area (m1.7) where a wire loops around a device pin; gaps, necks and such holes are closed per net.
-    dbu = layout.dbu
-    for net, routed in result.nets.items():
-        regions = {}
-        for layer, shape in routed.wires:
-            regions.setdefault(layer, db.Region()).insert(db.DBox(*shape).to_itype(dbu))
-        for layer, shape in routed.vias:
-            regions.setdefault(layer, db.Region()).insert(db.DBox(*shape).to_itype(dbu))
-        for layer, region in regions.items():
-            if layer.startswith("met"):
-                for pin_layer, shape in pins.get(net, []):
-                    if pin_layer == layer:
-                        region.insert(shape.to_itype(dbu))
-                region = heal(region, tech, layer)
-            cell.shapes(layout.layer(*tech.layer(layer))).insert(region.merged())
-
-
-def heal(region, tech, layer):
-    metal = tech.metal(layer)
-    half = tech.to_dbu(metal.spacing / 2)
-    width = tech.to_dbu(metal.width)
-    grid = tech.to_dbu(tech.grid)
-    region = region.merged().sized(half).sized(-half)
-    for _ in range(4):
-        necks = region.width_check(width)
-        if necks.is_empty():
-            break
-        for pair in necks.each():
-            bbox = pair.bbox()
-            grow_x = max(0, (width - bbox.width() + 1) // 2)
-            grow_y = max(0, (width - bbox.height() + 1) // 2)
-            bbox = bbox.enlarged(db.Vector(grow_x, grow_y))
-            bbox = db.Box(bbox.left // grid * grid, bbox.bottom // grid * grid,
-                          -(-bbox.right // grid) * grid, -(-bbox.top // grid) * grid)
-            region.insert(bbox)
-        region.merge()
-    hole = tech.rule(f"m{layer[-1]}.7") / tech.dbu ** 2
-    small = region.holes().with_area(0, int(hole), False)
-    return (region + small).merged() if not small.is_empty() else region
 
 
 def label_ports(layout, cell, tech, pins):

@@ -129,6 +129,7 @@ class Router:
         self.width = {name: self._d(m.width) for name, m in self.metal.items()}
         self.spacing = {name: self._d(m.spacing) for name, m in self.metal.items()}
         self.area = {name: self._d(self._d(m.area)) for name, m in self.metal.items()}
+        self.hole_area = {name: self._d(self._d(m.hole_area)) for name, m in self.metal.items()}
         self.horizontal = {name: m.horizontal for name, m in self.metal.items()}
         self.vias = []
         for lower, upper in zip(self.layers, self.layers[1:]):
@@ -893,6 +894,7 @@ class Router:
 
         A net that finds no path rips up the routed nets in its way and they are routed again
         after it; when that does not settle, the whole set is retried with the failed nets first.
+        A routed net whose wires, vias and fills leave any of its pins apart raises RouteError as well.
         """
         nets = [net for net, pins in self.pins.items() if len(pins) >= 2]
         if order:
@@ -1077,8 +1079,29 @@ class Router:
             region.insert(db.Box(*box))
         return region.merged()
 
+    def holes(self, net, layer, drawn):
+        """Same-net holes under the minimum hole area that drawn leaves with the pins, where no other net sits."""
+        if not self.hole_area.get(layer):
+            return db.Region()
+        whole = drawn.dup()
+        for sid in self.net_shapes.get(net, []):
+            shape = self.shapes[sid]
+            if shape.layer == layer and shape.kind not in ("wire", "via"):
+                whole.insert(db.Box(*shape.box))
+        small = whole.merged().holes().with_area(0, self.hole_area[layer], False)
+        fills = db.Region()
+        for polygon in small.each():
+            bbox = polygon.bbox()
+            others = db.Region()
+            for sid in self.index[layer].near((bbox.left, bbox.bottom, bbox.right, bbox.top)):
+                if self.shapes[sid].net != net:
+                    others.insert(db.Box(*self.shapes[sid].box))
+            if (db.Region(polygon) & others).is_empty():
+                fills.insert(polygon)
+        return fills
+
     def draw(self, layout, cell):
-        """Draws wires, via cuts and pads of every routed net into cell."""
+        """Draws wires, via cuts and pads of every routed net into cell, with small same-net holes filled."""
         if self.result is None:
             raise RouteError([], "route() has not run")
         scale = self.dbu / layout.dbu
@@ -1088,5 +1111,7 @@ class Router:
                 region = self.net_region(net, layer)
                 if region.is_empty():
                     continue
+                if layer in self.layers:
+                    region = (region + self.holes(net, layer, region)).merged()
                 index = layout.layer(*self.tech.layer(layer))
                 cell.shapes(index).insert(region.transformed(transform))

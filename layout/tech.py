@@ -1,3 +1,4 @@
+import dataclasses
 import functools
 import os
 import re
@@ -21,6 +22,7 @@ class Metal:
     area: float
     wide_width: float | None = None
     wide_spacing: float | None = None
+    hole_area: float = 0.0
 
     @property
     def horizontal(self):
@@ -192,6 +194,7 @@ def _metal_from_lef(name, entry, path):
         raise TechError(f"{path}: layer {name} has no SPACING")
 
     area = _statement(statements, "AREA")
+    hole = _statement(statements, "MINENCLOSEDAREA")
     return Metal(
         name=name,
         width=value("WIDTH"),
@@ -202,6 +205,7 @@ def _metal_from_lef(name, entry, path):
         area=_number(area[0], path) if area else 0.0,
         wide_width=wide_width,
         wide_spacing=wide_spacing,
+        hole_area=_number(hole[0], path) if hole else 0.0,
     )
 
 
@@ -286,6 +290,8 @@ def _parse_magic(path):
 _DECK_RULE = re.compile(
     r"\.(width|space|separation|enclosing|isolated|notch|overlap|enclosed)\(\s*([0-9.]+)[^)]*\)"
     r"\s*\.output\(\s*\"([^\"]+)\"")
+_DECK_HOLES = re.compile(
+    r"^\s*(\w+)\.holes\.with_area\(\s*(?:nil|0)\s*(?:,|\.\.)\s*([0-9.]+)\s*\)\s*\.output\(\s*\"([^\"]+)\"", re.M)
 _DECK_AREA = re.compile(r"with_area\(\s*(?:nil|0)\s*(?:,|\.\.)\s*([0-9.]+)\s*\)\s*\.output\(\s*\"([^\"]+)\"")
 
 
@@ -299,6 +305,14 @@ def _parse_deck(path):
         value, rule_id = match.groups()
         rules.setdefault(rule_id, []).append(Rule(rule_id, float(value), "area", str(path), match.group(0)))
     return rules
+
+
+def _parse_deck_holes(path):
+    holes = {}
+    for layer, value, _ in _DECK_HOLES.findall(_read(path)):
+        name = _ALIASES.get(layer, layer)
+        holes[name] = max(holes.get(name, 0.0), float(value))
+    return holes
 
 
 # layer properties
@@ -333,9 +347,14 @@ class Tech:
         self._layers = _parse_lyp(lyp)
 
         self._metals = {}
+        holes = _parse_deck_holes(deck) if deck else {}
         for name in self.ROUTING:
             if name in parsed["layers"]:
-                self._metals[name] = _metal_from_lef(name, parsed["layers"][name], lef)
+                metal = _metal_from_lef(name, parsed["layers"][name], lef)
+                # the tech LEF gives no enclosed area for met3 and up, the deck does
+                if holes.get(name, 0.0) > metal.hole_area:
+                    metal = dataclasses.replace(metal, hole_area=holes[name])
+                self._metals[name] = metal
         self._vias = {}
         for i, name in enumerate(self.CUTS):
             if name not in parsed["layers"]:

@@ -184,6 +184,17 @@ def test_routed_cell_is_drc_clean(tech, tmp_path):
     assert run_drc(tech, layout, tmp_path) == {}
 
 
+def test_same_net_hole_is_filled_by_draw(tech, tmp_path):
+    case = json.loads((CASES / "router_hole.json").read_text())
+    router = route_case(tech, case)
+    layout, top = build(tech, router, [(l, b) for _, l, b in case["pins"]])
+    check_connectivity(tech, layout, top, case["pins"])
+    metal = db.Region(top.begin_shapes_rec(layout.layer(*tech.layer("met1")))).merged()
+    least = tech.metal("met1").hole_area / tech.dbu ** 2
+    assert metal.holes().with_area(0, int(round(least)), False).is_empty()
+    assert run_drc(tech, layout, tmp_path) == {}
+
+
 def test_congestion_needs_rip_up(tech, tmp_path):
     case = json.loads((CASES / "router_congested.json").read_text())
 

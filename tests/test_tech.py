@@ -30,6 +30,13 @@ def test_metal_rules(tech):
     assert tech.metal("li1").width == 0.17
 
 
+def test_hole_areas_from_lef_and_deck(tech):
+    assert tech.metal("met1").hole_area == pytest.approx(0.14)
+    assert tech.metal("met2").hole_area == pytest.approx(0.14)
+    assert tech.metal("met3").hole_area == pytest.approx(0.2)
+    assert tech.metal("met4").hole_area == pytest.approx(0.2)
+
+
 def test_via_rules(tech):
     via2 = tech.via("via2")
     assert (via2.cut, via2.spacing) == (0.2, 0.2)
