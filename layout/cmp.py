@@ -307,13 +307,10 @@ def build(tech=None, schematic=SCHEMATIC):
         return cursor
 
     top_tap_y = pmos_top + channel / 2 + tap_half
-    # The router joins a pin to a same-net pin whose access tracks it shares without drawing the second stub,
-    # so source stubs that face a tap of their own net are kept four met1 tracks clear of it.
-    clear = 4 * tech.metal("met1").pitch + tech.metal("met1").width
-    upper_pmos_y = top_tap_y + tap_half + max(clear, channel / 2 + rules.endcap) + pmos_w / 2
+    upper_pmos_y = top_tap_y + tap_half + channel / 2 + rules.endcap + pmos_w / 2
     well_top = upper_pmos_y + device_top(rules, pmos_w, "p")
     upper_tap_y = well_top + rules.nwell_ptap + tap_half
-    upper_nmos_y = upper_tap_y + tap_half + max(clear, channel / 2 + rules.endcap) + nmos_w / 2
+    upper_nmos_y = upper_tap_y + tap_half + channel / 2 + rules.endcap + nmos_w / 2
     (left_near, left_far), (right_near, right_far) = split(left), split(right)
     ends = [logic(right_near, edge, 1, pmos_y, small_y), logic(right_far, column / 2, 1, upper_pmos_y, upper_nmos_y),
             logic(left_near, -edge, -1, pmos_y, small_y), logic(left_far, -column / 2, -1, upper_pmos_y, upper_nmos_y)]
