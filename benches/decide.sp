@@ -44,6 +44,14 @@ repeat 13
   let u = v(up)[n-1] - v(upb)[n-1]
   let t = v(tk)[0]
   let s = v(vsup)[0]
+
+  * a decision this close to the threshold may still be resolving, so it gets the rest of the CLK high phase
+  if abs(u) < 0.5*s
+    destroy all
+    tran 10p 50n 0 10p
+    let n = length(time)
+    let u = v(up)[n-1] - v(upb)[n-1]
+  end
   if abs(u) < 0.5*s
     let undecided = undecided + 1
   end

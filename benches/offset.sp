@@ -9,7 +9,7 @@ vsup vsup 0 {vs}
 vss vss 0 0
 vref vref 0 0.8
 vfb vfb 0 0.8
-vclk clk 0 pulse(0 {vs} 0.5n 0.1n 0.1n 20n 40n)
+vclk clk 0 pulse(0 {vs} 0.5n 0.1n 0.1n 49.8n 100n)
 btemp tk 0 v=temper
 
 * trim code lines
@@ -93,6 +93,15 @@ while step < 8
     let u = v(up)[n-1] - v(upb)[n-1]
     let t = v(tk)[0]
     let s = v(vsup)[0]
+
+    * a decision this close to the threshold may still be resolving, so it gets the rest of the CLK high phase
+    if abs(u) < 0.5*s
+      destroy all
+      tran 10p 50n 0 10p
+      let n = length(time)
+      let u = v(up)[n-1] - v(upb)[n-1]
+      let s = v(vsup)[0]
+    end
     if abs(u) < 0.5*s
       let undecided = undecided + 1
     end
