@@ -67,12 +67,12 @@ xla3 ena3 lna3 VDD VSS cmp_inv
 xlb3 enb3 lnb3 VDD VSS cmp_inv
 
 * trim capacitors: a MOS capacitor on p or q is inverted while its line is low and slows that side
-xca0 lna0 p lna0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xcb0 lnb0 q lnb0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xca1 lna1 p lna1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xcb1 lnb1 q lnb1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xca2 lna2 p lna2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
-xcb2 lnb2 q lnb2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
-xca3 lna3 p lna3 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15
-xcb3 lnb3 q lnb3 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15
+xca0 lna0 p lna0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xcb0 lnb0 q lnb0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xca1 lna1 p lna1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
+xcb1 lnb1 q lnb1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
+xca2 lna2 p lna2 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15
+xcb2 lnb2 q lnb2 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15
+xca3 lna3 p lna3 VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15
+xcb3 lnb3 q lnb3 VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15
 .ends
