@@ -31,6 +31,7 @@ The post script fails the run on a missing or garbled file, a search that did no
 | D | `signoff sim -j 3 --out build/signoff/cmp_decide signoff/comparator.toml decide --schematic` |
 | E | `/usr/bin/time -f "%e s %M kB" ngspice -b run.sp` in the tt folder of runs A and D, with `SPICE_USERINIT_DIR=build/signoff/cmp_decide/spice` |
 | F | as E, on a copy of `run.sp` whose control block only echoes a line |
+| G | `signoff run signoff/comparator.toml` (extracted layout, 20 samples at tt and at each extreme corner) |
 
 ## Offset and trim
 
@@ -74,3 +75,17 @@ Measured on the tt runs with one ngspice thread (runs E and F). The offset deck 
 | decide | 0.4 s | 1.08 us in 15 transients | 31.7 s | 29 s | 109 MB | 0.7 s |
 
 A `signoff run` of the comparator runs the offset deck on the 20 samples at tt and the decide deck once per corner. That is about 11 CPU minutes, or about 6 minutes on 2 cores, which uses the whole CI budget for this step.
+
+## Sign-off run on the extracted cell
+
+The figures above were made on the schematic at 7a958c3. Two changes followed. In both benches a decision still resolving after 5 ns now gets the rest of the CLK high phase, and in the cell the trim capacitors were doubled because the extracted wiring on the integration nodes had halved the trim step (0.95 mV at slow_cold, so the range no longer covered the samples). The figures below come from one run, `signoff run signoff/comparator.toml` at 9ccfe7e, on the netlist that signoff extracts from the layout (run G).
+
+| corner | t_decide | iq | kickback | residual, worst of 20 | samples over 2 mV |
+|---|---|---|---|---|---|
+| tt | 1.44 ns | 1.54 uA | 1.14 mV | 0.82 mV | 0 |
+| slow_cold | 2.27 ns | 1.35 uA | 0.95 mV | 5.11 mV (sample 10) | 2 |
+| fast_hot | 1.07 ns | 1.77 uA | 1.32 mV | 3.43 mV (sample 10) | 1 |
+
+The untrimmed offset sigma at tt is 7.15 mV. The trim step at 27 C and 1.8 V is 1.47 mV on ss, 1.60 mV on tt and 1.73 mV on ff (sample 10). Sample 10 has -22.4 mV of raw offset and needs code -15 at ss, so the frozen code leaves about a quarter of its correction undone at -40 C and 1.6 V.
+
+The extracted wiring (about 180 fF) roughly triples the decision time and the current against the schematic, and both still meet their rows. The kickback misses its stretch limit at tt and fast_hot.
