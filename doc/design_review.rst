@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the D-LDO was reviewed twice before the block was built. The first review had three parts (ordinary operation, limits and mode changes, budgets), and its fixes are already part of the plan. The second review was made by reading the plan and the specification. This table holds every finding of both, the fix, and the test or run that covers it. A covering test that belongs to a later step of the work is named as such, and it does not exist yet.
+The plan of the D-LDO had two reviews before the block was built. The first review had three parts (ordinary operation, limits and mode changes, budgets), and its fixes are already part of the plan. The second review was made by reading the plan and the specification. This table holds every finding of both, the fix, and the test or run that covers it. A covering test that belongs to a later step of the work is named as such, and it does not exist yet.
 
 First review
 ------------

@@ -47,7 +47,7 @@ The residual at 27 C and 1.8 V is at most 1.06 mV on every process corner. The t
 
 The mismatch offset itself hardly moves with temperature and supply (the code 0 threshold at the corner lies within 0.4 mV of the one at 27 C in every sample). The trim step does move. At slow_cold the frozen code corrects only 0.69 to 0.76 of what it corrected at 27 C and 1.8 V, and at fast_hot it corrects 1.15 to 1.21 of it. The residual at the corner therefore grows with the size of the correction, by about a quarter of the trimmed offset at slow_cold and a sixth at fast_hot. Sample 16, with 13 mV of offset and code 6, is left with 3.65 mV at slow_cold.
 
-Note that signoff judges the residual row (20 samples) at tt only, because a row with samples runs at the typical corner. Runs B and C were made by hand for that reason.
+Note that signoff judges the residual row (20 samples) at tt only, because a row with samples runs at the typical corner. Runs B and C were made with `signoff sim` for that reason. The project row `offset_residual_drift` now judges both corners in every sign-off run.
 
 The threshold at code 0 was identical before and after five alterparam and reset steps in all 60 samples (`alterparam_drift_mv` = 0), so a signoff run keeps its mismatch across alterparam, as stated.
 
