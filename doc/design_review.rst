@@ -83,7 +83,7 @@ The second review was made from the plan and the specification alone. Each case 
      - A re-trim at every corner hides offset drift.
      - The offset bench measured and trimmed at each corner's own temperature and supply, so the drift of a part trimmed once in production was never seen. The trim capacitors' effect depends on the pair's overdrive, while a threshold mismatch does not.
      - The offset bench trims once at 27 C and 1.8 V on the corner's process and mismatch sample, freezes the code, and then measures the threshold at the corner's temperature and supply.
-     - Fixed in ``benches/offset.sp``. The comparator's ``offset_residual`` row now holds the drift at every corner. The loop bench must use the same frozen code, which belongs to the block step.
+     - The bench is fixed in ``benches/offset.sp``, and the project row ``offset_residual_drift`` judges the frozen code on 20 samples at slow_cold and fast_hot. The case holds on the circuit: the worst residual is 5.11 mV at slow_cold, so the row stands in ``signoff/pending``. The loop bench must use the same frozen code, which belongs to the block step.
    * - 2
      - A clock-gated UPQ goes stale at a group boundary.
      - If the clock gate also clocks the UPQ capture, a group that stopped after a reversal keeps an old decision, and a later down step can set a bit above the code and lock the register.
@@ -126,3 +126,6 @@ Found while building the comparator
    * - Series trim legs act as capacitors.
      - Trim legs made of a long input device and two series switches moved the threshold the wrong way, and not monotonically, because the long device's channel charge dominated its current.
      - The trim is a set of binary-weighted MOS capacitors on the integration nodes, switched by their drain and source line. The offset bench measures the trim gain on every sample.
+   * - Extracted wiring halves the trim step.
+     - About 180 fF of extracted wiring lands largely on the integration nodes, so the trim step fell from about 1.9 mV on the schematic to 0.95 mV at slow_cold, and a sample with 22 mV of offset lay outside the trim range.
+     - The trim capacitors were doubled. The offset bench fails a run whose offset lies beyond the range, and the sign-off run judges the extracted netlist.
