@@ -1,9 +1,9 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all layout netlists test signoff signoff-comparator signoff-dldo clean
+.PHONY: all layout netlists paper test signoff signoff-comparator signoff-dldo clean
 
-all: layout test
+all: layout paper test
 
 layout: $(BUILD)/gds/cmp.gds
 
@@ -13,6 +13,9 @@ $(BUILD)/gds/cmp.gds: layout/cmp.py layout/devices.py layout/tech.py layout/rout
 
 netlists:
 	@true
+
+paper:
+	$(PYTHON) -m dldo_sizer paper --out $(BUILD)/paper
 
 test:
 	$(PYTHON) -m pytest -q

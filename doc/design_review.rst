@@ -33,7 +33,7 @@ First review
      - major
      - With the exact P(z) of equation (2), beta = 2 and M = 2 give a solution phi in (0, pi/2) at every tau, so mode 2 is always allowed.
      - The describing-function module reports both the Table I form and the exact form. The paper's qualitative results are tested with Table I.
-     - Not built yet. Tests of both forms at the paper's 1 mA, 1 nF, 1 MHz point belong to the describing-function step.
+     - ``tests/test_df.py`` tests both forms at the paper's 1 mA, 1 nF, 1 MHz point (the exact form lists mode 2 with phi = pi/2 - atan(exp(-T_S/tau)), the Table I form does not). ``doc/df.md`` records the finding.
    * - 4
      - The beta = 1 copy cannot fail the ripple row in a passing design.
      - major

@@ -6,7 +6,33 @@ The analysis follows "Limit Cycle Oscillation Reduction for Digital Low Dropout 
 
 ## Status
 
-The StrongARM comparator `cmp` is the first cell. Its schematic, layout generator and benches exist. The sizing tool and the rest of the block are not built yet. `signoff/pending` lists every item that is not met or not built, with its reason.
+The StrongARM comparator `cmp` is the first cell. Its schematic, layout generator and benches exist. The describing-function analysis and the paper's qualitative results are built. The sampled-data model, the sizing and the rest of the block are not built yet. `signoff/pending` lists every item that is not met or not built, with its reason.
+
+## The sizing tool
+
+`dldo-sizer` (or `python3 -m dldo_sizer`) has two commands so far.
+
+`dldo-sizer analyze` lists every LCO mode that the describing function allows (equations (1) to (11) and Table I of the paper) and its amplitude:
+
+    dldo-sizer analyze --iunit 132u --iload 1m:20m:20 --cl 1n --fs 1meg --vds 0.1 --vout 0.5 --beta 2 [--plant table|exact] [--load resistive|current] [--vin 0.6] [--json]
+
+| option | meaning |
+|---|---|
+| `--iunit` | current of one unit in A |
+| `--iload` | load current in A, or START:STOP:COUNT for a linear sweep |
+| `--cl` | output capacitance in F |
+| `--fs` | sampling frequency in Hz |
+| `--vds`, `--vout` | drop across the units and output voltage in V |
+| `--vin` | optional, checks that VDS and VOUT lie below it |
+| `--beta` | auxiliary units, an integer from 0 to 5 |
+| `--plant` | `table` for the plant phase of Table I, `exact` for the phase of P(z) |
+| `--load` | `resistive` (R_LOAD = VOUT / I_LOAD) or `current` (a current sink) |
+
+Values take SPICE suffixes (f, p, n, u, m, k, meg, g). A bad value ends the command with exit code 2 and one line on standard error. With `--json` the result is one object:
+
+    {"plant": "table", "beta": 2, "points": [{"iload": 0.001, "tau_over_ts": 0.0833, "modes": [{"mode": 1, "phi_rad": 2.886, "amplitude_v": 0.011}]}]}
+
+`dldo-sizer paper [--plant table|exact] [--out build/paper]` prints the possible modes for beta 0 to 5 at the paper's conditions and writes mode maps over F_S and over load as PNG files. `doc/df.md` describes the model, the forms of the plant phase and the choice of unit current.
 
 ## Set-up and use
 
@@ -29,7 +55,7 @@ The tests run with:
 | KLayout (klayout.db in Python 3.11) | layout generators and the router |
 | Magic and Netgen | used by `signoff` for extraction and LVS |
 | SKY130 PDK (`$PDK_ROOT/sky130A`) | models, technology files and rules |
-| Python 3.11 with pytest and NumPy | the tool and its tests |
+| Python 3.11 with pytest, NumPy and Matplotlib | the tool, its plots and its tests |
 
 `signoff` decides sign-off. Its last line is one of SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
