@@ -1,33 +1,12 @@
-import argparse
 import json
-import math
 import re
 import sys
 
 from . import df
-
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
-
-
-class UsageError(Exception):
-    pass
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise UsageError(message)
-
-
-def number(text, name):
-    match = NUMBER.match(text.strip()) if isinstance(text, str) else None
-    if not match:
-        raise UsageError(f"--{name}: not a number: {text!r}")
-    value = float(match.group(1)) * SUFFIX.get((match.group(2) or "").lower(), 1.0)
-    if not math.isfinite(value):
-        raise UsageError(f"--{name}: not a finite number: {text!r}")
-    return value
-
+from .numbers import Parser, UsageError, number
+from .sampled import ModelError
+from .sizing import SizingError
+from .study import StudyError
 
 def sweep(text, name):
     parts = text.split(":")
@@ -74,6 +53,17 @@ def build_parser():
     paper.add_argument("--plant", default="table", choices=df.PLANTS)
     paper.add_argument("--out", default="build/paper", help="folder for the PNG mode maps")
     paper.add_argument("--no-plots", action="store_true")
+
+    study = commands.add_parser("study", help="design window of N and C_L over every corner and crossing")
+    study.add_argument("--doc", default="doc/study.md")
+    study.add_argument("--plots", default="doc/study")
+    study.add_argument("--comparator-iq", default="1.77u", help="comparator current in A for the IQ table")
+
+    size = commands.add_parser("size", help="unit, N, C_L and trim range from the specification and unit data")
+    size.add_argument("--out", default="design/dldo.toml")
+    size.add_argument("--limits", default="signoff/dldo.limits.toml")
+    size.add_argument("--comparator", default="design/comparator_measured.toml")
+    size.add_argument("--unit-data", default="tests/fixtures/unit_current_probe.txt")
     return parser
 
 
@@ -128,6 +118,23 @@ def run_paper(args, out):
             out.write(f"wrote {path}\n")
 
 
+def run_size(args, out):
+    from . import sizing
+
+    design, text = sizing.run(args.limits, args.comparator, args.unit_data, args.out)
+    out.write(text)
+    out.write(f"wrote {args.out}\n")
+
+
+def run_study(args, out):
+    from . import study
+
+    table = study.read_unit_data()
+    cells = study.grid(table)
+    path = study.write_report(cells, args.doc, args.plots, number(args.comparator_iq, "comparator-iq"))
+    out.write(f"wrote {path}\n")
+
+
 def main(argv=None, out=None):
     out = out or sys.stdout
     try:
@@ -136,7 +143,11 @@ def main(argv=None, out=None):
             run_analyze(args, out)
         elif args.command == "paper":
             run_paper(args, out)
-    except (UsageError, df.AnalysisError) as error:
+        elif args.command == "study":
+            run_study(args, out)
+        elif args.command == "size":
+            run_size(args, out)
+    except (UsageError, df.AnalysisError, ModelError, StudyError, SizingError) as error:
         print(f"dldo-sizer: {error}", file=sys.stderr)
         return 2
     return 0

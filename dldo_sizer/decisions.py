@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .cli import UsageError, number
+from .numbers import UsageError, number
 
 VREF = 0.8
 TRANSIENT_RUN = 4

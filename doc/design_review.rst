@@ -21,13 +21,13 @@ First review
      - critical
      - At fast_hot and 0.1 mA with N = 200 the unit carries 30.7 uA and R_eff is 1.03 kohm, so one unit moves the output by 31.5 mV and the quantisation error alone reaches 15.8 mV.
      - N is sized from the strongest unit at light load and the weakest unit at full load (about 300 units), and it is an output of the sizing tool.
-     - Not built yet. A unit test of the sampled model (fast_hot, 0.1 mA, N = 200 must report about 31.5 mV and fail the DC budget) and the loop bench at 0.1 mA and fast_hot belong to the sampled-model and block steps.
+     - ``tests/test_sampled.py`` checks the 31.5 mV step against the hand calculation and that a sweep from 0.1 to 0.2 mA reaches 15.8 mV of DC error, over the 12 mV budget. The loop bench at 0.1 mA and fast_hot belongs to the block step.
    * - 2
      - Mode-2 gaps lie between mode-1 load bands.
      - critical
      - N = 200, C_L = 40 pF, fast_hot, 0.107 mA gives tau / T_S = 0.38. Table I allows only mode 1, but no mode-1 orbit exists and the loop runs mode 2 with 66 mV ripple.
      - C_L is kept small enough that tau / T_S is about 0.15 or less at light load. The predicted mode comes from the sampled model at the bench point, and the load sweep reports mode-1 coverage.
-     - Not built yet. A sweep test at 0.107 mA and 40 pF that must report mode 2, and the long-form dense sweep near 0.1 mA at fast_hot, belong to the sampled-model step.
+     - The case at 0.107 mA is a listed miss in ``tests/test_sampled.py``: the sampled model runs mode 1 there with 25 mV of ripple. The gaps do exist, near whole multiples of the unit current (0.121 to 0.124 mA, 0.153 and 0.184 mA), and cover 5.5 % of the loads from 0.1 to 0.2 mA, with about 50 mV of ripple. A test at 0.1225 mA covers them, and the study sweeps every condition. The long-form sweep of the extracted block belongs to the block step.
    * - 3
      - Table I approximates the plant phase.
      - major
@@ -39,13 +39,13 @@ First review
      - major
      - Where beta = 2 passes (tau / T_S of 0.2 or less), both copies have the same ripple (N = 263, 10 pF gives 24.0 mV for both).
      - The fault entry stays, the design is not weakened, and the miss is listed with the analysis.
-     - The pending row ``mission:fault:beta1_ripple`` lists it. The fault entry and the study's figures belong to the sampled-model and block steps.
+     - ``doc/study.md`` gives the beta = 1 ripple at every point of the design window, and ``tests/test_sampled.py`` checks that both copies have the same ripple where tau is short. The pending row ``mission:fault:beta1_ripple`` lists the miss. The fault entry belongs to the block step.
    * - 5
      - The bench read the slew from the preset as steady state.
      - major
      - A preset 32 codes away, 48 periods run and the last 32 read gives, at 0.1 mA and fast_hot, a mean run length of 1.68 (mode 2), 97 mV ripple and +33 mV error.
      - The preset lies within half a group of the predicted code, the loop settles 16 periods after the first reversal, and a window that opens with a run longer than four decisions fails.
-     - Not built yet. Tests of the decision module with a slewing window (must fail) and a settled one belong to the sampled-model step.
+     - ``tests/test_decisions.py`` fails a window of 20 up decisions followed by alternation and passes the part taken 16 periods after the first reversal. The loop bench's use of it belongs to the block step.
    * - 6
      - CI time and memory did not close.
      - critical
@@ -103,7 +103,7 @@ The second review was made from the plan and the specification alone. Each case 
      - A mixed limit cycle passes as mode 1.
      - The sequence U D UU D U DD has a mean run length of 1.33, which rounds to 1 although Sum covers three levels.
      - Mode M is reported only when every complete run of the steady-state window has length M, and a window with mixed run lengths fails.
-     - Not built yet. It belongs to the decision module, and the pending row of ``mode`` names it.
+     - ``dldo_sizer/decisions.py`` reports a mode only when every complete run has the same length, and ``tests/test_decisions.py`` fails the sequence U D UU D U DD. The loop bench's use of it belongs to the block step.
    * - 6
      - The load's own capacitance is missing from the mode-1 limit.
      - A user such as the delay line that adds 10 pF raises tau to 26 ns at light load, so about 4 % of load positions run mode 2 with about 47 mV ripple.

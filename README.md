@@ -6,11 +6,11 @@ The analysis follows "Limit Cycle Oscillation Reduction for Digital Low Dropout 
 
 ## Status
 
-The StrongARM comparator `cmp` is the first cell. Its schematic, layout generator and benches exist. The describing-function analysis and the paper's qualitative results are built. The sampled-data model, the sizing and the rest of the block are not built yet. `signoff/pending` lists every item that is not met or not built, with its reason.
+The StrongARM comparator `cmp` is the first cell. Its schematic, layout generator and benches exist. The describing-function analysis, the paper's qualitative results, the sampled-data model with its load sweeps and the design-window study are built. The sizing and the rest of the block are not built yet. `signoff/pending` lists every item that is not met or not built, with its reason.
 
 ## The sizing tool
 
-`dldo-sizer` (or `python3 -m dldo_sizer`) has two commands so far.
+`dldo-sizer` (or `python3 -m dldo_sizer`) has three commands so far.
 
 `dldo-sizer analyze` lists every LCO mode that the describing function allows (equations (1) to (11) and Table I of the paper) and its amplitude:
 
@@ -31,6 +31,8 @@ The StrongARM comparator `cmp` is the first cell. Its schematic, layout generato
 Values take SPICE suffixes (f, p, n, u, m, k, meg, g). A bad value ends the command with exit code 2 and one line on standard error. With `--json` the result is one object:
 
     {"plant": "table", "beta": 2, "points": [{"iload": 0.001, "tau_over_ts": 0.0833, "modes": [{"mode": 1, "phi_rad": 2.886, "amplitude_v": 0.011}]}]}
+
+`dldo-sizer study [--doc doc/study.md] [--plots doc/study]` runs the sampled-data model (`dldo_sizer/sampled.py`) over dense load sweeps for a grid of N and C_L at every corner and crossing, and writes the design window to `doc/study.md`. It takes about 6 minutes on one core.
 
 `dldo-sizer paper [--plant table|exact] [--out build/paper]` prints the possible modes for beta 0 to 5 at the paper's conditions and writes mode maps over F_S and over load as PNG files. `doc/df.md` describes the model, the forms of the plant phase and the choice of unit current.
 
