@@ -95,13 +95,18 @@ def unit_current_per_um(table, process, temp, vin, length=UNIT_LENGTH):
     return i0 + (i1 - i0) * (temp - t0) / (t1 - t0)
 
 
-def _cap_parameter(corner, name, pdk_root=None):
+def pdk_file(*parts, pdk_root=None):
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise StudyError("PDK_ROOT is not set")
-    path = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "continuous" / f"parameters_cap_{corner}.spice"
+    path = Path(pdk_root).joinpath("sky130A", *parts)
     if not path.is_file():
         raise StudyError(f"{path} is missing")
+    return path
+
+
+def _cap_parameter(corner, name, pdk_root=None):
+    path = pdk_file("libs.tech", "combined", "continuous", f"parameters_cap_{corner}.spice", pdk_root=pdk_root)
     match = re.search(rf"{name}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}}",
                       path.read_text())
     if not match:
@@ -187,12 +192,7 @@ def evaluate(table, n_units, cl, conditions=CONDITIONS, per_lsb=20, cap_ratios=N
 
 
 def register_leakage_per_bit(pdk_root=None, cells=("dfxtp_1", "mux2_1"), corner="ff_100C_1v95", vdd=1.95):
-    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise StudyError("PDK_ROOT is not set")
-    path = Path(pdk_root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{corner}.lib"
-    if not path.is_file():
-        raise StudyError(f"{path} is missing")
+    path = pdk_file("libs.ref", "sky130_fd_sc_hd", "lib", f"sky130_fd_sc_hd__{corner}.lib", pdk_root=pdk_root)
     text = path.read_text()
     unit = re.search(r'leakage_power_unit\s*:\s*"1(\w+)"', text)
     if not unit or unit.group(1) not in ("nW", "uW", "pW"):
