@@ -14,13 +14,13 @@ Every idea was first screened without mismatch. The screen deck instantiates the
 | ff nominal | ff | 27 C | 1.8 V |
 | fast_hot | ff | 100 C | 1.95 V |
 
-The step at code c is (threshold at -c minus threshold at +c) / 2c, given for c = 1 and c = 15. The tracking ratio is the step at the extreme condition divided by the step on the same process at 27 C and 1.8 V, because that is what a frozen code sees. A ratio of 1 means the frozen code keeps its correction. The screen was run as `python3 /tmp/trim/screen/screen.py CELL` (a scratch script outside the repository, four ngspice runs at a time, one thread each). Some ideas were first tried as hardwired references, with a fixed svt device on p and a fixed lvt device on q and no switch, where the code 0 threshold itself is the effect.
+The step at code c is (threshold at -c minus threshold at +c) / 2c, given for c = 1 and c = 15. The tracking ratio is the step at the extreme condition divided by the step on the same process at 27 C and 1.8 V, because that is what a frozen code sees. A ratio of 1 means the frozen code keeps its correction. The screen was run as `python3 screen.py CELL`, a scratch script kept outside the repository (four ngspice runs at a time, one thread each), so its figures cannot be rerun from the repository alone. Some ideas were first tried as hardwired references, with a fixed svt device on p and a fixed lvt device on q and no switch, where the code 0 threshold itself is the effect.
 
 The 20-sample figures come from `signoff sim`, run from the root of a copy of the repository at a0cd863 with only `cells/cmp.spice` changed.
 
 ## Baseline
 
-The capacitor trim as committed at 2167039 (before the capacitors were doubled in 9ccfe7e) screens as follows (`screen.py /work/main/cells/cmp.spice`). The ratios agree with the 20-sample record in `doc/comparator_runs.md` (0.69 to 0.76 and 1.15 to 1.21).
+The capacitor trim as committed at 2167039 (before the capacitors were doubled in 9ccfe7e) screens as follows (`screen.py cells/cmp.spice`). The ratios agree with the 20-sample record in `doc/comparator_runs.md` (0.69 to 0.76 and 1.15 to 1.21).
 
 | cell | step tt | step ss nom. | step slow_cold | step ff nom. | step fast_hot | ratio slow_cold | ratio fast_hot |
 |---|---|---|---|---|---|---|---|
