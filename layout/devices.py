@@ -251,3 +251,26 @@ def draw_tap(layout, cell, tech, kind, x1, y, x2):
         shapes(lay["nwell"]).insert(well)
         out["nwell"] = well
     return out
+
+
+def draw_mim(layout, cell, tech, x, y, w, l, cut_space=None):
+    """A cap_mim_m3_1 top plate of w by l centred on (x, y), with its via3 array and met4 cover.
+
+    The met3 bottom plate is left to the caller, so that neighbouring units can share one plate.
+    cut_space spreads the top-plate cuts wider than the via3 spacing rule.
+    """
+    via = tech.via("via3")
+    plate = box(x - w / 2, y - l / 2, x + w / 2, y + l / 2)
+    cell.shapes(layout.layer(*tech.layer("capm"))).insert(plate)
+    margin = tech.rule("capm.4")
+    space = max(via.spacing, cut_space or 0.0)
+    xs = cuts(plate.left, plate.right, via.cut, space, margin)
+    ys = cuts(plate.bottom, plate.top, via.cut, space, margin)
+    index = layout.layer(*tech.layer("via3"))
+    for cx in xs:
+        for cy in ys:
+            cell.shapes(index).insert(box(cx, cy, cx + via.cut, cy + via.cut))
+    enclosure = max(via.top_enclosure)
+    cover = box(xs[0] - enclosure, ys[0] - enclosure, xs[-1] + via.cut + enclosure, ys[-1] + via.cut + enclosure)
+    cell.shapes(layout.layer(*tech.layer("met4"))).insert(cover)
+    return {"capm": plate, "met4": cover}

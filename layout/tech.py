@@ -288,7 +288,7 @@ def _parse_magic(path):
 # klayout drc deck, for rules that magic does not state by ID
 
 _DECK_RULE = re.compile(
-    r"\.(width|space|separation|enclosing|isolated|notch|overlap|enclosed)\(\s*([0-9.]+)[^)]*\)"
+    r"\.(width|space|separation|enclosing|isolated|notch|overlap|enclosed)\(\s*(?:[a-z_][a-z0-9_]*\s*,\s*)?([0-9.]+)[^)]*\)"
     r"\s*\.output\(\s*\"([^\"]+)\"")
 _DECK_HOLES = re.compile(
     r"^\s*(\w+)\.holes\.with_area\(\s*(?:nil|0)\s*(?:,|\.\.)\s*([0-9.]+)\s*\)\s*\.output\(\s*\"([^\"]+)\"", re.M)
@@ -346,6 +346,14 @@ class Tech:
         self._deck = _parse_deck(deck) if deck else {}
         self._layers = _parse_lyp(lyp)
 
+        self._sheet = {}
+        self._cut_resistance = {}
+        for name in self.ROUTING + self.CUTS:
+            words = _statement(parsed["layers"].get(name, {}).get("statements", []), "RESISTANCE")
+            if words and words[0] == "RPERSQ":
+                self._sheet[name] = _number(words[1], lef)
+            elif words:
+                self._cut_resistance[name] = _number(words[0], lef)
         self._metals = {}
         holes = _parse_deck_holes(deck) if deck else {}
         for name in self.ROUTING:
@@ -447,6 +455,20 @@ class Tech:
             if via.bottom == lower and via.top == upper:
                 return via
         raise TechError(f"no via between {lower} and {upper}")
+
+    def sheet_resistance(self, name):
+        """Ohms per square of a routing layer, from the tech LEF."""
+        name = _ALIASES.get(name, name)
+        if name not in self._sheet:
+            raise TechError(f"no RESISTANCE RPERSQ for {name} in {self.paths['lef']}")
+        return self._sheet[name]
+
+    def cut_resistance(self, name):
+        """Ohms of one cut of a via layer, from the tech LEF."""
+        name = _ALIASES.get(name, name)
+        if name not in self._cut_resistance:
+            raise TechError(f"no RESISTANCE for {name} in {self.paths['lef']}")
+        return self._cut_resistance[name]
 
     @property
     def metals(self):
