@@ -17,11 +17,10 @@ POWER_SPICE := $(BUILD)/cells/punit.spice $(BUILD)/cells/parray.spice $(BUILD)/c
 
 power: $(POWER_GDS) $(POWER_SPICE)
 
-$(POWER_GDS) &: layout/power.py layout/devices.py layout/tech.py layout/router.py layout/sizes.py $(SIZES)
-	$(PYTHON) -m layout.power --sizes $(SIZES) --out $(BUILD)/gds
-
-$(POWER_SPICE) &: layout/schematics.py layout/sizes.py $(SIZES)
+$(POWER_GDS) $(POWER_SPICE) &: layout/power.py layout/schematics.py layout/devices.py layout/tech.py layout/router.py \
+		layout/sizes.py $(SIZES)
 	$(PYTHON) -m layout.schematics --sizes $(SIZES) --out $(BUILD)/cells
+	$(PYTHON) -m layout.power --sizes $(SIZES) --out $(BUILD)/gds
 
 netlists:
 	@true

@@ -45,6 +45,7 @@ class Array:
     stripes: dict
     buses: dict
     strap_height: float
+    bus_cuts: int
 
 
 def up_to(value, step):
@@ -265,6 +266,7 @@ def parray(layout, tech, sizes, unit=None):
         shapes("met3").insert(shape)
     stripe_width = snap(px - met4.spacing, up=False)
     stripes = {"VIN": [], "VOUT": []}
+    bus_cuts = None
     strap_rows = {net: [strap.moved(0, y) for y in ys] for net, strap in unit.straps.items()}
     for j, x in enumerate(xs):
         net = "VIN" if j % 2 == 0 else "VOUT"
@@ -275,12 +277,13 @@ def parray(layout, tech, sizes, unit=None):
         stripes[net].append(stripe)
         for strap in strap_rows[net] + [bus[net]]:
             cross = box(stripe.left, strap.bottom, stripe.right, strap.top)
-            via_array(layout, cell, tech, "via3", cross)
+            count = via_array(layout, cell, tech, "via3", cross)
+        bus_cuts = count if bus_cuts is None else min(bus_cuts, count)
 
     label(layout, cell, tech, "met3", "VIN", bus["VIN"])
     label(layout, cell, tech, "met3", "VOUT", bus["VOUT"])
     return Array(cell, rows, columns, px, py, centre, {net: (xs[j], ys[i]) for net, (i, j) in slots.items()},
-                 pins, stripes, bus, unit.straps["VIN"].height())
+                 pins, stripes, bus, unit.straps["VIN"].height(), bus_cuts)
 
 
 def close_implants(layout, cell, tech):
@@ -295,10 +298,11 @@ def close_implants(layout, cell, tech):
 
 
 def strap_drop(tech, array, current=FULL_LOAD, n_units=None):
-    """IR drop from the port to the farthest unit on VIN and on VOUT at the full-load current.
+    """IR drop in volts from the port to the farthest unit of one rail at the full-load current.
 
-    Each bus feeds its stripes from the centre label, each stripe feeds its rows along its length, and the row
-    strap carries one unit's current over one tile; loads spread evenly, so each run drops I R / 2.
+    The bus is fed at its centre label and each half carries half the current to its stripes; each stripe feeds
+    its rows along its length; the row strap carries one unit's current over at most one tile. Loads spread
+    evenly along a bus or a stripe, so that run drops I R / 2.
     """
     rs3, rs4 = tech.sheet_resistance("met3"), tech.sheet_resistance("met4")
     stripes = len(array.stripes["VIN"])
@@ -306,10 +310,11 @@ def strap_drop(tech, array, current=FULL_LOAD, n_units=None):
     bus = array.buses["VIN"]
     unit_current = current / (n_units or len(array.slots))
     parts = {
-        "bus": current * rs3 * (bus.width() / 2) / bus.height() / 2,
+        "bus": current / 2 * rs3 * (bus.width() / 2) / bus.height() / 2,
+        "bus via3": current / stripes * tech.cut_resistance("via3") / array.bus_cuts,
         "stripe": current / stripes * rs4 * stripe.height() / stripe.width() / 2,
         "strap": unit_current * rs3 * array.pitch_x / array.strap_height,
-        "vias": unit_current * (tech.cut_resistance("via") + tech.cut_resistance("via2")),
+        "unit vias": unit_current * (tech.cut_resistance("via") + tech.cut_resistance("via2")),
     }
     parts["total"] = sum(parts.values())
     return parts
@@ -331,16 +336,28 @@ def cout(layout, tech, sizes):
         i, j = divmod(k, columns)
         plates.append(draw_mim(layout, cell, tech, j * px, i * py, w, l, cut_space=4 * (via.cut + via.spacing)))
 
-    # one bottom plate, one top cover
+    # one bottom plate under every unit
     capm = box(min(p["capm"].left for p in plates), min(p["capm"].bottom for p in plates),
                max(p["capm"].right for p in plates), max(p["capm"].top for p in plates))
     enclosure = tech.rule("capm.3")
     tab = up_to(tech.metal("met3").wide_width, tech.grid)
     bottom = box(capm.left - enclosure, capm.bottom - enclosure - tab, capm.right + enclosure, capm.top + enclosure)
     shapes("met3").insert(bottom)
-    top = box(capm.left, capm.bottom, capm.right, capm.top)
-    shapes("met4").insert(top)
-    label(layout, cell, tech, "met4", "VOUT", top)
+
+    # top plates joined by met4 bars across the gaps, which keeps met4 off the bottom plate elsewhere
+    bar = up_to(tech.metal("met4").wide_width, tech.grid)
+    for k, plate in enumerate(plates):
+        i, j = divmod(k, columns)
+        cover = plate["met4"]
+        right = k + 1 if j + 1 < columns and k + 1 < count else None
+        above = k + columns if k + columns < count else None
+        if right is not None:
+            y = cover.center().y
+            shapes("met4").insert(box(cover.right, y - bar / 2, plates[right]["met4"].left, y + bar / 2))
+        if above is not None:
+            x = cover.center().x
+            shapes("met4").insert(box(x - bar / 2, cover.top, x + bar / 2, plates[above]["met4"].bottom))
+    label(layout, cell, tech, "met4", "VOUT", plates[count // 2]["met4"])
     label(layout, cell, tech, "met3", "VSS", box(bottom.left, bottom.bottom, bottom.right, capm.bottom - enclosure))
     return cell, plates
 
@@ -384,7 +401,7 @@ def main(argv=None):
     if args.drop and "parray" in built:
         array = built["parray"][1]
         for part, value in strap_drop(Tech.load(), array, n_units=sizes["n_units"]).items():
-            print(f"power: {part} drop {value * 1e3:.3f} mV per rail")
+            print(f"power: {part} drop {value * 1e6:.1f} uV per rail")
     return 0
 
 

@@ -1,6 +1,4 @@
 import re
-from pathlib import Path
-
 import pytest
 
 db = pytest.importorskip("klayout.db")
@@ -8,8 +6,7 @@ db = pytest.importorskip("klayout.db")
 from layout import power, schematics, sizes as sizing
 from layout.tech import Tech
 
-ROOT = Path(__file__).resolve().parent.parent
-CASE = ROOT / "tests" / "cases" / "dldo_sizes.toml"
+CASE = sizing.DESIGN
 
 
 @pytest.fixture(scope="module")
@@ -105,12 +102,6 @@ def test_missing_file_and_bad_value(tmp_path):
     path.write_text(re.sub(r"(?m)^n_units = .*$", 'n_units = "many"', CASE.read_text()))
     with pytest.raises(sizing.SizeError, match="n_units must be an integer"):
         sizing.load(path)
-
-
-def test_design_file_holds_every_key():
-    if not sizing.DESIGN.is_file():
-        pytest.skip("design/dldo.toml is not written yet")
-    sizing.load(sizing.DESIGN)
 
 
 # schematics
