@@ -1,7 +1,7 @@
 import argparse
 import math
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 if __package__ in (None, ""):
@@ -29,7 +29,7 @@ class Unit:
     bottom: float
     top: float
     well: db.DBox
-    shapes: list = field(default_factory=list)
+    columns: list
 
 
 @dataclass
@@ -136,7 +136,7 @@ def punit(layout, tech, sizes):
     label(layout, cell, tech, "met1", "G", mos.pins["g"])
     label(layout, cell, tech, "met3", "VIN", straps["VIN"])
     label(layout, cell, tech, "met3", "VOUT", straps["VOUT"])
-    return Unit(cell, pitch, mos.pins["g"], straps, bottom, top, well)
+    return Unit(cell, pitch, mos.pins["g"], straps, bottom, top, well, [source, drain])
 
 
 # common-centroid order
@@ -185,7 +185,6 @@ def grid_shape(total, pitch_x, row_pitch):
 
 def parray(layout, tech, sizes, unit=None):
     unit = unit or punit(layout, tech, sizes)
-    rules = Rules(tech)
     cell = layout.create_cell("parray")
     shapes = lambda name: cell.shapes(layout.layer(*tech.layer(name)))
     met1, met2, met3, met4 = (tech.metal(name) for name in ("met1", "met2", "met3", "met4"))
@@ -231,10 +230,11 @@ def parray(layout, tech, sizes, unit=None):
     pins = {}
     half = math.ceil(columns / 2)
     for i in range(rows):
-        low = ys[i] + unit.top - (unit.gate.height()) - rules.m1_space
+        low = ys[i] + unit.gate.bottom - met1.spacing
         high = ys[i] + py + unit.bottom - met1.spacing
         tracks = [met1.offset + k * met1.pitch for k in range(int(low / met1.pitch) - 1, int(high / met1.pitch) + 2)]
-        tracks = [t for t in tracks if t - met1.width / 2 - met1.spacing >= ys[i] + unit.top and t + met1.width / 2 + met1.spacing <= high]
+        tracks = [t for t in tracks
+                  if t - met1.width / 2 - met1.spacing >= ys[i] + unit.top and t + met1.width / 2 + met1.spacing <= high]
         router = Router(tech, (left_x, low, right_x, high), layers=("met1", "met2"))
         for j in range(columns):
             if (i, j) not in taken:
@@ -242,6 +242,8 @@ def parray(layout, tech, sizes, unit=None):
             net = taken[(i, j)]
             gate = unit.gate.moved(xs[j], ys[i])
             router.add_pin(net, "met1", gate)
+            for column in unit.columns:
+                router.add_obstacle("met1", column.moved(xs[j], ys[i]))
             k = j if j < half else columns - 1 - j
             y = snap(tracks[k])
             if j < half:

@@ -42,7 +42,7 @@ The drop is computed for 2.2 mA through one rail, fed at the centre of its bus. 
 | unit via1 and via2 | one cut each | 48 uV |
 | total | | 0.50 mV |
 
-VIN and VOUT together drop about 1.0 mV at full load, which is 1.2 percent of the smallest 82 mV across the array.
+VIN and VOUT together drop about 1.0 mV at full load, which is 1.2 percent of the smallest 82 mV across the array. The highest current density is 0.29 mA/um, at the centre of each bus, against the 6.8 mA/um that the tech LEF allows on met3 at 90 C.
 
 ## cout
 
