@@ -1,11 +1,11 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all layout power netlists paper test signoff signoff-comparator signoff-dldo clean
+.PHONY: all layout power ctrl netlists paper test signoff signoff-comparator signoff-dldo clean
 
 all: layout paper test
 
-layout: $(BUILD)/gds/cmp.gds power
+layout: $(BUILD)/gds/cmp.gds power ctrl
 
 $(BUILD)/gds/cmp.gds: layout/cmp.py layout/devices.py layout/tech.py layout/router.py cells/cmp.spice
 	mkdir -p $(BUILD)/gds
@@ -21,6 +21,26 @@ $(POWER_GDS) $(POWER_SPICE) &: layout/power.py layout/schematics.py layout/devic
 		layout/sizes.py $(SIZES)
 	$(PYTHON) -m layout.schematics --sizes $(SIZES) --out $(BUILD)/cells
 	$(PYTHON) -m layout.power --sizes $(SIZES) --out $(BUILD)/gds
+
+FLOW_HOME ?= /opt/orfs/flow
+CTRL_RESULTS := $(BUILD)/orfs/results/sky130hd/ctrl_group/base
+CTRL_VIEWS := $(BUILD)/gds/ctrl_group.gds $(BUILD)/ctrl_group/ctrl_group.v $(BUILD)/ctrl_group/ctrl_group.odb
+
+ctrl: $(CTRL_VIEWS) cells/ctrl_group.spice
+
+$(CTRL_VIEWS) &: rtl/ctrl_group.v flow/ctrl_group/config.mk flow/ctrl_group/constraint.sdc flow/ctrl_group/pdn.tcl \
+		flow/ctrl_group/pins.py
+	rm -rf $(BUILD)/orfs
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/ctrl_group/config.mk FLOW_HOME=$(FLOW_HOME) \
+		WORK_HOME=$(CURDIR)/$(BUILD)/orfs NUM_CORES=2 finish
+	mkdir -p $(BUILD)/gds $(BUILD)/ctrl_group
+	$(PYTHON) flow/ctrl_group/pins.py $(CTRL_RESULTS)/6_final.gds $(BUILD)/gds/ctrl_group.gds
+	cp $(CTRL_RESULTS)/6_final.v $(BUILD)/ctrl_group/ctrl_group.v
+	cp $(CTRL_RESULTS)/6_final.odb $(BUILD)/ctrl_group/ctrl_group.odb
+
+cells/ctrl_group.spice: $(BUILD)/ctrl_group/ctrl_group.odb flow/ctrl_group/write_spice.tcl
+	ODB=$< KIT_SPICE=$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice OUT=$@ \
+		openroad -no_init -exit flow/ctrl_group/write_spice.tcl
 
 netlists:
 	@true
