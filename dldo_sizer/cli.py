@@ -63,7 +63,7 @@ def build_parser():
     size.add_argument("--out", default="design/dldo.toml")
     size.add_argument("--limits", default="signoff/dldo.limits.toml")
     size.add_argument("--comparator", default="design/comparator_measured.toml")
-    size.add_argument("--unit-data", default="tests/fixtures/unit_current_probe.txt")
+    size.add_argument("--unit-data", default="design/unit_current.txt")
     return parser
 
 

@@ -8,7 +8,8 @@ import numpy as np
 from .sampled import Plant
 from .sweep import sweep
 
-UNIT_DATA = Path(__file__).resolve().parent.parent / "tests" / "fixtures" / "unit_current_probe.txt"
+PROBE_DATA = Path(__file__).resolve().parent.parent / "tests" / "fixtures" / "unit_current_probe.txt"
+UNIT_DATA = Path(__file__).resolve().parent.parent / "design" / "unit_current.txt"
 UNIT_LENGTH = 0.35
 FULL_LOAD = 2.2e-3
 LOAD_RANGE = (0.1e-3, 2e-3)

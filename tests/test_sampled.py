@@ -147,7 +147,7 @@ def test_worst_at_picks_the_largest_in_both_orders():
 # study inputs
 
 def test_unit_data_corners_and_interpolation():
-    table = study.read_unit_data()
+    table = study.read_unit_data(study.PROBE_DATA)
     assert study.unit_current_per_um(table, "sf", -40, 0.882) == pytest.approx(3.21e-6, rel=0.01)
     assert study.unit_current_per_um(table, "ff", -40, 0.918) == pytest.approx(10.47e-6, rel=0.01)
     at27 = study.unit_current_per_um(table, "tt", 27, 0.9)
@@ -192,7 +192,7 @@ def test_mim_corner_ratio_and_leakage():
 
 
 def test_unit_width_from_weakest_condition():
-    table = study.read_unit_data()
+    table = study.read_unit_data(study.PROBE_DATA)
     width = study.unit_width(table, 300)
     assert width * 300 * 3.20579e-6 == pytest.approx(2.2e-3, rel=1e-6)
 

@@ -17,10 +17,16 @@
 
 A cell holds when every load from 0.1 to 2 mA (20 points per LSB step) runs mode 1 inside the code range, the worst ripple is at most 40 mV, and the worst DC error is at most 12 mV. The 12 mV are the DC-error row's 15 mV less the comparator's residual limit (2 mV) and 1 mV for kickback and coupling, as in the plan's budget.
 
+## Unit data
+
+The unit current per um comes from `benches/unit.sp`, run by `python3 -m dldo_sizer.unitbench build/extracted/punit.spice` on the punit that `signoff extract signoff/dldo.toml punit` extracts from the drawn layout. It covers the three corners of the specification and the plan's crossings at their exact temperatures, and it writes `design/unit_current.txt`. The probe fixture `tests/fixtures/unit_current_probe.txt` served before the unit was drawn. Against it the extracted unit carries 7.18 against 7.09 uA/um at tt, and 10.16 against an interpolated 10.44 uA/um at fast_hot, where the probe has no 100 C point.
+
+The unit width and the per-um current depend on each other slightly. Starting from the probe's sizes, three passes of `make power`, extraction, unit bench and `dldo-sizer size` settled at W = 2.24 um, and a fourth pass changed nothing.
+
 ## Result
 
-The committed `design/dldo.toml` holds N = 360, W = 1.91 um, C_L = 5 pF (25 MIM units) and a trim range of 29 mV in 2 mV steps (4 bits). The sampled model predicts at most 20.0 mV of ripple and 9.55 mV of DC error over every condition, and full mode-1 coverage. C_L = 12.5 pF is the largest capacitance that holds at this width, so a load may add up to 7.5 pF.
+The committed `design/dldo.toml` holds N = 300, W = 2.24 um, C_L = 10 pF (49 MIM units) and a trim range of 29 mV in 2 mV steps (4 bits). The sampled model predicts at most 24.8 mV of ripple and 11.7 mV of DC error over every condition, with full mode-1 coverage. The largest capacitance that holds at this width is 20 pF, so a load may add up to 10 pF. Note that the extracted wiring of `parray` adds about 2.9 pF that the sizing does not yet count against C_L.
 
-The worst DC error lies close to half of the light-load step, so it moves by tenths of a mV with the unit width. N = 320 holds at its exact width (11.8 mV in the study) but misses the 12 mV budget once the width is rounded up to 2.15 um (12.2 mV), and N = 340 misses at both. The sizing therefore checks every candidate at its rounded width.
+The worst DC error lies close to half of the light-load step, so it moves by tenths of a mV with the unit width, and N = 300 keeps only 0.3 mV of the 12 mV budget. The sizing therefore checks every candidate at its rounded width. With the probe data the same rules gave N = 360 and W = 1.91 um, because the probe's interpolated unit at 100 C was 3 % stronger.
 
 The comparator's trim is not yet generated from `design/dldo.toml`. Its drawn range is 15 steps of 1.5 to 1.7 mV on the extracted cell at 27 C (about 22 to 26 mV), which is below the 29 mV asked for here.
