@@ -108,7 +108,7 @@ The second review was made from the plan and the specification alone. Each case 
      - The load's own capacitance is missing from the mode-1 limit.
      - A user such as the delay line that adds 10 pF raises tau to 26 ns at light load, so about 4 % of load positions run mode 2 with about 47 mV ripple.
      - A maximum load capacitance on VOUT is stated, and the sizing subtracts it and the wiring from the allowed total. The loop bench and the sweeps run with no added load and with the maximum.
-     - Not built yet. It belongs to the sizing step, and the pending row of ``mode`` names it.
+     - ``dldo-sizer size`` picks C_L at or below half of the largest capacitance that holds every row and writes the rest as ``max_load_cap_pf`` (10 pF now), so its sweeps hold with no added load and with the maximum. The extracted wiring of the array (about 2.9 pF) is not yet counted. The loop bench with both loads belongs to the block step, and the pending row of ``mode`` names it.
 
 Found while building the comparator
 -----------------------------------
