@@ -265,9 +265,10 @@ def write_report(cells, doc, plots, comparator_iq=None, command="dldo-sizer stud
         "",
         "The study runs the sampled-data model over dense load sweeps (20 points per LSB step, 0.1 to 2 mA) "
         "for every pair of N and C_L below, at each corner of the specification and at each crossing of the plan. "
-        "The unit is a pfet_01v8_lvt with L = 0.35 um. Its current per um comes from the probe fixture "
-        "`tests/fixtures/unit_current_probe.txt`, interpolated linearly in temperature where the probe has no point "
-        "(100 C lies between its 27 C and 125 C points). The unit width is set so that N units of the weakest "
+        "The unit is a pfet_01v8_lvt with L = 0.35 um. Its current per um comes from `design/unit_current.txt`, "
+        "which the unit bench measures on the extracted punit at every condition below (the data is interpolated "
+        "linearly in temperature only where a condition has no point of its own). The unit width is set so that "
+        "N units of the weakest "
         f"condition carry {FULL_LOAD * 1e3:g} mA. The MIM capacitance of each condition scales with the PDK's "
         "cap_mim_m3_1 corner parameters. The comparator is ideal here, so the DC-error budget is the specification's "
         f"{DC_LIMIT * 1e3:g} mV less {COMPARATOR_RESERVE * 1e3:g} mV reserved for the comparator.",
