@@ -14,9 +14,8 @@ module ctrl_group (
 
     reg         upq;
     reg  [15:0] bits;
-    wire [15:0] shifted_up = {bits[14:0], BELOW};
-    wire [15:0] shifted_down = {ABOVE, bits[15:1]};
-    wire [15:0] shifted = upq ? shifted_up : shifted_down;
+    wire        direction;
+    wire [15:0] shifted = direction ? {bits[14:0], BELOW} : {ABOVE, bits[15:1]};
     wire        group_clock;
 
     // decision capture
@@ -37,6 +36,19 @@ module ctrl_group (
             assign preset_bits[k] = preset_above | (preset_inside & (PRESET[3:0] > k));
         end
     endgenerate
+
+    // direction mask
+    // UPQ toggles in every period of a limit cycle, so a group whose bits and neighbours are all equal holds
+    // its shift select low and its data path stays still. The cell is instantiated to keep synthesis from
+    // folding the mask away, since the bits' next state does not depend on it.
+    wire [17:0] window = {ABOVE, bits, BELOW};
+    wire        boundary = !(&window) & (|window);
+
+    sky130_fd_sc_hd__and2_1 mask (
+        .A(upq),
+        .B(boundary),
+        .X(direction)
+    );
 
     // clock gate
     // enable = !MODE | (shifted != bits): a shift changes a bit exactly when its source differs from it
