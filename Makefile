@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all layout power ctrl netlists paper test signoff signoff-comparator signoff-dldo clean
+.PHONY: all layout power ctrl group-bench netlists paper test signoff signoff-comparator signoff-dldo clean
 
 all: layout paper test
 
@@ -41,6 +41,10 @@ $(CTRL_VIEWS) &: rtl/ctrl_group.v flow/ctrl_group/config.mk flow/ctrl_group/cons
 cells/ctrl_group.spice: $(BUILD)/ctrl_group/ctrl_group.odb flow/ctrl_group/write_spice.tcl
 	ODB=$< KIT_SPICE=$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice OUT=$@ \
 		openroad -no_init -exit flow/ctrl_group/write_spice.tcl
+
+group-bench: ctrl
+	signoff extract signoff/dldo.toml ctrl_group
+	$(PYTHON) -m dldo_sizer.groupbench --keep $(BUILD)/groupbench
 
 netlists:
 	@true

@@ -19,6 +19,8 @@ module ctrl_group (
     wire        group_clock;
 
     // decision capture
+    // UPQ runs on the ungated clock, because a group stopped by its gate would keep a stale UPQ and could lock
+    // the register.
     always @(negedge CLK or negedge RST_N)
         if (!RST_N)
             upq <= 1'b0;
@@ -38,9 +40,8 @@ module ctrl_group (
     endgenerate
 
     // direction mask
-    // UPQ toggles in every period of a limit cycle, so a group whose bits and neighbours are all equal holds
-    // its shift select low and its data path stays still. The cell is instantiated to keep synthesis from
-    // folding the mask away, since the bits' next state does not depend on it.
+    // UPQ toggles every period in a limit cycle, so a group whose bits and neighbours are all equal holds its
+    // shift select low. The cell is instantiated because the next state does not depend on the mask.
     wire [17:0] window = {ABOVE, bits, BELOW};
     wire        boundary = !(&window) & (|window);
 
