@@ -1,6 +1,6 @@
 # Power path cells
 
-The power path is three generated cells. `punit` is one pass device, `parray` holds the main and auxiliary units, and `cout` is the output capacitor. Every size comes from `design/dldo.toml`, which `layout/sizes.py` reads and checks. `layout/schematics.py` writes the schematics to `build/cells/` and `layout/power.py` writes the layouts to `build/gds/`. `make power` runs both, and `make layout` includes it. A missing key in `design/dldo.toml` stops both generators with the name of the key.
+The power path is three generated cells. `punit` is one pass device, `parray` holds the main and auxiliary units, and `cout` is the output capacitor. Every size comes from `design/dldo.toml`, which `layout/sizes.py` reads and checks. `layout/schematics.py` writes the schematics to `build/cells/` and `layout/power.py` writes the layouts to `build/gds/`. The schematics are also committed in `cells/`, and the sign-off's `rebuilt` check compares them with the ones just built. `make power` runs both, and `make layout` includes it. A missing key in `design/dldo.toml` stops both generators with the name of the key.
 
 ## punit
 
