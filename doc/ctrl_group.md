@@ -103,4 +103,4 @@ A run of 4.5 us takes about 17 minutes at each corner.
 
 A loop run with four extracted groups and the core holds about 4 x 1648 + 302 (parray) + 71 (cmp), or about 7,000 transistors, which is more than twice the 3,000 of the CI budget. Scaled linearly from one group it would need about 950 s per simulated microsecond, and the three-group chain of the first, unmasked netlist took 830 s per microsecond for 4,300 transistors, so the real figure lies nearer 1,300 s. The 6 us of a loop run would then take 1.6 to 2.2 hours on one thread instead of about 2.5 minutes, with 1.5 to 3 GB of memory. The loop bench as planned therefore does not fit CI, and the plan must be revised.
 
-The current figures also bear on the IQ row. With 19 groups, 18 idle groups draw about 10 uA at tt and 14.5 uA at fast_hot, and the active group adds 11.4 uA and 13.4 uA, so the register alone takes 22 to 28 uA against the 20 uA row and its 5 uA share of the budget. Before the shift select was masked, an idle group drew 1.9 to 3.5 uA at tt.
+The current figures also bear on the IQ row. With 19 groups, 18 idle groups draw about 10 uA at tt and 14.5 uA at fast_hot, and the active group adds 11.4 uA and 13.4 uA, so the register alone takes 22 to 28 uA against the 20 uA row and its 5 uA share of the budget. Before the shift select was masked, an empty idle group drew 1.88 uA at tt.
