@@ -88,7 +88,7 @@ The second review was made from the plan and the specification alone. Each case 
      - A clock-gated UPQ goes stale at a group boundary.
      - If the clock gate also clocks the UPQ capture, a group that stopped after a reversal keeps an old decision, and a later down step can set a bit above the code and lock the register.
      - UPQ is captured on the ungated clock. A group's clock is enabled whenever the code's boundary lies inside the group or at either of its edges, and this rule is written down with the register.
-     - Not built yet. An RTL test that reverses at and beside every group boundary belongs to the register step.
+     - Built in ``rtl/ctrl_group.v`` with the enable ``!MODE | (shifted != bits)``. ``tests/test_ctrl_group.py`` runs a chain of three groups on the RTL and on the routed netlist with reversals at and beside every group boundary and 2,000 random decisions from a fixed seed.
    * - 3
      - A wrong threshold is invisible at the fixed light load.
      - At fast_hot four and five units give 791 and 814 mV at 0.1 mA, so any threshold between them gives the same mean. A threshold moved to 792 mV by coupling reads 2.5 mV of error at 0.1 mA but 21 mV at 0.124 mA.
@@ -129,3 +129,9 @@ Found while building the comparator
    * - Extracted wiring halves the trim step.
      - About 180 fF of extracted wiring lands largely on the integration nodes, so the trim step fell from about 1.9 mV on the schematic to 0.95 mV at slow_cold, and a sample with 22 mV of offset lay outside the trim range.
      - The trim capacitors were doubled. The offset bench fails a run whose offset lies beyond the range, and the sign-off run judges the extracted netlist.
+   * - The register's current breaks the IQ row.
+     - The extracted group bench draws 11.4 uA (tt) to 13.4 uA (fast_hot) for the active group and 0.57 to 0.80 uA for each idle group. With 19 groups for N = 300 the register alone takes 22 to 28 uA, against the 20 uA row and the plan's 5 uA share for the clocked groups.
+     - Not fixed. The pending row of ``iq`` names it, and the register's clocking must be revisited before the block is assembled.
+   * - The windowed loop bench does not fit CI.
+     - Four extracted groups and the core hold about 7,000 transistors, not the 3,000 planned. One extracted group simulates at about 226 s per microsecond, so a 6 us loop run would take one to two hours on one thread.
+     - Not fixed. The plan's verification must be re-planned (for example a behavioural register in the CI bench, with the extracted groups kept for the long form), and that change needs its own review before it is built.
