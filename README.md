@@ -6,11 +6,11 @@ The analysis follows "Limit Cycle Oscillation Reduction for Digital Low Dropout 
 
 ## Status
 
-The StrongARM comparator `cmp` is the first cell. Its schematic, layout generator and benches exist. The describing-function analysis, the paper's qualitative results, the sampled-data model with its load sweeps and the design-window study are built. The sizing and the rest of the block are not built yet. `signoff/pending` lists every item that is not met or not built, with its reason.
+The StrongARM comparator `cmp`, the power path (`punit`, `parray`, `cout`) and the controller group `ctrl_group` are drawn and pass DRC, LVS and extraction. The describing-function analysis, the paper's qualitative results, the sampled-data model with its load sweeps, the design-window study and the sizing are built. The assembly of the block (`dldo_core`, `ctrl`, `dldo`) and its closed-loop bench are not built yet. `signoff/pending` lists every item that is not met or not built, with its reason.
 
 ## The sizing tool
 
-`dldo-sizer` (or `python3 -m dldo_sizer`) has three commands so far.
+`dldo-sizer` (or `python3 -m dldo_sizer`) has four commands so far.
 
 `dldo-sizer analyze` lists every LCO mode that the describing function allows (equations (1) to (11) and Table I of the paper) and its amplitude:
 
@@ -34,6 +34,8 @@ Values take SPICE suffixes (f, p, n, u, m, k, meg, g). A bad value ends the comm
 
 `dldo-sizer study [--doc doc/study.md] [--plots doc/study]` runs the sampled-data model (`dldo_sizer/sampled.py`) over dense load sweeps for a grid of N and C_L at every corner and crossing, and writes the design window to `doc/study.md`. It takes about 6 minutes on one core.
 
+`dldo-sizer size` writes `design/dldo.toml` from the locked limits, the unit data `design/unit_current.txt` and the measured comparator, as `doc/sizing.md` describes.
+
 `dldo-sizer paper [--plant table|exact] [--out build/paper]` prints the possible modes for beta 0 to 5 at the paper's conditions and writes mode maps over F_S and over load as PNG files. `doc/df.md` describes the model, the forms of the plant phase and the choice of unit current.
 
 ## Set-up and use
@@ -56,6 +58,7 @@ The tests run with:
 | ngspice 45 | every bench |
 | KLayout (klayout.db in Python 3.11) | layout generators and the router |
 | Magic and Netgen | used by `signoff` for extraction and LVS |
+| Yosys, OpenROAD-flow-scripts (sky130hd), Icarus Verilog | synthesis, place and route and gate-level simulation of `ctrl_group` |
 | SKY130 PDK (`$PDK_ROOT/sky130A`) | models, technology files and rules |
 | Python 3.11 with pytest, NumPy and Matplotlib | the tool, its plots and its tests |
 
@@ -66,7 +69,9 @@ The tests run with:
 | folder | content |
 |---|---|
 | `dldo_sizer/` | the tool, and the post-processing of the benches |
-| `cells/` | SPICE schematics of the project's own cells |
+| `design/` | sizes written by `dldo-sizer size`, and the unit and comparator data it reads |
+| `cells/` | SPICE schematics of the project's own cells (the power path and `ctrl_group` are generated) |
+| `rtl/`, `flow/` | controller group Verilog and its OpenROAD-flow-scripts configuration |
 | `layout/` | klayout.db generators, technology reader and router |
 | `benches/` | ngspice benches |
 | `signoff/` | sign-off configurations, copies of the locked limits, the pending list |
