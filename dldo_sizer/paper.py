@@ -86,31 +86,29 @@ def plot_maps(folder, plant="table"):
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    written = []
+
+    def draw(points, xs, xlabel, title, name, log=False):
+        fig, axis = plt.subplots(figsize=(6, 3.5))
+        _scatter(axis, xs, points)
+        if log:
+            axis.set_xscale("log", base=2)
+        axis.set_xlabel(xlabel)
+        axis.set_title(title)
+        path = folder / name
+        fig.savefig(path, dpi=100, bbox_inches="tight")
+        plt.close(fig)
+        return path
 
     # mode map over F_S, as Fig. 3
     points = frequency_map(0, plant)
-    fig, axis = plt.subplots(figsize=(6, 3.5))
-    _scatter(axis, [p.loop.fs / 1e6 for p in points], points)
-    axis.set_xscale("log", base=2)
-    axis.set_xlabel("F_S (MHz)")
-    axis.set_title(f"beta = 0, 1 mA, 1 nF, {plant} phase")
-    path = folder / f"paper_modes_fs_{plant}.png"
-    fig.savefig(path, dpi=100, bbox_inches="tight")
-    plt.close(fig)
-    written.append(path)
+    written = [draw(points, [p.loop.fs / 1e6 for p in points], "F_S (MHz)", f"beta = 0, 1 mA, 1 nF, {plant} phase",
+                    f"paper_modes_fs_{plant}.png", log=True)]
 
     # mode maps over load, as Fig. 5
     for beta in (0, 2):
         points = load_map(beta, plant)
-        fig, axis = plt.subplots(figsize=(6, 3.5))
-        _scatter(axis, [p.loop.iload * 1e3 for p in points], points)
-        axis.set_xlabel("load current (mA)")
-        axis.set_title(f"beta = {beta}, 1 MHz, 1 nF, {plant} phase")
-        path = folder / f"paper_modes_load_beta{beta}_{plant}.png"
-        fig.savefig(path, dpi=100, bbox_inches="tight")
-        plt.close(fig)
-        written.append(path)
+        written.append(draw(points, [p.loop.iload * 1e3 for p in points], "load current (mA)",
+                            f"beta = {beta}, 1 MHz, 1 nF, {plant} phase", f"paper_modes_load_beta{beta}_{plant}.png"))
     return written
 
 
