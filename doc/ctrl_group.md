@@ -95,7 +95,7 @@ Made with `python3 -m dldo_sizer.groupbench --keep build/groupbench` on the extr
 | ss, -40 C, 1.60 V | 37 | 0 | 9.77 uA | 0.517 uA | not measured | 11.1 s | 224 s | 1056 MB |
 | ff, 100 C, 1.95 V | 43 | 0 | 13.43 uA | 0.803 uA | 0.807 uA | 8.7 s | 226 s | 1056 MB |
 
-At slow_cold the transient stopped at 3.95 us with a time step too small (ngspice names vabove#branch) at the falling clock edge that opens the empty-group program. It stopped there with both a PULSE and a PWL clock. The 37 decisions before it are all correct, and the six after it and the empty-group current are missing.
+At slow_cold the transient stopped at 3.95 us with a time step too small (ngspice names vabove#branch) at the falling clock edge that opens the empty-group program. It stopped there with both a PULSE and a PWL clock, and at the same time with the trapezoidal method and with gear plus rshunt = 1e12 and reltol = 2e-3 (`python3 -m dldo_sizer.groupbench --corner slow_cold` on copies of the deck), so the integration method is not the cause. The 37 decisions before it are all correct, and the six after it and the empty-group current are missing.
 
 A run of 4.5 us takes about 17 minutes at each corner.
 
