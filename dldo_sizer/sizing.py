@@ -189,13 +189,36 @@ def _relative(path):
         return path.name
 
 
-def load_design(path=OUTPUT, keys=("n_units", "beta", "unit_w_um", "unit_l_um", "cout_units", "trim_range_mv",
-                                   "trim_step_mv")):
+DESIGN_KEYS = {
+    "n_units": int,
+    "beta": int,
+    "unit_w_um": float,
+    "unit_l_um": float,
+    "cout_units": int,
+    "cout_unit_w_um": float,
+    "cout_unit_l_um": float,
+    "trim_range_mv": float,
+    "trim_step_mv": float,
+}
+
+
+def load_design(path=OUTPUT, keys=DESIGN_KEYS):
     path = Path(path)
     if not path.is_file():
-        raise SizingError(f"{path} is missing; run dldo-sizer size")
-    data = tomllib.loads(path.read_text())
+        raise SizingError(f"{path}: not found, dldo-sizer size writes it")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not TOML: {error}") from None
     missing = [key for key in keys if key not in data]
     if missing:
-        raise SizingError(f"{path} lacks {', '.join(missing)}")
-    return data
+        raise SizingError(f"{path}: missing key{'s' if len(missing) > 1 else ''} {', '.join(missing)}")
+    sizes = {}
+    for key, kind in keys.items():
+        value = data[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int)):
+            raise SizingError(f"{path}: {key} must be {'an integer' if kind is int else 'a number'}, found {value!r}")
+        if value < 0 or (value == 0 and key != "beta"):
+            raise SizingError(f"{path}: {key} must be {'at least 0' if key == 'beta' else 'positive'}, found {value!r}")
+        sizes[key] = kind(value)
+    return sizes
