@@ -12,8 +12,9 @@ $(BUILD)/gds/cmp.gds: layout/cmp.py layout/devices.py layout/tech.py layout/rout
 	$(PYTHON) -m layout.cmp --out $@
 
 SIZES ?= design/dldo.toml
-POWER_GDS := $(BUILD)/gds/punit.gds $(BUILD)/gds/parray.gds $(BUILD)/gds/cout.gds
-POWER_SPICE := $(BUILD)/cells/punit.spice $(BUILD)/cells/parray.spice $(BUILD)/cells/cout.spice
+POWER_CELLS := punit punit_coarse parray cout
+POWER_GDS := $(POWER_CELLS:%=$(BUILD)/gds/%.gds)
+POWER_SPICE := $(POWER_CELLS:%=$(BUILD)/cells/%.spice)
 
 power: $(POWER_GDS) $(POWER_SPICE)
 
