@@ -22,8 +22,11 @@ def statements(text):
     return lines
 
 
-def wiring_capacitance(path, net="VOUT"):
-    """Sum of the capacitors with one end on net, in farads. Devices (X lines, the MIM units among them) are left out."""
+def wiring_capacitance(path, net="VOUT", other=None):
+    """Sum of the capacitors with one end on net (and the other on other, if given), in farads.
+
+    Devices (X lines, the MIM units among them) are left out.
+    """
     path = Path(path)
     if not path.is_file():
         raise WiringError(f"{path}: not found, signoff extract writes it")
@@ -44,13 +47,14 @@ def wiring_capacitance(path, net="VOUT"):
             raise WiringError(f"{path}:{line_number}: capacitor {words[0]} has no value: {words[3]!r}") from None
         if value < 0:
             raise WiringError(f"{path}:{line_number}: capacitor {words[0]} is negative: {words[3]!r}")
-        if net in words[1:3] and words[1] != words[2]:
+        ends = words[1:3]
+        if net in ends and ends[0] != ends[1] and (other is None or other in ends):
             total += value
             capacitors += 1
     if not seen:
         raise WiringError(f"{path}: no net {net}")
     if not capacitors:
-        raise WiringError(f"{path}: no capacitor on {net}")
+        raise WiringError(f"{path}: no capacitor on {net}" + (f" to {other}" if other else ""))
     return total
 
 
@@ -58,14 +62,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="layout.wiring")
     parser.add_argument("netlists", nargs="+", help="extracted netlists, as signoff extract writes them")
     parser.add_argument("--net", default="VOUT")
+    parser.add_argument("--to", help="count only the capacitors from --net to this net")
     args = parser.parse_args(argv)
     try:
-        values = {path: wiring_capacitance(path, args.net) for path in args.netlists}
+        values = {path: wiring_capacitance(path, args.net, args.to) for path in args.netlists}
     except WiringError as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 2
     for path, value in values.items():
-        print(f"wiring: {path}: {value * 1e15:.1f} fF on {args.net}")
+        print(f"wiring: {path}: {value * 1e15:.1f} fF on {args.net}" + (f" to {args.to}" if args.to else ""))
     return 0
 
 

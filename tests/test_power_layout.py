@@ -405,6 +405,9 @@ def test_wiring_sums_capacitors_on_the_net(tmp_path):
                     "Cw0 VOUT VIN 1.5e-15\nCw1 G VOUT\n+ 2f\nCw2 G VIN 7f\nC3 VOUT VOUT 1f\n.ends x\n")
     assert wiring.wiring_capacitance(path) == pytest.approx(3.5e-15)
     assert wiring.wiring_capacitance(path, "VIN") == pytest.approx(8.5e-15)
+    assert wiring.wiring_capacitance(path, "VOUT", "G") == pytest.approx(2e-15)
+    with pytest.raises(wiring.WiringError, match="no capacitor on VOUT to VSS"):
+        wiring.wiring_capacitance(path, "VOUT", "VSS")
 
 
 @pytest.mark.parametrize("text, message", [
