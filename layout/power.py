@@ -541,8 +541,14 @@ def main(argv=None):
     for name, (layout, _) in built.items():
         layout.write(str(out / f"{name}.gds"))
         print(f"power: wrote {out / f'{name}.gds'}")
-    if args.drop and "parray" in built:
+    if "parray" in built:
         array = built["parray"][1]
+        outline = array.cell.dbbox()
+        spacing = ", ".join(f"{high - low:.2f}" for low, high in zip(array.ys, array.ys[1:]))
+        print(f"power: parray {len(array.rows)} rows of {array.columns} columns, "
+              f"{' '.join(array.rows)} from the bottom, rows {spacing} um apart, "
+              f"{len(array.slots)} units, outline {outline.width():.2f} x {outline.height():.2f} um")
+    if args.drop and "parray" in built:
         for part, value in strap_drop(Tech.load(), array).items():
             print(f"power: {part} drop {value * 1e6:.1f} uV per rail")
     return 0
