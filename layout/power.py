@@ -549,6 +549,15 @@ def main(argv=None):
               f"{' '.join(array.rows)} from the bottom, rows {spacing} um apart, "
               f"{len(array.slots)} units, outline {outline.width():.2f} x {outline.height():.2f} um")
     if args.drop and "parray" in built:
+        bus, stripe = array.buses["VIN"], array.stripes["VIN"][0]
+        print(f"power: bus {bus.width():.2f} x {bus.height():.2f} um, {len(array.stripes['VIN'])} VIN and "
+              f"{len(array.stripes['VOUT'])} VOUT stripes {stripe.width():.2f} x {stripe.height():.2f} um, "
+              f"{array.bus_cuts} via3 cuts at a bus crossing, {' '.join(map(str, array.strap_cuts))} at a strap crossing")
+        for kind, unit in array.units.items():
+            cut_counts = ", ".join(f"{net} {counts['via']} via1 and {counts['via2']} via2" for net, counts in unit.cuts.items())
+            print(f"power: {unit.cell.name} tile {unit.pitch:.2f} x {unit.top - unit.bottom:.2f} um, "
+                  f"VIN strap {unit.straps['VIN'].height():.3f} um, VOUT strap {unit.straps['VOUT'].height():.3f} um, "
+                  f"{cut_counts}")
         for part, value in strap_drop(Tech.load(), array).items():
             print(f"power: {part} drop {value * 1e6:.1f} uV per rail")
     return 0

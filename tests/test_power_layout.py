@@ -361,6 +361,7 @@ def test_drop_option_prints_the_parts(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "power: parray 3 rows of 8 columns, coarse fine coarse from the bottom" in out
     assert re.search(r"11 units, outline \d+\.\d\d x \d+\.\d\d um", out)
+    assert re.search(r"power: punit_coarse tile 1\.38 x \d+\.\d\d um", out)
     for part in ("bus", "stripe", "strap", "unit vias", "total"):
         assert re.search(rf"power: {part} drop \d+\.\d uV per rail", out), part
 
