@@ -1,10 +1,35 @@
 # Power path cells
 
-The power path is three generated cells. `punit` is one pass device, `parray` holds the main and auxiliary units, and `cout` is the output capacitor. Every size comes from `design/dldo.toml`, which `layout/sizes.py` reads and checks. `layout/schematics.py` writes the schematics to `build/cells/` and `layout/power.py` writes the layouts to `build/gds/`. The schematics are also committed in `cells/`, and the sign-off's `rebuilt` check compares them with the ones just built. `make power` runs both, and `make layout` includes it. A missing key in `design/dldo.toml` stops both generators with the name of the key.
+The pass devices form a fine window over a coarse array. N_F fine units and beta auxiliary units are single pfet_01v8_lvt devices of the unit width, and N_C coarse units are single devices m times as wide, so the loop sees N = N_F + m N_C unit steps while the extracted array holds only N_F + beta + N_C devices. Note that a coarse unit is one wide device and not m fingers, so its current differs from m fine units by the width effect.
 
-## punit
+The power path is four generated cells. `punit` is a fine or auxiliary unit, `punit_coarse` is a coarse unit, `parray` holds all of them, and `cout` is the output capacitor. `layout/schematics.py` writes the schematics to `build/cells/` and `layout/power.py` writes the layouts to `build/gds/`. The schematics are also committed in `cells/`, and the sign-off's `rebuilt` check compares them with the ones just built. `make power` runs both, and `make layout` includes it.
 
-The unit is one sky130_fd_pr__pfet_01v8_lvt of W = `unit_w_um` and L = `unit_l_um`. Its n-well tap sits below the diffusion and is tied to the source on met1. The gate contact is on top. The source and drain columns each carry a via1 and via2 stack up to two met3 straps that span the tile, VIN below and VOUT above, so that abutted units form continuous row straps. The tile is 1.38 um wide, which is the met2 pitch times three.
+## Sizes
+
+Every size comes from `design/dldo.toml`, which `layout/sizes.py` reads. A missing key, a value of the wrong type, a count of 0 or below, or a unit length under 0.35 um stops both generators with the name of the key.
+
+| key | meaning | provisional |
+|---|---|---|
+| `fine_bits` | N_F, fine units GF0 to GF{N_F-1} | 52 |
+| `coarse_bits` | N_C, coarse units GC0 to GC{N_C-1} | 110 |
+| `coarse_ratio` | m, width of a coarse unit in fine units | 8 |
+| `beta` | auxiliary units GA0 to GA{beta-1}, each a fine unit | 2 |
+| `unit_w_um`, `unit_l_um` | W and L of a fine unit in um | 0.8, 0.35 |
+| `cout_units` | MIM units in `cout` | 6 |
+| `cout_unit_w_um`, `cout_unit_l_um` | size of a MIM unit in um | 10, 10 |
+
+The figures below are for these provisional sizes.
+
+## punit and punit_coarse
+
+Both cells are drawn by the same generator and differ only in W. The device is drawn with its width vertical and its gate contact on top. The n-well tap sits below the diffusion and is tied to the source on met1. The upper end of the drain column carries via1 and via2 cuts to a met3 VOUT strap, and the lower end of the source column, extended down to the tap, carries them to a met3 VIN strap. Both straps span the tile, so abutted tiles form continuous row straps. The straps are 0.3 um apart, or 0.4 um where a strap is more than 3 um high, because met3 wider than 3 um needs the wide spacing.
+
+| cell | W | tile height | via1 and via2 cuts per rail | VIN and VOUT strap height |
+|---|---|---|---|---|
+| `punit` | 0.8 um | 1.78 um | 1 and 1 | 0.585 and 0.895 um |
+| `punit_coarse` | 6.4 um | 7.38 um | 9 and 7 | 3.38 and 3.6 um |
+
+Both tiles are 1.38 um wide, which is three met2 pitches. The tile and strap figures are printed by `python3 -m layout.power --cells parray --drop` at commit dd7a887.
 
 | port | layer | function |
 |---|---|---|
@@ -14,35 +39,53 @@ The unit is one sky130_fd_pr__pfet_01v8_lvt of W = `unit_w_um` and L = `unit_l_u
 
 ## parray
 
-The array holds `n_units` main units (G0 up) and `beta` auxiliary units (GA0 up) as punit instances on a grid of rows and columns. The grid is the squarest outline that holds every unit with less than one row of empty slots. With the present sizes it is 6 rows of 61 columns, at a pitch of 1.38 um by 14.62 um, with 4 empty slots at the corners.
+### Grid
 
-The slots are sorted by their distance from the array centre and then by angle, and each slot is paired with its mirror about the centre. The auxiliary units take the first pair. Main unit k and unit k + 1 take the next pairs in turn, so code D turns on pairs spiralling outward and the centroid of the units that are on stays within one pitch of the centre for every D. A test checks this for every code from 1 to `n_units`, with and without the auxiliary units.
+The array is built from rows of two heights. A band of fine rows holds the auxiliary and fine units, and equal numbers of coarse rows lie above and below it. Every row has the same number of columns and a gate channel above it. The generator tries every column count, takes ceil((N_F + beta) / columns) fine rows and the smallest even number of coarse rows that holds N_C, and keeps the count that gives the smallest longer side.
 
-Every row has a channel above its gate contacts. The left half of a row leaves on met1 tracks to the left edge of the array, and the right half to the right edge. Each row is routed by the project router on met1 and met2. Each gate ends in a labelled met1 pin at the array edge, where the controller connects.
+With the provisional sizes the array is 6 rows of 28 columns, two coarse rows, two fine rows and two more coarse rows from bottom to top. The column pitch is 1.38 um and the row origins are 13.26, 10.54, 7.82, 10.54 and 13.26 um apart. The lower fine row and the bottom coarse row leave their rightmost slot empty, and the rows that mirror them leave their leftmost slot empty. These four slots carry only the row straps. The outline is 44.2 um wide and 71.9 um high, and the cell holds 164 devices. `make power` prints the grid and outline, here at commit dd7a887.
 
-VIN and VOUT form a mesh. Every tile column carries a met4 stripe, alternately VIN and VOUT, with via3 arrays onto the row straps of its own net. The VIN stripes join a met3 bus above the array and the VOUT stripes a met3 bus below it. The buses carry the VIN and VOUT labels.
+### Order
+
+The slots of the band and those of the coarse rows are each sorted by their distance from the array centre and then by angle, and each slot is paired with its mirror about the centre. The auxiliary units take the first pairs of the band and the fine units the next ones, two by two, so GF{2k} and GF{2k+1} are mirrors. The coarse units take the pairs of the coarse rows in the same way. An odd unit goes last in its kind, on the centre slot when there is one, or else on one half of the next pair, whose other half then goes to the next kind's odd unit. An odd beta and an odd N_F therefore share one pair.
+
+Codes are thermometer codes, so fine code F turns on GF0 to GF{F-1} and coarse code C turns on GC0 to GC{C-1}. For every even code the centroid of the units of that kind that are on lies exactly at the centre, and for an odd code k it lies off the centre by the distance of the last unit divided by k. The auxiliary pair takes two of the four slots around the centre and GF0 and GF1 the other two, so code F = 1 puts its unit half a column and half the fine row spacing (0.69 um and 3.91 um) from the centre. Code C = 1 puts its unit on the nearest coarse slot, half a column and 14.45 um from the centre, which is half the fine row spacing plus the spacing from the band to the first coarse row.
+
+The tests check every fine code with and without the auxiliary units and every coarse code separately, on the committed sizes and on the small cases in `tests/cases/`. From code 2 up the centroid must lie within one column pitch and one row pitch of the centre, and the first unit of each kind must lie on the nearest pair of its slots.
+
+### Gates
+
+Each row's channel holds one met1 track for every gate that leaves on one side, plus three. The left half of a row leaves to the left edge of the array and the right half to the right edge, routed by the project router on met1 and met2, with the unit's met1 columns and met2 via strips as obstacles. Each gate ends in a labelled met1 pin at the array edge, where the controller connects. The channel of the top row lies under the VIN bus.
+
+### VIN and VOUT
+
+VIN and VOUT form a mesh. Every tile column carries a met4 stripe, alternately VIN and VOUT, with via3 arrays onto the row straps of its own net in every row. The VIN stripes join a met3 bus above the array and the VOUT stripes a met3 bus below it. The buses carry the VIN and VOUT labels. One n-well covers the whole array and is tied to VIN in every tile.
 
 | port | layer | function |
 |---|---|---|
-| G0 to G{n-1} | met1, left and right edge | main unit gates, code D turns G0 to G{D-1} on |
+| GF0 to GF{N_F-1} | met1, left and right edge | fine unit gates |
 | GA0 to GA{beta-1} | met1, left and right edge | auxiliary unit gates |
+| GC0 to GC{N_C-1} | met1, left and right edge | coarse unit gates |
 | VIN | met3, top bus | power input and n-well |
 | VOUT | met3, bottom bus | regulated output |
 
 ### IR drop
 
-The drop is computed for 2.2 mA through one rail, fed at the centre of its bus. Loads spread evenly along a bus or a stripe, so each of those runs drops I R / 2. The sheet resistance of met3 and met4 is 0.047 ohm per square and the via resistances are those of the tech LEF (`sky130_fd_sc_hd__nom.tlef`). `python3 -m layout.power --cells parray --drop` prints the same figures from the drawn geometry.
+The drop is computed for 2.2 mA through one rail with every unit on, which is 2.36 uA for a fine unit and 18.8 uA for a coarse unit. The bus is fed at its centre label and loads its stripes evenly, so each half drops I R / 2. Each stripe is fed from its own bus and carries its share of the current of every row beyond each point, so the coarse rows far from the bus set its drop. The row strap, the via3 crossings and the unit vias are taken at the worst row and unit. The sheet resistance of met3 and met4 is 0.047 ohm per square and the via resistances are those of the tech LEF (`sky130_fd_sc_hd__nom.tlef`).
 
 | run | geometry | drop per rail |
 |---|---|---|
-| bus, met3 | 3.74 um wide, 44.9 um from the centre to each end | 310 uV |
-| bus to stripe, via3 | 31 VIN stripes, the fewest cuts at one crossing | 13 uV |
-| stripe, met4 | 1.08 um wide, 80.1 um long | 124 uV |
-| row strap, met3 | 1.32 um high, one tile to the nearest stripe | 0.3 uV |
-| unit via1 and via2 | one cut each | 48 uV |
-| total | | 0.50 mV |
+| bus, met3 | 3.74 um high, 22.1 um from the centre to each end | 153 uV |
+| bus to stripe, via3 | 14 stripes per rail, 18 cuts at each crossing | 30 uV |
+| stripe, met4 | 1.08 um wide, 66.9 um long | 243 uV |
+| stripe to strap, via3 | 2 cuts in a fine row, 16 in a coarse row | 8 uV |
+| row strap, met3 | one tile to the nearest stripe | 0.4 uV |
+| unit via1 and via2 | cuts as in the unit table | 19 uV |
+| total | | 0.45 mV |
 
-VIN and VOUT together drop about 1.0 mV at full load, which is 1.2 percent of the smallest 82 mV across the array. The highest current density is 0.29 mA/um, at the centre of each bus, against the 6.8 mA/um that the tech LEF allows on met3 at 90 C.
+VIN and VOUT together drop about 0.91 mV at full load, which is 1.1 percent of the smallest 82 mV across the array. The highest current density is 0.29 mA/um, at the centre of each bus, against the 6.8 mA/um that the tech LEF allows on met3 at 90 C. The drop and its geometry were printed at commit dd7a887 by
+
+    python3 -m layout.power --cells parray --drop
 
 ## cout
 
@@ -53,4 +96,23 @@ The capacitor is `cout_units` sky130_fd_pr__cap_mim_m3_1 units of `cout_unit_w_u
 | VOUT | met4 | top plates |
 | VSS | met3 | bottom plate |
 
-Magic extracts about 9.6 fF of VOUT to VSS wiring capacitance per unit beside the devices, which is about 5 percent of the drawn capacitance.
+## Extracted VOUT wiring
+
+The wiring capacitance on VOUT is the sum of the extracted capacitors with one end on VOUT. The MIM units and the devices' junctions are left out, because the netlist carries them as devices. The figures were made at commit dd7a887 by
+
+    make power
+    signoff extract signoff/dldo.toml punit punit_coarse parray cout
+    python3 -m layout.wiring build/extracted/parray.spice build/extracted/cout.spice
+    python3 -m layout.wiring build/extracted/parray.spice --to VIN
+    python3 -m layout.wiring build/extracted/cout.spice --to VSS
+
+| cell | VOUT wiring | of which |
+|---|---|---|
+| `parray` | 577.8 fF | 527.0 fF to VIN |
+| `cout` | 59.6 fF | 56.4 fF to VSS |
+
+Most of the array's figure is the coupling between the interleaved VIN and VOUT straps and stripes, and the rest couples to the gate lines and the substrate (5.3 fF). The rest of the capacitor's figure couples to the substrate (3.1 fF). Both substrate figures come from `--to untied_substrate`.
+
+## Sign-off
+
+At commit dd7a887, after `make power`, `signoff run signoff/dldo.toml --only drc,lvs,pex,rebuilt -v` found no DRC violation in `punit`, `punit_coarse`, `parray` and `cout`, matched 1, 1, 164 and 6 devices in LVS, and extracted all four. The `rebuilt` check found the committed schematics equal to the ones just built.
