@@ -54,16 +54,16 @@ def build_parser():
     paper.add_argument("--out", default="build/paper", help="folder for the PNG mode maps")
     paper.add_argument("--no-plots", action="store_true")
 
-    study = commands.add_parser("study", help="design window of N and C_L over every corner and crossing")
+    study = commands.add_parser("study", help="design window of the fine width and C_L over every condition")
     study.add_argument("--doc", default="doc/study.md")
     study.add_argument("--plots", default="doc/study")
-    study.add_argument("--comparator-iq", default="1.77u", help="comparator current in A for the IQ table")
 
-    size = commands.add_parser("size", help="unit, N, C_L and trim range from the specification and unit data")
+    size = commands.add_parser("size", help="fine window, unit, C_L and trim from the specification and the data")
     size.add_argument("--out", default="design/dldo.toml")
     size.add_argument("--limits", default="signoff/dldo.limits.toml")
     size.add_argument("--comparator", default="design/comparator_measured.toml")
     size.add_argument("--unit-data", default="design/unit_current.txt")
+    size.add_argument("--capacitance", default="design/vout_cap.toml")
     return parser
 
 
@@ -121,17 +121,18 @@ def run_paper(args, out):
 def run_size(args, out):
     from . import sizing
 
-    design, text = sizing.run(args.limits, args.comparator, args.unit_data, args.out)
+    _, text = sizing.run(args.limits, args.comparator, args.unit_data, args.out, args.capacitance)
     out.write(text)
     out.write(f"wrote {args.out}\n")
 
 
 def run_study(args, out):
-    from . import study
+    from . import sizing, study
 
-    table = study.read_unit_data()
-    cells = study.grid(table)
-    path = study.write_report(cells, args.doc, args.plots, number(args.comparator_iq, "comparator-iq"))
+    spec, inputs = sizing.read_inputs()
+    sized = sizing.size(spec, inputs)
+    cells = study.window(inputs, sized, progress=lambda text: print(text, file=sys.stderr, flush=True))
+    path = study.write_report(inputs, sized, cells, args.doc, args.plots)
     out.write(f"wrote {path}\n")
 
 

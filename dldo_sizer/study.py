@@ -1,99 +1,30 @@
+import math
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from .sampled import Plant
+from .sampled import Plant, Register
 from .sweep import sweep
+from .units import CONDITIONS
 
-PROBE_DATA = Path(__file__).resolve().parent.parent / "tests" / "fixtures" / "unit_current_probe.txt"
-UNIT_DATA = Path(__file__).resolve().parent.parent / "design" / "unit_current.txt"
-UNIT_LENGTH = 0.35
 FULL_LOAD = 2.2e-3
 LOAD_RANGE = (0.1e-3, 2e-3)
 FS = 10e6
 VREF = 0.8
-RIPPLE_LIMIT = 40e-3
-DC_LIMIT = 15e-3
-COMPARATOR_RESERVE = 3e-3
-N_VALUES = tuple(range(200, 401, 20))
-CL_VALUES = (5e-12, 7.5e-12, 10e-12, 12.5e-12, 15e-12, 20e-12, 25e-12, 30e-12, 40e-12)
+UNIT_LENGTH = 0.35
+KICKBACK_CAP = 10e-12
+MARGIN = 1e-3
+RATIO_SHIFTS = (-0.03, 0.0, 0.03)
+TAU_LIMIT = 0.075
+GAP_LIMIT = 1e-4
+GAP_SPAN = 0.1e-3
 
 
 class StudyError(ValueError):
     pass
-
-
-@dataclass(frozen=True)
-class Condition:
-    name: str
-    process: str
-    temp: float
-    vin: float
-    cap: str
-
-
-CONDITIONS = (
-    Condition("tt", "tt", 27, 0.900, "nom"),
-    Condition("slow_cold", "ss", -40, 0.882, "high"),
-    Condition("fast_hot", "ff", 100, 0.918, "low"),
-    Condition("weakest unit", "sf", -40, 0.882, "nom"),
-    Condition("strongest unit ff", "ff", -40, 0.918, "nom"),
-    Condition("strongest unit fs", "fs", -40, 0.918, "nom"),
-    Condition("ff hot, VIN low", "ff", 100, 0.882, "nom"),
-    Condition("fast, high C", "ff", 100, 0.918, "high"),
-    Condition("slow, low C", "ss", -40, 0.882, "low"),
-)
-
-
-def read_unit_data(path=UNIT_DATA):
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"unit data {path} is missing")
-    table = {}
-    header = None
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split()
-        if header is None:
-            header = fields
-            if header[:5] != ["corner", "temp", "vin", "l_um", "ion_a_per_um"]:
-                raise StudyError(f"{path}:{number}: unexpected header {line!r}")
-            continue
-        if len(fields) != len(header):
-            raise StudyError(f"{path}:{number}: expected {len(header)} fields, got {line!r}")
-        try:
-            key = (fields[0], float(fields[1]), round(float(fields[2]), 4), round(float(fields[3]), 4))
-            value = float(fields[4])
-        except ValueError:
-            raise StudyError(f"{path}:{number}: garbled line {line!r}") from None
-        if not np.isfinite(value) or value <= 0:
-            raise StudyError(f"{path}:{number}: unit current must be positive, got {fields[4]}")
-        table[key] = value
-    if not table:
-        raise StudyError(f"{path} holds no unit data")
-    return table
-
-
-def unit_current_per_um(table, process, temp, vin, length=UNIT_LENGTH):
-    vin, length = round(vin, 4), round(length, 4)
-    temps = sorted({key[1] for key in table if key[0] == process and key[2] == vin and key[3] == length})
-    if not temps:
-        raise StudyError(f"unit data has no entry for {process}, VIN {vin} V, L {length} um")
-    if temp in temps:
-        return table[(process, float(temp), vin, length)]
-    below = [t for t in temps if t < temp]
-    above = [t for t in temps if t > temp]
-    if not below or not above:
-        raise StudyError(f"unit data for {process} covers {temps[0]} to {temps[-1]} C, not {temp} C")
-
-    # linear in temperature between the nearest probe points
-    t0, t1 = below[-1], above[0]
-    i0, i1 = table[(process, t0, vin, length)], table[(process, t1, vin, length)]
-    return i0 + (i1 - i0) * (temp - t0) / (t1 - t0)
 
 
 def pdk_file(*parts, pdk_root=None):
@@ -127,69 +58,9 @@ def mim_cap_ratio(corner, pdk_root=None):
     return mim_area_cap(corner, pdk_root) / mim_area_cap("nom", pdk_root)
 
 
-def unit_width(table, n_units, conditions=CONDITIONS):
-    weakest = min(unit_current_per_um(table, c.process, c.temp, c.vin) for c in conditions)
-    return FULL_LOAD / (n_units * weakest)
-
-
-def plant_at(table, condition, n_units, cl, beta=2, width=None, cap_ratios=None):
-    width = unit_width(table, n_units) if width is None else width
-    ratio = (cap_ratios or {}).get(condition.cap) or mim_cap_ratio(condition.cap)
-    iunit = width * unit_current_per_um(table, condition.process, condition.temp, condition.vin)
-    return Plant(n_units=n_units, beta=beta, iunit=iunit, cl=cl * ratio, fs=FS, vin=condition.vin, vref=VREF)
-
-
-@dataclass
-class Cell:
-    n_units: int
-    cl: float
-    width: float
-    coverage: float
-    ripple: float
-    dc_error: float
-    beta1_ripple: float
-    worst_condition: str
-
-    def failing_row(self, ripple_limit=RIPPLE_LIMIT, dc_limit=DC_LIMIT - COMPARATOR_RESERVE):
-        if self.coverage < 1.0:
-            return "mode"
-        if self.ripple > ripple_limit:
-            return "ripple"
-        if self.dc_error > dc_limit:
-            return "dc_error"
-        return None
-
-    def holds_limits(self, ripple_limit=RIPPLE_LIMIT, dc_limit=DC_LIMIT - COMPARATOR_RESERVE):
-        return self.failing_row(ripple_limit, dc_limit) is None
-
-    @property
-    def holds(self):
-        return self.holds_limits()
-
-
-def evaluate(table, n_units, cl, conditions=CONDITIONS, per_lsb=20, cap_ratios=None, width=None,
-             low=LOAD_RANGE[0], high=LOAD_RANGE[1], beta1=True, ripple_limit=None, dc_limit=None):
-    width = unit_width(table, n_units) if width is None else width
-    coverage, ripple, dc_error, beta1_ripple = 1.0, 0.0, 0.0, 0.0
-    worst = ""
-    for condition in conditions:
-        plant = plant_at(table, condition, n_units, cl, 2, width, cap_ratios)
-        result = sweep(plant, low, high, per_lsb=per_lsb)
-        if result.coverage < coverage or (result.coverage == coverage and result.worst_ripple > ripple):
-            worst = condition.name
-        coverage = min(coverage, result.coverage)
-        ripple = max(ripple, result.worst_ripple)
-        dc_error = max(dc_error, result.worst_dc_error)
-        if beta1:
-            copy = plant_at(table, condition, n_units, cl, 1, width, cap_ratios)
-            beta1_ripple = max(beta1_ripple, sweep(copy, low, high, per_lsb=per_lsb).worst_ripple)
-
-        # a sizing search only needs to know that a cell fails, not by how much everywhere
-        if ripple_limit is not None and dc_limit is not None:
-            partial = Cell(n_units, cl, width, coverage, ripple, dc_error, beta1_ripple, worst)
-            if not partial.holds_limits(ripple_limit, dc_limit):
-                return partial
-    return Cell(n_units, cl, width, coverage, ripple, dc_error, beta1_ripple, worst)
+def mim_unit_cap(width_um, length_um, corner="nom"):
+    delta = mim_width_delta_um(corner)
+    return mim_area_cap(corner) * (width_um + delta) * (length_um + delta)
 
 
 def register_leakage_per_bit(pdk_root=None, cells=("dfxtp_1", "mux2_1"), corner="ff_100C_1v95", vdd=1.95):
@@ -211,114 +82,299 @@ def register_leakage_per_bit(pdk_root=None, cells=("dfxtp_1", "mux2_1"), corner=
     return total
 
 
-def grid(table, n_values=N_VALUES, cl_values=CL_VALUES, conditions=CONDITIONS, per_lsb=20):
-    caps = {name: mim_cap_ratio(name) for name in ("nom", "high", "low")}
-    return [[evaluate(table, n, cl, conditions, per_lsb, caps) for cl in cl_values] for n in n_values]
+@dataclass
+class Inputs:
+    """Everything measured that a sizing or a study reads: unit table, comparator figures, VOUT capacitance."""
+    table: object
+    comparator: dict
+    capacitance: dict
+    ripple_limit: float = 40e-3
+    dc_limit: float = 15e-3
+    load_range: tuple = LOAD_RANGE
+
+    def comparator_at(self, condition, figure):
+        return self.comparator["corners"][condition.comparator][figure]
+
+    def array_cap(self, condition):
+        found = self.capacitance["conditions"].get(condition.key)
+        if found is None:
+            raise StudyError(f"the VOUT capacitance has no entry for {condition.process}, {condition.temp:g} C, "
+                             f"VIN {condition.vin:.3f} V")
+        return found[0]
+
+    def cout_wiring(self, units):
+        return self.capacitance["cout_wiring"] / self.capacitance["cout_units"] * units
 
 
-def iq_estimate(n_units, beta=2, comparator=None):
-    leakage = (n_units + beta) * register_leakage_per_bit()
-    return leakage, leakage + (comparator or 0.0)
+@dataclass(frozen=True)
+class Design:
+    width_um: float
+    register: Register
+    beta: int
+    cout_units: int
+    mim_unit: float
+    user_cap: float
+
+    @property
+    def coarse_width_um(self):
+        return self.register.coarse_ratio * self.width_um
 
 
-def write_report(cells, doc, plots, comparator_iq=None, command="dldo-sizer study"):
+def capacitance(inputs, design, condition, user=False):
+    mim = design.cout_units * design.mim_unit * mim_cap_ratio(condition.cap)
+    return (mim + inputs.array_cap(condition) + inputs.cout_wiring(design.cout_units)
+            + (design.user_cap if user else 0.0))
+
+
+def budgets(inputs, design, condition):
+    """DC-error and ripple budgets of the loop after the comparator's own share at this condition."""
+    kick = inputs.comparator_at(condition, "kickback_mv") * 1e-3 * KICKBACK_CAP / capacitance(inputs, design, condition)
+    dc = inputs.dc_limit - inputs.comparator_at(condition, "residual_mv") * 1e-3 - kick - MARGIN
+    return dc, inputs.ripple_limit - kick, kick
+
+
+def plant_at(inputs, design, condition, user=False, ratio_shift=0.0, beta=None):
+    unit = inputs.table.fine(condition, design.width_um)
+    error = (1 + inputs.table.coarse_error(condition)) * (1 + ratio_shift) - 1
+    return Plant(design.register, design.beta if beta is None else beta, unit,
+                 capacitance(inputs, design, condition, user), fs=FS, vin=condition.vin, vref=VREF,
+                 delay=inputs.comparator_at(condition, "t_decide_ns") * 1e-9, coarse_error=error)
+
+
+@dataclass
+class Row:
+    condition: str
+    user: bool
+    ratio_shift: float
+    coverage: float
+    regulated: bool
+    ripple: float
+    dc_error: float
+    dc_budget: float
+    ripple_budget: float
+    widest_gap: float
+    gaps_checked: bool
+    tau_over_ts: float
+    coarse_moves: bool
+    worst_load: float
+
+    def failing(self):
+        if not self.regulated:
+            return "load_range"
+        if self.coverage < 1.0 and not (self.gaps_checked and self.widest_gap <= GAP_LIMIT):
+            return "mode"
+        if self.gaps_checked and self.widest_gap > GAP_LIMIT:
+            return "mode"
+        if self.ripple > self.ripple_budget:
+            return "ripple"
+        if abs(self.dc_error) > self.dc_budget:
+            return "dc_error"
+        return None
+
+
+@dataclass
+class Evaluation:
+    rows: list = field(default_factory=list)
+
+    @property
+    def failing(self):
+        for row in self.rows:
+            row_name = row.failing()
+            if row_name:
+                return row_name, row
+        return None
+
+    @property
+    def holds(self):
+        return self.failing is None
+
+    def worst(self, attribute):
+        return max(self.rows, key=lambda row: abs(getattr(row, attribute)))
+
+    def least_margin(self, kind):
+        if kind == "dc_error":
+            return min(self.rows, key=lambda row: row.dc_budget - abs(row.dc_error))
+        return min(self.rows, key=lambda row: row.ripple_budget - row.ripple)
+
+
+def evaluate(inputs, design, conditions=CONDITIONS, low=None, high=None, ratio_shifts=RATIO_SHIFTS,
+             users=(False, True), gaps=True, stop=False, beta=None):
+    low = inputs.load_range[0] if low is None else low
+    high = inputs.load_range[1] if high is None else high
+    evaluation = Evaluation()
+    for condition in conditions:
+        dc_budget, ripple_budget, _ = budgets(inputs, design, condition)
+        for user in users:
+            shifts = ratio_shifts if design.register.coarse_bits else (0.0,)
+            for shift in shifts:
+                # the light loads run with the coarse code at 0, so their gaps are the same at every ratio error
+                plant = plant_at(inputs, design, condition, user, shift, beta)
+                result = sweep(plant, low, high, gaps=gaps and shift == 0.0, gap_span=GAP_SPAN)
+                errors = np.abs(result.result.dc_error)
+                row = Row(condition.name, user, shift, result.coverage, bool(np.all(result.result.regulated)),
+                          result.worst_ripple, result.worst_dc_error, dc_budget, ripple_budget,
+                          result.widest_gap, gaps and shift == 0.0, float(plant.tau(low) * plant.fs),
+                          bool(np.any(result.result.coarse_moves)), float(result.iload[int(np.argmax(errors))]))
+                evaluation.rows.append(row)
+                if stop and row.failing():
+                    return evaluation
+    return evaluation
+
+
+# design window
+
+WINDOW_WIDTHS = tuple(round(0.60 + 0.05 * k, 2) for k in range(9))
+WINDOW_CAP_SHARES = (0.0, 0.5, 1.0, 1.5)
+
+
+@dataclass
+class Cell:
+    width_um: float
+    register: Register
+    cout_units: int
+    tau_over_ts: float
+    ripple: float
+    dc_error: float
+    dc_margin: float
+    widest_gap: float
+    beta1_ripple: float
+    beta1_mode1: float
+    failing: str
+    condition: str
+
+    @property
+    def holds(self):
+        return self.failing == ""
+
+
+def window_cell(inputs, sized, width, units, progress=None):
+    from .sizing import register_for
+
+    register = register_for(width, inputs.table, sized.spec)
+    design = Design(width, register, sized.design.beta, units, sized.design.mim_unit, sized.design.user_cap)
+    high = inputs.load_range[0] + GAP_SPAN
+    evaluation = evaluate(inputs, design, high=high, ratio_shifts=(0.0,))
+    copy = evaluate(inputs, design, high=high, ratio_shifts=(0.0,), gaps=False, beta=1)
+    failing = evaluation.failing
+    margin = evaluation.least_margin("dc_error")
+    if progress:
+        progress(f"window: W {width:.2f} um, {units} MIM units")
+    return Cell(width, register, units, max(row.tau_over_ts for row in evaluation.rows),
+                evaluation.worst("ripple").ripple, abs(evaluation.worst("dc_error").dc_error),
+                margin.dc_budget - abs(margin.dc_error), max(row.widest_gap for row in evaluation.rows),
+                copy.worst("ripple").ripple, max(row.coverage for row in copy.rows), failing[0] if failing else "",
+                failing[1].condition if failing else margin.condition)
+
+
+def window(inputs, sized, widths=WINDOW_WIDTHS, shares=WINDOW_CAP_SHARES, progress=None):
+    units = [int(round(sized.design.cout_units * share)) for share in shares]
+    return [[window_cell(inputs, sized, width, count, progress) for count in units] for width in widths]
+
+
+def write_report(inputs, sized, cells, doc, plots, command="dldo-sizer study"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     doc, plots = Path(doc), Path(plots)
     plots.mkdir(parents=True, exist_ok=True)
-    n_values = [row[0].n_units for row in cells]
-    cl_values = [cell.cl for cell in cells[0]]
-    holding = [cell for row in cells for cell in row if cell.holds]
+    design = sized.design
 
     # pass map
     figure, axis = plt.subplots(figsize=(6.5, 4))
     for row in cells:
         for cell in row:
             colour = "tab:green" if cell.holds else "tab:red"
-            axis.scatter(cell.cl * 1e12, cell.n_units, c=colour, marker="s", s=60)
-            axis.annotate(f"{cell.dc_error * 1e3:.0f}", (cell.cl * 1e12, cell.n_units), fontsize=6,
+            axis.scatter(cell.cout_units, cell.width_um, c=colour, marker="s", s=90)
+            axis.annotate(f"{cell.dc_error * 1e3:.1f}", (cell.cout_units, cell.width_um), fontsize=6,
                           ha="center", va="center", color="white")
-    axis.set_xlabel("C_L (pF)")
-    axis.set_ylabel("N")
-    axis.set_title("green: every row holds at every condition (number: worst DC error, mV)")
+    axis.set_xlabel("MIM units of C_L")
+    axis.set_ylabel("fine unit W (um)")
+    axis.set_title("green: every row holds at 0.1 to 0.2 mA (number: worst DC error, mV)")
     figure.savefig(plots / "window.png", dpi=100, bbox_inches="tight")
     plt.close(figure)
 
-    # ripple and beta = 1 ripple against N at the smallest capacitance
+    # ripple of both copies against the width at the sized capacitor
+    column = [row[WINDOW_CAP_SHARES.index(1.0)] for row in cells]
     figure, axis = plt.subplots(figsize=(6.5, 3.5))
-    axis.plot(n_values, [row[0].ripple * 1e3 for row in cells], "o-", label="beta = 2")
-    axis.plot(n_values, [row[0].beta1_ripple * 1e3 for row in cells], "s--", label="beta = 1")
-    axis.axhline(RIPPLE_LIMIT * 1e3, color="k", lw=0.8)
-    axis.set_xlabel("N")
+    axis.plot([c.width_um for c in column], [c.ripple * 1e3 for c in column], "o-", label="beta = 2")
+    axis.plot([c.width_um for c in column], [c.beta1_ripple * 1e3 for c in column], "s--", label="beta = 1")
+    axis.axhline(inputs.ripple_limit * 1e3, color="k", lw=0.8)
+    axis.set_xlabel("fine unit W (um)")
     axis.set_ylabel("worst ripple (mV)")
-    axis.set_title(f"C_L = {cl_values[0] * 1e12:g} pF, every condition, 0.1 to 2 mA")
+    axis.set_title(f"{design.cout_units} MIM units, every condition, 0.1 to 0.2 mA")
     axis.legend()
     figure.savefig(plots / "ripple.png", dpi=100, bbox_inches="tight")
     plt.close(figure)
 
+    register = design.register
     lines = [
         "# Design window of the SKY130 D-LDO",
         "",
-        f"This file is generated by `{command}` (`dldo_sizer/study.py`). Edit the generator, not this file.",
+        f"This file is generated by `{command}` (`dldo_sizer/study.py`) from the committed design inputs. "
+        "Edit the generator, not this file.",
         "",
-        "The study runs the sampled-data model over dense load sweeps (20 points per LSB step, 0.1 to 2 mA) "
-        "for every pair of N and C_L below, at each corner of the specification and at each crossing of the plan. "
-        "The unit is a pfet_01v8_lvt with L = 0.35 um. Its current per um comes from `design/unit_current.txt`, "
-        "which the unit bench measures on the extracted punit at every condition below (the data is interpolated "
-        "linearly in temperature only where a condition has no point of its own). The unit width is set so that "
-        "N units of the weakest "
-        f"condition carry {FULL_LOAD * 1e3:g} mA. The MIM capacitance of each condition scales with the PDK's "
-        "cap_mim_m3_1 corner parameters. The comparator is ideal here, so the DC-error budget is the specification's "
-        f"{DC_LIMIT * 1e3:g} mV less {COMPARATOR_RESERVE * 1e3:g} mV reserved for the comparator.",
+        "The study runs the sampled-data model of `dldo_sizer/sampled.py` over dense load sweeps (20 points per "
+        "fine step) at every corner of the specification and every crossing of the plan. The fine unit is a "
+        "pfet_01v8_lvt of L = 0.35 um whose current against VOUT comes from `design/unit_current.txt`, the "
+        "extracted punit and punit_coarse at every condition. The load is an ideal current sink. The capacitance "
+        "on VOUT is the MIM at its corner, the array and the capacitor's wiring as `design/vout_cap.toml` gives "
+        "them, and either no user load or the sized maximum. Each row's budget takes the comparator's figures at "
+        "the corner of the condition's temperature from `design/comparator_measured.toml`: the DC-error budget is "
+        f"the specification's {inputs.dc_limit * 1e3:g} mV less the frozen-trim residual, the kickback scaled "
+        f"from 10 pF to the smallest capacitance and {MARGIN * 1e3:g} mV of margin, and the ripple budget is "
+        f"{inputs.ripple_limit * 1e3:g} mV less the kickback.",
         "",
-        "## Conditions",
+        "## Sized design",
         "",
-        "| condition | process | temperature | VIN | MIM capacitance |",
-        "|---|---|---|---|---|",
+        f"`dldo-sizer size` chose a fine unit of W = {design.width_um:.2f} um, N_F = {register.fine_bits}, "
+        f"m = {register.coarse_ratio} and N_C = {register.coarse_bits} ({register.total} fine units in all), "
+        f"{design.cout_units} MIM units and a user load of up to {design.user_cap * 1e12:.1f} pF. The whole load "
+        "range was swept at every condition, with and without the user load, and with the coarse ratio error "
+        "measured at that condition and 3 % either side of it. Gap edges were bisected from 0.1 to 0.2 mA, where "
+        "tau is largest.",
+        "",
+        "| condition | tau / T_S | worst ripple (mV) | ripple budget (mV) | worst DC error (mV) | "
+        "DC budget (mV) | widest gap (of a step) | coarse moves in the window |",
+        "|---|---|---|---|---|---|---|---|",
     ]
-    for c in CONDITIONS:
-        lines.append(f"| {c.name} | {c.process} | {c.temp:g} C | {c.vin:.3f} V | {c.cap} |")
-    lines += ["", "## Window", "",
-              "A cell holds when every load of every condition runs mode 1 inside the code range, the worst ripple "
-              f"is at most {RIPPLE_LIMIT * 1e3:g} mV and the worst DC error at most "
-              f"{(DC_LIMIT - COMPARATOR_RESERVE) * 1e3:g} mV.", "",
+    for condition in CONDITIONS:
+        rows = [row for row in sized.evaluation.rows if row.condition == condition.name]
+        ripple = max(rows, key=lambda row: row.ripple)
+        error = max(rows, key=lambda row: abs(row.dc_error))
+        lines.append(f"| {condition.name} | {max(r.tau_over_ts for r in rows):.4f} | {ripple.ripple * 1e3:.2f} | "
+                     f"{ripple.ripple_budget * 1e3:.2f} | {abs(error.dc_error) * 1e3:.2f} | "
+                     f"{error.dc_budget * 1e3:.2f} | {max(r.widest_gap for r in rows):.1e} | "
+                     f"{'yes' if any(r.coarse_moves for r in rows) else 'no'} |")
+    lines += ["", "A gap width is an upper bound where the bisection never landed inside the gap.", "",
+              "## Window", "",
+              "The window varies the fine width and the MIM capacitor with the register that the sizing rules give "
+              "at each width and the sized user load, and judges the light loads from 0.1 to 0.2 mA, where the "
+              "step, tau and the gaps are largest.", "",
               "![window](study/window.png)", "",
-              "| N | unit W (um) | C_L (pF) | mode-1 coverage | worst ripple (mV) | worst DC error (mV) | "
-              "beta = 1 ripple (mV) | limiting condition | holds |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "| W (um) | N_F | m | N_C | MIM units | tau / T_S | worst ripple (mV) | worst DC error (mV) | "
+              "least DC margin (mV) | widest gap | beta = 1 ripple (mV) | fails |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in cells:
         for cell in row:
-            lines.append(f"| {cell.n_units} | {cell.width:.3f} | {cell.cl * 1e12:g} | {cell.coverage * 100:.2f} % | "
-                         f"{cell.ripple * 1e3:.1f} | {cell.dc_error * 1e3:.1f} | {cell.beta1_ripple * 1e3:.1f} | "
-                         f"{cell.worst_condition} | {'yes' if cell.holds else 'no'} |")
-    lines += [""]
-    if holding:
-        lines += ["Every row holds in these cells:", "", "| N | C_L (pF) | worst DC error (mV) |", "|---|---|---|"]
-        for n in sorted({c.n_units for c in holding}):
-            these = [c for c in holding if c.n_units == n]
-            caps = ", ".join(f"{c.cl * 1e12:g}" for c in these)
-            lines.append(f"| {n} | {caps} | {max(c.dc_error for c in these) * 1e3:.1f} |")
-        missed = sorted({row[0].n_units for row in cells} - {c.n_units for c in holding})
-        lines += ["", "No capacitance holds every row at N = " + ", ".join(map(str, missed)) + "."]
-    else:
-        lines.append("No cell of the grid holds every row.")
+            fails = f"{cell.failing} at {cell.condition}" if cell.failing else ""
+            lines.append(f"| {cell.width_um:.2f} | {cell.register.fine_bits} | {cell.register.coarse_ratio} | "
+                         f"{cell.register.coarse_bits} | {cell.cout_units} | {cell.tau_over_ts:.3f} | "
+                         f"{cell.ripple * 1e3:.1f} | {cell.dc_error * 1e3:.2f} | {cell.dc_margin * 1e3:.2f} | "
+                         f"{cell.widest_gap:.1e} | {cell.beta1_ripple * 1e3:.1f} | {fails} |")
+    holding = [cell for row in cells for cell in row if cell.holds]
     beta1 = max((c.beta1_ripple for c in holding), default=float("nan"))
+    beta1_mode1 = max((c.beta1_mode1 for c in holding), default=float("nan"))
     lines += ["", "## The beta = 1 copy", "",
-              f"Inside the window the beta = 1 copy reaches at most {beta1 * 1e3:.1f} mV of ripple, against the "
-              f"specification's {RIPPLE_LIMIT * 1e3:g} mV. It cannot fail the ripple row there, because its ripple "
-              "equals the beta = 2 ripple wherever tau is much shorter than T_S.", "",
+              f"Where every row holds, the beta = 1 copy reaches at most {beta1 * 1e3:.1f} mV of ripple against the "
+              f"specification's {inputs.ripple_limit * 1e3:g} mV, and at most {beta1_mode1:.1%} of its light loads run "
+              "mode 1. Its ripple is that of the beta = 2 design because the output settles within each period, so "
+              "it fails the mode row and not the ripple row.", "",
               "![ripple](study/ripple.png)", "",
-              "## Quiescent current", "",
-              f"Register leakage is read from the sky130_fd_sc_hd Liberty at ff_100C_1v95 (dfxtp_1 and mux2_1, "
-              f"{register_leakage_per_bit() * 1e9:.1f} nA a bit).", "",
-              "| N | register leakage (uA) | with the comparator (uA) |", "|---|---|---|"]
-    for n in n_values:
-        leakage, total = iq_estimate(n, comparator=comparator_iq)
-        lines.append(f"| {n} | {leakage * 1e6:.2f} | {total * 1e6:.2f} |")
-    if comparator_iq:
-        lines += ["", f"The comparator's {comparator_iq * 1e6:.2f} uA is its worst extracted current at fast_hot from "
-                  "the comparator sign-off run. Clock gating, the clock spine and gate toggling are not estimated here."]
+              "## Register leakage", "",
+              f"The Liberty leakage of sky130_fd_sc_hd at ff_100C_1v95 (dfxtp_1 and mux2_1) is "
+              f"{register_leakage_per_bit() * 1e9:.1f} nA a bit, so the {register.fine_bits + register.coarse_bits} "
+              f"bits of the sized register leak {sized.leakage * 1e6:.2f} uA. The transistor models give about a "
+              "fifth of that."]
     doc.write_text("\n".join(lines) + "\n")
     return doc

@@ -1,5 +1,5 @@
 import argparse
-import os
+import math
 import re
 import subprocess
 import sys
@@ -7,72 +7,90 @@ import tempfile
 from pathlib import Path
 
 from .sizing import SizingError, load_design
+from .study import StudyError, pdk_file
+from .units import (CONDITIONS, EXTRACTED, HEADER, VOUT_POINTS, VOUT_START, VOUT_STEP, VOUT_STOP,
+                    unit_conditions)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "unit.sp"
 OUTPUT = ROOT / "design" / "unit_current.txt"
-HEADER = "corner temp vin l_um ion_a_per_um ioff_gate_vdd_a_per_um"
-
-# corners of the specification and the plan's crossings, with the gate-off level at that corner's VDD
-CONDITIONS = (
-    ("tt", 27, 0.900, 1.80),
-    ("ss", -40, 0.882, 1.60),
-    ("ff", 100, 0.918, 1.95),
-    ("sf", -40, 0.882, 1.60),
-    ("ff", -40, 0.918, 1.95),
-    ("fs", -40, 0.918, 1.95),
-    ("ff", 100, 0.882, 1.60),
-)
-LINE = re.compile(r"^unit (\w+) (\S+) (\S+) (\S+) (\S+)\s*$")
+KEYS = {"unit_w_um": float, "unit_l_um": float, "coarse_ratio": int}
+LINE = re.compile(r"^unit (\S+) (\S+) (\S+) (\S+)\s*$")
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def deck_text(netlist, process, temp, vin, vdd):
-    lib = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not lib.is_file():
-        raise BenchError(f"the PDK library {lib} is missing (is PDK_ROOT set?)")
+def pdk_lib():
+    try:
+        return pdk_file("libs.tech", "combined", "sky130.lib.spice")
+    except StudyError as error:
+        raise BenchError(str(error)) from None
+
+
+def deck_text(fine, coarse, condition):
     text = DECK.read_text()
-    for key, value in (("lib", lib), ("process", process), ("netlist", Path(netlist).resolve()),
-                       ("temp", temp), ("vin", f"{vin:.3f}"), ("vdd", f"{vdd:.2f}")):
+    values = {"lib": pdk_lib(), "process": condition.process, "fine": Path(fine).resolve(),
+              "coarse": Path(coarse).resolve(), "temp": f"{condition.temp:g}", "vin": f"{condition.vin:.3f}",
+              "vdd": f"{condition.vdd:.2f}", "start": f"{VOUT_START:.3f}", "stop": f"{VOUT_STOP + VOUT_STEP / 2:.4f}",
+              "step": f"{VOUT_STEP:.3f}"}
+    for key, value in values.items():
         text = text.replace("{" + key + "}", str(value))
     return text
 
 
-def run_condition(netlist, process, temp, vin, vdd, folder):
-    deck = Path(folder) / f"unit_{process}_{temp}_{vin:.3f}.sp"
-    deck.write_text(deck_text(netlist, process, temp, vin, vdd))
+def parse(stdout, name):
+    rows = []
+    for line in stdout.splitlines():
+        match = LINE.match(line.strip())
+        if not match:
+            continue
+        try:
+            values = [float(word) for word in match.groups()]
+        except ValueError:
+            raise BenchError(f"{name}: garbled result line {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{name}: a result is not finite: {line.strip()!r}")
+        rows.append(values)
+    found = [round(row[0], 3) for row in rows]
+    if found != list(VOUT_POINTS):
+        raise BenchError(f"{name}: the sweep gave VOUT points {found}, not {VOUT_POINTS[0]} to {VOUT_POINTS[-1]} V")
+    for vout, fine, coarse, leak in rows:
+        # each ammeter reads negative while its unit drives current into VOUT
+        if not (-fine > 0 and -coarse > 0):
+            raise BenchError(f"{name}: at VOUT {vout:.3f} V an on unit does not drive current into VOUT")
+        if not abs(leak) < -fine:
+            raise BenchError(f"{name}: at VOUT {vout:.3f} V the off unit carries {leak:g} A, not less than the on unit")
+    return [(round(vout, 3), -fine, -coarse, abs(leak)) for vout, fine, coarse, leak in rows]
+
+
+def run_condition(fine, coarse, condition, folder):
+    name = f"unit_{condition.process}_{condition.temp:g}_{condition.vin:.3f}.sp"
+    deck = Path(folder) / name
+    deck.write_text(deck_text(fine, coarse, condition))
     (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
     if done.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck.name}: {done.stderr.strip().splitlines()[-1:]}")
-    found = [LINE.match(line) for line in done.stdout.splitlines()]
-    found = [m for m in found if m]
-    if len(found) != 1:
-        raise BenchError(f"{deck.name}: expected one result line, found {len(found)}")
-    match = found[0]
-    ion, ioff = float(match.group(4)), float(match.group(5))
-    if not ion > 0:
-        raise BenchError(f"{deck.name}: the on unit carries {ion} A, not a positive current into VOUT")
-    if not abs(ioff) < ion:
-        raise BenchError(f"{deck.name}: the off unit carries {ioff} A, not less than the on unit")
-    return ion, ioff
+        raise BenchError(f"ngspice failed on {name}: {done.stderr.strip().splitlines()[-1:]}")
+    return parse(done.stdout, name)
 
 
-def run(netlist, design=None, output=OUTPUT):
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise BenchError(f"the punit netlist {netlist} is missing; run signoff extract signoff/dldo.toml punit")
-    sizes = load_design(design) if design else load_design()
-    width, length = sizes["unit_w_um"], sizes["unit_l_um"]
-    rows = [f"# generated by python3 -m dldo_sizer.unitbench from {netlist.name} (benches/unit.sp, ngspice); "
-            f"unit W {width} um, L {length} um; currents in A per um", HEADER]
+def run(fine=EXTRACTED / "punit.spice", coarse=EXTRACTED / "punit_coarse.spice", design=None, output=OUTPUT):
+    for netlist in (fine, coarse):
+        if not Path(netlist).is_file():
+            raise BenchError(f"the netlist {netlist} is missing; run signoff extract signoff/dldo.toml punit "
+                             "punit_coarse")
+    sizes = load_design(design, KEYS) if design else load_design(keys=KEYS)
+    width, length, ratio = sizes["unit_w_um"], sizes["unit_l_um"], sizes["coarse_ratio"]
+    rows = [f"# generated by python3 -m dldo_sizer.unitbench from {Path(fine).name} and {Path(coarse).name} "
+            f"(benches/unit.sp, ngspice); fine W {width:g} um, coarse W {ratio * width:g} um, L {length:g} um; "
+            "currents in A per um of drawn width", " ".join(HEADER)]
     with tempfile.TemporaryDirectory() as folder:
-        for process, temp, vin, vdd in CONDITIONS:
-            ion, ioff = run_condition(netlist, process, temp, vin, vdd, folder)
-            rows.append(f"{process} {temp} {vin:.3f} {length:.2f} {ion / width:.6e} {abs(ioff) / width:.6e}")
+        for condition in unit_conditions(CONDITIONS):
+            for vout, on, coarse_on, leak in run_condition(fine, coarse, condition, folder):
+                rows.append(f"{condition.process} {condition.temp:g} {condition.vin:.3f} {condition.vdd:.2f} "
+                            f"{vout:.3f} {on / width:.6e} {coarse_on / (ratio * width):.6e} {leak / width:.6e}")
     text = "\n".join(rows) + "\n"
     if output is not None:
         Path(output).write_text(text)
@@ -81,11 +99,13 @@ def run(netlist, design=None, output=OUTPUT):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dldo_sizer.unitbench")
-    parser.add_argument("netlist", help="extracted punit netlist")
+    parser.add_argument("--fine", default=str(EXTRACTED / "punit.spice"), help="extracted punit netlist")
+    parser.add_argument("--coarse", default=str(EXTRACTED / "punit_coarse.spice"),
+                        help="extracted punit_coarse netlist")
     parser.add_argument("--out", default=str(OUTPUT))
     args = parser.parse_args(argv)
     try:
-        sys.stdout.write(run(args.netlist, output=args.out))
+        sys.stdout.write(run(args.fine, args.coarse, output=args.out))
     except (BenchError, SizingError) as error:
         print(f"error: unitbench: {error}", file=sys.stderr)
         return 1

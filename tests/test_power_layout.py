@@ -7,7 +7,8 @@ import pytest
 
 db = pytest.importorskip("klayout.db")
 
-from layout import power, schematics, sizes as sizing, wiring
+from dldo_sizer import wiring
+from layout import power, schematics, sizes as sizing
 from layout.devices import box
 from layout.tech import Tech
 

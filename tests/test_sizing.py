@@ -1,11 +1,24 @@
+import copy
+import math
 from pathlib import Path
 
 import pytest
 
 from dldo_sizer import sizing, study
+from dldo_sizer.sampled import Register
+from dldo_sizer.units import CONDITIONS
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="module")
+def committed():
+    return sizing.read_inputs()
+
+
+def by_name(name):
+    return next(condition for condition in CONDITIONS if condition.name == name)
 
 
 def test_size_reproduces_committed_design():
@@ -17,69 +30,201 @@ def test_committed_design_has_the_keys():
     data = sizing.load_design(ROOT / "design" / "dldo.toml")
     assert data["unit_l_um"] >= 0.35
     assert data["beta"] == 2
+    assert data["coarse_ratio"] * data["unit_w_um"] < sizing.COARSE_WIDTH_MAX_UM
+
+
+# the case of the sizing issue: the committed uniform array cannot hold the DC-error row
+
+def test_uniform_array_of_300_units_is_infeasible(committed):
+    _, inputs = committed
+    design = sizing.load_design()
+    with pytest.raises(sizing.SizingError, match=r"fails the dc_error row at (strongest unit|fast_hot|fast, high C)"):
+        sizing.check_uniform(inputs, 300, 2.24, design["cout_units"], design["max_load_cap_pf"])
 
 
 def test_light_load_spec_is_infeasible():
-    with pytest.raises(sizing.SizingError, match="dc_error"):
+    with pytest.raises(sizing.SizingError, match="dc_error row at "):
         sizing.run(limits=CASES / "limits_light_load.toml", output=None)
 
 
-def test_unit_data_missing_a_corner_fails(tmp_path):
-    lines = (ROOT / "tests" / "fixtures" / "unit_current_probe.txt").read_text().splitlines()
-    kept = [line for line in lines if not line.startswith("sf ")]
-    path = tmp_path / "units.txt"
-    path.write_text("\n".join(kept) + "\n")
-    with pytest.raises(study.StudyError, match="sf"):
-        sizing.run(unit_data=path, output=None)
+# selections of the weakest and strongest units and the worst residual, in both orders
+
+def scaled(inputs, factors):
+    table = copy.deepcopy(inputs.table)
+    for key, factor in factors.items():
+        vout, fine, coarse = table.points[key]
+        table.points[key] = (vout, fine * factor, coarse * factor)
+    return study.Inputs(table, inputs.comparator, inputs.capacitance, inputs.ripple_limit, inputs.dc_limit,
+                        inputs.load_range)
 
 
-def synthetic(strong_ff, strong_fs, weak_sf, weak_ss):
-    table = study.read_unit_data()
-    table = dict(table)
-    for key in list(table):
-        process, temp, vin, length = key
-        if length != 0.35:
-            continue
-        if process == "ff" and temp == -40 and vin == 0.918:
-            table[key] = strong_ff
-        if process == "fs" and temp == -40 and vin == 0.918:
-            table[key] = strong_fs
-        if process == "sf" and temp == -40 and vin == 0.882:
-            table[key] = weak_sf
-        if process == "ss" and temp == -40 and vin == 0.882:
-            table[key] = weak_ss
-    return table
+@pytest.mark.parametrize("weak, other", [("weakest unit", "slow_cold"), ("slow_cold", "weakest unit")])
+def test_full_load_follows_the_weakest_condition_in_both_orders(committed, weak, other):
+    spec, inputs = committed
+    base = min(inputs.table.per_um(by_name(name)) for name in (weak, other))
+    factors = {by_name(weak).key: 0.8 * base / inputs.table.per_um(by_name(weak)),
+               by_name(other).key: 0.9 * base / inputs.table.per_um(by_name(other))}
+    table = scaled(inputs, factors).table
+    register = sizing.register_for(1.0, table, spec)
+    low = (1 + min(table.coarse_error(c) for c in CONDITIONS)) * (1 - 0.03) - 1
+    coarse = register.coarse_ratio * (1 + low)
+    reach = register.fine_bits + coarse * register.coarse_bits
+    needed = 2.2e-3 / (0.8 * base)
+    assert needed <= reach < needed + coarse
 
 
-@pytest.mark.parametrize("weak_sf, weak_ss, weakest", [(3.0e-6, 3.5e-6, 3.0e-6), (3.5e-6, 3.0e-6, 3.0e-6)])
-def test_width_follows_the_weakest_condition_in_both_orders(weak_sf, weak_ss, weakest):
-    table = synthetic(10.5e-6, 10.0e-6, weak_sf, weak_ss)
-    assert study.unit_width(table, 300) == pytest.approx(2.2e-3 / (300 * weakest))
+@pytest.mark.parametrize("strong, other", [("strongest unit ff", "strongest unit fs"),
+                                           ("strongest unit fs", "strongest unit ff")])
+def test_step_follows_the_strongest_condition_in_both_orders(committed, strong, other):
+    _, inputs = committed
+    top = max(inputs.table.per_um(by_name(name)) for name in (strong, other))
+    factors = {by_name(strong).key: 1.3 * top / inputs.table.per_um(by_name(strong)),
+               by_name(other).key: top / inputs.table.per_um(by_name(other))}
+    changed = scaled(inputs, factors)
+    sizes = sizing.load_design()
+    design = study.Design(sizes["unit_w_um"], Register(300), 2, sizes["cout_units"], study.mim_unit_cap(10, 10), 0.0)
+    evaluation = study.evaluate(changed, design, [by_name(strong), by_name(other)], high=0.2e-3, gaps=False,
+                                users=(False,))
+    assert evaluation.worst("dc_error").condition == strong
 
 
-@pytest.mark.parametrize("ff, fs, expected", [(12e-6, 10e-6, "strongest unit ff"), (10e-6, 12e-6, "strongest unit fs")])
-def test_lsb_follows_the_strongest_condition_in_both_orders(ff, fs, expected):
-    table = synthetic(ff, fs, 3.2e-6, 3.7e-6)
-    conditions = [c for c in study.CONDITIONS if c.name.startswith("strongest")]
-    cell = study.evaluate(table, 360, 5e-12, conditions, beta1=False)
-    assert cell.worst_condition == expected
+@pytest.mark.parametrize("cold, hot", [(6.0, 3.0), (3.0, 6.0)])
+def test_budget_takes_each_corner_residual_in_both_orders(committed, cold, hot):
+    _, inputs = committed
+    comparator = copy.deepcopy(inputs.comparator)
+    comparator["corners"]["slow_cold"]["residual_mv"] = cold
+    comparator["corners"]["fast_hot"]["residual_mv"] = hot
+    changed = study.Inputs(inputs.table, comparator, inputs.capacitance)
+    design = study.Design(0.8, Register(100), 2, 10, study.mim_unit_cap(10, 10), 0.0)
+    budgets = {name: study.budgets(changed, design, by_name(name))[0] for name in
+               ("slow_cold", "fast_hot", "strongest unit ff")}
+    tighter = "slow_cold" if cold > hot else "fast_hot"
+    assert min(budgets, key=budgets.get) in (tighter, "strongest unit ff" if tighter == "slow_cold" else tighter)
+    assert budgets["strongest unit ff"] < 15e-3 - cold * 1e-3
 
 
-@pytest.mark.parametrize("text", ["", "offset_sigma_mv = 7.15\n", "offset_sigma_mv = -1\niq_ua = 1\n",
-                                  "offset_sigma_mv = 'x'\niq_ua = 1\n"])
-def test_bad_comparator_data(tmp_path, text):
+def test_budget_by_hand(committed):
+    # 15 mV less the residual, the kickback scaled from 10 pF to the smallest total capacitance, and 1 mV
+    _, inputs = committed
+    design = study.Design(0.8, Register(100), 2, 10, study.mim_unit_cap(10, 10), 2e-12)
+    condition = by_name("tt")
+    total = 10 * study.mim_unit_cap(10, 10) + inputs.array_cap(condition) + inputs.cout_wiring(10)
+    corner = inputs.comparator["corners"]["tt"]
+    kick = corner["kickback_mv"] * 1e-3 * 10e-12 / total
+    assert study.budgets(inputs, design, condition)[0] == pytest.approx(15e-3 - corner["residual_mv"] * 1e-3
+                                                                        - kick - 1e-3)
+
+
+# capacitors and tau
+
+def test_capacitor_split_keeps_tau_within_the_limit(committed):
+    spec, inputs = committed
+    sizes = sizing.load_design()
+    mim = study.mim_unit_cap(10, 10)
+    units, user = sizing.capacitor_split(inputs, mim)
+    assert (units, round(user * 1e12, 1)) == (sizes["cout_units"], sizes["max_load_cap_pf"])
+    design = study.Design(sizes["unit_w_um"], Register(100), 2, units, mim, user)
+    taus = [study.plant_at(inputs, design, c, user=True).tau(spec.iload_min) * study.FS for c in CONDITIONS]
+    assert max(taus) <= study.TAU_LIMIT
+    fuller = study.Design(sizes["unit_w_um"], Register(100), 2, units, mim, user + 0.2e-12)
+    assert max(study.plant_at(inputs, fuller, c, user=True).tau(spec.iload_min) * study.FS
+               for c in CONDITIONS) > study.TAU_LIMIT
+
+
+def test_tau_by_hand(committed):
+    # tau = C / (I_LOAD * |dI/dV| / I) at VOUT = 0.8 V
+    spec, inputs = committed
+    condition = by_name("strongest unit ff")
+    vout, fine, _ = inputs.table.points[condition.key]
+    slope = (fine[11] - fine[9]) / (vout[11] - vout[9])
+    design = study.Design(0.8, Register(100), 2, 10, study.mim_unit_cap(10, 10), 0.0)
+    plant = study.plant_at(inputs, design, condition)
+    hand = plant.c_total / (0.1e-3 * abs(slope) / fine[10])
+    assert plant.tau(0.1e-3) == pytest.approx(hand, rel=0.05)
+
+
+# register
+
+def test_fine_window_holds_the_light_load_and_a_coarse_step(committed):
+    spec, inputs = committed
+    register = sizing.register_for(0.8, inputs.table, spec)
+    weakest = min(0.8 * inputs.table.per_um(c) for c in CONDITIONS)
+    assert register.fine_bits >= math.ceil(0.1e-3 / weakest) + 2 + register.coarse_ratio
+    assert register.coarse_ratio * 0.8 <= sizing.COARSE_WIDTH_MAX_UM
+
+
+# trim
+
+def test_trim_by_hand():
+    comparator = {"offset_sigma_mv": 7.15, "trim_unit_w_um": 0.84, "residual_limit_mv": 2, "corners": {
+        "tt": {"trim_step_mv": 1.6, "range_ratio_min": 1.0, "range_ratio_max": 1.0},
+        "slow_cold": {"trim_step_mv": 1.5, "range_ratio_min": 0.69, "range_ratio_max": 0.76},
+        "fast_hot": {"trim_step_mv": 1.7, "range_ratio_min": 1.15, "range_ratio_max": 1.21}}}
+    trim = sizing.trim_for(comparator)
+    # largest step 1.7 * 1.21 = 2.057 mV, so the LSB shrinks to 0.84 * 2 / 2.057 = 0.816, 0.81 um;
+    # smallest corner step 1.5 * 0.69 * 0.81 / 0.84 = 0.998 mV, and 29 mV needs 31 steps, 5 bits
+    assert trim.range_mv == 29 and trim.unit_w_um == pytest.approx(0.81)
+    assert trim.bits == 5
+    assert trim.corner_step_mv <= 2.0 and trim.corner_range_mv >= 29
+
+
+@pytest.mark.parametrize("hot, cold", [(1.21, 0.69), (1.4, 0.69), (1.21, 0.5)])
+def test_trim_takes_the_extreme_ratios(hot, cold):
+    comparator = {"offset_sigma_mv": 7.15, "trim_unit_w_um": 0.84, "residual_limit_mv": 2, "corners": {
+        "tt": {"trim_step_mv": 1.6, "range_ratio_min": 1.0, "range_ratio_max": 1.0},
+        "slow_cold": {"trim_step_mv": 1.6, "range_ratio_min": cold, "range_ratio_max": 0.76},
+        "fast_hot": {"trim_step_mv": 1.6, "range_ratio_min": 1.15, "range_ratio_max": hot}}}
+    trim = sizing.trim_for(comparator)
+    assert trim.corner_step_mv == pytest.approx(1.6 * hot * trim.unit_w_um / 0.84)
+    assert trim.corner_range_mv >= 29 > (2 ** (trim.bits - 1) - 1) * 1.6 * cold * trim.unit_w_um / 0.84
+
+
+# inputs
+
+COMPARATOR_TEXT = """offset_sigma_mv = 7.15
+trim_unit_w_um = 0.84
+trim_bits = 5
+""" + "".join(f"""
+[{corner}]
+residual_mv = 1.0
+kickback_mv = 1.0
+t_decide_ns = 1.0
+iq_ua = 1.5
+trim_step_mv = 1.6
+range_ratio_min = 0.9
+range_ratio_max = 1.1
+""" for corner in ("tt", "slow_cold", "fast_hot"))
+
+
+def test_comparator_data_reads_a_good_file(tmp_path):
     path = tmp_path / "cmp.toml"
-    path.write_text(text)
-    with pytest.raises(sizing.SizingError):
+    path.write_text(COMPARATOR_TEXT)
+    data = sizing.comparator_data(path)
+    assert data["corners"]["slow_cold"]["range_ratio_min"] == 0.9 and data["residual_limit_mv"] == 2
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: "", "offset_sigma_mv"),
+    (lambda text: text.replace("[fast_hot]", "[other]"), "fast_hot"),
+    (lambda text: text.replace("kickback_mv = 1.0\n", "", 1), "tt.kickback_mv"),
+    (lambda text: text.replace("iq_ua = 1.5", "iq_ua = -1", 1), "iq_ua"),
+    (lambda text: text.replace("iq_ua = 1.5", "iq_ua = nan", 1), "iq_ua"),
+    (lambda text: text.replace("trim_bits = 5", "trim_bits = 5.0"), "trim_bits"),
+    (lambda text: text + "[[", "not TOML"),
+])
+def test_bad_comparator_data(tmp_path, change, message):
+    path = tmp_path / "cmp.toml"
+    path.write_text(change(COMPARATOR_TEXT))
+    with pytest.raises(sizing.SizingError, match=message):
         sizing.comparator_data(path)
 
 
 def test_missing_design_key(tmp_path):
     path = tmp_path / "dldo.toml"
-    path.write_text("n_units = 3\n")
-    with pytest.raises(sizing.SizingError, match="beta"):
+    path.write_text("fine_bits = 3\n")
+    with pytest.raises(sizing.SizingError, match="coarse_bits"):
         sizing.load_design(path)
 
 
 def test_cout_unit_capacitance():
-    assert sizing.cout_unit_capacitance(10.0, 10.0) == pytest.approx(2e-15 * 10.15 * 10.15)
+    assert study.mim_unit_cap(10.0, 10.0) == pytest.approx(2e-15 * 10.15 * 10.15)

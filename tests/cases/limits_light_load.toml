@@ -29,10 +29,17 @@ params = {vin = 0.918}
 [[spec]]
 name = "iq"
 figure = "loop.iq_ua"
-max = 20
+max = 6
 unit = "uA"
-about = "quiescent current I(VIN) + I(VDD) - I(load) at 10 MHz"
+about = "quiescent current I(VIN) + I(VDD) - I(load) of the core at 10 MHz; with iq_register it bounds the block's 20 uA"
 at = {iload = ["0.05m", "2m"]}
+
+[[spec]]
+name = "iq_register"
+figure = "register.iq_ua"
+max = 14
+unit = "uA"
+about = "VDD current of the whole register in mode 1 at 10 MHz, pin charge included, worst code position; with iq it bounds the block's 20 uA"
 
 [[spec]]
 name = "load_range"
@@ -79,7 +86,7 @@ max = 15
 unit = "mV"
 about = "DC error after trim over mismatch samples"
 samples = 6
-at = {iload = "0.1m"}
+at = {iload = "0.05m"}
 
 [[spec]]
 name = "area"

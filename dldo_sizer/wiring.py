@@ -2,10 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-if __package__ in (None, ""):
-    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from dldo_sizer.numbers import UsageError, number
+from .numbers import UsageError, number
 
 
 class WiringError(ValueError):
@@ -59,7 +56,7 @@ def wiring_capacitance(path, net="VOUT", other=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="layout.wiring")
+    parser = argparse.ArgumentParser(prog="python3 -m dldo_sizer.wiring")
     parser.add_argument("netlists", nargs="+", help="extracted netlists, as signoff extract writes them")
     parser.add_argument("--net", default="VOUT")
     parser.add_argument("--to", help="count only the capacitors from --net to this net")

@@ -102,9 +102,9 @@ The wiring capacitance on VOUT is the sum of the extracted capacitors with one e
 
     make power
     signoff extract signoff/dldo.toml punit punit_coarse parray cout
-    python3 -m layout.wiring build/extracted/parray.spice build/extracted/cout.spice
-    python3 -m layout.wiring build/extracted/parray.spice --to VIN
-    python3 -m layout.wiring build/extracted/cout.spice --to VSS
+    python3 -m dldo_sizer.wiring build/extracted/parray.spice build/extracted/cout.spice
+    python3 -m dldo_sizer.wiring build/extracted/parray.spice --to VIN
+    python3 -m dldo_sizer.wiring build/extracted/cout.spice --to VSS
 
 | cell | VOUT wiring | of which |
 |---|---|---|
