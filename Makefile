@@ -5,13 +5,21 @@ BUILD := build
 
 all: layout paper test
 
-layout: $(BUILD)/gds/cmp.gds power ctrl
-
-$(BUILD)/gds/cmp.gds: layout/cmp.py layout/devices.py layout/tech.py layout/router.py cells/cmp.spice
-	mkdir -p $(BUILD)/gds
-	$(PYTHON) -m layout.cmp --out $@
-
 SIZES ?= design/dldo.toml
+CMP_BENCHES := $(BUILD)/benches/offset.sp $(BUILD)/benches/decide.sp
+
+layout: $(BUILD)/gds/cmp.gds $(CMP_BENCHES) power ctrl
+
+$(BUILD)/cells/cmp.spice: layout/cmp_schematic.py dldo_sizer/trim.py $(SIZES)
+	$(PYTHON) -m layout.cmp_schematic --sizes $(SIZES) --out $@
+
+$(BUILD)/gds/cmp.gds: layout/cmp.py layout/devices.py layout/tech.py layout/router.py $(BUILD)/cells/cmp.spice $(SIZES)
+	mkdir -p $(BUILD)/gds
+	$(PYTHON) -m layout.cmp --schematic $(BUILD)/cells/cmp.spice --out $@
+
+$(CMP_BENCHES) &: benches/offset.sp benches/decide.sp dldo_sizer/cmpbench.py dldo_sizer/trim.py $(SIZES)
+	$(PYTHON) -m dldo_sizer.cmpbench decks --sizes $(SIZES) --out $(BUILD)/benches
+
 POWER_GDS := $(BUILD)/gds/punit.gds $(BUILD)/gds/parray.gds $(BUILD)/gds/cout.gds
 POWER_SPICE := $(BUILD)/cells/punit.spice $(BUILD)/cells/parray.spice $(BUILD)/cells/cout.spice
 

@@ -1,9 +1,10 @@
 * comparator decision time, supply current and kickback
+* template: python3 -m dldo_sizer.cmpbench decks fills the @fields@ from design/dldo.toml into build/benches
 .option noinit
 .param vdd=1.8
 .param od=0
 
-xdut clk vref vfb up upb tr0 tr1 tr2 tr3 tr4 vsup vss cmp
+xdut clk vref vfb up upb @trim_nets@ vsup vss cmp
 vsup vsup 0 {vdd}
 vss vss 0 0
 vclk clk 0 pulse(0 {vdd} 0.5n 0.1n 0.1n 50n 100n)
@@ -16,11 +17,7 @@ rfb vfbs vfb 1
 cfb vfb 0 10p
 
 * trim code zero
-v0 tr0 0 0
-v1 tr1 0 0
-v2 tr2 0 0
-v3 tr3 0 0
-v4 tr4 0 0
+@trim_lines@
 
 .control
 * search range

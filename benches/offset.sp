@@ -1,10 +1,11 @@
-* comparator threshold and production trim
+* comparator threshold, production trim and trim range
+* template: python3 -m dldo_sizer.cmpbench decks fills the @fields@ from design/dldo.toml into build/benches
 .option noinit
 .param vdd=1.8
 .param code=0 vs={vdd}
 .param mag={abs(code)}
 
-xdut clk vref vfb up upb tr0 tr1 tr2 tr3 tr4 vsup vss cmp
+xdut clk vref vfb up upb @trim_nets@ vsup vss cmp
 vsup vsup 0 {vs}
 vss vss 0 0
 vref vref 0 0.8
@@ -13,16 +14,12 @@ vclk clk 0 pulse(0 {vs} 0.5n 0.1n 0.1n 49.8n 100n)
 btemp tk 0 v=temper
 
 * trim code lines
-v0 tr0 0 {vs*(mag - 2*floor(mag/2))}
-v1 tr1 0 {vs*(floor(mag/2) - 2*floor(mag/4))}
-v2 tr2 0 {vs*(floor(mag/4) - 2*floor(mag/8))}
-v3 tr3 0 {vs*floor(mag/8)}
-v4 tr4 0 {vs*(code < 0)}
+@trim_lines@
 
 .control
 * search range
-let full = 4096
-let unit = 0.1/full
+let full = @search_full@
+let unit = @search_span@/full
 
 * corner conditions
 * Vectors are made here, before any analysis, so that they live in the const plot and survive destroy all.
@@ -32,7 +29,8 @@ op
 let tcorner = v(tk)
 let vcorner = v(vsup)
 echo "corner $&tcorner $&vcorner" > offset.dat
-echo "range 0.1 $&full" >> offset.dat
+echo "range @search_span@ $&full" >> offset.dat
+echo "trim @trim_bits@ @full_code@" >> offset.dat
 destroy all
 
 * nominal conditions
@@ -40,12 +38,13 @@ let tnow = 27
 alterparam vs=1.8
 
 * trim plan
-let fs = 15
+let fullcode = @full_code@
+let fs = fullcode
 let c = 0
 let best = 0
 let bestabs = 1e9
 let step = 0
-while step < 8
+while step < 9
 
   * code of this step
   let code = 0
@@ -60,11 +59,15 @@ while step < 8
   if step = 7
     let code = best
   end
-  if code > 15
-    let code = 15
+  * full scale at the corner, with the sign that the trim used
+  if step = 8
+    let code = fs
   end
-  if code < -15
-    let code = -15
+  if code > fullcode
+    let code = fullcode
+  end
+  if code < -fullcode
+    let code = -fullcode
   end
 
   * corner conditions
@@ -83,7 +86,7 @@ while step < 8
   let undecided = 0
   let t = 0
   let s = 0
-  repeat 13
+  repeat @search_steps@
     let mid = floor((lo + hi)/2)
     let vv = 0.8 + mid*unit
     alter vfb dc=$&vv
@@ -119,15 +122,15 @@ while step < 8
   if step = 0
     let th0 = th
     if th0 < 0
-      let fs = -15
+      let fs = -fullcode
     end
   end
   if step = 1
     let gain = (th0 - th)/fs
     if gain > 0
       let c = floor(abs(th0)/gain + 0.5)
-      if c > 15
-        let c = 15
+      if c > fullcode
+        let c = fullcode
       end
       if th0 < 0
         let c = -c

@@ -1,13 +1,25 @@
+import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-FULL_CODE = 15
+from dldo_sizer import trim
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = ROOT / "benches"
+DECKS = ("offset", "decide")
 NOMINAL_TEMP = 27.0
 NOMINAL_VDD = 1.8
-OFFSET_STEPS = 8
+OFFSET_STEPS = 9
+OFFSET_SEARCHES = ["code 0", "full scale", "code c-1", "code c", "code c+1", "code 0 again", "corner raw",
+                   "corner trimmed", "corner full scale"]
+SEARCH_SPAN = 0.1
+SEARCH_FULL = 4096
+SEARCH_STEPS = 13
+CORNER_STEP_RATIO = 1.5
 DRIFT_UNITS = 1
 STIFF_COLUMNS = ["time", "v(clk)", "v(up)", "v(upb)", "v(vref)", "v(vfb)", "i(vsup)"]
 DECISIONS = 4
@@ -37,6 +49,8 @@ class OffsetRun:
     corner_vdd: float
     span: float
     full: int
+    bits: int
+    full_code: int
     searches: list
     code: int
     best: int
@@ -70,28 +84,28 @@ def read_text(path):
     return path.read_text()
 
 
-def full_scale_code(th0):
-    return -FULL_CODE if th0 < 0 else FULL_CODE
+def full_scale_code(th0, full_code):
+    return -full_code if th0 < 0 else full_code
 
 
-def trim_gain(th0, th_full):
-    return (th0 - th_full) / full_scale_code(th0)
+def trim_gain(th0, th_full, full_code):
+    return (th0 - th_full) / full_scale_code(th0, full_code)
 
 
-def trim_code(th0, th_full):
-    gain = trim_gain(th0, th_full)
+def trim_code(th0, th_full, full_code):
+    gain = trim_gain(th0, th_full, full_code)
     if not gain > 0:
         raise BenchError(f"the full-scale code moves the threshold the wrong way ({th0:g} to {th_full:g})")
-    magnitude = min(FULL_CODE, math.floor(abs(th0) / gain + 0.5))
+    magnitude = min(full_code, math.floor(abs(th0) / gain + 0.5))
     return -magnitude if th0 < 0 else magnitude
 
 
-def clamp_code(code):
-    return max(-FULL_CODE, min(FULL_CODE, code))
+def clamp_code(code, full_code):
+    return max(-full_code, min(full_code, code))
 
 
-def neighbour_codes(code):
-    return [clamp_code(code + step) for step in (-1, 0, 1)]
+def neighbour_codes(code, full_code):
+    return [clamp_code(code + step, full_code) for step in (-1, 0, 1)]
 
 
 def best_code(tried):
@@ -104,24 +118,28 @@ def best_code(tried):
     return best
 
 
-def beyond_range(code, threshold, gain):
-    return abs(code) == FULL_CODE and threshold * code / FULL_CODE > gain / 2
+def beyond_range(code, threshold, gain, full_code):
+    return abs(code) == full_code and threshold * code / full_code > gain / 2
 
 
 def parse_offset(text):
-    corner, span, searches, codes, bests = None, None, [], [], []
+    corner, span, sizes, searches, codes, bests = None, None, None, [], [], []
     for number_, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words:
             continue
         where = f"offset.dat line {number_}"
-        shapes = {"corner": 3, "range": 3, "search": 8, "code": 2, "best": 2}
+        shapes = {"corner": 3, "range": 3, "trim": 3, "search": 8, "code": 2, "best": 2}
         if words[0] not in shapes or len(words) != shapes[words[0]]:
             raise BenchError(f"{where} is garbled: '{line.strip()}'")
         if words[0] == "corner":
             corner = (number(words[1], where), number(words[2], where))
         elif words[0] == "range":
             span = (number(words[1], where), integer(words[2], where))
+        elif words[0] == "trim":
+            sizes = (integer(words[1], where), integer(words[2], where))
+            if sizes[0] < 1 or sizes[1] != trim.full_code(sizes[0]):
+                raise BenchError(f"{where}: {sizes[0]} bits and full code {sizes[1]} do not agree")
         elif words[0] == "search":
             step = integer(words[1], where)
             if step != len(searches):
@@ -132,12 +150,12 @@ def parse_offset(text):
             codes.append(integer(words[1], where))
         else:
             bests.append(integer(words[1], where))
-    if corner is None or span is None:
-        raise BenchError("offset.dat lacks its corner or range line")
+    if corner is None or span is None or sizes is None:
+        raise BenchError("offset.dat lacks its corner, range or trim line")
     if len(searches) != OFFSET_STEPS or len(codes) != 1 or len(bests) != 1:
         raise BenchError(f"offset.dat holds {len(searches)} searches, {len(codes)} code and {len(bests)} best lines, "
                          f"not {OFFSET_STEPS}, 1 and 1")
-    return OffsetRun(corner[0], corner[1], span[0], span[1], searches, codes[0], bests[0])
+    return OffsetRun(corner[0], corner[1], span[0], span[1], *sizes, searches, codes[0], bests[0])
 
 
 def check_search(search, full, label):
@@ -154,8 +172,12 @@ def check_conditions(search, temp, vdd, label):
         raise BenchError(f"{label} ran at {search.temp:g} C and {search.vdd:g} V, not {temp:g} C and {vdd:g} V")
 
 
-def offset_figures(run, corner_temp=None, corner_vdd=None):
-    names = ["code 0", "full scale", "code c-1", "code c", "code c+1", "code 0 again", "corner raw", "corner trimmed"]
+def offset_figures(run, design, corner_temp=None, corner_vdd=None):
+    if run.bits != design["trim_bits"]:
+        raise BenchError(f"the deck was written for {run.bits} trim bits and the design file holds "
+                         f"{design['trim_bits']}, so the deck is stale")
+    full_code = run.full_code
+    names = OFFSET_SEARCHES
     for search, label in zip(run.searches, names):
         check_search(search, run.full, f"search '{label}'")
     corner_temp = run.corner_temp if corner_temp is None else corner_temp
@@ -167,27 +189,31 @@ def offset_figures(run, corner_temp=None, corner_vdd=None):
     for search, label in zip(run.searches[6:], names[6:]):
         check_conditions(search, corner_temp, corner_vdd, f"search '{label}'")
 
-    zero, full, *tried, again, raw, trimmed = run.searches
-    if zero.code != 0 or full.code != full_scale_code(zero.threshold):
-        raise BenchError(f"the deck measured codes {zero.code} and {full.code} where 0 and {full_scale_code(zero.threshold)} were due")
-    code = trim_code(zero.threshold, full.threshold)
+    zero, full, *tried, again, raw, trimmed, corner_full = run.searches
+    scale = full_scale_code(zero.threshold, full_code)
+    if zero.code != 0 or full.code != scale:
+        raise BenchError(f"the deck measured codes {zero.code} and {full.code} where 0 and {scale} were due")
+    code = trim_code(zero.threshold, full.threshold, full_code)
     if code != run.code:
         raise BenchError(f"the deck computed trim code {run.code}, the thresholds give {code}")
-    if [search.code for search in tried] != neighbour_codes(code):
-        raise BenchError(f"the deck tried codes {[search.code for search in tried]}, not {neighbour_codes(code)}")
+    if [search.code for search in tried] != neighbour_codes(code, full_code):
+        raise BenchError(f"the deck tried codes {[search.code for search in tried]}, not {neighbour_codes(code, full_code)}")
     best = best_code([(search.code, search.threshold) for search in tried])
     if best != run.best:
         raise BenchError(f"the deck kept trim code {run.best}, the thresholds give {best}")
-    if again.code != 0 or raw.code != 0 or trimmed.code != best:
-        raise BenchError(f"the deck measured codes {again.code}, {raw.code} and {trimmed.code} where 0, 0 and {best} were due")
+    if (again.code, raw.code, trimmed.code, corner_full.code) != (0, 0, best, scale):
+        raise BenchError(f"the deck measured codes {again.code}, {raw.code}, {trimmed.code} and {corner_full.code} "
+                         f"where 0, 0, {best} and {scale} were due")
     if abs(again.threshold - zero.threshold) > DRIFT_UNITS:
         raise BenchError(f"the mismatch changed across alterparam: code 0 threshold {zero.threshold * run.unit_mv:.3f} mV "
                          f"before, {again.threshold * run.unit_mv:.3f} mV after")
-    gain = trim_gain(zero.threshold, full.threshold)
+    gain = trim_gain(zero.threshold, full.threshold, full_code)
     nominal = next(search.threshold for search in tried if search.code == best)
-    if beyond_range(best, nominal, gain):
+    if beyond_range(best, nominal, gain, full_code):
         raise BenchError(f"the offset lies beyond the trim range: {nominal * run.unit_mv:.3f} mV left at code {best}")
     unit = run.unit_mv
+    range_nominal = (zero.threshold - full.threshold) * unit * math.copysign(1, scale)
+    range_corner = (raw.threshold - corner_full.threshold) * unit * math.copysign(1, scale)
     return {
         "raw_mv": raw.threshold * unit,
         "residual_mv": abs(trimmed.threshold) * unit,
@@ -198,6 +224,10 @@ def offset_figures(run, corner_temp=None, corner_vdd=None):
         "trim_step_mv": gain * unit,
         "alterparam_drift_mv": (again.threshold - zero.threshold) * unit,
         "resolution_mv": unit,
+        "range_nominal_mv": range_nominal,
+        "range_mv": range_corner,
+        "range_ratio": range_corner / range_nominal,
+        "range_margin_mv": range_corner - design["trim_range_mv"],
     }
 
 
@@ -334,20 +364,108 @@ def corner_from_environment():
     return (number(temp, "SIGNOFF_TEMP") if temp else None, number(vdd, "SIGNOFF_VDD") if vdd else None)
 
 
-def run(bench, folder):
+def load_design(path=None):
+    try:
+        return trim.load(path or trim.DESIGN)
+    except trim.SizingError as error:
+        raise BenchError(str(error)) from None
+
+
+def run(bench, folder, design_path=None):
     folder = Path(folder)
     if bench == "offset":
-        return offset_figures(parse_offset(read_text(folder / "offset.dat")), *corner_from_environment())
+        return offset_figures(parse_offset(read_text(folder / "offset.dat")), load_design(design_path),
+                              *corner_from_environment())
     if bench == "decide":
         return decide_figures(read_text(folder / "decide.dat"), read_text(folder / "decide_stiff.dat"),
                               read_text(folder / "decide_kick.dat"))
     raise BenchError(f"unknown bench '{bench}', expected offset or decide")
 
 
+# decks
+
+def search_range(design):
+    """Half-width, count and steps of the offset search, widened in powers of two from 0.1 V so that the
+    threshold at full scale stays inside at every corner."""
+    needed = (CORNER_STEP_RATIO * trim.full_code(design["trim_bits"]) * design["trim_step_mv"] + design["trim_range_mv"]) * 1e-3
+    span, full, steps = SEARCH_SPAN, SEARCH_FULL, SEARCH_STEPS
+    while span < needed:
+        span, full, steps = 2 * span, 2 * full, steps + 1
+    return span, full, steps
+
+
+def deck_fields(design, deck):
+    bits = design["trim_bits"]
+    nets = [f"tr{k}" for k in range(bits + 1)]
+    if deck == "decide":
+        return {"trim_nets": " ".join(nets), "trim_lines": "\n".join(f"v{k} {net} 0 0" for k, net in enumerate(nets))}
+    lines = [f"v{k} tr{k} 0 {{vs*(floor(mag/{2 ** k}) - 2*floor(mag/{2 ** (k + 1)}))}}" for k in range(bits)]
+    lines.append(f"v{bits} tr{bits} 0 {{vs*(code < 0)}}")
+    span, full, steps = search_range(design)
+    return {"trim_nets": " ".join(nets), "trim_lines": "\n".join(lines), "trim_bits": str(bits),
+            "full_code": str(trim.full_code(bits)), "search_span": f"{span:g}", "search_full": str(full),
+            "search_steps": str(steps)}
+
+
+def fill(template, fields, origin):
+    lines = template.splitlines()
+    if len(lines) < 2 or not lines[0].startswith("*") or not lines[1].startswith("* template"):
+        raise BenchError("a deck template starts with its title line and a '* template' line")
+    text = "\n".join([lines[0], f"* {origin}", *lines[2:]]) + "\n"
+    for name, value in fields.items():
+        text = text.replace(f"@{name}@", value)
+    left = sorted(set(re.findall(r"@\w+@", text)))
+    if left:
+        raise BenchError(f"no value for {', '.join(left)}")
+    return text
+
+
+def write_decks(design_path, out, templates=TEMPLATES):
+    design = load_design(design_path)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for deck in DECKS:
+        template = Path(templates) / f"{deck}.sp"
+        origin = f"written by python3 -m dldo_sizer.cmpbench decks from {shown(template)} and {shown(design_path)}"
+        try:
+            text = fill(read_text(template), deck_fields(design, deck), origin)
+        except BenchError as error:
+            raise BenchError(f"{template}: {error}") from None
+        (out / f"{deck}.sp").write_text(text)
+        paths.append(out / f"{deck}.sp")
+    return paths
+
+
+def shown(path):
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def decks_main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m dldo_sizer.cmpbench decks")
+    parser.add_argument("--sizes", default=str(trim.DESIGN))
+    parser.add_argument("--out", default=str(ROOT / "build" / "benches"))
+    args = parser.parse_args(argv)
+    try:
+        paths = write_decks(args.sizes, args.out)
+    except BenchError as error:
+        print(f"error: cmpbench decks: {error}", file=sys.stderr)
+        return 2
+    for path in paths:
+        print(f"cmpbench: wrote {path}")
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "decks":
+        return decks_main(argv[1:])
     if not argv or len(argv) > 2:
-        print("usage: python3 -m dldo_sizer.cmpbench offset|decide [folder]", file=sys.stderr)
+        print("usage: python3 -m dldo_sizer.cmpbench offset|decide [folder] | decks [--sizes FILE] [--out FOLDER]",
+              file=sys.stderr)
         return 2
     folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
     try:

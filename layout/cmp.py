@@ -14,8 +14,7 @@ from layout.router import Router, RouteError
 from layout.tech import Tech
 
 ROOT = Path(__file__).resolve().parent.parent
-SCHEMATIC = ROOT / "cells" / "cmp.spice"
-PORTS = ("CLK", "VREF", "VFB", "UP", "UPB", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "VDD", "VSS")
+SCHEMATIC = ROOT / "build" / "cells" / "cmp.spice"
 QUAD = (("xina1", "xinb1"), ("xinb2", "xina2"))
 SYMMETRIC = ("tail", "p", "q", "outa", "outb", "VREF", "VFB", "seta", "setb")
 
@@ -78,6 +77,39 @@ def schematic_devices(path=SCHEMATIC):
     return flatten(read_subckts(path))
 
 
+def schematic_ports(path=SCHEMATIC):
+    return read_subckts(path)["cmp"]["ports"]
+
+
+def is_trim_cap(device):
+    return device.name.startswith(("xca", "xcb"))
+
+
+def fingers(devices, widest):
+    """Splits every trim capacitor wider than widest into equal parallel fingers, halving while the finger
+    stays on the grid of the narrowest bit."""
+    narrowest = min((d.w for d in devices if is_trim_cap(d)), default=0)
+    split = []
+    for device in devices:
+        count = 1
+        if is_trim_cap(device):
+            while device.w / count > widest + 1e-9 and device.w / (2 * count) >= narrowest - 1e-9:
+                count *= 2
+        if count == 1:
+            split.append(device)
+            continue
+        width = round(device.w / count, 3)
+        split += [Device(f"{device.name}_{i}", device.model, width, device.l, device.d, device.g, device.s, device.b,
+                         device.group) for i in range(count)]
+    return split
+
+
+def layout_devices(path=SCHEMATIC):
+    devices = schematic_devices(path)
+    widest = max(d.w for d in devices if d.name.startswith("xin"))
+    return fingers(devices, widest)
+
+
 # placement
 
 class Placer:
@@ -122,6 +154,11 @@ class Placer:
         return shapes
 
 
+def cap_order(name):
+    bit, _, finger = name[3:].partition("_")
+    return int(bit), int(finger or 0)
+
+
 def device_top(rules, w, kind="n"):
     return gate_head(rules, w, kind) + rules.licon + rules.poly_licon
 
@@ -140,7 +177,7 @@ def series_ends(chain):
     return ends[0], ends[-1]
 
 
-def series_units(inside, devices):
+def series_units(inside, devices, ports):
     """Groups devices that share a source or drain net touched by nothing else into one series stack."""
     uses = {}
     for device in devices:
@@ -153,7 +190,7 @@ def series_units(inside, devices):
         for a, b in itertools.combinations(units, 2):
             shared = {a[-1].s, a[-1].d} & {b[0].s, b[0].d}
             same = (a[0].model, a[0].w, a[0].l) == (b[0].model, b[0].w, b[0].l)
-            if len(shared) == 1 and uses[next(iter(shared))] == 2 and same and next(iter(shared)) not in PORTS:
+            if len(shared) == 1 and uses[next(iter(shared))] == 2 and same and next(iter(shared)) not in ports:
                 units.remove(b)
                 a += b
                 merged = True
@@ -161,12 +198,12 @@ def series_units(inside, devices):
     return [[device.name for device in unit] for unit in units]
 
 
-def gate_columns(devices, gates):
+def gate_columns(devices, gates, ports):
     columns = []
     for gate in gates:
         inside = [device for device in devices if device.group == gate]
-        pfets = series_units([d for d in inside if "pfet" in d.model], devices)
-        nfets = series_units([d for d in inside if "nfet" in d.model], devices)
+        pfets = series_units([d for d in inside if "pfet" in d.model], devices, ports)
+        nfets = series_units([d for d in inside if "nfet" in d.model], devices, ports)
         columns.append((gate, list(itertools.zip_longest(pfets, nfets))))
     return columns
 
@@ -218,7 +255,8 @@ def build(tech=None, schematic=SCHEMATIC):
     layout = db.Layout()
     layout.dbu = tech.dbu
     cell = layout.create_cell("cmp")
-    devices = schematic_devices(schematic)
+    devices = layout_devices(schematic)
+    ports = schematic_ports(schematic)
     placer = Placer(layout, cell, tech, devices)
     by_name = placer.devices
     gap = snap(rules.nwell_ndiff + rules.nwell_pdiff + 0.5)
@@ -244,8 +282,8 @@ def build(tech=None, schematic=SCHEMATIC):
     core_half = 1.5 * step + pair_width / 2
 
     # trim capacitors beside the pair
-    caps_a = sorted((n for n in by_name if n.startswith("xca")), key=lambda n: by_name[n].w)
-    caps_b = sorted((n for n in by_name if n.startswith("xcb")), key=lambda n: by_name[n].w)
+    caps_a = sorted((n for n in by_name if n.startswith("xca")), key=cap_order)
+    caps_b = sorted((n for n in by_name if n.startswith("xcb")), key=cap_order)
     x = core_half + column
     for a, b in zip(caps_a, caps_b):
         width = placer.width(a)
@@ -278,10 +316,11 @@ def build(tech=None, schematic=SCHEMATIC):
 
     # decode gates and SR latch, two tiers each side
     edge = max(caps_half, x) + column
-    left, right = logic_sides(devices, lambda gate: len(gate_columns(devices, [gate])[0][1]))
+    left, right = logic_sides(devices, lambda gate: len(gate_columns(devices, [gate], ports)[0][1]))
 
     def columns(gate):
-        return [max(placer.width(unit) for unit in pair if unit) + column for pair in gate_columns(devices, [gate])[0][1]]
+        return [max(placer.width(unit) for unit in pair if unit) + column
+                for pair in gate_columns(devices, [gate], ports)[0][1]]
 
     def split(gates):
         total = sum(sum(columns(gate)) for gate in gates)
@@ -295,7 +334,7 @@ def build(tech=None, schematic=SCHEMATIC):
 
     def logic(gates, start, direction, p_y, n_y):
         cursor = start
-        for gate, pairs in gate_columns(devices, gates):
+        for gate, pairs in gate_columns(devices, gates, ports):
             for p, n in pairs:
                 width = max(placer.width(unit) for unit in (p, n) if unit)
                 center = snap(cursor + direction * width / 2)
@@ -330,7 +369,7 @@ def build(tech=None, schematic=SCHEMATIC):
     # routing
     outline = box(x1 - 2 * column, -channel, x2 + 2 * column, top + channel)
     route(layout, cell, tech, placer.pins, outline)
-    label_ports(layout, cell, tech, placer.pins)
+    label_ports(layout, cell, tech, placer.pins, ports)
     return layout, placer
 
 
@@ -361,10 +400,10 @@ def route(layout, cell, tech, pins, outline):
     return result
 
 
-def label_ports(layout, cell, tech, pins):
+def label_ports(layout, cell, tech, pins, ports):
     pin_layer = layout.layer(*tech.pin_layer("met1"))
     label_layer = layout.layer(*tech.label_layer("met1"))
-    for port in PORTS:
+    for port in ports:
         shape = next(shape for net, layer, shape in pins if net == port)
         cell.shapes(pin_layer).insert(shape)
         text = db.DText(port, db.DTrans(shape.center().x, shape.center().y))
@@ -376,6 +415,9 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "cmp.gds"))
     parser.add_argument("--schematic", default=str(SCHEMATIC))
     args = parser.parse_args(argv)
+    if not Path(args.schematic).is_file():
+        print(f"cmp: {args.schematic} not found, layout.cmp_schematic writes it", file=sys.stderr)
+        return 2
     try:
         layout = cmp(schematic=args.schematic)
     except RouteError as error:

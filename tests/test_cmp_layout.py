@@ -4,7 +4,8 @@ import pytest
 
 db = pytest.importorskip("klayout.db")
 
-from layout.cmp import PORTS, QUAD, build, schematic_devices
+from layout import cmp_schematic
+from layout.cmp import QUAD, build, is_trim_cap, layout_devices, schematic_devices, schematic_ports
 from layout.tech import Tech
 
 
@@ -14,8 +15,13 @@ def tech():
 
 
 @pytest.fixture(scope="module")
-def built(tech, tmp_path_factory):
-    layout, placer = build(tech)
+def schematic(tmp_path_factory):
+    return cmp_schematic.write(cmp_schematic.trim.DESIGN, tmp_path_factory.mktemp("cells") / "cmp.spice")
+
+
+@pytest.fixture(scope="module")
+def built(tech, schematic, tmp_path_factory):
+    layout, placer = build(tech, schematic)
     path = tmp_path_factory.mktemp("gds") / "cmp.gds"
     layout.write(str(path))
     written = db.Layout()
@@ -59,7 +65,7 @@ def test_quad_rows_alternate_and_have_dummies(built):
     assert len(placer.dummies) == 4
 
 
-def test_every_port_is_labelled_on_metal(built, tech):
+def test_every_port_is_labelled_on_metal(built, tech, schematic):
     layout, _ = built
     cell = layout.top_cell()
     found = {}
@@ -71,10 +77,10 @@ def test_every_port_is_labelled_on_metal(built, tech):
                 point = db.Point(shape.text.x, shape.text.y)
                 assert drawn.interacting(db.Region(db.Box(point, point).enlarged(1))).count(), shape.text.string
                 found[shape.text.string] = metal
-    assert set(found) == set(PORTS)
+    assert set(found) == set(schematic_ports(schematic))
 
 
-def test_devices_match_schematic(built, tech):
+def test_devices_match_schematic(built, tech, schematic):
     layout, placer = built
     gates = region(layout, tech, "poly") & region(layout, tech, "diff")
     lvt = region(layout, tech, "lvtn")
@@ -92,6 +98,37 @@ def test_devices_match_schematic(built, tech):
         drawn[(model, round(box.height() * layout.dbu, 3), round(box.width() * layout.dbu, 3))] += 1
     for mos in placer.dummies:
         drawn[(mos.model, mos.w, mos.l)] -= 1
-    expected = Counter((d.model, d.w, d.l) for d in schematic_devices())
+    expected = Counter((d.model, d.w, d.l) for d in layout_devices(schematic))
     assert +drawn == expected
     assert len(placer.drawn) == sum(expected.values())
+
+
+def test_fingers_add_up_to_the_schematic(schematic):
+    widest = max(d.w for d in schematic_devices(schematic) if d.name.startswith("xin"))
+    drawn = {}
+    for device in layout_devices(schematic):
+        if is_trim_cap(device):
+            name = device.name.split("_")[0]
+            drawn.setdefault(name, []).append(device)
+            assert device.w <= widest
+    caps = [d for d in schematic_devices(schematic) if is_trim_cap(d)]
+    assert {d.name for d in caps} == set(drawn)
+    for cap in caps:
+        fingers = drawn[cap.name]
+        assert sum(f.w for f in fingers) == pytest.approx(cap.w)
+        assert {(f.d, f.g, f.s, f.l) for f in fingers} == {(cap.d, cap.g, cap.s, cap.l)}
+
+
+def test_trim_capacitors_sit_beside_the_pair(built):
+    _, placer = built
+    quad = [placer.drawn[name].bbox for row in QUAD for name in row]
+    left, right = min(box.left for box in quad), max(box.right for box in quad)
+    for name, mos in placer.drawn.items():
+        if name.startswith("xca"):
+            assert mos.bbox.right < left
+        elif name.startswith("xcb"):
+            assert mos.bbox.left > right
+    for name in (n for n in placer.drawn if n.startswith("xca")):
+        mirror = placer.drawn["xcb" + name[3:]].gate.center()
+        centre = placer.drawn[name].gate.center()
+        assert centre.x == pytest.approx(-mirror.x, abs=0.01) and centre.y == pytest.approx(mirror.y)

@@ -10,6 +10,7 @@ from dldo_sizer.cmpbench import BenchError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 UNIT_MV = 0.1 / 4096 * 1e3
+DESIGN = {"trim_bits": 4, "trim_unit_w_um": 0.84, "trim_range_mv": 20.0, "trim_step_mv": 2.0}
 
 
 def limit(figure):
@@ -26,8 +27,13 @@ def replace_line(text, old, new):
     return "\n".join(new if line == old else line for line in text.splitlines()) + "\n"
 
 
-def offset(text, **corner):
-    return cmpbench.offset_figures(cmpbench.parse_offset(text), **corner)
+def row_min(name):
+    configuration = tomllib.loads((ROOT / "signoff" / "comparator.toml").read_text())
+    return next(row["min"] for row in configuration["spec"] if row["name"] == name)
+
+
+def offset(text, design=None, **corner):
+    return cmpbench.offset_figures(cmpbench.parse_offset(text), design or DESIGN, **corner)
 
 
 # trim code arithmetic
@@ -43,26 +49,39 @@ def offset(text, **corner):
     (0.0, -30.0, 0),
 ])
 def test_trim_code(th0, th_full, expected):
-    assert cmpbench.trim_code(th0, th_full) == expected
+    assert cmpbench.trim_code(th0, th_full, 15) == expected
+
+
+@pytest.mark.parametrize("full_code, th0, th_full, expected", [
+    (7, 100.0, 30.0, 7),
+    (7, 25.0, -45.0, 3),
+    (31, 40.0, -22.0, 20),
+    (31, -80.0, -18.0, -31),
+])
+def test_trim_code_other_widths(full_code, th0, th_full, expected):
+    assert cmpbench.trim_code(th0, th_full, full_code) == expected
 
 
 def test_full_scale_follows_sign():
-    assert cmpbench.full_scale_code(3.0) == 15
-    assert cmpbench.full_scale_code(-3.0) == -15
-    assert cmpbench.full_scale_code(0.0) == 15
+    assert cmpbench.full_scale_code(3.0, 15) == 15
+    assert cmpbench.full_scale_code(-3.0, 15) == -15
+    assert cmpbench.full_scale_code(0.0, 15) == 15
+    assert cmpbench.full_scale_code(-3.0, 31) == -31
 
 
 def test_trim_wrong_way_fails():
     with pytest.raises(BenchError, match="wrong way"):
-        cmpbench.trim_code(10.0, 20.0)
+        cmpbench.trim_code(10.0, 20.0, 15)
     with pytest.raises(BenchError, match="wrong way"):
-        cmpbench.trim_code(-10.0, -10.0)
+        cmpbench.trim_code(-10.0, -10.0, 15)
 
 
 def test_neighbours_clamp():
-    assert cmpbench.neighbour_codes(3) == [2, 3, 4]
-    assert cmpbench.neighbour_codes(15) == [14, 15, 15]
-    assert cmpbench.neighbour_codes(-15) == [-15, -15, -14]
+    assert cmpbench.neighbour_codes(3, 15) == [2, 3, 4]
+    assert cmpbench.neighbour_codes(15, 15) == [14, 15, 15]
+    assert cmpbench.neighbour_codes(-15, 15) == [-15, -15, -14]
+    assert cmpbench.neighbour_codes(7, 7) == [6, 7, 7]
+    assert cmpbench.neighbour_codes(15, 31) == [14, 15, 16]
 
 
 @pytest.mark.parametrize("tried", [
@@ -89,6 +108,9 @@ def test_offset_sample():
     assert figures["residual_nominal_mv"] == pytest.approx(12.5 * UNIT_MV)
     assert figures["trim_step_mv"] == pytest.approx((1145.5 + 83.5) / 15 * UNIT_MV)
     assert figures["alterparam_drift_mv"] == 0
+    assert figures["range_nominal_mv"] == pytest.approx((1145.5 + 83.5) * UNIT_MV)
+    assert figures["range_mv"] == pytest.approx((1145.5 + 83.5) * UNIT_MV)
+    assert figures["range_ratio"] == pytest.approx(1.0)
 
 
 def test_raw_offset_keeps_sign():
@@ -151,7 +173,7 @@ def test_end_of_range_negative_side():
         elif words[0] in ("code", "best"):
             words[1] = str(-int(words[1]))
         mirrored.append(words)
-    mirrored[5][2:], mirrored[7][2:] = mirrored[7][2:], mirrored[5][2:]
+    mirrored[6][2:], mirrored[8][2:] = mirrored[8][2:], mirrored[6][2:]
     with pytest.raises(BenchError, match="beyond the trim range"):
         offset("\n".join(" ".join(words) for words in mirrored))
 
@@ -183,8 +205,8 @@ def test_broken_offset_files(name, message):
 
 
 def test_missing_search_line_fails():
-    text = "\n".join(line for line in offset_text().splitlines() if not line.startswith("search 7"))
-    with pytest.raises(BenchError, match="holds 7 searches"):
+    text = "\n".join(line for line in offset_text().splitlines() if not line.startswith("search 8"))
+    with pytest.raises(BenchError, match="holds 8 searches"):
         offset(text)
 
 
@@ -194,14 +216,178 @@ def test_search_out_of_order_fails():
         offset(text)
 
 
+# other widths and the range at the corner
+
+def test_three_bits_by_hand():
+    # threshold units of 0.1 V / 4096; every threshold is the middle of its search interval
+    design = dict(DESIGN, trim_bits=3, trim_range_mv=8.0)
+    figures = offset(offset_text("cmp_offset_bits3.dat"), design)
+    assert figures["code"] == 3
+    assert figures["trim_step_mv"] == pytest.approx((200.5 + 219.5) / 7 * UNIT_MV)
+    assert figures["range_nominal_mv"] == pytest.approx(420 * UNIT_MV)
+    assert figures["range_mv"] == pytest.approx((202.5 + 133.5) * UNIT_MV)
+    assert figures["range_ratio"] == pytest.approx(336 / 420)
+    assert figures["range_margin_mv"] == pytest.approx(336 * UNIT_MV - 8.0)
+    assert figures["residual_mv"] == pytest.approx(58.5 * UNIT_MV)
+
+
+def test_five_bits_by_hand():
+    # a negative offset uses code -31 for the full scale, and the range counts in that direction
+    design = dict(DESIGN, trim_bits=5, trim_range_mv=29.0)
+    figures = offset(offset_text("cmp_offset_bits5.dat"), design)
+    unit = 0.2 / 8192 * 1e3
+    assert figures["code"] == -20
+    assert figures["resolution_mv"] == pytest.approx(unit)
+    assert figures["trim_step_mv"] == pytest.approx(1395 / 31 * unit)
+    assert figures["range_nominal_mv"] == pytest.approx(1395 * unit)
+    assert figures["range_mv"] == pytest.approx(1674 * unit)
+    assert figures["range_ratio"] == pytest.approx(1.2)
+    assert figures["residual_mv"] == pytest.approx(177.5 * unit)
+
+
+@pytest.mark.parametrize("lo, hi, passes", [(-134, -133, True), (-126, -125, True), (-125, -124, False), (-120, -119, False)])
+def test_range_margin_at_the_limit(lo, hi, passes):
+    # 8 mV is 327.68 units, so a range of 327.5 units misses by 0.004 mV and 328.5 units meets it
+    design = dict(DESIGN, trim_bits=3, trim_range_mv=8.0)
+    text = replace_line(offset_text("cmp_offset_bits3.dat"), "search 8 7 -40 1.6 -134 -133 0", f"search 8 7 -40 1.6 {lo} {hi} 0")
+    assert (offset(text, design)["range_margin_mv"] >= row_min("trim_range")) is passes
+
+
+def test_range_the_wrong_way_at_the_corner_is_negative():
+    design = dict(DESIGN, trim_bits=3, trim_range_mv=8.0)
+    text = replace_line(offset_text("cmp_offset_bits3.dat"), "search 8 7 -40 1.6 -134 -133 0", "search 8 7 -40 1.6 300 301 0")
+    figures = offset(text, design)
+    assert figures["range_mv"] == pytest.approx(-98 * UNIT_MV)
+    assert figures["range_ratio"] < 0 and figures["range_margin_mv"] < 0
+
+
+def test_corner_full_scale_with_the_wrong_code_fails():
+    text = replace_line(offset_text(), "search 8 -15 27 1.8 1145 1146 0", "search 8 15 27 1.8 1145 1146 0")
+    with pytest.raises(BenchError, match="where 0, 0, -1 and -15 were due"):
+        offset(text)
+
+
+def test_corner_full_scale_at_the_edge_fails():
+    text = replace_line(offset_text("cmp_offset_bits3.dat"), "search 8 7 -40 1.6 -134 -133 0", "search 8 7 -40 1.6 -4096 -4095 0")
+    with pytest.raises(BenchError, match="'corner full scale': the threshold lies at the edge"):
+        offset(text, dict(DESIGN, trim_bits=3))
+
+
+def test_stale_deck_fails():
+    with pytest.raises(BenchError, match="written for 4 trim bits and the design file holds 5"):
+        offset(offset_text(), dict(DESIGN, trim_bits=5))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("trim 4 15", "trim 4 31", "4 bits and full code 31 do not agree"),
+    ("trim 4 15", "trim 0 0", "0 bits and full code 0 do not agree"),
+    ("trim 4 15", "trim 4", "garbled"),
+    ("trim 4 15", "", "lacks its corner, range or trim line"),
+])
+def test_broken_trim_line(old, new, message):
+    with pytest.raises(BenchError, match=message):
+        offset(replace_line(offset_text(), old, new))
+
+
+# decks
+
+def design_file(tmp_path, **values):
+    path = tmp_path / "dldo.toml"
+    path.write_text("".join(f"{key} = {value}\n" for key, value in (DESIGN | values).items()))
+    return path
+
+
+@pytest.mark.parametrize("bits", [3, 4, 5])
+def test_decks_follow_the_bit_count(tmp_path, bits):
+    cmpbench.write_decks(design_file(tmp_path, trim_bits=bits), tmp_path / "out")
+    offset_deck = (tmp_path / "out" / "offset.sp").read_text()
+    decide_deck = (tmp_path / "out" / "decide.sp").read_text()
+    nets = " ".join(f"tr{k}" for k in range(bits + 1))
+    for deck in (offset_deck, decide_deck):
+        assert deck.splitlines()[0].startswith("* comparator")
+        assert "written by python3 -m dldo_sizer.cmpbench decks" in deck.splitlines()[1]
+        assert f"xdut clk vref vfb up upb {nets} vsup vss cmp" in deck
+        assert "@" not in deck
+    assert f"let fullcode = {2 ** bits - 1}" in offset_deck
+    assert f'echo "trim {bits} {2 ** bits - 1}" >> offset.dat' in offset_deck
+    assert f"v{bits} tr{bits} 0 {{vs*(code < 0)}}" in offset_deck
+    assert f"v{bits - 1} tr{bits - 1} 0 {{vs*(floor(mag/{2 ** (bits - 1)}) - 2*floor(mag/{2 ** bits}))}}" in offset_deck
+    assert f"v{bits} tr{bits} 0 0" in decide_deck
+
+
+@pytest.mark.parametrize("bits, step, range_mv, expected", [
+    (4, 2.0, 29.0, (0.1, 4096, 13)),
+    (5, 2.0, 29.0, (0.2, 8192, 14)),
+    (3, 2.0, 79.0, (0.1, 4096, 13)),
+    (3, 2.0, 80.0, (0.2, 8192, 14)),
+    (7, 2.0, 29.0, (0.8, 32768, 16)),
+])
+def test_search_range_holds_full_scale(bits, step, range_mv, expected):
+    # the threshold at full scale may reach 1.5 steps a code plus the offset that the trim must cover
+    span, full, steps = cmpbench.search_range(dict(DESIGN, trim_bits=bits, trim_step_mv=step, trim_range_mv=range_mv))
+    assert (span, full, steps) == (pytest.approx(expected[0]), expected[1], expected[2])
+    assert span / full == pytest.approx(0.1 / 4096)
+    assert 2 ** steps == 2 * full
+
+
+def test_deck_with_unknown_field_fails(tmp_path):
+    templates = tmp_path / "benches"
+    templates.mkdir()
+    (templates / "offset.sp").write_text("* comparator\n* template\nxdut @trim_nets@ @widths@ cmp\n")
+    (templates / "decide.sp").write_text("* comparator\n* template\nxdut @trim_nets@ cmp\n")
+    with pytest.raises(BenchError, match="no value for @widths@"):
+        cmpbench.write_decks(design_file(tmp_path), tmp_path / "out", templates)
+
+
+def test_deck_template_missing_fails(tmp_path):
+    with pytest.raises(BenchError, match="offset.sp is missing"):
+        cmpbench.write_decks(design_file(tmp_path), tmp_path / "out", tmp_path)
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"trim_bits": 0}, "trim_bits must be positive"),
+    ({"trim_bits": 4.5}, "trim_bits must be an integer"),
+    ({"trim_step_mv": '"2"'}, "trim_step_mv must be a number"),
+])
+def test_decks_refuse_a_bad_design(tmp_path, capsys, values, message):
+    path = design_file(tmp_path, **values)
+    assert cmpbench.main(["decks", "--sizes", str(path), "--out", str(tmp_path / "out")]) == 2
+    assert message in capsys.readouterr().err
+
+
+def test_decks_refuse_a_missing_key(tmp_path, capsys):
+    path = tmp_path / "dldo.toml"
+    path.write_text("trim_bits = 4\ntrim_unit_w_um = 0.84\ntrim_step_mv = 2\n")
+    assert cmpbench.main(["decks", "--sizes", str(path), "--out", str(tmp_path / "out")]) == 2
+    assert "missing key trim_range_mv" in capsys.readouterr().err
+
+
 # command line
 
-def test_main_prints_figures(tmp_path, capsys):
+def test_main_prints_figures(tmp_path, capsys, monkeypatch):
     (tmp_path / "offset.dat").write_text(offset_text())
+    monkeypatch.setattr(cmpbench.trim, "DESIGN", design_file(tmp_path))
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert cmpbench.main(["offset", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "code = -1" in lines
     assert all(" = " in line for line in lines)
+
+
+def test_main_stale_deck(tmp_path, capsys, monkeypatch):
+    (tmp_path / "offset.dat").write_text(offset_text())
+    monkeypatch.setattr(cmpbench.trim, "DESIGN", design_file(tmp_path, trim_bits=5))
+    assert cmpbench.main(["offset", str(tmp_path)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 1 and "the deck is stale" in lines[0]
+
+
+def test_main_missing_design(tmp_path, capsys, monkeypatch):
+    (tmp_path / "offset.dat").write_text(offset_text())
+    monkeypatch.setattr(cmpbench.trim, "DESIGN", tmp_path / "none.toml")
+    assert cmpbench.main(["offset", str(tmp_path)]) == 1
+    assert "none.toml: not found" in capsys.readouterr().out
 
 
 def test_main_missing_file(tmp_path, capsys):
