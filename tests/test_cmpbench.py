@@ -245,6 +245,24 @@ def test_five_bits_by_hand():
     assert figures["residual_mv"] == pytest.approx(177.5 * unit)
 
 
+def test_recorded_run_by_hand():
+    # offset.dat of slow_cold sample 2 from `signoff run signoff/comparator.toml` at 6db8245 (extracted cell,
+    # 5 bits, search over 0.2 V in 8192 units)
+    unit = 0.2 / 8192 * 1e3
+    zero, full, raw, corner_full = (347 + 348) / 2, (-843 - 842) / 2, (357 + 358) / 2, (-566 - 565) / 2
+    design = dict(DESIGN, trim_bits=5, trim_range_mv=29.0)
+    figures = offset(offset_text("cmp_offset_slow_cold_sample2.dat"), design, corner_temp=-40.0, corner_vdd=1.6)
+    assert (zero - full) * unit == pytest.approx(29.05, abs=0.01)
+    assert figures["range_nominal_mv"] == pytest.approx((zero - full) * unit)
+    assert figures["range_mv"] == pytest.approx((raw - corner_full) * unit)
+    assert figures["range_mv"] == pytest.approx(22.53, abs=0.01)
+    assert figures["range_ratio"] == pytest.approx(923 / 1190)
+    assert figures["range_margin_mv"] == pytest.approx(923 * unit - 29.0)
+    assert figures["trim_step_mv"] == pytest.approx(1190 / 31 * unit)
+    assert figures["code"] == 8 and figures["code_computed"] == 9
+    assert figures["residual_mv"] == pytest.approx(78.5 * unit)
+
+
 @pytest.mark.parametrize("lo, hi, passes", [(-134, -133, True), (-126, -125, True), (-125, -124, False), (-120, -119, False)])
 def test_range_margin_at_the_limit(lo, hi, passes):
     # 8 mV is 327.68 units, so a range of 327.5 units misses by 0.004 mV and 328.5 units meets it

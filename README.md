@@ -44,6 +44,8 @@ The main job builds every layout and netlist from source and signs off the compa
 
     make layout && signoff run signoff/comparator.toml && signoff run signoff/dldo.toml
 
+After a sign-off run of the comparator, the figures that the sizing reads are written from its report with `python3 -m dldo_sizer.cmpdata build/signoff/comparator/report.json` (default output `design/comparator_measured.toml`). The command ends with exit code 2 and one line on standard error when a corner or figure is missing, a file is garbled or a value is not finite.
+
 The tests run with:
 
     python3 -m pytest
@@ -70,7 +72,7 @@ The tests run with:
 |---|---|
 | `dldo_sizer/` | the tool, and the post-processing of the benches |
 | `design/` | sizes written by `dldo-sizer size`, and the unit and comparator data it reads |
-| `cells/` | SPICE schematics of the project's own cells (the power path and `ctrl_group` are generated) |
+| `cells/` | SPICE schematics of the project's own cells, every one generated (`cmp` and the power path from `design/dldo.toml`, `ctrl_group` from its routed database) |
 | `rtl/`, `flow/` | controller group Verilog and its OpenROAD-flow-scripts configuration |
 | `layout/` | klayout.db generators, technology reader and router |
 | `benches/` | ngspice benches |

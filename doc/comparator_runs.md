@@ -1,14 +1,35 @@
 # Comparator runs
 
-The comparator `cmp` is judged by two ngspice benches. Each deck writes raw data into its run folder, and `python3 -m dldo_sizer.cmpbench` turns that data into the figures that `signoff` judges. Every figure below was made on the schematic of `cells/cmp.spice` as committed in 7a958c3, with ngspice 45 and one thread per run.
+The comparator `cmp` is a StrongARM latch with an SR latch on its outputs and a sign-magnitude offset trim. Its schematic and its two ngspice benches are generated from `design/dldo.toml`, so the number of trim bits and the width of the trim capacitors follow the sizing. Each deck writes raw data into its run folder, and `python3 -m dldo_sizer.cmpbench` turns that data into the figures that `signoff` judges. Every run below used ngspice 45 with one thread per run.
+
+## Cell
+
+`layout/cmp_schematic.py` writes `build/cells/cmp.spice` from `trim_bits` (b) and `trim_unit_w_um` of `design/dldo.toml`. `cells/cmp.spice` is the committed copy, and the `rebuilt` check of the sign-off compares it with the built one. Only the trim depends on the design file. The input quad, the latch, the reset devices, the output buffers and the SR latch are fixed in the generator.
+
+| port | function |
+|---|---|
+| CLK | clock, the comparator decides on the rising edge and resets while CLK is low |
+| VREF, VFB | inputs, UP is high when VREF > VFB |
+| UP, UPB | outputs, held by the SR latch while CLK is low |
+| TRIM0 to TRIM{b-1} | trim magnitude, LSB first |
+| TRIM{b} | trim sign |
+| VDD, VSS | supply |
+
+With the provisional design (b = 5) the ports are CLK VREF VFB UP UPB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS, and the code runs from -31 to 31. Magnitude bit k switches an nfet_01v8 MOS capacitor of 2^k times `trim_unit_w_um` by 0.15 um. The capacitor sits on p while the sign is low and on q while it is high, and it is inverted while its line is low, which slows that side. A positive code therefore lowers the threshold and a negative code raises it.
+
+`layout/cmp.py` draws the schematic that it is given (`make layout` passes the built one). A trim capacitor wider than the input devices (4 um) is drawn as 2, 4 or more equal parallel fingers, which LVS merges. In the provisional design bits 3 and 4 are drawn as two and four fingers of 3.36 um. The capacitors sit in the first row of the input quad, the p side on the left and the q side on the right, mirrored about the quad.
 
 ## Benches
 
-`benches/offset.sp` finds the threshold (VFB at which UP flips, VREF at 0.8 V) by a binary search of 13 single decisions over plus and minus 100 mV, so the threshold is known to 0.024 mV. The trim follows a production test, on the corner's own process and mismatch sample but at 27 C and 1.8 V. The threshold is measured at code 0 and at the full-scale code of the needed sign, the code is computed from the two, and it and its two neighbours are applied with alterparam. The best of the three is frozen. The deck then measures code 0 again (the mismatch check), moves to the corner's temperature and supply, and measures code 0 (`raw_mv`) and the frozen code (`residual_mv`).
+The decks are templates in `benches/`. `python3 -m dldo_sizer.cmpbench decks`, which `make layout` runs, fills in the port list, the trim code lines, the full code and the search range from `design/dldo.toml` and writes `build/benches/offset.sp` and `build/benches/decide.sp`, which the sign-off runs. The post script reads `trim_bits` and `trim_range_mv` from the same file and fails a run whose deck was written for another bit count.
 
-`benches/decide.sp` first finds the threshold at code 0, then runs five 100 ns periods with VREF stepped 1 mV above and below that threshold every period, so every decision starts from the opposite latch state. The first run has a stiff VFB and gives `t_decide_ns` and `iq_ua`. The second run feeds VFB through 1 Gohm onto 10 pF and gives `kickback_mv`.
+`offset.sp` finds the threshold (VFB at which UP flips, VREF at 0.8 V) by a binary search of single decisions with a resolution of 0.1 V / 4096 (0.024 mV). The search spans plus and minus 100 mV with 13 decisions, and the span is doubled, with one decision more each time, until it holds 1.5 times the full code times `trim_step_mv` plus `trim_range_mv`. That keeps the threshold at full scale inside the search at every corner. The provisional design (31 codes, 2 mV, 29 mV) needs 122 mV, so its search spans 200 mV with 14 decisions.
 
-The post script fails the run on a missing or garbled file, a search that did not converge or ended at the edge of its range, an undecided decision, a code that differs from the one it recomputes, a threshold at code 0 that moved across alterparam, and a frozen code at the end of the range with more than half a step left.
+The trim follows a production test, on the corner's own process and mismatch sample but at 27 C and 1.8 V. The threshold is measured at code 0 and at the full-scale code of the needed sign, the code is computed from the two, and it and its two neighbours are applied with alterparam. The best of the three is frozen. The deck then measures code 0 again (the mismatch check), moves to the corner's temperature and supply, and measures code 0 (`raw_mv`), the frozen code (`residual_mv`) and the full-scale code that the trim used (`range_mv`).
+
+`decide.sp` first finds the threshold at code 0, then runs five 100 ns periods with VREF stepped 1 mV above and below that threshold every period, so every decision starts from the opposite latch state. The first run has a stiff VFB and gives `t_decide_ns` and `iq_ua`. The second run feeds VFB through 1 Gohm onto 10 pF and gives `kickback_mv`.
+
+The post script fails the run on a missing or garbled file, a deck written for another bit count, a search that did not converge or ended at the edge of its range, an undecided decision, a code that differs from the one it recomputes, a threshold at code 0 that moved across alterparam, and a frozen code at the end of the range with more than half a step left.
 
 | figure | bench | meaning |
 |---|---|---|
@@ -17,11 +38,71 @@ The post script fails the run on a missing or garbled file, a search that did no
 | `code`, `residual_nominal_mv` | offset | frozen code and its residual at 27 C and 1.8 V |
 | `trim_step_mv` | offset | mean step per code at 27 C and 1.8 V, from the full-scale code |
 | `alterparam_drift_mv` | offset | code 0 threshold after five alterparam steps minus before |
+| `range_nominal_mv` | offset | threshold at code 0 minus threshold at the full-scale code, at 27 C and 1.8 V, counted in the direction of the trim |
+| `range_mv` | offset | the same at the corner's temperature and supply |
+| `range_ratio` | offset | `range_mv` / `range_nominal_mv` |
+| `range_margin_mv` | offset | `range_mv` minus `trim_range_mv` of `design/dldo.toml` |
 | `t_decide_ns` | decide | CLK 50 % to UP 50 %, worst of the UP rising and UP falling decisions |
 | `iq_ua` | decide | mean VDD current over four periods at 10 MHz, decisions alternating |
 | `kickback_mv` | decide | largest VFB deviation within a period from its value before the edge |
 
-## Commands
+A range counted in the direction of the trim is negative when the full-scale code moves the threshold the wrong way at the corner, so that case fails the range row instead of passing on its magnitude.
+
+## Rows of the project
+
+The locked rows come from `signoff/comparator.limits.toml`. `signoff/comparator.toml` adds the project's own rows. A row with samples runs at tt unless it names its corners, and a row without samples runs once at every corner with no mismatch. Rows that share a bench and its conditions share their runs, so the stretch rows below cost no simulation.
+
+| row | figure | runs | use |
+|---|---|---|---|
+| `offset_residual_drift` | `offset.residual_mv` | 20 samples at slow_cold and fast_hot | the frozen code at the extreme corners |
+| `trim_range` | `offset.range_margin_mv`, at least 0 | one run at every corner | the drawn range at the corner must reach `trim_range_mv` |
+| `offset_residual_nominal` | `offset.residual_mv`, stretch | one run at every corner | recorded for the sizing |
+| `trim_step` | `offset.trim_step_mv`, stretch | 20 samples at every corner | recorded for the sizing |
+| `trim_range_ratio` | `offset.range_ratio`, stretch | 20 samples at every corner | recorded for the sizing |
+
+## Figures for the sizing
+
+`python3 -m dldo_sizer.cmpdata build/signoff/comparator/report.json [--out FILE] [--commit COMMIT]` writes `design/comparator_measured.toml`, which `dldo-sizer size` reads. It takes the verdict and each row's worst value from the report and every value with its corner and sample from `spec/values.csv`, which the same run writes beside the report, and it fails when the two disagree. The commit of the run is HEAD unless `--commit` names another, and every input of the run that git tracks must equal that commit's copy. The trim bits and the LSB width are read from `cells/cmp.spice` at that commit, which is the cell that the run signed off. A missing corner or figure, a garbled file or a value that is not finite ends the command with exit code 2 and one line on standard error.
+
+| key | meaning |
+|---|---|
+| `offset_sigma_mv` | sigma of `raw_mv` over the 20 samples at tt |
+| `iq_ua` | `iq_ua` of the worst corner |
+| `trim_bits`, `trim_unit_w_um` | trim of the signed-off cell |
+| `residual_mv` | per corner, worst `residual_mv` over every sample and run of that corner |
+| `kickback_mv`, `t_decide_ns`, `iq_ua` | per corner, from the decide bench |
+| `trim_step_mv` | per corner, largest step per code at 27 C and 1.8 V over the samples |
+| `range_ratio_min`, `range_ratio_max` | per corner, over the samples |
+| `range_margin_mv` | per corner, from the `trim_range` row |
+
+## Sign-off run of the 5-bit trim
+
+The figures in this section come from run H, `signoff run -j 3 signoff/comparator.toml` at 6db8245 on the netlist that signoff extracts from the layout, with the provisional design (`trim_bits` = 5, `trim_unit_w_um` = 0.84 um, `trim_range_mv` = 29 mV). The run took 1899 s of wall time for 63 offset runs and 3 decide runs, three at a time. `design/comparator_measured.toml` was written from its report.
+
+DRC, LVS, extraction and the rebuilt comparison pass. The cell covers 1684.5 um2 and carries 249 fF of extracted wiring. The run ended SIGNOFF FAIL. The `trim_range` row fails at slow_cold and is not in `signoff/pending`. The `offset_residual_drift` row fails at fast_hot and is pending.
+
+| corner | residual, worst run | samples over 2 mV | t_decide | iq | kickback | trim step at 27 C, 1.8 V | range at 27 C, 1.8 V | range at the corner | range ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.60 mV (sample 13) | 0 of 20 | 1.75 ns | 2.03 uA | 1.13 mV | 1.00 to 1.06 mV | 32.5 mV | 32.5 mV | 1.000 |
+| slow_cold | 1.92 mV (sample 2) | 0 of 20 | 2.73 ns | 1.79 uA | 0.95 mV | 0.93 to 0.98 mV | 30.1 mV | 23.6 mV | 0.771 to 0.800 |
+| fast_hot | 2.04 mV (sample 19) | 1 of 20 | 1.32 ns | 2.31 uA | 1.32 mV | 1.08 to 1.14 mV | 35.1 mV | 39.7 mV | 1.129 to 1.143 |
+
+The step and the ratio are given over the 20 samples of the corner. The ranges are those of the run without mismatch, which the `trim_range` row judges, and its ratios are 1.000, 0.784 and 1.133. Over the samples the range at the corner is 31.0 to 32.8 mV at tt, 22.2 to 24.2 mV at slow_cold and 38.1 to 39.8 mV at fast_hot.
+
+The untrimmed offset at tt has a mean of -1.19 mV and a sigma of 5.20 mV. The frozen codes run from -11 to 8, and the residual at 27 C and 1.8 V is at most 0.84 mV on every process corner. The threshold at code 0 was identical before and after the alterparam steps in all 63 offset runs.
+
+The range misses `trim_range_mv` at slow_cold by 5.4 mV, in every sample. The range at 27 C is only 29 to 35 mV, and the frozen code keeps 0.77 to 0.80 of it at -40 C and 1.6 V. The fifth bit adds little range, because the shift of the threshold grows ever more slowly with the switched capacitance. On the schematic at tt (run I) the step is 1.38 mV and the range 42.8 mV, while the same cell with four bits gives 2.45 mV and 36.7 mV, so doubling the switched capacitance added 17 % of range. The extracted wiring (about 9 fF on each of p and q) lowers the step further to 1.05 mV.
+
+The residual at the extreme corners is lower than in run G. The samples drew smaller offsets (sigma 5.20 mV against 7.15 mV at tt, largest magnitude 12.4 mV against 22.4 mV), and the frozen code keeps 0.77 to 0.80 of its correction at slow_cold against about three quarters before. One sample at fast_hot still ends 0.04 mV over the limit. The decision time and the current rose by about a fifth and a third against run G and still meet their rows, and the kickback still misses its stretch limit at tt and fast_hot.
+
+| run | command |
+|---|---|
+| H | `signoff run -j 3 signoff/comparator.toml` at 6db8245 |
+| I | `signoff sim -j 1 --out build/signoff/sch signoff/comparator.toml offset --schematic --corner tt --samples 0` at 6db8245, and the same in a copy of the repository at 6db8245 with `trim_bits = 4` in `design/dldo.toml`, `cells/cmp.spice` regenerated and the decks rewritten |
+
+## Earlier runs of the 4-bit trim
+
+Until 6db8245 `cells/cmp.spice` was written by hand with four magnitude bits (TRIM0 to TRIM3, sign on TRIM4), and the decks searched plus and minus 100 mV with 13 decisions and ended with the frozen code at the corner. The runs below were made on that cell.
 
 | run | command |
 |---|---|
@@ -31,11 +112,11 @@ The post script fails the run on a missing or garbled file, a search that did no
 | D | `signoff sim -j 3 --out build/signoff/cmp_decide signoff/comparator.toml decide --schematic` |
 | E | `/usr/bin/time -f "%e s %M kB" ngspice -b run.sp` in the tt folder of runs A and D, with `SPICE_USERINIT_DIR=build/signoff/cmp_decide/spice` |
 | F | as E, on a copy of `run.sp` whose control block only echoes a line |
-| G | `signoff run signoff/comparator.toml` (extracted layout, 20 samples at tt and at each extreme corner) |
+| G | `signoff run signoff/comparator.toml` at 9ccfe7e (extracted layout, 20 samples at tt and at each extreme corner) |
 
-## Offset and trim
+### Offset and trim on the schematic
 
-The untrimmed offset at tt over 20 samples has a mean of -0.81 mV and a sigma of 6.51 mV (run A), against the stretch limit of 10 mV.
+Runs A to D were made on the schematic as committed in 7a958c3. The untrimmed offset at tt over 20 samples has a mean of -0.81 mV and a sigma of 6.51 mV (run A), against the stretch limit of 10 mV.
 
 | corner | raw mean | raw sigma | residual, worst sample | samples over 2 mV | frozen codes | run |
 |---|---|---|---|---|---|---|
@@ -47,11 +128,11 @@ The residual at 27 C and 1.8 V is at most 1.06 mV on every process corner. The t
 
 The mismatch offset itself hardly moves with temperature and supply (the code 0 threshold at the corner lies within 0.4 mV of the one at 27 C in every sample). The trim step does move. At slow_cold the frozen code corrects only 0.69 to 0.76 of what it corrected at 27 C and 1.8 V, and at fast_hot it corrects 1.15 to 1.21 of it. The residual at the corner therefore grows with the size of the correction, by about a quarter of the trimmed offset at slow_cold and a sixth at fast_hot. Sample 16, with 13 mV of offset and code 6, is left with 3.65 mV at slow_cold.
 
-Note that signoff judges the residual row (20 samples) at tt only, because a row with samples runs at the typical corner. Runs B and C were made with `signoff sim` for that reason. The project row `offset_residual_drift` now judges both corners in every sign-off run.
+Note that signoff judges the residual row (20 samples) at tt only, because a row with samples runs at the typical corner. Runs B and C were made with `signoff sim` for that reason, and the project row `offset_residual_drift` was added to judge both corners in every sign-off run.
 
 The threshold at code 0 was identical before and after five alterparam and reset steps in all 60 samples (`alterparam_drift_mv` = 0), so a signoff run keeps its mismatch across alterparam, as stated.
 
-## Decision time, current and kickback
+### Decision time, current and kickback on the schematic
 
 All three are made at code 0 with 1 mV overdrive from the measured threshold (run D).
 
@@ -65,20 +146,20 @@ The kickback is the same for both decisions to within 0.3 uV. It misses the stre
 
 The decision time at tt agrees with a hand estimate of 0.35 ns (integration 131 ps, regeneration 71 ps with tau = 15.6 ps, edge and buffers 150 ps). The numbers and their sources are in `tests/test_cmpbench.py`, and the device figures come from `tests/cases/cmp_latch_probe.sp`.
 
-## Simulation cost
+### Simulation cost
 
-Measured on the tt runs with one ngspice thread (runs E and F). The offset deck reads the circuit nine times, once at the start and once at each of its eight reset steps.
+Measured on the tt runs with one ngspice thread (runs E and F). The offset deck of that time read the circuit nine times, once at the start and once at each of its eight reset steps. The current deck has nine reset steps.
 
 | bench | read time | simulated | whole run | per simulated us | peak memory | post script |
 |---|---|---|---|---|---|---|
 | offset | 0.4 s | 0.52 us in 104 transients | 29.2 s | 49 s, re-reads excluded | 94 MB | 0.2 s |
 | decide | 0.4 s | 1.08 us in 15 transients | 31.7 s | 29 s | 109 MB | 0.7 s |
 
-A `signoff run` of the comparator runs the offset deck on the 20 samples at tt and the decide deck once per corner. That is about 11 CPU minutes, or about 6 minutes on 2 cores, which uses the whole CI budget for this step.
+On the extracted cell a run takes about three times as long as these figures. A whole `signoff run` of the comparator now runs the offset deck on 20 samples at each of the three corners and once more at each corner without mismatch, and the decide deck once per corner. Run H took about 95 CPU minutes, or 32 minutes on 3 cores.
 
-## Sign-off run on the extracted cell
+### Sign-off run on the extracted 4-bit cell
 
-The figures above were made on the schematic at 7a958c3. Two changes followed. In both benches a decision still resolving after 5 ns now gets the rest of the CLK high phase, and in the cell the trim capacitors were doubled because the extracted wiring on the integration nodes had halved the trim step (0.95 mV at slow_cold, so the range no longer covered the samples). The figures below come from one run, `signoff run signoff/comparator.toml` at 9ccfe7e, on the netlist that signoff extracts from the layout (run G).
+Two changes followed runs A to F. In both benches a decision still resolving after 5 ns now gets the rest of the CLK high phase, and in the cell the trim capacitors were doubled because the extracted wiring on the integration nodes had halved the trim step (0.95 mV at slow_cold, so the range no longer covered the samples). The figures below come from run G at 9ccfe7e, on the netlist that signoff extracts from the layout.
 
 | corner | t_decide | iq | kickback | residual, worst of 20 | samples over 2 mV |
 |---|---|---|---|---|---|
