@@ -10,8 +10,9 @@ vsup vsup 0 {vs}
 vss vss 0 0
 vref vref 0 0.8
 vfb vfb 0 0.8
-vclk clk 0 pulse(0 {vs} 0.5n 0.1n 0.1n 49.8n 100n)
+vclk clk 0 pulse(0 {vs} 0 0.1n 0.1n 50.3n 100n)
 btemp tk 0 v=temper
+bud ud 0 v=v(up)-v(upb)
 
 * trim code lines
 @trim_lines@
@@ -20,11 +21,34 @@ btemp tk 0 v=temper
 * search range
 let full = @search_full@
 let unit = @search_span@/full
+let reach = @trim_reach@
 
 * corner conditions
 * Vectors are made here, before any analysis, so that they live in the const plot and survive destroy all.
 let tcorner = 0
 let vcorner = 0
+let vnow = 0
+let half = 0
+let guess = 0
+let width = 0
+let stride = 0
+let lo = 0
+let hi = 0
+let mid = 0
+let u = 0
+let open = 0
+let least = 0
+let lofound = 0
+let hifound = 0
+let low = 0
+let high = 0
+let th = 0
+let th0 = 0
+let thfull = 0
+let thcode = 0
+let thbest = 0
+let thraw = 0
+let ratio = 1
 op
 let tcorner = v(tk)
 let vcorner = v(vsup)
@@ -35,6 +59,7 @@ destroy all
 
 * nominal conditions
 let tnow = 27
+let vnow = 1.8
 alterparam vs=1.8
 
 * trim plan
@@ -43,6 +68,7 @@ let fs = fullcode
 let c = 0
 let best = 0
 let bestabs = 1e9
+let gain = 0
 let step = 0
 while step < 9
 
@@ -51,10 +77,14 @@ while step < 9
   if step = 1
     let code = fs
   end
-  if step >= 2
-    if step <= 4
-      let code = c + step - 3
-    end
+  if step = 2
+    let code = c
+  end
+  if step = 3
+    let code = c - 1
+  end
+  if step = 4
+    let code = c + 1
   end
   if step = 7
     let code = best
@@ -73,50 +103,162 @@ while step < 9
   * corner conditions
   if step = 6
     let tnow = tcorner
+    let vnow = vcorner
     alterparam vs=$&vcorner
   end
-  * reset brings back the corner's .temp, so the temperature is set again after it
+  * reset brings back the corner's .temp and clears the stops, so both are set again after it
   alterparam code=$&code
   reset
   option temp=$&tnow
 
+  * end of a decision
+  * A decision ends once UP and UPB are half a supply apart with the StrongARM's own set line high. UP
+  * alone could show the SR latch leaving its metastable start before the StrongARM decides.
+  let half = 0.5*vnow
+  stop when v(ud) > $&half when v(xdut.seta) > $&half
+  stop when v(ud) < -$&half when v(xdut.setb) > $&half
+
+  * first bracket
+  * A search halves a bracket around the threshold that earlier searches predict, and a bracket end
+  * counts only once a decision has confirmed it. An end that fails moves out twice as far each time,
+  * so a poor guess costs decisions, never a different result.
+  let guess = 0
+  let width = 1024
+  if step = 1
+    let guess = th0 - reach*fs/fullcode
+    let width = 512
+  end
+  if step = 2
+    let guess = th0 - gain*code
+    let width = 128
+  end
+  if step >= 3
+    if step <= 4
+      let guess = thcode - gain*(code - c)
+      let width = 32
+    end
+  end
+  if step = 5
+    let guess = th0
+    let width = 1
+  end
+  if step = 6
+    let guess = th0
+    let width = 128
+  end
+  if step = 7
+    let guess = thraw - (th0 - thbest)
+    let width = 128
+  end
+  if step = 8
+    let guess = thraw - (th0 - thfull)*ratio
+    let width = 128
+  end
+  let lo = floor(guess + 0.5 - width/2)
+  let hi = lo + width
+  let stride = width
+  let lofound = 0
+  let hifound = 0
+  if lo <= -full
+    let lo = -full
+    let lofound = 1
+  end
+  if hi >= full
+    let hi = full
+    let hifound = 1
+  end
+
   * threshold search
-  let lo = -full
-  let hi = full
   let undecided = 0
   let t = 0
   let s = 0
-  repeat @search_steps@
+  let open = 1
+  while open
     let mid = floor((lo + hi)/2)
+    if hi - lo <= 1
+      let mid = lo
+      if lofound
+        let mid = hi
+      end
+    end
+
+    * one decision, until it ends or the CLK high phase is nearly over
+    * a 20 ps step already moves the threshold by one search unit, so the step is held at 10 ps
     let vv = 0.8 + mid*unit
     alter vfb dc=$&vv
-    * a 20 ps step already moves the threshold by one search unit, so the step is held at 10 ps
-    tran 10p 5n 0 10p
+    tran 10p 50n 0 10p
     let n = length(time)
-    let u = v(up)[n-1] - v(upb)[n-1]
+    let u = v(ud)[n-1]
     let t = v(tk)[0]
     let s = v(vsup)[0]
-
-    * a decision this close to the threshold may still be resolving, so it gets the rest of the CLK high phase
-    if abs(u) < 0.5*s
-      destroy all
-      tran 10p 50n 0 10p
-      let n = length(time)
-      let u = v(up)[n-1] - v(upb)[n-1]
-      let s = v(vsup)[0]
-    end
     if abs(u) < 0.5*s
       let undecided = undecided + 1
     end
+
+    * bracket update
     if u > 0
+      if mid = hi
+        let stride = 2*stride
+        let hi = mid + stride
+        let hifound = 0
+        if hi >= full
+          let hi = full
+          let hifound = 1
+        end
+      end
       let lo = mid
+      let lofound = 1
     else
+      if mid = lo
+        let stride = 2*stride
+        let lo = mid - stride
+        let lofound = 0
+        if lo <= -full
+          let lo = -full
+          let lofound = 1
+        end
+      end
       let hi = mid
+      let hifound = 1
+    end
+    let low = -full
+    if lofound
+      let low = lo
+    end
+    let high = full
+    if hifound
+      let high = hi
+    end
+    if high - low = 1
+      let open = 0
+    end
+
+    * neighbour codes
+    * A neighbour of the computed code is left unfinished once it can no longer beat the best, because
+    * only the best one's threshold is used. Ties go to the lower code.
+    if step >= 3
+      if step <= 4
+        let least = 0
+        if low + 0.5 > 0
+          let least = low + 0.5
+        end
+        if high - 0.5 < 0
+          let least = 0.5 - high
+        end
+        if least > bestabs
+          let open = 0
+        end
+        if least = bestabs
+          if code > best
+            let open = 0
+          end
+        end
+      end
     end
     destroy all
   end
-  echo "search $&step $&code $&t $&s $&lo $&hi $&undecided" >> offset.dat
-  let th = (lo + hi)/2
+  echo "search $&step $&code $&t $&s $&low $&high $&undecided" >> offset.dat
+  let th = (low + high)/2
 
   * trim code
   if step = 0
@@ -126,6 +268,7 @@ while step < 9
     end
   end
   if step = 1
+    let thfull = th
     let gain = (th0 - th)/fs
     if gain > 0
       let c = floor(abs(th0)/gain + 0.5)
@@ -138,16 +281,38 @@ while step < 9
     end
     echo "code $&c" >> offset.dat
   end
+  if step = 2
+    let thcode = th
+  end
   if step >= 2
     if step <= 4
-      if abs(th) < bestabs
-        let best = code
-        let bestabs = abs(th)
+      if high - low = 1
+        if abs(th) < bestabs | abs(th) = bestabs & code < best
+          let best = code
+          let bestabs = abs(th)
+          let thbest = th
+        end
       end
     end
   end
   if step = 4
     echo "best $&best" >> offset.dat
+  end
+  if step = 6
+    let thraw = th
+  end
+
+  * corner over nominal correction, for the full-scale guess
+  if step = 7
+    if abs(th0 - thbest) >= 32
+      let ratio = (thraw - th)/(th0 - thbest)
+    end
+    if ratio < 0.5
+      let ratio = 0.5
+    end
+    if ratio > 2
+      let ratio = 2
+    end
   end
 
   let step = step + 1

@@ -14,15 +14,15 @@ DECKS = ("offset", "decide")
 NOMINAL_TEMP = 27.0
 NOMINAL_VDD = 1.8
 OFFSET_STEPS = 9
-OFFSET_SEARCHES = ["code 0", "full scale", "code c-1", "code c", "code c+1", "code 0 again", "corner raw",
+OFFSET_SEARCHES = ["code 0", "full scale", "code c", "code c-1", "code c+1", "code 0 again", "corner raw",
                    "corner trimmed", "corner full scale"]
 SEARCH_SPAN = 0.1
 SEARCH_FULL = 4096
-SEARCH_STEPS = 13
 CORNER_STEP_RATIO = 1.5
 DRIFT_UNITS = 1
 STIFF_COLUMNS = ["time", "v(clk)", "v(up)", "v(upb)", "v(vref)", "v(vfb)", "i(vsup)"]
 DECISIONS = 4
+TRIED_STEPS = (2, 3, 4)
 
 
 class BenchError(Exception):
@@ -41,6 +41,19 @@ class Search:
     @property
     def threshold(self):
         return (self.lo + self.hi) / 2
+
+    @property
+    def converged(self):
+        return self.hi - self.lo == 1
+
+    @property
+    def least(self):
+        """Smallest threshold magnitude that the interval can still hold."""
+        if self.lo + 0.5 > 0:
+            return self.lo + 0.5
+        if self.hi - 0.5 < 0:
+            return 0.5 - self.hi
+        return 0.0
 
 
 @dataclass
@@ -105,17 +118,18 @@ def clamp_code(code, full_code):
 
 
 def neighbour_codes(code, full_code):
-    return [clamp_code(code + step, full_code) for step in (-1, 0, 1)]
+    return [clamp_code(code + step, full_code) for step in (0, -1, 1)]
 
 
 def best_code(tried):
-    best, smallest = None, math.inf
-    for code, threshold in tried:
-        if abs(threshold) < smallest:
-            best, smallest = code, abs(threshold)
-    if best is None:
+    if not tried:
         raise BenchError("no trim code was tried")
-    return best
+    return min(tried, key=lambda pair: (abs(pair[1]), pair[0]))[0]
+
+
+def ruled_out(search, best, threshold):
+    """True when a neighbour left unfinished cannot beat the best code, ties going to the lower code."""
+    return search.least > abs(threshold) or (search.least == abs(threshold) and search.code > best)
 
 
 def beyond_range(code, threshold, gain, full_code):
@@ -167,6 +181,13 @@ def check_search(search, full, label):
         raise BenchError(f"{label}: the search did not converge (interval {search.lo} to {search.hi})")
 
 
+def check_unfinished(search, full, label):
+    if search.undecided:
+        raise BenchError(f"{label}: {search.undecided} decisions were still undecided at the end of the window")
+    if not -full <= search.lo < search.hi <= full:
+        raise BenchError(f"{label}: {search.lo} to {search.hi} is not an interval of the search range")
+
+
 def check_conditions(search, temp, vdd, label):
     if abs(search.temp - temp) > 0.01 or abs(search.vdd - vdd) > 1e-3:
         raise BenchError(f"{label} ran at {search.temp:g} C and {search.vdd:g} V, not {temp:g} C and {vdd:g} V")
@@ -178,8 +199,11 @@ def offset_figures(run, design, corner_temp=None, corner_vdd=None):
                          f"{design['trim_bits']}, so the deck is stale")
     full_code = run.full_code
     names = OFFSET_SEARCHES
-    for search, label in zip(run.searches, names):
-        check_search(search, run.full, f"search '{label}'")
+    for step, (search, label) in enumerate(zip(run.searches, names)):
+        if step in TRIED_STEPS and not search.converged:
+            check_unfinished(search, run.full, f"search '{label}'")
+        else:
+            check_search(search, run.full, f"search '{label}'")
     corner_temp = run.corner_temp if corner_temp is None else corner_temp
     corner_vdd = run.corner_vdd if corner_vdd is None else corner_vdd
     if abs(run.corner_temp - corner_temp) > 0.01 or abs(run.corner_vdd - corner_vdd) > 1e-3:
@@ -198,9 +222,14 @@ def offset_figures(run, design, corner_temp=None, corner_vdd=None):
         raise BenchError(f"the deck computed trim code {run.code}, the thresholds give {code}")
     if [search.code for search in tried] != neighbour_codes(code, full_code):
         raise BenchError(f"the deck tried codes {[search.code for search in tried]}, not {neighbour_codes(code, full_code)}")
-    best = best_code([(search.code, search.threshold) for search in tried])
+    best = best_code([(search.code, search.threshold) for search in tried if search.converged])
     if best != run.best:
         raise BenchError(f"the deck kept trim code {run.best}, the thresholds give {best}")
+    nominal = next(search.threshold for search in tried if search.converged and search.code == best)
+    for search, label in zip(tried, names[2:]):
+        if not search.converged and not ruled_out(search, best, nominal):
+            raise BenchError(f"search '{label}' stopped at {search.lo} to {search.hi}, where it could still "
+                             f"beat code {best} at {nominal * run.unit_mv:.3f} mV")
     if (again.code, raw.code, trimmed.code, corner_full.code) != (0, 0, best, scale):
         raise BenchError(f"the deck measured codes {again.code}, {raw.code}, {trimmed.code} and {corner_full.code} "
                          f"where 0, 0, {best} and {scale} were due")
@@ -208,7 +237,6 @@ def offset_figures(run, design, corner_temp=None, corner_vdd=None):
         raise BenchError(f"the mismatch changed across alterparam: code 0 threshold {zero.threshold * run.unit_mv:.3f} mV "
                          f"before, {again.threshold * run.unit_mv:.3f} mV after")
     gain = trim_gain(zero.threshold, full.threshold, full_code)
-    nominal = next(search.threshold for search in tried if search.code == best)
     if beyond_range(best, nominal, gain, full_code):
         raise BenchError(f"the offset lies beyond the trim range: {nominal * run.unit_mv:.3f} mV left at code {best}")
     unit = run.unit_mv
@@ -385,13 +413,13 @@ def run(bench, folder, design_path=None):
 # decks
 
 def search_range(design):
-    """Half-width, count and steps of the offset search, widened in powers of two from 0.1 V so that the
+    """Half-width and count of the offset search, widened in powers of two from 0.1 V so that the
     threshold at full scale stays inside at every corner."""
     needed = (CORNER_STEP_RATIO * trim.full_code(design["trim_bits"]) * design["trim_step_mv"] + design["trim_range_mv"]) * 1e-3
-    span, full, steps = SEARCH_SPAN, SEARCH_FULL, SEARCH_STEPS
+    span, full = SEARCH_SPAN, SEARCH_FULL
     while span < needed:
-        span, full, steps = 2 * span, 2 * full, steps + 1
-    return span, full, steps
+        span, full = 2 * span, 2 * full
+    return span, full
 
 
 def deck_fields(design, deck):
@@ -401,10 +429,11 @@ def deck_fields(design, deck):
         return {"trim_nets": " ".join(nets), "trim_lines": "\n".join(f"v{k} {net} 0 0" for k, net in enumerate(nets))}
     lines = [f"v{k} tr{k} 0 {{vs*(floor(mag/{2 ** k}) - 2*floor(mag/{2 ** (k + 1)}))}}" for k in range(bits)]
     lines.append(f"v{bits} tr{bits} 0 {{vs*(code < 0)}}")
-    span, full, steps = search_range(design)
+    span, full = search_range(design)
+    reach = round(design["trim_range_mv"] * 1e-3 / span * full)
     return {"trim_nets": " ".join(nets), "trim_lines": "\n".join(lines), "trim_bits": str(bits),
             "full_code": str(trim.full_code(bits)), "search_span": f"{span:g}", "search_full": str(full),
-            "search_steps": str(steps)}
+            "trim_reach": str(reach)}
 
 
 def fill(template, fields, origin):

@@ -76,12 +76,12 @@ def test_trim_wrong_way_fails():
         cmpbench.trim_code(-10.0, -10.0, 15)
 
 
-def test_neighbours_clamp():
-    assert cmpbench.neighbour_codes(3, 15) == [2, 3, 4]
-    assert cmpbench.neighbour_codes(15, 15) == [14, 15, 15]
+def test_neighbours_follow_the_code_and_clamp():
+    assert cmpbench.neighbour_codes(3, 15) == [3, 2, 4]
+    assert cmpbench.neighbour_codes(15, 15) == [15, 14, 15]
     assert cmpbench.neighbour_codes(-15, 15) == [-15, -15, -14]
-    assert cmpbench.neighbour_codes(7, 7) == [6, 7, 7]
-    assert cmpbench.neighbour_codes(15, 31) == [14, 15, 16]
+    assert cmpbench.neighbour_codes(7, 7) == [7, 6, 7]
+    assert cmpbench.neighbour_codes(15, 31) == [15, 14, 16]
 
 
 @pytest.mark.parametrize("tried", [
@@ -94,8 +94,14 @@ def test_best_code_picks_smallest_magnitude(tried):
     assert cmpbench.best_code(tried) == 2
 
 
-def test_best_code_tie_keeps_first():
-    assert cmpbench.best_code([(4, 0.2), (5, -0.2)]) == 4
+@pytest.mark.parametrize("tried", [[(4, 0.2), (5, -0.2)], [(5, -0.2), (4, 0.2)], [(-3, 0.5), (-4, -0.5)]])
+def test_best_code_tie_goes_to_the_lower_code(tried):
+    assert cmpbench.best_code(tried) == min(code for code, _ in tried)
+
+
+def test_best_code_of_nothing_fails():
+    with pytest.raises(BenchError, match="no trim code was tried"):
+        cmpbench.best_code([])
 
 
 # offset figures
@@ -138,9 +144,62 @@ def test_deck_best_differs_fails():
 
 
 def test_better_neighbour_is_kept():
-    text = replace_line(offset_text(), "search 2 -2 27 1.8 106 107 0", "search 2 -2 27 1.8 -10 -9 0")
+    text = replace_line(offset_text(), "search 3 -2 27 1.8 106 107 0", "search 3 -2 27 1.8 -10 -9 0")
     with pytest.raises(BenchError, match="kept trim code -1, the thresholds give -2"):
         offset(text)
+
+
+# neighbours left unfinished
+
+@pytest.mark.parametrize("old, new, passes", [
+    ("search 3 -2 27 1.8 106 107 0", "search 3 -2 27 1.8 13 4096 0", True),
+    ("search 3 -2 27 1.8 106 107 0", "search 3 -2 27 1.8 12 4096 0", False),
+    ("search 4 0 27 1.8 -84 -83 0", "search 4 0 27 1.8 -4096 -12 0", True),
+    ("search 4 0 27 1.8 -84 -83 0", "search 4 0 27 1.8 -4096 -11 0", False),
+])
+def test_unfinished_neighbour_at_the_limit(old, new, passes):
+    # code -1 leaves 12.5 units and a tie goes to the lower code, so code -2 must be known to stay above
+    # 12.5 units while code 0 may still reach them
+    text = replace_line(offset_text(), old, new)
+    if passes:
+        assert offset(text) == offset(offset_text())
+    else:
+        with pytest.raises(BenchError, match="could still beat code -1"):
+            offset(text)
+
+
+@pytest.mark.parametrize("new, message", [
+    ("search 3 -2 27 1.8 107 106 0", "not an interval"),
+    ("search 3 -2 27 1.8 13 4097 0", "not an interval"),
+    ("search 3 -2 27 1.8 13 4096 1", "undecided"),
+    ("search 3 -2 27 1.8 nan 4096 0", "not a finite number"),
+])
+def test_broken_unfinished_neighbour_fails(new, message):
+    with pytest.raises(BenchError, match=message):
+        offset(replace_line(offset_text(), "search 3 -2 27 1.8 106 107 0", new))
+
+
+def test_unfinished_code_fails():
+    text = replace_line(offset_text(), "search 2 -1 27 1.8 12 13 0", "search 2 -1 27 1.8 12 4096 0")
+    with pytest.raises(BenchError, match="kept trim code -1, the thresholds give 0"):
+        offset(text)
+
+
+def test_unfinished_search_elsewhere_fails():
+    text = replace_line(offset_text(), "search 7 -1 27 1.8 12 13 0", "search 7 -1 27 1.8 12 4096 0")
+    with pytest.raises(BenchError, match="'corner trimmed': the threshold lies at the edge"):
+        offset(text)
+
+
+def test_tie_with_the_lower_neighbour_takes_it():
+    text = replace_line(offset_text(), "search 3 -2 27 1.8 106 107 0", "search 3 -2 27 1.8 -13 -12 0")
+    with pytest.raises(BenchError, match="kept trim code -1, the thresholds give -2"):
+        offset(text)
+
+
+def test_tie_with_the_upper_neighbour_keeps_the_code():
+    text = replace_line(offset_text(), "search 4 0 27 1.8 -84 -83 0", "search 4 0 27 1.8 12 13 0")
+    assert offset(text)["code"] == -1
 
 
 @pytest.mark.parametrize("shift, passes", [(1, True), (2, False), (-2, False)])
@@ -173,7 +232,7 @@ def test_end_of_range_negative_side():
         elif words[0] in ("code", "best"):
             words[1] = str(-int(words[1]))
         mirrored.append(words)
-    mirrored[6][2:], mirrored[8][2:] = mirrored[8][2:], mirrored[6][2:]
+    mirrored[7][2:], mirrored[8][2:] = mirrored[8][2:], mirrored[7][2:]
     with pytest.raises(BenchError, match="beyond the trim range"):
         offset("\n".join(" ".join(words) for words in mirrored))
 
@@ -181,7 +240,7 @@ def test_end_of_range_negative_side():
 @pytest.mark.parametrize("old, new, message", [
     ("search 6 0 27 1.8 -84 -83 0", "search 6 0 27 1.8 -4096 -4095 0", "edge of the search range"),
     ("search 6 0 27 1.8 -84 -83 0", "search 6 0 27 1.8 -84 -82 0", "did not converge"),
-    ("search 3 -1 27 1.8 12 13 0", "search 3 -1 27 1.8 12 13 1", "undecided"),
+    ("search 2 -1 27 1.8 12 13 0", "search 2 -1 27 1.8 12 13 1", "undecided"),
     ("search 0 0 27 1.8 -84 -83 0", "search 0 0 -40 1.8 -84 -83 0", "ran at -40 C"),
     ("search 7 -1 27 1.8 12 13 0", "search 7 -1 27 1.6 12 13 0", "ran at 27 C and 1.6 V"),
 ])
@@ -211,7 +270,7 @@ def test_missing_search_line_fails():
 
 
 def test_search_out_of_order_fails():
-    text = replace_line(offset_text(), "search 3 -1 27 1.8 12 13 0", "search 4 -1 27 1.8 12 13 0")
+    text = replace_line(offset_text(), "search 3 -2 27 1.8 106 107 0", "search 4 -2 27 1.8 106 107 0")
     with pytest.raises(BenchError, match="search 4 found where search 3 was due"):
         offset(text)
 
@@ -247,7 +306,7 @@ def test_five_bits_by_hand():
 
 def test_recorded_run_by_hand():
     # offset.dat of slow_cold sample 2 from `signoff run signoff/comparator.toml` at 6db8245 (extracted cell,
-    # 5 bits, search over 0.2 V in 8192 units)
+    # 5 bits, search over 0.2 V in 8192 units), with the code tried before its lower neighbour
     unit = 0.2 / 8192 * 1e3
     zero, full, raw, corner_full = (347 + 348) / 2, (-843 - 842) / 2, (357 + 358) / 2, (-566 - 565) / 2
     design = dict(DESIGN, trim_bits=5, trim_range_mv=29.0)
@@ -334,18 +393,34 @@ def test_decks_follow_the_bit_count(tmp_path, bits):
 
 
 @pytest.mark.parametrize("bits, step, range_mv, expected", [
-    (4, 2.0, 29.0, (0.1, 4096, 13)),
-    (5, 2.0, 29.0, (0.2, 8192, 14)),
-    (3, 2.0, 79.0, (0.1, 4096, 13)),
-    (3, 2.0, 80.0, (0.2, 8192, 14)),
-    (7, 2.0, 29.0, (0.8, 32768, 16)),
+    (4, 2.0, 29.0, (0.1, 4096)),
+    (5, 2.0, 29.0, (0.2, 8192)),
+    (3, 2.0, 79.0, (0.1, 4096)),
+    (3, 2.0, 80.0, (0.2, 8192)),
+    (7, 2.0, 29.0, (0.8, 32768)),
 ])
 def test_search_range_holds_full_scale(bits, step, range_mv, expected):
     # the threshold at full scale may reach 1.5 steps a code plus the offset that the trim must cover
-    span, full, steps = cmpbench.search_range(dict(DESIGN, trim_bits=bits, trim_step_mv=step, trim_range_mv=range_mv))
-    assert (span, full, steps) == (pytest.approx(expected[0]), expected[1], expected[2])
+    span, full = cmpbench.search_range(dict(DESIGN, trim_bits=bits, trim_step_mv=step, trim_range_mv=range_mv))
+    assert (span, full) == (pytest.approx(expected[0]), expected[1])
     assert span / full == pytest.approx(0.1 / 4096)
-    assert 2 ** steps == 2 * full
+
+
+@pytest.mark.parametrize("range_mv, reach", [(29.0, 1188), (20.0, 819)])
+def test_offset_deck_guesses_full_scale_from_the_trim_range(tmp_path, range_mv, reach):
+    cmpbench.write_decks(design_file(tmp_path, trim_bits=5, trim_range_mv=range_mv), tmp_path / "out")
+    deck = (tmp_path / "out" / "offset.sp").read_text()
+    assert f"let reach = {reach}\n" in deck
+    assert "let unit = 0.2/full" in deck
+
+
+def test_offset_deck_ends_decisions_on_the_outputs_and_set_lines(tmp_path):
+    cmpbench.write_decks(design_file(tmp_path), tmp_path / "out")
+    deck = (tmp_path / "out" / "offset.sp").read_text()
+    assert "bud ud 0 v=v(up)-v(upb)" in deck
+    assert "stop when v(ud) > $&half when v(xdut.seta) > $&half" in deck
+    assert "stop when v(ud) < -$&half when v(xdut.setb) > $&half" in deck
+    assert "tran 10p 50n 0 10p" in deck
 
 
 def test_deck_with_unknown_field_fails(tmp_path):

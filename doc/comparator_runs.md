@@ -23,13 +23,28 @@ With the provisional design (b = 5) the ports are CLK VREF VFB UP UPB TRIM0 TRIM
 
 The decks are templates in `benches/`. `python3 -m dldo_sizer.cmpbench decks`, which `make layout` runs, fills in the port list, the trim code lines, the full code and the search range from `design/dldo.toml` and writes `build/benches/offset.sp` and `build/benches/decide.sp`, which the sign-off runs. The post script reads `trim_bits` and `trim_range_mv` from the same file and fails a run whose deck was written for another bit count.
 
-`offset.sp` finds the threshold (VFB at which UP flips, VREF at 0.8 V) by a binary search of single decisions with a resolution of 0.1 V / 4096 (0.024 mV). The search spans plus and minus 100 mV with 13 decisions, and the span is doubled, with one decision more each time, until it holds 1.5 times the full code times `trim_step_mv` plus `trim_range_mv`. That keeps the threshold at full scale inside the search at every corner. The provisional design (31 codes, 2 mV, 29 mV) needs 122 mV, so its search spans 200 mV with 14 decisions.
+`offset.sp` finds the threshold (VFB at which UP flips, VREF at 0.8 V) by a search of single decisions with a resolution of 0.1 V / 4096 (0.024 mV). The search range is plus and minus 100 mV, doubled until it holds 1.5 times the full code times `trim_step_mv` plus `trim_range_mv`, so that the threshold at full scale stays inside at every corner. With 31 codes and `trim_step_mv` = 2 mV the range must hold about 120 mV, so it spans plus and minus 200 mV.
 
-The trim follows a production test, on the corner's own process and mismatch sample but at 27 C and 1.8 V. The threshold is measured at code 0 and at the full-scale code of the needed sign, the code is computed from the two, and it and its two neighbours are applied with alterparam. The best of the three is frozen. The deck then measures code 0 again (the mismatch check), moves to the corner's temperature and supply, and measures code 0 (`raw_mv`), the frozen code (`residual_mv`) and the full-scale code that the trim used (`range_mv`).
+Each decision is one transient from the operating point with CLK low, and CLK rises at once. The transient stops as soon as UP and UPB are half a supply apart while the StrongARM's set line on that side (`seta` or `setb`) is high. The set line is part of the condition because the SR latch starts from its metastable point and could drift before the StrongARM decides. A decision that has not ended after 50 ns of CLK high counts as undecided. The time step is held at 10 ps, because a 20 ps step already moves the threshold by one unit.
+
+A search halves a bracket placed where the earlier searches put the threshold, and it accepts an end of the bracket only after a decision there has confirmed it. An end that fails moves out, twice as far each time. For a comparator whose decision is monotonic in VFB the result is the same pair of adjacent units that a binary search over the whole range finds, and a poor guess only costs decisions.
+
+| search | centre of the bracket | width in units |
+|---|---|---|
+| code 0 | 0 | 1024 |
+| full scale | code 0 threshold moved by `trim_range_mv` against the sign of the code | 512 |
+| code c | on the line through the code 0 and full-scale thresholds | 128 |
+| codes c-1 and c+1 | code c threshold moved by one mean step | 32 |
+| code 0 again | code 0 threshold | 1 |
+| corner, code 0 | code 0 threshold | 128 |
+| corner, frozen code | corner code 0 threshold minus the correction of the frozen code at 27 C | 128 |
+| corner, full scale | corner code 0 threshold minus the range at 27 C, scaled by the ratio of the two corrections when the frozen code corrects 32 units or more | 128 |
+
+The trim follows a production test, on the corner's own process and mismatch sample but at 27 C and 1.8 V. The threshold is measured at code 0 and at the full-scale code of the needed sign, and the code c is computed from the two. Codes c, c-1 and c+1 are then applied with alterparam in that order, and the one with the smallest residual is frozen (a tie goes to the lower code). The search of a neighbour stops as soon as its confirmed interval shows that it cannot beat the best code so far, because only the frozen code's threshold is used. Its line in `offset.dat` then holds that interval, which may reach the edge of the range. The deck then measures code 0 again (the mismatch check), moves to the corner's temperature and supply, and measures code 0 (`raw_mv`), the frozen code (`residual_mv`) and the full-scale code that the trim used (`range_mv`).
 
 `decide.sp` first finds the threshold at code 0, then runs five 100 ns periods with VREF stepped 1 mV above and below that threshold every period, so every decision starts from the opposite latch state. The first run has a stiff VFB and gives `t_decide_ns` and `iq_ua`. The second run feeds VFB through 1 Gohm onto 10 pF and gives `kickback_mv`.
 
-The post script fails the run on a missing or garbled file, a deck written for another bit count, a search that did not converge or ended at the edge of its range, an undecided decision, a code that differs from the one it recomputes, a threshold at code 0 that moved across alterparam, and a frozen code at the end of the range with more than half a step left.
+The post script fails the run on a missing or garbled file, a deck written for another bit count, a search that did not converge or ended at the edge of its range, a neighbour left unfinished whose interval could still beat the frozen code, an undecided decision, a code that differs from the one it recomputes, a threshold at code 0 that moved across alterparam, and a frozen code at the end of the range with more than half a step left.
 
 | figure | bench | meaning |
 |---|---|---|
