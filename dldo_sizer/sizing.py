@@ -200,14 +200,19 @@ class Trim:
 
 
 def trim_for(comparator):
-    """Trim range from the raw offset spread, and the LSB capacitor scaled so that no corner's step exceeds the
-    residual limit while the weakest corner still covers the range with the code frozen at 27 C."""
+    """Trim range from the raw offset spread, and the LSB capacitor of the measured cell.
+
+    The drawn LSB is kept while no corner's step exceeds the residual limit, and scaled down otherwise. The
+    magnitude bits are the fewest for which the weakest corner covers the range with the code frozen at 27 C.
+    """
     corners = comparator["corners"].values()
     range_mv = math.ceil(TRIM_SIGMAS * comparator["offset_sigma_mv"] - 1e-9)
     step_mv = comparator["residual_limit_mv"]
     largest = max(c["trim_step_mv"] * c["range_ratio_max"] for c in corners)
     smallest = min(c["trim_step_mv"] * c["range_ratio_min"] for c in corners)
-    width = math.floor(comparator["trim_unit_w_um"] * step_mv / largest / WIDTH_GRID_UM + 1e-9) * WIDTH_GRID_UM
+    width = comparator["trim_unit_w_um"]
+    if largest > step_mv:
+        width = math.floor(width * step_mv / largest / WIDTH_GRID_UM + 1e-9) * WIDTH_GRID_UM
     width = round(max(width, TRIM_WIDTH_MIN_UM), 2)
     scale = width / comparator["trim_unit_w_um"]
     bits = 1
@@ -356,7 +361,7 @@ DESIGN_KEYS = {
     "trim_bits": int,
     "trim_unit_w_um": float,
 }
-ZERO_ALLOWED = ("beta", "coarse_bits", "max_load_cap_pf")
+ZERO_ALLOWED = ("beta", "max_load_cap_pf")
 
 
 def load_design(path=OUTPUT, keys=DESIGN_KEYS):

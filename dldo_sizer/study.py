@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .sampled import Plant, Register
-from .sweep import sweep
+from .sweep import BISECTIONS, PER_STEP, sweep
 from .units import CONDITIONS
 
 FULL_LOAD = 2.2e-3
@@ -223,8 +223,8 @@ def evaluate(inputs, design, conditions=CONDITIONS, low=None, high=None, ratio_s
 
 # design window
 
-WINDOW_WIDTHS = tuple(round(0.60 + 0.05 * k, 2) for k in range(9))
-WINDOW_CAP_SHARES = (0.0, 0.5, 1.0, 1.5)
+WINDOW_WIDTHS = (0.9, 1.0, 1.1, 1.2)
+WINDOW_CAP_SHARES = (0.0, 1.0, 1.5)
 
 
 @dataclass
@@ -253,7 +253,9 @@ def window_cell(inputs, sized, width, units, progress=None):
     register = register_for(width, inputs.table, sized.spec)
     design = Design(width, register, sized.design.beta, units, sized.design.mim_unit, sized.design.user_cap)
     high = inputs.load_range[0] + GAP_SPAN
-    evaluation = evaluate(inputs, design, high=high, ratio_shifts=(0.0,))
+    # gaps are bisected with the user load only, where tau and so the gaps are largest
+    evaluation = evaluate(inputs, design, high=high, ratio_shifts=(0.0,), users=(True,))
+    evaluation.rows += evaluate(inputs, design, high=high, ratio_shifts=(0.0,), users=(False,), gaps=False).rows
     copy = evaluate(inputs, design, high=high, ratio_shifts=(0.0,), gaps=False, beta=1)
     failing = evaluation.failing
     margin = evaluation.least_margin("dc_error")
@@ -346,11 +348,14 @@ def write_report(inputs, sized, cells, doc, plots, command="dldo-sizer study"):
                      f"{ripple.ripple_budget * 1e3:.2f} | {abs(error.dc_error) * 1e3:.2f} | "
                      f"{error.dc_budget * 1e3:.2f} | {max(r.widest_gap for r in rows):.1e} | "
                      f"{'yes' if any(r.coarse_moves for r in rows) else 'no'} |")
-    lines += ["", "A gap width is an upper bound where the bisection never landed inside the gap.", "",
+    lines += ["", f"A gap width of {1 / PER_STEP / 2 ** BISECTIONS:.1e} is the bound that the bisection leaves when no probe landed "
+              "inside the gap, so every gap of the sized design is narrower than that.", "",
               "## Window", "",
               "The window varies the fine width and the MIM capacitor with the register that the sizing rules give "
               "at each width and the sized user load, and judges the light loads from 0.1 to 0.2 mA, where the "
-              "step, tau and the gaps are largest.", "",
+              "step, tau and the gaps are largest. The limit of tau / T_S at "
+              f"{TAU_LIMIT} is a sizing rule and no row, so a cell above it can hold every row here while its gaps "
+              "grow.", "",
               "![window](study/window.png)", "",
               "| W (um) | N_F | m | N_C | MIM units | tau / T_S | worst ripple (mV) | worst DC error (mV) | "
               "least DC margin (mV) | widest gap | beta = 1 ripple (mV) | fails |",

@@ -83,7 +83,7 @@ The second review was made from the plan and the specification alone. Each case 
      - A re-trim at every corner hides offset drift.
      - The offset bench measured and trimmed at each corner's own temperature and supply, so the drift of a part trimmed once in production was never seen. The trim capacitors' effect depends on the pair's overdrive, while a threshold mismatch does not.
      - The offset bench trims once at 27 C and 1.8 V on the corner's process and mismatch sample, freezes the code, and then measures the threshold at the corner's temperature and supply.
-     - The bench is fixed in ``benches/offset.sp``, and the project row ``offset_residual_drift`` judges the frozen code on 20 samples at slow_cold and fast_hot. The case holds on the circuit: the worst residual is 5.11 mV at slow_cold, so the row stands in ``signoff/pending``. The loop bench must use the same frozen code, which belongs to the block step.
+     - The bench is fixed in ``benches/offset.sp``, and the project row ``offset_residual_drift`` judges the frozen code on 20 samples at slow_cold and fast_hot. The case holds on the circuit. The worst frozen-code residual of each sign-off run is in ``doc/comparator_runs.md``, and the row stands in ``signoff/pending`` while a sample exceeds 2 mV. The loop bench must use the same frozen code, which belongs to the block step.
    * - 2
      - A clock-gated UPQ goes stale at a group boundary.
      - If the clock gate also clocks the UPQ capture, a group that stopped after a reversal keeps an old decision, and a later down step can set a bit above the code and lock the register.
@@ -108,7 +108,7 @@ The second review was made from the plan and the specification alone. Each case 
      - The load's own capacitance is missing from the mode-1 limit.
      - A user such as the delay line that adds 10 pF raises tau to 26 ns at light load, so about 4 % of load positions run mode 2 with about 47 mV ripple.
      - A maximum load capacitance on VOUT is stated, and the sizing subtracts it and the wiring from the allowed total. The loop bench and the sweeps run with no added load and with the maximum.
-     - ``dldo-sizer size`` picks C_L at or below half of the largest capacitance that holds every row and writes the rest as ``max_load_cap_pf`` (10 pF now), so its sweeps hold with no added load and with the maximum. The extracted wiring of the array (about 2.9 pF) is not yet counted. The loop bench with both loads belongs to the block step, and the pending row of ``mode`` names it.
+     - ``dldo-sizer size`` takes the capacitance that tau / T_S of 0.075 at 0.1 mA allows beside the extracted array (its AC capacitance at VOUT, wiring and devices) and the capacitor's wiring, gives half of it to the MIM and writes the rest as ``max_load_cap_pf``, and every sweep runs with no added load and with the maximum (``tests/test_sizing.py`` checks that 0.2 pF more breaks the limit). The loop bench with both loads belongs to the block step, and the pending row of ``mode`` names it.
 
 Found while building the comparator
 -----------------------------------
@@ -135,3 +135,29 @@ Found while building the comparator
    * - The windowed loop bench does not fit CI.
      - Four extracted groups and the core hold about 7,000 transistors, not the 3,000 planned. One extracted group simulates at about 226 s per microsecond, so a 6 us loop run would take one to two hours on one thread.
      - Not fixed. The plan's verification must be re-planned (for example a behavioural register in the CI bench, with the extracted groups kept for the long form), and that change needs its own review before it is built.
+
+Found while sizing the fine window
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - finding
+     - case
+     - fix and cover
+   * - The coarse ratio error is larger than a few percent.
+     - With a coarse unit drawn m times as wide as the fine unit, the extracted units carry 3 % (fast_hot) to 12.5 % (fs, -40 C) more current per um in the coarse unit, from the narrow-width effect of the fine unit.
+     - ``sampled`` takes the error measured at each condition from ``design/unit_current.txt`` and the sizing checks it and 3 % either side. A positive error only makes a coarse step larger, so the model refuses an error only where a coarse step would move the output the wrong way. ``tests/test_sampled.py`` covers the coarse steps by hand-worked sequences.
+   * - A long coarse device breaks the latch-up rule.
+     - A coarse unit of 19.5 um (m = 25 at W = 0.78 um) failed Magic's LU.3, because its one n-tap sits below the diffusion.
+     - The sizing keeps the coarse device below 14 um when it picks m, and ``tests/test_sizing.py`` checks the committed sizes against it.
+   * - The extracted array is far below the 3 pF of the plan.
+     - The AC capacitance at VOUT of the extracted array is about 0.95 pF, of which about 0.55 pF is wiring (mostly to VIN), so the tau limit leaves room for both a MIM and a user load.
+     - ``python3 -m dldo_sizer.capbench`` measures it at every condition into ``design/vout_cap.toml``, and ``tests/test_capbench.py`` checks the capacitor's AC figure against the PDK's MIM model within 3 %.
+   * - The worst DC error is not monotonic in the fine width.
+     - A width 0.06 um above the widest steady one held every row at one pass of the iteration and failed at the next, after the array capacitance moved by a few tens of fF.
+     - The sizing takes a width only where the two next narrower widths hold too.
+   * - A mode-1 gap is rarely hit by a grid.
+     - At tau / T_S near 0.075 a gap is about 2 exp(-T_S / tau), 3e-6 of a step, wide, so a 20-point grid finds it only by chance.
+     - ``sweep`` brackets every code change from 0.1 to 0.2 mA and every load off mode 1, and bisects the edges. ``tests/test_sampled.py`` checks the width against 2 exp(-T_S / tau) at two capacitances, and that an unreached gap is reported by its bound.

@@ -155,28 +155,35 @@ def test_fine_window_holds_the_light_load_and_a_coarse_step(committed):
 
 # trim
 
-def test_trim_by_hand():
-    comparator = {"offset_sigma_mv": 7.15, "trim_unit_w_um": 0.84, "residual_limit_mv": 2, "corners": {
-        "tt": {"trim_step_mv": 1.6, "range_ratio_min": 1.0, "range_ratio_max": 1.0},
-        "slow_cold": {"trim_step_mv": 1.5, "range_ratio_min": 0.69, "range_ratio_max": 0.76},
-        "fast_hot": {"trim_step_mv": 1.7, "range_ratio_min": 1.15, "range_ratio_max": 1.21}}}
-    trim = sizing.trim_for(comparator)
-    # largest step 1.7 * 1.21 = 2.057 mV, so the LSB shrinks to 0.84 * 2 / 2.057 = 0.816, 0.81 um;
-    # smallest corner step 1.5 * 0.69 * 0.81 / 0.84 = 0.998 mV, and 29 mV needs 31 steps, 5 bits
-    assert trim.range_mv == 29 and trim.unit_w_um == pytest.approx(0.81)
-    assert trim.bits == 5
+def trim_case(hot=1.21, cold=0.69, step=1.6, sigma=7.15):
+    return {"offset_sigma_mv": sigma, "trim_unit_w_um": 0.84, "residual_limit_mv": 2, "corners": {
+        "tt": {"trim_step_mv": step, "range_ratio_min": 1.0, "range_ratio_max": 1.0},
+        "slow_cold": {"trim_step_mv": step, "range_ratio_min": cold, "range_ratio_max": 0.76},
+        "fast_hot": {"trim_step_mv": step, "range_ratio_min": 1.15, "range_ratio_max": hot}}}
+
+
+def test_trim_keeps_a_drawn_lsb_that_holds():
+    # 4 sigma of 5.2 mV is 21 mV; the weakest corner step 1.0 * 0.77 = 0.77 mV needs 31 codes, 5 bits;
+    # the largest step 1.0 * 1.14 = 1.14 mV is within 2 mV, so the LSB stays at 0.84 um
+    trim = sizing.trim_for(trim_case(hot=1.14, cold=0.77, step=1.0, sigma=5.2))
+    assert (trim.range_mv, trim.bits, trim.unit_w_um) == (21, 5, 0.84)
+    assert trim.corner_range_mv == pytest.approx(31 * 0.77)
+
+
+def test_trim_shrinks_an_lsb_whose_step_is_too_large():
+    # largest step 1.8 * 1.21 = 2.178 mV, so the LSB shrinks to 0.84 * 2 / 2.178 = 0.771, 0.77 um; the weakest
+    # corner step 1.8 * 0.69 * 0.77 / 0.84 = 1.138 mV, and 29 mV needs 31 codes, 5 bits
+    trim = sizing.trim_for(trim_case(step=1.8))
+    assert trim.range_mv == 29 and trim.unit_w_um == pytest.approx(0.77) and trim.bits == 5
     assert trim.corner_step_mv <= 2.0 and trim.corner_range_mv >= 29
 
 
-@pytest.mark.parametrize("hot, cold", [(1.21, 0.69), (1.4, 0.69), (1.21, 0.5)])
+@pytest.mark.parametrize("hot, cold", [(1.21, 0.69), (1.4, 0.69), (1.21, 0.5), (1.21, 0.95)])
 def test_trim_takes_the_extreme_ratios(hot, cold):
-    comparator = {"offset_sigma_mv": 7.15, "trim_unit_w_um": 0.84, "residual_limit_mv": 2, "corners": {
-        "tt": {"trim_step_mv": 1.6, "range_ratio_min": 1.0, "range_ratio_max": 1.0},
-        "slow_cold": {"trim_step_mv": 1.6, "range_ratio_min": cold, "range_ratio_max": 0.76},
-        "fast_hot": {"trim_step_mv": 1.6, "range_ratio_min": 1.15, "range_ratio_max": hot}}}
-    trim = sizing.trim_for(comparator)
-    assert trim.corner_step_mv == pytest.approx(1.6 * hot * trim.unit_w_um / 0.84)
-    assert trim.corner_range_mv >= 29 > (2 ** (trim.bits - 1) - 1) * 1.6 * cold * trim.unit_w_um / 0.84
+    trim = sizing.trim_for(trim_case(hot, cold))
+    scale = trim.unit_w_um / 0.84
+    assert trim.corner_step_mv == pytest.approx(1.6 * hot * scale)
+    assert trim.corner_range_mv >= 29 > (2 ** (trim.bits - 1) - 1) * 1.6 * cold * scale
 
 
 # inputs

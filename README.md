@@ -32,9 +32,17 @@ Values take SPICE suffixes (f, p, n, u, m, k, meg, g). A bad value ends the comm
 
     {"plant": "table", "beta": 2, "points": [{"iload": 0.001, "tau_over_ts": 0.0833, "modes": [{"mode": 1, "phi_rad": 2.886, "amplitude_v": 0.011}]}]}
 
-`dldo-sizer study [--doc doc/study.md] [--plots doc/study]` runs the sampled-data model (`dldo_sizer/sampled.py`) over dense load sweeps for a grid of N and C_L at every corner and crossing, and writes the design window to `doc/study.md`. It takes about 6 minutes on one core.
+`dldo-sizer size` writes `design/dldo.toml` (the fine window N_F, m and N_C, the fine unit, the MIM units, the user's largest load capacitance and the comparator's trim) from the locked limits and three measured inputs, as `doc/sizing.md` describes. It takes about half a minute on one core.
 
-`dldo-sizer size` writes `design/dldo.toml` from the locked limits, the unit data `design/unit_current.txt` and the measured comparator, as `doc/sizing.md` describes.
+| input | written by |
+|---|---|
+| `design/unit_current.txt` | `python3 -m dldo_sizer.unitbench`, on the extracted `punit` and `punit_coarse` |
+| `design/vout_cap.toml` | `python3 -m dldo_sizer.capbench`, on the extracted `parray` and `cout` |
+| `design/comparator_measured.toml` | `python3 -m dldo_sizer.cmpdata build/signoff/comparator/report.json`, after `signoff run signoff/comparator.toml` |
+
+The two benches read `build/extracted/`, which `signoff extract signoff/dldo.toml punit punit_coarse parray cout` writes after `make power`.
+
+`dldo-sizer study [--doc doc/study.md] [--plots doc/study]` sizes the block as `size` does, reports every condition of the sized design, and sweeps a window of fine widths and MIM capacitors around it at the light loads, into `doc/study.md`. It takes about 3 minutes on one core.
 
 `dldo-sizer paper [--plant table|exact] [--out build/paper]` prints the possible modes for beta 0 to 5 at the paper's conditions and writes mode maps over F_S and over load as PNG files. `doc/df.md` describes the model, the forms of the plant phase and the choice of unit current.
 
