@@ -235,3 +235,17 @@ def test_missing_design_key(tmp_path):
 
 def test_cout_unit_capacitance():
     assert study.mim_unit_cap(10.0, 10.0) == pytest.approx(2e-15 * 10.15 * 10.15)
+
+
+@pytest.mark.parametrize("option, value, message", [
+    ("--capacitance", "none.toml", "is missing"),
+    ("--unit-data", "tests/fixtures/unit_current_probe.txt", "the header is"),
+    ("--comparator", "none.toml", "is missing"),
+])
+def test_size_command_refuses_bad_inputs(tmp_path, capsys, option, value, message):
+    from dldo_sizer import cli
+
+    assert cli.main(["size", option, value, "--out", str(tmp_path / "dldo.toml")]) == 2
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and message in lines[0]
+    assert not (tmp_path / "dldo.toml").exists()
