@@ -49,9 +49,13 @@ let thcode = 0
 let thbest = 0
 let thraw = 0
 let ratio = 1
+let same = 0
 op
 let tcorner = v(tk)
 let vcorner = v(vsup)
+if abs(tcorner - 27) < 0.01 & abs(vcorner - 1.8) < 1e-3
+  let same = 1
+end
 echo "corner $&tcorner $&vcorner" > offset.dat
 echo "range @search_span@ $&full" >> offset.dat
 echo "trim @trim_bits@ @full_code@" >> offset.dat
@@ -125,12 +129,12 @@ while step < 9
   let guess = 0
   let width = 1024
   if step = 1
-    let guess = th0 - reach*fs/fullcode
-    let width = 512
+    let guess = th0 - 1.5*reach*fs/fullcode
+    let width = floor(1.5*reach)
   end
   if step = 2
     let guess = th0 - gain*code
-    let width = 128
+    let width = 256
   end
   if step >= 3
     if step <= 4
@@ -148,11 +152,17 @@ while step < 9
   end
   if step = 7
     let guess = thraw - (th0 - thbest)
-    let width = 128
+    let width = 256
   end
   if step = 8
     let guess = thraw - (th0 - thfull)*ratio
-    let width = 128
+    let width = 256
+  end
+  * a corner at 27 C and 1.8 V repeats the nominal searches, so their results are confirmed directly
+  if step >= 6
+    if same
+      let width = 1
+    end
   end
   let lo = floor(guess + 0.5 - width/2)
   let hi = lo + width

@@ -414,13 +414,17 @@ def test_offset_deck_guesses_full_scale_from_the_trim_range(tmp_path, range_mv, 
     assert "let unit = 0.2/full" in deck
 
 
-def test_offset_deck_ends_decisions_on_the_outputs_and_set_lines(tmp_path):
+def test_decks_end_decisions_on_the_outputs_and_set_lines(tmp_path):
     cmpbench.write_decks(design_file(tmp_path), tmp_path / "out")
-    deck = (tmp_path / "out" / "offset.sp").read_text()
-    assert "bud ud 0 v=v(up)-v(upb)" in deck
-    assert "stop when v(ud) > $&half when v(xdut.seta) > $&half" in deck
-    assert "stop when v(ud) < -$&half when v(xdut.setb) > $&half" in deck
-    assert "tran 10p 50n 0 10p" in deck
+    offset_deck = (tmp_path / "out" / "offset.sp").read_text()
+    decide_deck = (tmp_path / "out" / "decide.sp").read_text()
+    assert "bud ud 0 v=v(up)-v(upb)" in offset_deck
+    assert "stop when v(ud) > $&half when v(xdut.seta) > $&half" in offset_deck
+    assert "stop when v(ud) < -$&half when v(xdut.setb) > $&half" in offset_deck
+    assert "stop when v(up) > $&high when v(upb) < $&low when v(xdut.seta) > $&half" in decide_deck
+    assert "stop when v(upb) > $&high when v(up) < $&low when v(xdut.setb) > $&half" in decide_deck
+    for deck in (offset_deck, decide_deck):
+        assert "tran 10p 50n 0 10p" in deck
 
 
 def test_deck_with_unknown_field_fails(tmp_path):
