@@ -16,6 +16,9 @@ vfbs vfbs 0 0.8
 rfb vfbs vfb 1
 cfb vfb 0 10p
 
+* kept vectors
+.save v(clk) v(up) v(upb) v(vref) v(vfb) i(vsup) v(tk) v(vsup) v(xdut.seta) v(xdut.setb)
+
 * trim code zero
 @trim_lines@
 

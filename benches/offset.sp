@@ -14,6 +14,9 @@ vclk clk 0 pulse(0 {vs} 0 0.1n 0.1n 50.3n 100n)
 btemp tk 0 v=temper
 bud ud 0 v=v(up)-v(upb)
 
+* kept vectors
+.save v(ud) v(tk) v(vsup) v(xdut.seta) v(xdut.setb)
+
 * trim code lines
 @trim_lines@
 
@@ -50,6 +53,9 @@ let thbest = 0
 let thraw = 0
 let ratio = 1
 let same = 0
+let rebuild = 0
+let mag = 0
+let level = 0
 op
 let tcorner = v(tk)
 let vcorner = v(vsup)
@@ -110,17 +116,30 @@ while step < 9
     let vnow = vcorner
     alterparam vs=$&vcorner
   end
-  * reset brings back the corner's .temp and clears the stops, so both are set again after it
-  alterparam code=$&code
-  reset
-  option temp=$&tnow
+  * circuit rebuild
+  * Only the nominal start, the code 0 check and the corner rebuild the circuit with alterparam and reset,
+  * and the other steps set the trim lines with alter. Code 0 again therefore still shows whether the
+  * mismatch survives a reset. Reset brings back the corner's .temp and clears the stops.
+  let rebuild = 0
+  if step = 0 | step = 5 | step = 6
+    let rebuild = 1
+  end
+  if rebuild
+    alterparam code=$&code
+    reset
+    option temp=$&tnow
 
-  * end of a decision
-  * A decision ends once UP and UPB are half a supply apart with the StrongARM's own set line high. UP
-  * alone could show the SR latch leaving its metastable start before the StrongARM decides.
-  let half = 0.5*vnow
-  stop when v(ud) > $&half when v(xdut.seta) > $&half
-  stop when v(ud) < -$&half when v(xdut.setb) > $&half
+    * end of a decision
+    * A decision ends once UP and UPB are half a supply apart with the StrongARM's own set line high.
+    * UP alone could show the SR latch leaving its metastable start before the StrongARM decides.
+    let half = 0.5*vnow
+    stop when v(ud) > $&half when v(xdut.seta) > $&half
+    stop when v(ud) < -$&half when v(xdut.setb) > $&half
+  else
+    * trim lines
+    let mag = abs(code)
+@trim_alters@
+  end
 
   * first bracket
   * A search halves a bracket around the threshold that earlier searches predict, and a bracket end

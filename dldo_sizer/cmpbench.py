@@ -429,11 +429,15 @@ def deck_fields(design, deck):
         return {"trim_nets": " ".join(nets), "trim_lines": "\n".join(f"v{k} {net} 0 0" for k, net in enumerate(nets))}
     lines = [f"v{k} tr{k} 0 {{vs*(floor(mag/{2 ** k}) - 2*floor(mag/{2 ** (k + 1)}))}}" for k in range(bits)]
     lines.append(f"v{bits} tr{bits} 0 {{vs*(code < 0)}}")
+    alters = []
+    for k in range(bits):
+        alters += [f"    let level = vnow*(floor(mag/{2 ** k}) - 2*floor(mag/{2 ** (k + 1)}))", f"    alter v{k} dc=$&level"]
+    alters += ["    let level = 0", "    if code < 0", "      let level = vnow", "    end", f"    alter v{bits} dc=$&level"]
     span, full = search_range(design)
     reach = round(design["trim_range_mv"] * 1e-3 / span * full)
     return {"trim_nets": " ".join(nets), "trim_lines": "\n".join(lines), "trim_bits": str(bits),
             "full_code": str(trim.full_code(bits)), "search_span": f"{span:g}", "search_full": str(full),
-            "trim_reach": str(reach)}
+            "trim_reach": str(reach), "trim_alters": "\n".join(alters)}
 
 
 def fill(template, fields, origin):

@@ -390,6 +390,9 @@ def test_decks_follow_the_bit_count(tmp_path, bits):
     assert f"v{bits} tr{bits} 0 {{vs*(code < 0)}}" in offset_deck
     assert f"v{bits - 1} tr{bits - 1} 0 {{vs*(floor(mag/{2 ** (bits - 1)}) - 2*floor(mag/{2 ** bits}))}}" in offset_deck
     assert f"v{bits} tr{bits} 0 0" in decide_deck
+    assert f"    let level = vnow*(floor(mag/{2 ** (bits - 1)}) - 2*floor(mag/{2 ** bits}))\n    alter v{bits - 1} dc=$&level" in offset_deck
+    assert f"      let level = vnow\n    end\n    alter v{bits} dc=$&level" in offset_deck
+    assert offset_deck.count(" dc=$&level") == bits + 1
 
 
 @pytest.mark.parametrize("bits, step, range_mv, expected", [

@@ -27,22 +27,26 @@ The decks are templates in `benches/`. `python3 -m dldo_sizer.cmpbench decks`, w
 
 Each decision is one transient from the operating point with CLK low, and CLK rises at once. The transient stops as soon as UP and UPB are half a supply apart while the StrongARM's set line on that side (`seta` or `setb`) is high. The set line is part of the condition because the SR latch starts from its metastable point and could drift before the StrongARM decides. A decision that has not ended after 50 ns of CLK high counts as undecided. The time step is held at 10 ps, because a 20 ps step already moves the threshold by one unit.
 
+Only three steps rebuild the circuit with alterparam and reset: the start at 27 C and 1.8 V, the second measurement of code 0 and the move to the corner. The other steps set the trim lines with alter, so the second measurement of code 0 still shows whether the mismatch survives a rebuild. The deck keeps only the vectors that it reads (`.save`).
+
 A search halves a bracket placed where the earlier searches put the threshold, and it accepts an end of the bracket only after a decision there has confirmed it. An end that fails moves out, twice as far each time. For a comparator whose decision is monotonic in VFB the result is the same pair of adjacent units that a binary search over the whole range finds, and a poor guess only costs decisions.
 
 | search | centre of the bracket | width in units |
 |---|---|---|
 | code 0 | 0 | 1024 |
-| full scale | code 0 threshold moved by `trim_range_mv` against the sign of the code | 512 |
-| code c | on the line through the code 0 and full-scale thresholds | 128 |
+| full scale | code 0 threshold moved by 1.5 times `trim_range_mv` against the sign of the code | 1.5 times `trim_range_mv` |
+| code c | on the line through the code 0 and full-scale thresholds | 256 |
 | codes c-1 and c+1 | code c threshold moved by one mean step | 32 |
 | code 0 again | code 0 threshold | 1 |
 | corner, code 0 | code 0 threshold | 128 |
-| corner, frozen code | corner code 0 threshold minus the correction of the frozen code at 27 C | 128 |
-| corner, full scale | corner code 0 threshold minus the range at 27 C, scaled by the ratio of the two corrections when the frozen code corrects 32 units or more | 128 |
+| corner, frozen code | corner code 0 threshold minus the correction of the frozen code at 27 C | 256 |
+| corner, full scale | corner code 0 threshold minus the range at 27 C, scaled by the ratio of the two corrections when the frozen code corrects 32 units or more | 256 |
 
-The trim follows a production test, on the corner's own process and mismatch sample but at 27 C and 1.8 V. The threshold is measured at code 0 and at the full-scale code of the needed sign, and the code c is computed from the two. Codes c, c-1 and c+1 are then applied with alterparam in that order, and the one with the smallest residual is frozen (a tie goes to the lower code). The search of a neighbour stops as soon as its confirmed interval shows that it cannot beat the best code so far, because only the frozen code's threshold is used. Its line in `offset.dat` then holds that interval, which may reach the edge of the range. The deck then measures code 0 again (the mismatch check), moves to the corner's temperature and supply, and measures code 0 (`raw_mv`), the frozen code (`residual_mv`) and the full-scale code that the trim used (`range_mv`).
+The full-scale bracket therefore holds a range at 27 C of 0.75 to 2.25 times `trim_range_mv`. The brackets are sized from the spread of the guesses over the 63 runs of a sign-off run (run L). A corner at 27 C and 1.8 V (tt) repeats the nominal searches, so its three corner searches start from a bracket of one unit and take two decisions each.
 
-`decide.sp` first finds the threshold at code 0, then runs five 100 ns periods with VREF stepped 1 mV above and below that threshold every period, so every decision starts from the opposite latch state. The first run has a stiff VFB and gives `t_decide_ns` and `iq_ua`. The second run feeds VFB through 1 Gohm onto 10 pF and gives `kickback_mv`.
+The trim follows a production test, on the corner's own process and mismatch sample but at 27 C and 1.8 V. The threshold is measured at code 0 and at the full-scale code of the needed sign, and the code c is computed from the two. Codes c, c-1 and c+1 are then applied in that order, and the one with the smallest residual is frozen (a tie goes to the lower code). The search of a neighbour stops as soon as its confirmed interval shows that it cannot beat the best code so far, because only the frozen code's threshold is used. Its line in `offset.dat` then holds that interval, which may reach the edge of the range. The deck then measures code 0 again (the mismatch check), moves to the corner's temperature and supply, and measures code 0 (`raw_mv`), the frozen code (`residual_mv`) and the full-scale code that the trim used (`range_mv`).
+
+`decide.sp` first finds the threshold at code 0. Its decisions end once UP and UPB have passed three quarters and a quarter of the supply with the set line high, and its search halves a bracket of plus and minus 512 units (12.5 mV) that widens like the others when the threshold lies outside. It then runs five 100 ns periods with VREF stepped 1 mV above and below that threshold every period, so every decision starts from the opposite latch state. The first run has a stiff VFB and gives `t_decide_ns` and `iq_ua`. The second run feeds VFB through 1 Gohm onto 10 pF and gives `kickback_mv`.
 
 The post script fails the run on a missing or garbled file, a deck written for another bit count, a search that did not converge or ended at the edge of its range, a neighbour left unfinished whose interval could still beat the frozen code, an undecided decision, a code that differs from the one it recomputes, a threshold at code 0 that moved across alterparam, and a frozen code at the end of the range with more than half a step left.
 
@@ -52,7 +56,7 @@ The post script fails the run on a missing or garbled file, a deck written for a
 | `residual_mv` | offset | magnitude of the threshold with the frozen code, at the corner |
 | `code`, `residual_nominal_mv` | offset | frozen code and its residual at 27 C and 1.8 V |
 | `trim_step_mv` | offset | mean step per code at 27 C and 1.8 V, from the full-scale code |
-| `alterparam_drift_mv` | offset | code 0 threshold after five alterparam steps minus before |
+| `alterparam_drift_mv` | offset | code 0 threshold after four trim codes and a rebuild with alterparam and reset, minus before |
 | `range_nominal_mv` | offset | threshold at code 0 minus threshold at the full-scale code, at 27 C and 1.8 V, counted in the direction of the trim |
 | `range_mv` | offset | the same at the corner's temperature and supply |
 | `range_ratio` | offset | `range_mv` / `range_nominal_mv` |
