@@ -322,6 +322,15 @@ def test_recorded_run_by_hand():
     assert figures["residual_mv"] == pytest.approx(78.5 * unit)
 
 
+def test_bracketed_search_gives_the_recorded_figures():
+    # offset.dat of the same sample from `signoff run signoff/comparator.toml` at 5b47de8, where code 10 was
+    # left unfinished once it could no longer beat code 8
+    design = dict(DESIGN, trim_bits=5, trim_range_mv=29.0)
+    bracketed = offset(offset_text("cmp_offset_slow_cold_sample2_bracket.dat"), design, corner_temp=-40.0, corner_vdd=1.6)
+    recorded = offset(offset_text("cmp_offset_slow_cold_sample2.dat"), design, corner_temp=-40.0, corner_vdd=1.6)
+    assert bracketed == recorded
+
+
 @pytest.mark.parametrize("lo, hi, passes", [(-134, -133, True), (-126, -125, True), (-125, -124, False), (-120, -119, False)])
 def test_range_margin_at_the_limit(lo, hi, passes):
     # 8 mV is 327.68 units, so a range of 327.5 units misses by 0.004 mV and 328.5 units meets it

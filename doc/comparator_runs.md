@@ -94,6 +94,56 @@ The locked rows come from `signoff/comparator.limits.toml`. `signoff/comparator.
 | `range_ratio_min`, `range_ratio_max` | per corner, over the samples |
 | `range_margin_mv` | per corner, from the `trim_range` row |
 
+## Sign-off run with the faster searches
+
+The figures in this section come from run N, `taskset -c 0,1 signoff run -j 2 signoff/comparator.toml` at 5b47de8, on the netlist that signoff extracts from the layout, with the design of that commit (`trim_bits` = 5, `trim_unit_w_um` = 0.84 um, `trim_range_mv` = 21 mV). The run took 671 s of wall time and 1323 s of CPU time on two cores for 63 offset runs and 3 decide runs. `design/comparator_measured.toml` was written from its report.
+
+DRC, LVS, extraction and the rebuilt comparison pass. The run ended SIGNOFF OPEN. The only failing item is the `offset_residual_drift` row at fast_hot (2.04 mV at sample 19, 1 of 40 samples over 2 mV), which is pending. The `trim_range` row passes at every corner, with 2.63 mV of margin at slow_cold, because `trim_range_mv` is now 21 mV.
+
+| corner | residual, worst run | samples over 2 mV | t_decide | iq | kickback | trim step at 27 C, 1.8 V | range at 27 C, 1.8 V | range at the corner | range ratio | range margin |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.60 mV (sample 13) | 0 of 20 | 1.75 ns | 2.03 uA | 1.13 mV | 1.00 to 1.06 mV | 32.5 mV | 32.5 mV | 1.000 | 11.52 mV |
+| slow_cold | 1.92 mV (sample 2) | 0 of 20 | 2.73 ns | 1.79 uA | 0.95 mV | 0.93 to 0.98 mV | 30.1 mV | 23.6 mV | 0.771 to 0.800 | 2.63 mV |
+| fast_hot | 2.04 mV (sample 19) | 1 of 20 | 1.32 ns | 2.31 uA | 1.32 mV | 1.08 to 1.14 mV | 35.1 mV | 39.7 mV | 1.129 to 1.143 | 18.72 mV |
+
+The columns mean the same as for run H below. The untrimmed offset at tt has a mean of -1.19 mV and a sigma of 5.200 mV. The frozen codes run from -11 to 8, and the threshold at code 0 was the same before and after the rebuild in all 63 offset runs. Apart from the range margin, which follows `trim_range_mv`, every figure of `design/comparator_measured.toml` equals that of run H to four digits, except the offset sigma (5.200 mV against 5.201 mV). Run O ran the old deck on the 20 samples at tt of the same cell. It gives the sigma of run H, and it differs from run N only in sample 15, whose code 0 threshold lies one search unit (0.024 mV) lower in run N, so that sample's trim step differs in the fourth digit. A decision that close to the threshold follows small differences in the start of the transient, so the new deck reproduces the old one to within one search unit.
+
+## Simulation cost
+
+The offset deck used to search the threshold with 14 decisions over the whole range for each of its 9 searches, each decision a 5 ns transient at a 10 ps step, and it rebuilt the circuit with reset before every search. Run J profiled that deck on the slow_cold run without mismatch, which took 99 s in `signoff sim`.
+
+| part of an offset run | count | time points | time |
+|---|---|---|---|
+| first read of the deck | 1 | | 0.55 s |
+| reset with alterparam | 9 | | 0.12 s each |
+| transient of 5 ns | 126 | 514 each | 0.64 s each |
+| transient of 50 ns for a decision still open at 5 ns | 1 | 5014 | 5.5 s |
+| operating point at the start of a transient | 127 | | 0.01 to 0.02 s each |
+
+The transients took about 90 % of the run, and the circuit rebuilds under 2 %. A decision was over 1.6 to 2.6 ns after the start at 27 C on ss, so more than half of every 5 ns transient came after it, and 0.5 ns came before the clock edge. Close to the threshold a decision takes longer, but only 1 of 756 decisions in the six runs of run K was still open at 5 ns.
+
+The deck now stops each transient when the decision is over, lets CLK rise at the start, halves brackets predicted from the earlier searches, leaves neighbour codes unfinished once they cannot win, rebuilds the circuit three times instead of nine and keeps only the vectors that it reads. A decision then takes 200 to 300 time points on average, and none ran to 50 ns in runs L to N. The decide deck's threshold search ends its decisions in the same way and uses 10 decisions instead of 13. Its two transients of 505 ns at a 20 ps step are unchanged and take most of its run.
+
+| run | commit | offset decisions per run, tt / slow_cold / fast_hot | offset run, tt / slow_cold / fast_hot | decide run | CPU time | wall time |
+|---|---|---|---|---|---|---|
+| H, 3 cores | 6db8245 | 126 at every corner | about 86 s | not recorded | about 95 min | 1899 s |
+| L, 2 cores | b1affe9 | 67 / 67 / 67 | 22.6 / 34.3 / 20.1 s | 72 to 91 s | 31.0 min | 936 s |
+| M, 2 cores | fe5cfde | 40.5 / 59.3 / 59.0 | 18.9 / 29.6 / 21.0 s | 73 to 84 s | 28.2 min | 855 s |
+| N, 2 cores | 5b47de8 | 40.5 / 59.3 / 59.0 | 12.9 / 24.4 / 17.7 s | 54 to 60 s | 22.1 min | 671 s |
+
+The CPU time is the user and system time of the whole `signoff run`. The times of a run are means over the 21 runs of a corner, from the start of the deck to the end of its post script. The machine was shared with other work, so the times scatter by 10 to 20 %. The decide runs of N, whose long transients are the same as in L and M, were about a quarter faster than in M, which shows the size of that effect. At the corners the three corner searches cost more than the nominal ones, because a decision at -40 C and 1.6 V takes up to 4.7 ns.
+
+Run K ran the old and the new deck on the same six runs (no mismatch and two samples at slow_cold and fast_hot, with the cell of 55a88cb), and every value that signoff recorded is the same. Every search that finished in the new deck ended on the same pair of units as in the old one.
+
+| run | command |
+|---|---|
+| J | `signoff sim -j 1 --out build/signoff/prof signoff/comparator.toml offset --corner slow_cold --samples 0` at 55a88cb, then `ngspice -b run.sp` in its run folder with `rusage all` added, and decks of that folder's header with only a read, five resets, ten transients of 5 ns or one of 50 ns, all with `SPICE_USERINIT_DIR=build/signoff/prof/spice` |
+| K | `signoff sim -j 2 --out build/signoff/val signoff/comparator.toml offset --corner slow_cold,fast_hot --samples 2` in a copy of the tree at 55a88cb, and the same with `-j 1` in a copy at c27a4b6 |
+| L | `taskset -c 0,1 signoff run -j 2 signoff/comparator.toml` at b1affe9 |
+| M | `taskset -c 0,1 signoff run -j 2 signoff/comparator.toml` at fe5cfde |
+| N | `taskset -c 0,1 signoff run -j 2 signoff/comparator.toml` at 5b47de8 |
+| O | `signoff sim -j 3 --out build/signoff/tt20 signoff/comparator.toml offset --corner tt --samples 20` in a copy of the tree at b37bbf8, which has the old decks and the cell of run N |
+
 ## Sign-off run of the 5-bit trim
 
 The figures in this section come from run H, `signoff run -j 3 signoff/comparator.toml` at 6db8245 on the netlist that signoff extracts from the layout, with the provisional design (`trim_bits` = 5, `trim_unit_w_um` = 0.84 um, `trim_range_mv` = 29 mV). The run took 1899 s of wall time for 63 offset runs and 3 decide runs, three at a time. `design/comparator_measured.toml` was written from its report.
@@ -167,7 +217,7 @@ The decision time at tt agrees with a hand estimate of 0.35 ns (integration 131 
 
 ### Simulation cost
 
-Measured on the tt runs with one ngspice thread (runs E and F). The offset deck of that time read the circuit nine times, once at the start and once at each of its eight reset steps. The current deck has nine reset steps.
+Measured on the tt runs with one ngspice thread (runs E and F). The offset deck of that time read the circuit nine times, once at the start and once at each of its eight reset steps.
 
 | bench | read time | simulated | whole run | per simulated us | peak memory | post script |
 |---|---|---|---|---|---|---|
