@@ -8,17 +8,17 @@ The power path is four generated cells. `punit` is a fine or auxiliary unit, `pu
 
 Every size comes from `design/dldo.toml`, which `layout/sizes.py` reads. A missing key, a value of the wrong type, a count of 0 or below, or a unit length under 0.35 um stops both generators with the name of the key.
 
-| key | meaning | provisional |
+| key | meaning | committed |
 |---|---|---|
-| `fine_bits` | N_F, fine units GF0 to GF{N_F-1} | 52 |
-| `coarse_bits` | N_C, coarse units GC0 to GC{N_C-1} | 110 |
-| `coarse_ratio` | m, width of a coarse unit in fine units | 8 |
+| `fine_bits` | N_F, fine units GF0 to GF{N_F-1} | 50 |
+| `coarse_bits` | N_C, coarse units GC0 to GC{N_C-1} | 46 |
+| `coarse_ratio` | m, width of a coarse unit in fine units | 13 |
 | `beta` | auxiliary units GA0 to GA{beta-1}, each a fine unit | 2 |
-| `unit_w_um`, `unit_l_um` | W and L of a fine unit in um | 0.8, 0.35 |
-| `cout_units` | MIM units in `cout` | 6 |
+| `unit_w_um`, `unit_l_um` | W and L of a fine unit in um | 1.06, 0.35 |
+| `cout_units` | MIM units in `cout` | 10 |
 | `cout_unit_w_um`, `cout_unit_l_um` | size of a MIM unit in um | 10, 10 |
 
-The figures below are for these provisional sizes.
+The figures below are for these sizes, at commit 0d0cee7.
 
 ## punit and punit_coarse
 
@@ -26,10 +26,10 @@ Both cells are drawn by the same generator and differ only in W. The device is d
 
 | cell | W | tile height | via1 and via2 cuts per rail | VIN and VOUT strap height |
 |---|---|---|---|---|
-| `punit` | 0.8 um | 1.78 um | 1 and 1 | 0.585 and 0.895 um |
-| `punit_coarse` | 6.4 um | 7.38 um | 9 and 7 | 3.38 and 3.6 um |
+| `punit` | 1.06 um | 2.04 um | 1 and 1 | 0.885 and 0.855 um |
+| `punit_coarse` | 13.78 um | 14.76 um | 20 and 16 | 7.07 and 7.29 um |
 
-Both tiles are 1.38 um wide, which is three met2 pitches. The tile and strap figures are printed by `python3 -m layout.power --cells parray --drop` at commit dd7a887.
+Both tiles are 1.38 um wide, which is three met2 pitches. The tile and strap figures are printed by `python3 -m layout.power --cells parray --drop`.
 
 | port | layer | function |
 |---|---|---|
@@ -43,13 +43,13 @@ Both tiles are 1.38 um wide, which is three met2 pitches. The tile and strap fig
 
 The array is built from rows of two heights. A band of fine rows holds the auxiliary and fine units, and equal numbers of coarse rows lie above and below it. Every row has the same number of columns and a gate channel above it. The generator tries every column count, takes ceil((N_F + beta) / columns) fine rows and the smallest even number of coarse rows that holds N_C, and keeps the count that gives the smallest longer side.
 
-With the provisional sizes the array is 6 rows of 28 columns, two coarse rows, two fine rows and two more coarse rows from bottom to top. The column pitch is 1.38 um and the row origins are 13.26, 10.54, 7.82, 10.54 and 13.26 um apart. The lower fine row and the bottom coarse row leave their rightmost slot empty, and the rows that mirror them leave their leftmost slot empty. These four slots carry only the row straps. The outline is 44.2 um wide and 71.9 um high, and the cell holds 164 devices. `make power` prints the grid and outline, here at commit dd7a887.
+With the committed sizes the array is 4 rows of 26 columns, a coarse row, two fine rows and a coarse row from bottom to top. The column pitch is 1.38 um and the row origins are 13.94, 7.48 and 13.94 um apart. The outline is 41.4 um wide and 59.0 um high, and the cell holds 98 devices. `make power` prints the grid and outline.
 
 ### Order
 
 The slots of the band and those of the coarse rows are each sorted by their distance from the array centre and then by angle, and each slot is paired with its mirror about the centre. The auxiliary units take the first pairs of the band and the fine units the next ones, two by two, so GF{2k} and GF{2k+1} are mirrors. The coarse units take the pairs of the coarse rows in the same way. An odd unit goes last in its kind, on the centre slot when there is one, or else on one half of the next pair, whose other half then goes to the next kind's odd unit. An odd beta and an odd N_F therefore share one pair.
 
-Codes are thermometer codes, so fine code F turns on GF0 to GF{F-1} and coarse code C turns on GC0 to GC{C-1}. For every even code the centroid of the units of that kind that are on lies exactly at the centre, and for an odd code k it lies off the centre by the distance of the last unit divided by k. The auxiliary pair takes two of the four slots around the centre and GF0 and GF1 the other two, so code F = 1 puts its unit half a column and half the fine row spacing (0.69 um and 3.91 um) from the centre. Code C = 1 puts its unit on the nearest coarse slot, half a column and 14.45 um from the centre, which is half the fine row spacing plus the spacing from the band to the first coarse row.
+Codes are thermometer codes, so fine code F turns on GF0 to GF{F-1} and coarse code C turns on GC0 to GC{C-1}. For every even code the centroid of the units of that kind that are on lies exactly at the centre, and for an odd code k it lies off the centre by the distance of the last unit divided by k. The auxiliary pair takes two of the four slots around the centre and GF0 and GF1 the other two, so code F = 1 puts its unit half a column and half the fine row spacing (0.69 um and 3.74 um) from the centre. Code C = 1 puts its unit on the nearest coarse slot, half a column and 17.68 um from the centre, which is half the fine row spacing plus the spacing from the band to the first coarse row.
 
 The tests check every fine code with and without the auxiliary units and every coarse code separately, on the committed sizes and on the small cases in `tests/cases/`. From code 2 up the centroid must lie within one column pitch and one row pitch of the centre, and the first unit of each kind must lie on the nearest pair of its slots.
 
@@ -71,19 +71,19 @@ VIN and VOUT form a mesh. Every tile column carries a met4 stripe, alternately V
 
 ### IR drop
 
-The drop is computed for 2.2 mA through one rail with every unit on, which is 2.36 uA for a fine unit and 18.8 uA for a coarse unit. The bus is fed at its centre label and loads its stripes evenly, so each half drops I R / 2. Each stripe is fed from its own bus and carries its share of the current of every row beyond each point, so the coarse rows far from the bus set its drop. The row strap, the via3 crossings and the unit vias are taken at the worst row and unit. The sheet resistance of met3 and met4 is 0.047 ohm per square and the via resistances are those of the tech LEF (`sky130_fd_sc_hd__nom.tlef`).
+The drop is computed for 2.2 mA through one rail with every unit on. The bus is fed at its centre label and loads its stripes evenly, so each half drops I R / 2. Each stripe is fed from its own bus and carries its share of the current of every row beyond each point, so the coarse rows far from the bus set its drop. The row strap, the via3 crossings and the unit vias are taken at the worst row and unit. The sheet resistance of met3 and met4 is 0.047 ohm per square and the via resistances are those of the tech LEF (`sky130_fd_sc_hd__nom.tlef`).
 
 | run | geometry | drop per rail |
 |---|---|---|
-| bus, met3 | 3.74 um high, 22.1 um from the centre to each end | 153 uV |
-| bus to stripe, via3 | 14 stripes per rail, 18 cuts at each crossing | 30 uV |
-| stripe, met4 | 1.08 um wide, 66.9 um long | 243 uV |
-| stripe to strap, via3 | 2 cuts in a fine row, 16 in a coarse row | 8 uV |
+| bus, met3 | 3.74 um high, 20.7 um from the centre to each end | 143 uV |
+| bus to stripe, via3 | 13 stripes per rail, 18 cuts at each crossing | 32 uV |
+| stripe, met4 | 1.08 um wide, 54.3 um long | 228 uV |
+| stripe to strap, via3 | 4 cuts in a fine row, 34 in a coarse row | 8 uV |
 | row strap, met3 | one tile to the nearest stripe | 0.4 uV |
-| unit via1 and via2 | cuts as in the unit table | 19 uV |
-| total | | 0.45 mV |
+| unit via1 and via2 | cuts as in the unit table | 27 uV |
+| total | | 0.44 mV |
 
-VIN and VOUT together drop about 0.91 mV at full load, which is 1.1 percent of the smallest 82 mV across the array. The highest current density is 0.29 mA/um, at the centre of each bus, against the 6.8 mA/um that the tech LEF allows on met3 at 90 C. The drop and its geometry were printed at commit dd7a887 by
+VIN and VOUT together drop about 0.88 mV at full load, which is 1.1 percent of the smallest 82 mV across the array. The drop and its geometry were printed at commit 0d0cee7 by
 
     python3 -m layout.power --cells parray --drop
 
@@ -98,7 +98,7 @@ The capacitor is `cout_units` sky130_fd_pr__cap_mim_m3_1 units of `cout_unit_w_u
 
 ## Extracted VOUT wiring
 
-The wiring capacitance on VOUT is the sum of the extracted capacitors with one end on VOUT. The MIM units and the devices' junctions are left out, because the netlist carries them as devices. The figures were made at commit dd7a887 by
+The wiring capacitance on VOUT is the sum of the extracted capacitors with one end on VOUT. The MIM units and the devices' junctions are left out, because the netlist carries them as devices. `design/vout_cap.toml` carries both sums and, beside them, the small-signal capacitance at VOUT of the extracted cells, which adds the devices. The figures were made at commit 0d0cee7 by
 
     make power
     signoff extract signoff/dldo.toml punit punit_coarse parray cout
@@ -108,11 +108,11 @@ The wiring capacitance on VOUT is the sum of the extracted capacitors with one e
 
 | cell | VOUT wiring | of which |
 |---|---|---|
-| `parray` | 577.8 fF | 527.0 fF to VIN |
-| `cout` | 59.6 fF | 56.4 fF to VSS |
+| `parray` | 475.8 fF | 437.9 fF to VIN |
+| `cout` | 99.6 fF | 95.7 fF to VSS |
 
-Most of the array's figure is the coupling between the interleaved VIN and VOUT straps and stripes, and the rest couples to the gate lines and the substrate (5.3 fF). The rest of the capacitor's figure couples to the substrate (3.1 fF). Both substrate figures come from `--to untied_substrate`.
+Most of the array's figure is the coupling between the interleaved VIN and VOUT straps and stripes, and the rest couples to the gate lines and the substrate (4.2 fF). The rest of the capacitor's figure couples to the substrate (3.9 fF). Both substrate figures come from `--to untied_substrate`.
 
 ## Sign-off
 
-At commit dd7a887, after `make power`, `signoff run signoff/dldo.toml --only drc,lvs,pex,rebuilt -v` found no DRC violation in `punit`, `punit_coarse`, `parray` and `cout`, matched 1, 1, 164 and 6 devices in LVS, and extracted all four. The `rebuilt` check found the committed schematics equal to the ones just built.
+At commit 0d0cee7, after `make power`, `signoff run signoff/dldo.toml --only drc,lvs,pex,rebuilt -v` found no DRC violation in `punit`, `punit_coarse`, `parray` and `cout`, matched 1, 1, 98 and 10 devices in LVS, and extracted all four. The `rebuilt` check found the committed schematics equal to the ones just built.
