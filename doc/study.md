@@ -20,11 +20,11 @@ The study runs the sampled-data model of `dldo_sizer/sampled.py` over dense load
 | fast, high C | 0.0743 | 14.39 | 35.93 | 6.68 | 7.89 | 1.2e-05 | no |
 | slow, low C | 0.0524 | 3.95 | 36.60 | 1.95 | 8.69 | 1.2e-05 | no |
 
-A gap width is an upper bound where the bisection never landed inside the gap.
+A gap width of 1.2e-05 is the bound that the bisection leaves when no probe landed inside the gap, so every gap of the sized design is narrower than that.
 
 ## Window
 
-The window varies the fine width and the MIM capacitor with the register that the sizing rules give at each width and the sized user load, and judges the light loads from 0.1 to 0.2 mA, where the step, tau and the gaps are largest.
+The window varies the fine width and the MIM capacitor with the register that the sizing rules give at each width and the sized user load, and judges the light loads from 0.1 to 0.2 mA, where the step, tau and the gaps are largest. The limit of tau / T_S at 0.075 is a sizing rule and no row, so a cell above it can hold every row here while its gaps grow.
 
 ![window](study/window.png)
 
