@@ -1,14 +1,23 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all layout power ctrl group-bench netlists paper test signoff signoff-comparator signoff-dldo clean
+.PHONY: all setup layout power ctrl group-bench netlists paper test signoff signoff-comparator signoff-dldo clean
 
 all: layout paper test
+
+# the Debian tools that are missing, the Python packages and dldo-sizer itself; once per build folder
+SETUP := $(BUILD)/.setup
+
+setup: $(SETUP)
+
+$(SETUP): tools/setup.sh pyproject.toml
+	bash tools/setup.sh
+	mkdir -p $(BUILD) && touch $@
 
 SIZES ?= design/dldo.toml
 CMP_BENCHES := $(BUILD)/benches/offset.sp $(BUILD)/benches/decide.sp
 
-layout: $(BUILD)/gds/cmp.gds $(CMP_BENCHES) power ctrl
+layout: $(SETUP) $(BUILD)/gds/cmp.gds $(CMP_BENCHES) power ctrl
 
 $(BUILD)/cells/cmp.spice: layout/cmp_schematic.py dldo_sizer/trim.py $(SIZES)
 	$(PYTHON) -m layout.cmp_schematic --sizes $(SIZES) --out $@
@@ -58,18 +67,23 @@ group-bench: ctrl
 netlists:
 	@true
 
-paper:
+paper: $(SETUP)
+	mkdir -p $(BUILD)/paper
 	$(PYTHON) -m dldo_sizer paper --out $(BUILD)/paper
 
-test:
+# the tests read built views (ctrl_group's routed netlist, the generated cells), so they come first
+test: layout
 	$(PYTHON) -m pytest -q
 
-signoff: signoff-comparator signoff-dldo
+# the main job: every layout from source, then the sign-off of the comparator and of the block
+signoff: layout
+	status=0; for config in signoff/comparator.toml signoff/dldo.toml; do signoff run $$config || status=1; done; \
+	exit $$status
 
 signoff-comparator: layout
 	signoff run signoff/comparator.toml
 
-signoff-dldo:
+signoff-dldo: layout
 	signoff run signoff/dldo.toml
 
 clean:

@@ -7,6 +7,12 @@ MODE_RANGE = range(1, 9)
 PLANTS = ("table", "exact")
 LOADS = ("resistive", "current")
 
+# A phase closer than this to an end of (0, pi/M) is on the edge: computed as one sum, its rounding and not
+# the loop would decide whether it lies inside, so it is computed apart from pi (phase_parts) and marked.
+EDGE_RAD = 1e-9
+# BASE of phase_parts this close to an edge is on it
+BASE_SNAP = 1e-12
+
 
 class AnalysisError(ValueError):
     pass
@@ -60,6 +66,8 @@ class Mode:
     mode: int
     phi: float
     amplitude: float
+    margin: float = math.inf
+    edge: bool = False
 
 
 @dataclass
@@ -182,16 +190,48 @@ def amplitude(mode, loop):
     return 2.0 * sine_sum(mode) * s_aux_magnitude(mode, loop.beta) * plant_magnitude(mode, loop) / mode
 
 
+def phase_parts(mode, loop, plant_form="table"):
+    """phi of (7) as BASE - DELTA: BASE does not depend on the plant's pole and DELTA >= 0 is small at a fast plant.
+
+    Table form: BASE = pi + theta_S', DELTA = atan(pi tau / (M T_S)). Exact form: BASE = pi - pi/(2M) + theta_S',
+    DELTA = arg(1 - a exp(-j pi / M)), from arg(z - a) = pi/M + DELTA. Split so, a phase that ends on an edge of
+    (0, pi/M) keeps the sign of its margin where a = exp(-T_S / tau) is far below the rounding of pi.
+    """
+    if plant_form == "table":
+        base = math.pi + theta_s_aux(mode, loop.beta)
+        delta = math.atan(math.pi * loop.tau / (mode * loop.ts))
+    elif plant_form == "exact":
+        base = math.pi - math.pi / (2 * mode) + theta_s_aux(mode, loop.beta)
+        a = loop.pole
+        sine = 0.0 if mode == 1 else math.sin(math.pi / mode)
+        delta = math.atan2(a * sine, 1.0 - a * math.cos(math.pi / mode))
+    else:
+        raise AnalysisError(f"plant must be one of {', '.join(PLANTS)}, got {plant_form!r}")
+    base -= 2 * math.pi * math.floor((base + BASE_SNAP) / (2 * math.pi))
+    # BASE is a sum of fractions of pi and of theta_S'; where it lands on an edge, it does so exactly
+    for edge in (0.0, math.pi / mode):
+        if abs(base - edge) < BASE_SNAP:
+            base = edge
+    return base, delta
+
+
 def solve_mode(mode, loop, plant_form="table"):
-    phi = steady_phase(mode, loop, plant_form)
-    if not 0.0 < phi < math.pi / mode:
+    base, delta = phase_parts(mode, loop, plant_form)
+    lower, upper = base - delta, (math.pi / mode - base) + delta
+    # DELTA > 0 for every tau > 0, even where it underflows to 0: a BASE on the lower edge puts phi outside and
+    # one on the upper edge puts it inside, at every load
+    if base == 0.0 or not lower > 0.0:
         return None
+    if not (upper > 0.0 or base == math.pi / mode):
+        return None
+    margin = min(lower, upper)
+    edge = margin < EDGE_RAD
     value = amplitude(mode, loop)
 
     # S'(z) vanishes at beta = 1 and M = 1, so no oscillation can build up there
     if value <= 1e-12 * loop.iunit * loop.r_eff:
         return None
-    return Mode(mode, phi, value)
+    return Mode(mode, lower, value, margin, edge)
 
 
 def analyze(loop, plant_form="table", modes=MODE_RANGE):

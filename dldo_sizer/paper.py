@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from .df import BETA_RANGE, Loop, analyze
+from .df import BETA_RANGE, EDGE_RAD, Loop, analyze
 
 # Conditions of Sections II and III of "Limit Cycle Oscillation Reduction for Digital Low
 # Dropout Regulators": 1 nF, VIN 0.6 V, VREF 0.5 V, 1 MHz over 1 to 20 mA, and 1 to 256 MHz at 1 mA.
@@ -60,7 +60,7 @@ def report(plant="table"):
     lines = [f"unit current {unit_current() * 1e6:.1f} uA, C_L 1 nF, VIN 0.6 V, VREF 0.5 V, plant phase: {plant}"]
     lines.append("")
     lines.append("1 MHz, 1 to 20 mA")
-    lines.append("beta  modes seen  modes at every load  largest amplitude (mV)")
+    lines.append("beta  modes seen  modes at every load  largest amplitude (mV peak to peak)")
     for beta in BETA_RANGE:
         points = load_map(beta, plant)
         seen, always = summary(points)
@@ -113,14 +113,24 @@ def plot_maps(folder, plant="table"):
 
 
 def _scatter(axis, xs, points):
-    x, y, c = [], [], []
+    # a mode whose phase lies on the edge of (0, pi/M) is drawn hollow, at every load where it is on the edge
+    x, y, c, edge = [], [], [], []
     for value, point in zip(xs, points):
         for mode in point.modes:
             x.append(value)
             y.append(mode.mode)
             c.append(mode.amplitude * 1e3)
-    marks = axis.scatter(x, y, c=c, marker="s", s=30, cmap="viridis")
-    axis.figure.colorbar(marks, ax=axis, label="amplitude (mV)")
+            edge.append(mode.edge)
+    inner = [k for k, on_edge in enumerate(edge) if not on_edge]
+    rim = [k for k, on_edge in enumerate(edge) if on_edge]
+    low, high = (min(c), max(c)) if c else (0.0, 1.0)
+    marks = axis.scatter([x[k] for k in inner], [y[k] for k in inner], c=[c[k] for k in inner], marker="s", s=30,
+                         cmap="viridis", vmin=low, vmax=high)
+    if rim:
+        axis.scatter([x[k] for k in rim], [y[k] for k in rim], marker="s", s=30, facecolors="none",
+                     edgecolors="k", linewidths=0.8, label=f"phi within {EDGE_RAD:g} rad of an edge")
+        axis.legend(fontsize=7, loc="upper right")
+    axis.figure.colorbar(marks, ax=axis, label="amplitude (mV peak to peak)")
     axis.set_ylabel("possible mode M")
     axis.set_yticks(range(1, 9))
     axis.set_ylim(0.5, 8.5)

@@ -362,6 +362,10 @@ DESIGN_KEYS = {
     "trim_unit_w_um": float,
 }
 ZERO_ALLOWED = ("beta", "max_load_cap_pf")
+# every key that render writes; a file with another key was not written by this tool
+KNOWN_KEYS = set(DESIGN_KEYS) | {"iq_register_leakage_ua", "predicted"}
+# shortest channel of sky130_fd_pr__pfet_01v8_lvt in the kit's models
+MIN_L_UM = 0.35
 
 
 def load_design(path=OUTPUT, keys=DESIGN_KEYS):
@@ -372,6 +376,9 @@ def load_design(path=OUTPUT, keys=DESIGN_KEYS):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: not TOML: {error}") from None
+    unknown = sorted(set(data) - KNOWN_KEYS)
+    if unknown:
+        raise SizingError(f"{path}: unknown key{'s' if len(unknown) > 1 else ''} {', '.join(unknown)}")
     missing = [key for key in keys if key not in data]
     if missing:
         raise SizingError(f"{path}: missing key{'s' if len(missing) > 1 else ''} {', '.join(missing)}")
@@ -384,4 +391,6 @@ def load_design(path=OUTPUT, keys=DESIGN_KEYS):
             raise SizingError(f"{path}: {key} must be {'at least 0' if key in ZERO_ALLOWED else 'positive'}, "
                               f"found {value!r}")
         sizes[key] = kind(value)
+    if "unit_l_um" in data and not data["unit_l_um"] >= MIN_L_UM - 1e-9:
+        raise SizingError(f"{path}: unit_l_um must be at least {MIN_L_UM}, found {data['unit_l_um']!r}")
     return sizes

@@ -2,7 +2,7 @@ from collections import Counter
 
 import pytest
 
-db = pytest.importorskip("klayout.db")
+import klayout.db as db
 
 from layout import cmp_schematic
 from layout.cmp import QUAD, build, is_trim_cap, layout_devices, schematic_devices, schematic_ports

@@ -24,7 +24,7 @@ def cell_models():
 def simulate(design, tmp_path):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not on PATH"
-    assert design.is_file(), f"{design} is missing; run make ctrl"
+    assert design.is_file(), f"{design} is missing; make test builds it, or run make layout first"
 
     image = tmp_path / "chain.vvp"
     compiled = subprocess.run(

@@ -157,12 +157,15 @@ def test_cli_json_shape():
     code, text = run(BASE + ["--beta", "2", "--json", "--iload", "1m:20m:5"])
     assert code == 0
     data = json.loads(text)
-    assert data["plant"] == "table" and data["beta"] == 2
-    assert [round(p["iload"], 6) for p in data["points"]] == [0.001, 0.00575, 0.0105, 0.01525, 0.02]
+    assert data["plant"] == "table" and data["beta"] == 2 and data["load"] == "resistive"
+    inputs = data["inputs"]
+    assert inputs.pop("iload_a") == "1m:20m:5" and inputs.pop("vin_v") is None
+    assert inputs == pytest.approx({"iunit_a": 132e-6, "cl_f": 1e-9, "fs_hz": 1e6, "vds_v": 0.1, "vout_v": 0.5})
+    assert [round(p["iload_a"], 6) for p in data["points"]] == [0.001, 0.00575, 0.0105, 0.01525, 0.02]
     first = data["points"][0]
-    assert set(first) == {"iload", "tau_over_ts", "modes"}
+    assert set(first) == {"iload_a", "tau_over_ts", "modes"}
     assert first["modes"][0]["mode"] == 1
-    assert set(first["modes"][0]) == {"mode", "phi_rad", "amplitude_v"}
+    assert set(first["modes"][0]) == {"mode", "phi_rad", "amplitude_pp_v", "edge", "margin_rad"}
 
 
 def test_cli_text_runs():
@@ -200,7 +203,7 @@ def test_cli_smallest_positive_values_pass():
     assert run(argv)[0] == 0
 
 
-@pytest.mark.parametrize("vds, code", [("0.599", 0), ("0.6", 2), ("0.601", 2)])
+@pytest.mark.parametrize("vds, code", [("0.599", 0), ("0.5995", 2), ("0.5985", 2), ("0.6", 2), ("0.601", 2)])
 def test_cli_vds_against_vin(vds, code):
     argv = BASE + ["--beta", "2", "--vin", "0.6"]
     argv[argv.index("--vds") + 1] = vds

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-db = pytest.importorskip("klayout.db")
+import klayout.db as db
 
 from dldo_sizer import wiring
 from layout import power, schematics, sizes as sizing

@@ -8,31 +8,81 @@ The analysis follows "Limit Cycle Oscillation Reduction for Digital Low Dropout 
 
 The StrongARM comparator `cmp`, the power path (`punit`, `punit_coarse`, `parray`, `cout`) and the controller group `ctrl_group` are drawn and pass DRC, LVS and extraction. The describing-function analysis, the paper's qualitative results, the sampled-data model with its load sweeps, the design-window study and the sizing are built. The assembly of the block (`dldo_core`, `ctrl`, `dldo`) and its closed-loop bench are not built yet. `signoff/pending` lists every item that is not met or not built, with its reason.
 
+## Set-up
+
+On a fresh machine two commands do everything, from the project's root:
+
+    make signoff
+    make test
+
+`make signoff` is the main job: it sets the machine up, builds every layout and netlist from source and runs `signoff run signoff/comparator.toml` and `signoff run signoff/dldo.toml`. `make test` sets the machine up, builds the views that the tests read (the routed `ctrl_group` and the generated cells) and runs `python3 -m pytest`. Run bare, `python3 -m pytest` needs `make layout` first, and the tests that read a built view fail and name it while it is missing.
+
+Both start with `make setup` (`tools/setup.sh`, once per build folder). It installs from Debian the tools that are missing (`ngspice`, `klayout`, `magic`, `netgen-lvs`, `yosys`, `iverilog`), and installs this project with pip as an editable package with what it imports (`numpy`, `matplotlib`, `klayout`, `pytest`), which puts `dldo-sizer` on PATH; pip fetches `setuptools` and `wheel`, the build system that `pyproject.toml` names. It then checks what no package serves and stops with a line for each that is missing: `signoff` (the machine's sign-off command), `openroad`, OpenROAD-flow-scripts at `$FLOW_HOME` (default `/opt/orfs/flow`) and the SKY130 kit at `$PDK_ROOT/sky130A`. By hand the install is `python3 -m pip install --editable '.[layout,test]'`.
+
+`bash .ci/run` does both commands from a clean tree, writes the status table of every row to `build/status.md`, prints it and `signoff/pending` with the wall time of each step, and fails when any step fails.
+
 ## The sizing tool
 
-`dldo-sizer` (or `python3 -m dldo_sizer`) has four commands so far.
+`dldo-sizer` (or `python3 -m dldo_sizer` from the project's root) has four commands. Every option has help text with its default (`dldo-sizer COMMAND --help`).
 
-`dldo-sizer analyze` lists every LCO mode that the describing function allows (equations (1) to (11) and Table I of the paper) and its amplitude:
+`dldo-sizer analyze` lists every LCO mode that the describing function allows (equations (1) to (11) and Table I of the paper) and its amplitude, which is peak to peak:
 
     dldo-sizer analyze --iunit 132u --iload 1m:20m:20 --cl 1n --fs 1meg --vds 0.1 --vout 0.5 --beta 2 [--plant table|exact] [--load resistive|current] [--vin 0.6] [--json]
 
 | option | meaning |
 |---|---|
 | `--iunit` | current of one unit in A |
-| `--iload` | load current in A, or START:STOP:COUNT for a linear sweep |
+| `--iload` | load current in A, or START:STOP:COUNT for a linear sweep (START and STOP differ, COUNT at least 2) |
 | `--cl` | output capacitance in F |
 | `--fs` | sampling frequency in Hz |
 | `--vds`, `--vout` | drop across the units and output voltage in V |
-| `--vin` | optional, checks that VDS and VOUT lie below it |
+| `--vin` | optional; when given it must equal VDS + VOUT |
 | `--beta` | auxiliary units, an integer from 0 to 5 |
-| `--plant` | `table` for the plant phase of Table I, `exact` for the phase of P(z) |
-| `--load` | `resistive` (R_LOAD = VOUT / I_LOAD) or `current` (a current sink) |
+| `--plant` | `table` for the plant phase of Table I, `exact` for the phase of P(z) (default `table`) |
+| `--load` | `resistive` (R_LOAD = VOUT / I_LOAD) or `current` (a current sink) (default `resistive`) |
 
-Values take SPICE suffixes (f, p, n, u, m, k, meg, g). A bad value ends the command with exit code 2 and one line on standard error. With `--json` the result is one object:
+Values take SPICE suffixes (f, p, n, u, m, k, meg, g, in either case), and a negative value may follow its option after a space. `M` is refused, since SPICE reads it as milli and a frequency of `10M` almost always means `10meg`. A bad value ends the command with exit code 2 and one line on standard error.
 
-    {"plant": "table", "beta": 2, "points": [{"iload": 0.001, "tau_over_ts": 0.0833, "modes": [{"mode": 1, "phi_rad": 2.886, "amplitude_v": 0.011}]}]}
+A solution whose phase lies within 1e-9 rad of an end of the interval (0, pi/M) is on the edge. The tool computes its margin apart from pi, so such a mode is listed the same way at every load, marked `(edge, margin ... rad)` in the text, with `"edge": true` and `"margin_rad"` in the JSON, and drawn hollow in the mode maps. With the exact plant phase and beta = 2, mode 2 is such a solution at every fast plant (its margin is atan(exp(-T_S / tau))).
 
-`dldo-sizer size` writes `design/dldo.toml` (the fine window N_F, m and N_C, the fine unit, the MIM units, the user's largest load capacitance and the comparator's trim) from the locked limits and three measured inputs, as `doc/sizing.md` describes. It takes about half a minute on one core.
+With `--json` the result is one object that holds its inputs (as given, in SI units), the plant form and the load model. The command
+
+    dldo-sizer analyze --iunit 132u --iload 1m --cl 1n --fs 1meg --vds 0.1 --vout 0.5 --beta 2 --json
+
+prints:
+
+    {
+     "inputs": {
+      "iunit_a": 0.00013199999999999998,
+      "iload_a": "1m",
+      "cl_f": 1e-09,
+      "fs_hz": 1000000.0,
+      "vds_v": 0.1,
+      "vout_v": 0.5,
+      "vin_v": null
+     },
+     "plant": "table",
+     "load": "resistive",
+     "beta": 2,
+     "edge_rad": 1e-09,
+     "points": [
+      {
+       "iload_a": 0.001,
+       "tau_over_ts": 0.08333333333333334,
+       "modes": [
+        {
+         "mode": 1,
+         "phi_rad": 2.8855398836090376,
+         "amplitude_pp_v": 0.010999864828158748,
+         "edge": false,
+         "margin_rad": 0.2560527699807556
+        }
+       ]
+      }
+     ]
+    }
+
+`dldo-sizer size` writes `design/dldo.toml` (the fine window N_F, m and N_C, the fine unit, the MIM units, the user's largest load capacitance and the comparator's trim) from the locked limits and three measured inputs, as `doc/sizing.md` describes. It takes about 15 s on one core. A garbled input or an `--out` that cannot be written ends it with exit code 2 and one line before the work starts.
 
 | input | written by |
 |---|---|
@@ -40,25 +90,46 @@ Values take SPICE suffixes (f, p, n, u, m, k, meg, g). A bad value ends the comm
 | `design/vout_cap.toml` | `python3 -m dldo_sizer.capbench`, on the extracted `parray` and `cout` |
 | `design/comparator_measured.toml` | `python3 -m dldo_sizer.cmpdata build/signoff/comparator/report.json`, after `signoff run signoff/comparator.toml` |
 
-The two benches read `build/extracted/`, which `signoff extract signoff/dldo.toml punit punit_coarse parray cout` writes after `make power`.
+The two benches read `build/extracted/`, which `signoff extract signoff/dldo.toml punit punit_coarse parray cout` writes after `make power`. The generators read `design/dldo.toml` and refuse an unknown key and a `unit_l_um` below 0.35.
 
-`dldo-sizer study [--doc doc/study.md] [--plots doc/study]` sizes the block as `size` does, reports every condition of the sized design, and sweeps a window of fine widths and MIM capacitors around it at the light loads, into `doc/study.md`. It takes about 3 minutes on one core.
+`dldo-sizer study [--doc doc/study.md] [--plots doc/study]` sizes the block as `size` does, reports every condition of the sized design, and sweeps a window of fine widths and MIM capacitors around it at the light loads, into `doc/study.md`. It takes about 3 minutes on one core and prints a line for each window cell on standard error.
 
-`dldo-sizer paper [--plant table|exact] [--out build/paper]` prints the possible modes for beta 0 to 5 at the paper's conditions and writes mode maps over F_S and over load as PNG files. `doc/df.md` describes the model, the forms of the plant phase and the choice of unit current.
+`dldo-sizer paper [--plant table|exact] [--out build/paper] [--no-plots]` prints the possible modes for beta 0 to 5 at the paper's conditions and writes mode maps over F_S and over load as PNG files. `--out` must name a folder, or a new folder whose parent exists. `doc/df.md` describes the model, the forms of the plant phase and the choice of unit current.
 
-## Set-up and use
+After a sign-off run of the comparator, the figures that the sizing reads are written from its report with `python3 -m dldo_sizer.cmpdata build/signoff/comparator/report.json` (default output `design/comparator_measured.toml`). It ends with exit code 2 and one line on standard error when a corner or figure is missing, a file is garbled or a value is not finite.
 
-The main job builds every layout and netlist from source and signs off the comparator and the block:
+`python3 -m dldo_sizer.status` writes `doc/status.md`: one table of every specification row (and of the project's own rows) with met, not met or not built, its worst figure and the sign-off run that made it, from the last reports in `build/signoff/` and `signoff/pending`.
 
-    make layout && signoff run signoff/comparator.toml && signoff run signoff/dldo.toml
+## Pins
 
-After a sign-off run of the comparator, the figures that the sizing reads are written from its report with `python3 -m dldo_sizer.cmpdata build/signoff/comparator/report.json` (default output `design/comparator_measured.toml`). The command ends with exit code 2 and one line on standard error when a corner or figure is missing, a file is garbled or a value is not finite.
+`cmp`, the StrongARM comparator, generated by `layout/cmp_schematic.py` from `design/dldo.toml` (b is `trim_bits`, 5 today):
 
-The tests run with:
+| pin | dir | function |
+|---|---|---|
+| CLK | in | evaluates while high, resets while low |
+| VREF | in | reference |
+| VFB | in | feedback, VOUT of the block |
+| UP | out | high when VREF > VFB, held by the SR latch while CLK is low |
+| UPB | out | complement of UP |
+| TRIM0 to TRIM{b-1} | in | trim magnitude, LSB first |
+| TRIM{b} | in | trim sign |
+| VDD | supply | 1.8 V |
+| VSS | ground | |
 
-    python3 -m pytest
+`dldo`, the block as planned and not drawn yet. PRESET has the bits that count the coarse code from 0 to N_C (k = 5 for N_C = 46) and TRIM the lines of `cmp` (m = b = 5 today):
 
-`bash .ci/run` does both from a clean tree, installs what it uses, prints `signoff/pending` and the wall time of each step, and fails when any step fails.
+| pin | dir | domain | function |
+|---|---|---|---|
+| VIN | supply | 0.9 V | power input, n-well of the array |
+| VOUT | out | 0.8 V | regulated output |
+| VDD | supply | 1.8 V | comparator, logic, gate drive |
+| VSS | ground | | substrate ground |
+| VREF | in | 0.8 V | reference, gate load only |
+| CLK | in | VDD | sampling clock, 10 MHz |
+| MODE | in | VDD | 1 regulates, 0 loads the preset code |
+| PRESET[k:0] | in | VDD | start coarse code, loaded with the fine section at half while MODE is low |
+| TRIM[m:0] | in | VDD | comparator offset trim, sign and magnitude |
+| RST_N | in | VDD | asynchronous reset to code 0 |
 
 ## Tools
 
@@ -68,9 +139,9 @@ The tests run with:
 | ngspice 45 | every bench |
 | KLayout (klayout.db in Python 3.11) | layout generators and the router |
 | Magic and Netgen | used by `signoff` for extraction and LVS |
-| Yosys, OpenROAD-flow-scripts (sky130hd), Icarus Verilog | synthesis, place and route and gate-level simulation of `ctrl_group` |
+| Yosys, OpenROAD (`openroad`, not served by Debian) and OpenROAD-flow-scripts (sky130hd, at `$FLOW_HOME`), Icarus Verilog | synthesis, place and route and gate-level simulation of `ctrl_group` |
 | SKY130 PDK (`$PDK_ROOT/sky130A`) | models, technology files and rules |
-| Python 3.11 with pytest, NumPy and Matplotlib | the tool, its plots and its tests |
+| Python 3.11 with NumPy, Matplotlib, klayout and pytest (from PyPI through `make setup`) | the tool, its plots, the generators and the tests |
 
 `signoff` decides sign-off. Its last line is one of SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -86,6 +157,7 @@ The tests run with:
 | `benches/` | ngspice benches |
 | `signoff/` | sign-off configurations, copies of the locked limits, the pending list |
 | `tests/` | unit tests, with inputs in `tests/cases/` and `tests/fixtures/` |
-| `doc/` | design review table and run records |
+| `tools/` | `setup.sh`, the set-up of a fresh machine that `make setup` runs |
+| `doc/` | design review table, run records and the generated status table |
 
 Nothing in `build/` is committed.

@@ -36,7 +36,7 @@ The table form reproduces the paper's qualitative results over the whole load ra
 
 ## Finding: the exact plant phase allows mode 2 at beta = 2
 
-With the exact phase of P(z), beta = 2 and M = 2 give phi = pi/2 - atan(a). This lies inside (0, pi/2) at every finite tau, so mode 2 is a possible limit cycle next to mode 1. At the paper's 1 mA point a = exp(-12), and the exact form lists modes 1 and 2 with the same amplitude. Once a falls below the double-precision resolution of pi/2 (about exp(-36), so above 3 mA at the paper's conditions), the solution rounds onto the edge of the interval and is no longer listed. The table form does not see this mode. In the same way the exact form moves the beta = 0 modes up by one (modes 3 and 4 at 1 mA), because the exact plant delays by a whole sample at short tau where Table I has half a sample. Which orbit the loop settles in is decided by the sampled-data model, and the describing function only lists the candidates.
+With the exact phase of P(z), beta = 2 and M = 2 give phi = pi/2 - atan(a). This lies inside (0, pi/2) at every finite tau, so mode 2 is a possible limit cycle next to mode 1. At the paper's 1 mA point a = exp(-12), and the exact form lists modes 1 and 2 with the same amplitude. Summed as one number, phi would round onto the edge of the interval once a falls below the double-precision resolution of pi/2 (about exp(-36), so above 3 mA at the paper's conditions), and the mode would drop out at the heavier loads only because of rounding. The tool therefore writes phi as a part that does not depend on the pole, which lands exactly on pi/M here, less a small part (atan(a) here) computed on its own (`phase_parts` in `dldo_sizer/df.py`), and lists the mode at every load; where the margin is below 1e-9 rad it marks the mode as on the edge and gives the margin. The table form does not see this mode. In the same way the exact form moves the beta = 0 modes up by one (modes 3 and 4 at every load from 1 to 20 mA; mode 4 sits on the upper edge of its interval and mode 2 just below the lower edge of its own, so mode 2 is never listed), because the exact plant delays by a whole sample at short tau where Table I has half a sample. Which orbit the loop settles in is decided by the sampled-data model, and the describing function only lists the candidates.
 
 ## Speed
 

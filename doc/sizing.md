@@ -40,7 +40,7 @@ A design holds when, at every condition, with and without the user load, and at 
 
 The committed `design/dldo.toml` holds a fine unit of 1.06 um (coarse unit 13.78 um), N_F = 50, m = 13 and N_C = 46, so 96 register bits drive 648 fine units. C_L is 10 MIM units (2.06 pF) and the user may add up to 2.5 pF. The trim covers 21 mV in 5 magnitude bits with the drawn 0.84 um LSB. The model predicts at most 15.2 mV of ripple and 6.98 mV of DC error, and every gap is narrower than 1.2e-5 of a step. `doc/study.md` gives each condition with its budget, and the design window around the chosen size.
 
-The per-condition figures and budgets are the committed file's `[predicted]` tables, made by `dldo-sizer size` on the inputs of the same commit, and `doc/study.md` lists them. Each is the worse of the two load capacitances and the three ratio errors.
+The per-condition figures and budgets are the committed file's `[predicted]` tables, made by `dldo-sizer size` on the inputs of the same commit, and `doc/study.md` lists them. `dldo-sizer size --out /tmp/d.toml` at commit 6e03323 wrote a file equal to the committed one (15 s on one core), and `test_size_reproduces_committed_design` repeats that comparison in every CI run. Each is the worse of the two load capacitances and the three ratio errors.
 
 ## Iteration
 
