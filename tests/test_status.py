@@ -119,3 +119,8 @@ def test_table_renders(reports, tmp_path):
     assert status.main(["--reports", str(reports), "--out", str(tmp_path / "s.md")]) == 0
     text = (tmp_path / "s.md").read_text()
     assert "| comparator:offset_residual_drift | project | not met | 2.03857 mV at fast_hot sample 19 |" in text
+
+
+def test_run_is_named_when_given(reports, tmp_path):
+    assert status.main(["--reports", str(reports), "--out", str(tmp_path / "s.md"), "--run", "run Q"]) == 0
+    assert ", from run Q." in (tmp_path / "s.md").read_text()
