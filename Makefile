@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup layout power ctrl group-bench netlists paper test signoff signoff-comparator signoff-dldo clean
+.PHONY: all setup layout power ctrl netlists paper test signoff signoff-comparator signoff-dldo clean
 
 all: layout paper test
 
@@ -41,28 +41,49 @@ $(POWER_GDS) $(POWER_SPICE) &: layout/power.py layout/schematics.py layout/devic
 	$(PYTHON) -m layout.power --sizes $(SIZES) --out $(BUILD)/gds
 
 FLOW_HOME ?= /opt/orfs/flow
-CTRL_RESULTS := $(BUILD)/orfs/results/sky130hd/ctrl_group/base
-CTRL_VIEWS := $(BUILD)/gds/ctrl_group.gds $(BUILD)/ctrl_group/ctrl_group.v $(BUILD)/ctrl_group/ctrl_group.odb
+KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CTRL_NETLIST := $(BUILD)/ctrl/ctrl_sizes.vh $(BUILD)/ctrl/ctrl.v
+GROUP_VIEWS := $(BUILD)/gds/ctrl_group.gds $(BUILD)/ctrl_group/ctrl_group.v $(BUILD)/ctrl_group/ctrl_group.odb
+TOP_VIEWS := $(BUILD)/gds/ctrl_top.gds $(BUILD)/ctrl_top/ctrl_top.v $(BUILD)/ctrl_top/ctrl_top.odb \
+	$(BUILD)/ctrl_top/ctrl_top.spef
+CTRL_SPICE := $(BUILD)/cells/ctrl_group.spice $(BUILD)/cells/ctrl_top.spice
 
-ctrl: $(CTRL_VIEWS) cells/ctrl_group.spice
+ctrl: $(CTRL_NETLIST) $(GROUP_VIEWS) $(TOP_VIEWS) $(CTRL_SPICE) $(BUILD)/ctrl_top/delay.txt
 
-$(CTRL_VIEWS) &: rtl/ctrl_group.v flow/ctrl_group/config.mk flow/ctrl_group/constraint.sdc flow/ctrl_group/pdn.tcl \
+$(CTRL_NETLIST) &: layout/ctrl_netlist.py $(SIZES)
+	$(PYTHON) -m layout.ctrl_netlist --sizes $(SIZES) --out $(BUILD)/ctrl
+
+# place and route of one block, then its views: pins copied onto drawn metal, routed netlist, database
+define orfs_block
+	rm -rf $(BUILD)/orfs/$(1)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/$(1)/config.mk FLOW_HOME=$(FLOW_HOME) \
+		WORK_HOME=$(CURDIR)/$(BUILD)/orfs/$(1) NUM_CORES=2 finish
+	mkdir -p $(BUILD)/gds $(BUILD)/$(1)
+	$(PYTHON) flow/ctrl_group/pins.py $(BUILD)/orfs/$(1)/results/sky130hd/$(1)/base/6_final.gds $(BUILD)/gds/$(1).gds
+	cp $(BUILD)/orfs/$(1)/results/sky130hd/$(1)/base/6_final.v $(BUILD)/$(1)/$(1).v
+	cp $(BUILD)/orfs/$(1)/results/sky130hd/$(1)/base/6_final.odb $(BUILD)/$(1)/$(1).odb
+endef
+
+$(GROUP_VIEWS) &: rtl/ctrl_group.v flow/ctrl_group/config.mk flow/ctrl_group/constraint.sdc flow/ctrl_group/pdn.tcl \
 		flow/ctrl_group/pins.py
-	rm -rf $(BUILD)/orfs
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/ctrl_group/config.mk FLOW_HOME=$(FLOW_HOME) \
-		WORK_HOME=$(CURDIR)/$(BUILD)/orfs NUM_CORES=2 finish
-	mkdir -p $(BUILD)/gds $(BUILD)/ctrl_group
-	$(PYTHON) flow/ctrl_group/pins.py $(CTRL_RESULTS)/6_final.gds $(BUILD)/gds/ctrl_group.gds
-	cp $(CTRL_RESULTS)/6_final.v $(BUILD)/ctrl_group/ctrl_group.v
-	cp $(CTRL_RESULTS)/6_final.odb $(BUILD)/ctrl_group/ctrl_group.odb
+	$(call orfs_block,ctrl_group)
 
-cells/ctrl_group.spice: $(BUILD)/ctrl_group/ctrl_group.odb flow/ctrl_group/write_spice.tcl
-	ODB=$< KIT_SPICE=$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice OUT=$@ \
-		openroad -no_init -exit flow/ctrl_group/write_spice.tcl
+$(TOP_VIEWS) &: rtl/ctrl_top.v $(BUILD)/ctrl/ctrl_sizes.vh flow/ctrl_top/config.mk flow/ctrl_top/constraint.sdc \
+		flow/ctrl_top/keep_delay.tcl flow/ctrl_group/pdn.tcl flow/ctrl_group/pins.py
+	$(call orfs_block,ctrl_top)
+	cp $(BUILD)/orfs/ctrl_top/results/sky130hd/ctrl_top/base/6_final.spef $(BUILD)/ctrl_top/ctrl_top.spef
 
-group-bench: ctrl
-	signoff extract signoff/dldo.toml ctrl_group
-	$(PYTHON) -m dldo_sizer.groupbench --keep $(BUILD)/groupbench
+$(BUILD)/cells/ctrl_group.spice: $(BUILD)/ctrl_group/ctrl_group.odb flow/ctrl_group/write_spice.tcl
+	mkdir -p $(BUILD)/cells
+	ODB=$< KIT_SPICE=$(KIT_SPICE) OUT=$@ openroad -no_init -exit flow/ctrl_group/write_spice.tcl
+
+$(BUILD)/cells/ctrl_top.spice: $(BUILD)/ctrl_top/ctrl_top.odb flow/ctrl_group/write_spice.tcl
+	mkdir -p $(BUILD)/cells
+	ODB=$< KIT_SPICE=$(KIT_SPICE) OUT=$@ openroad -no_init -exit flow/ctrl_group/write_spice.tcl
+
+$(BUILD)/ctrl_top/delay.txt: $(TOP_VIEWS) flow/ctrl_top/delay.tcl
+	NETLIST=$(BUILD)/ctrl_top/ctrl_top.v SPEF=$(BUILD)/ctrl_top/ctrl_top.spef \
+		LIBERTY=$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib OUT=$@ sta -no_init -exit flow/ctrl_top/delay.tcl
 
 netlists:
 	@true
@@ -71,7 +92,7 @@ paper: $(SETUP)
 	mkdir -p $(BUILD)/paper
 	$(PYTHON) -m dldo_sizer paper --out $(BUILD)/paper
 
-# the tests read built views (ctrl_group's routed netlist, the generated cells), so they come first
+# the tests read built views (the routed register blocks, the generated cells), so they come first
 test: layout
 	$(PYTHON) -m pytest -q
 
