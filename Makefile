@@ -69,7 +69,7 @@ $(GROUP_VIEWS) &: rtl/ctrl_group.v flow/ctrl_group/config.mk flow/ctrl_group/con
 	$(call orfs_block,ctrl_group)
 
 $(TOP_VIEWS) &: rtl/ctrl_top.v $(BUILD)/ctrl/ctrl_sizes.vh flow/ctrl_top/config.mk flow/ctrl_top/constraint.sdc \
-		flow/ctrl_top/keep_delay.tcl flow/ctrl_group/pdn.tcl flow/ctrl_group/pins.py
+		flow/ctrl_top/keep.tcl flow/ctrl_group/pdn.tcl flow/ctrl_group/pins.py
 	$(call orfs_block,ctrl_top)
 	cp $(BUILD)/orfs/ctrl_top/results/sky130hd/ctrl_top/base/6_final.spef $(BUILD)/ctrl_top/ctrl_top.spef
 

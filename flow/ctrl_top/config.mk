@@ -7,7 +7,7 @@ export VERILOG_FILES = $(FLOW_DIR)../../rtl/ctrl_top.v
 export VERILOG_INCLUDE_DIRS = $(FLOW_DIR)../../build/ctrl
 export SDC_FILE = $(FLOW_DIR)constraint.sdc
 export PDN_TCL = $(FLOW_DIR)../ctrl_group/pdn.tcl
-export PRE_FLOORPLAN_TCL = $(FLOW_DIR)keep_delay.tcl
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)keep.tcl
 export SYNTH_HDL_FRONTEND = slang
 
 # The block is set by its pins (one for each pattern bit), not by its few cells.
