@@ -56,7 +56,11 @@ module ctrl_top (
     wire load_low = MODE & step_down;
 
     // shift clock delay
+    // The delay cells slow down more than the comparator at the slow corner, so the line is sized at ff, where
+    // the three long cells alone would pass the decision by only a few picoseconds. The short fourth cell adds
+    // about 0.1 ns there.
     wire [DELAY_CELLS:0] delayed;
+    wire                 shift_clock;
 
     assign delayed[0] = CLK;
 
@@ -70,15 +74,20 @@ module ctrl_top (
         end
     endgenerate
 
+    sky130_fd_sc_hd__dlygate4sd1_1 trim (
+        .A(delayed[DELAY_CELLS]),
+        .X(shift_clock)
+    );
+
     // super-group clock gates
     sky130_fd_sc_hd__dlclkp_2 fine_gate (
-        .CLK(delayed[DELAY_CELLS]),
+        .CLK(shift_clock),
         .GATE(!MODE | !saturated),
         .GCLK(GCLK_F)
     );
 
     sky130_fd_sc_hd__dlclkp_2 coarse_gate (
-        .CLK(delayed[DELAY_CELLS]),
+        .CLK(shift_clock),
         .GATE(!MODE | step_up | step_down),
         .GCLK(GCLK_C)
     );
