@@ -88,7 +88,7 @@ The second review was made from the plan and the specification alone. Each case 
      - A clock-gated UPQ goes stale at a group boundary.
      - If the clock gate also clocks the UPQ capture, a group that stopped after a reversal keeps an old decision, and a later down step can set a bit above the code and lock the register.
      - UPQ is captured on the ungated clock. A group's clock is enabled whenever the code's boundary lies inside the group or at either of its edges, and this rule is written down with the register.
-     - Built in ``rtl/ctrl_group.v`` with the enable ``!MODE | (shifted != bits)``. ``tests/test_ctrl_group.py`` runs a chain of three groups on the RTL and on the routed netlist with reversals at and beside every group boundary and 2,000 random decisions from a fixed seed.
+     - Built in ``rtl/ctrl_top.v``, whose one decision flop captures UP on the ungated clock for every group. The fine-window register enables only the group that the next edge writes (``doc/ctrl.md``). ``tests/test_ctrl.py`` runs ``ctrl`` on the RTL and on the routed netlists with reversals at and beside every group boundary and coarse step and 20,000 random decisions from a fixed seed, and counts every group's clock pulses.
    * - 3
      - A wrong threshold is invisible at the fixed light load.
      - At fast_hot four and five units give 791 and 814 mV at 0.1 mA, so any threshold between them gives the same mean. A threshold moved to 792 mV by coupling reads 2.5 mV of error at 0.1 mA but 21 mV at 0.124 mA.

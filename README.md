@@ -6,7 +6,7 @@ The analysis follows "Limit Cycle Oscillation Reduction for Digital Low Dropout 
 
 ## Status
 
-The StrongARM comparator `cmp`, the power path (`punit`, `punit_coarse`, `parray`, `cout`) and the controller group `ctrl_group` are drawn and pass DRC, LVS and extraction. The describing-function analysis, the paper's qualitative results, the sampled-data model with its load sweeps, the design-window study and the sizing are built. The assembly of the block (`dldo_core`, `ctrl`, `dldo`) and its closed-loop bench are not built yet. `signoff/pending` lists every item that is not met or not built, with its reason.
+The StrongARM comparator `cmp`, the power path (`punit`, `punit_coarse`, `parray`, `cout`) and the register blocks `ctrl_group` and `ctrl_top` are drawn and pass DRC, LVS and extraction. The register `ctrl` exists as a gate-level netlist generated from the design file (`doc/ctrl.md`). The describing-function analysis, the paper's qualitative results, the sampled-data model with its load sweeps, the design-window study and the sizing are built. The assembly of the block (`dldo_core`, `ctrl`, `dldo`) and its closed-loop bench are not built yet. `signoff/pending` lists every item that is not met or not built, with its reason.
 
 ## Set-up
 
@@ -15,7 +15,7 @@ On a fresh machine two commands do everything, from the project's root:
     make signoff
     make test
 
-`make signoff` is the main job: it sets the machine up, builds every layout and netlist from source and runs `signoff run signoff/comparator.toml` and `signoff run signoff/dldo.toml`. `make test` sets the machine up, builds the views that the tests read (the routed `ctrl_group` and the generated cells) and runs `python3 -m pytest`. Run bare, `python3 -m pytest` needs `make layout` first, and the tests that read a built view fail and name it while it is missing.
+`make signoff` is the main job: it sets the machine up, builds every layout and netlist from source and runs `signoff run signoff/comparator.toml` and `signoff run signoff/dldo.toml`. `make test` sets the machine up, builds the views that the tests read (the routed register blocks and the generated cells) and runs `python3 -m pytest`. Run bare, `python3 -m pytest` needs `make layout` first, and the tests that read a built view fail and name it while it is missing.
 
 Both start with `make setup` (`tools/setup.sh`, once per build folder). It installs from Debian the tools that are missing (`ngspice`, `klayout`, `magic`, `netgen-lvs`, `yosys`, `iverilog`), and installs this project with pip as an editable package with what it imports (`numpy`, `matplotlib`, `klayout`, `pytest`), which puts `dldo-sizer` on PATH; pip fetches `setuptools` and `wheel`, the build system that `pyproject.toml` names. It then checks what no package serves and stops with a line for each that is missing: `signoff` (the machine's sign-off command), `openroad`, OpenROAD-flow-scripts at `$FLOW_HOME` (default `/opt/orfs/flow`) and the SKY130 kit at `$PDK_ROOT/sky130A`. By hand the install is `python3 -m pip install --editable '.[layout,test]'`.
 
@@ -139,7 +139,7 @@ After a sign-off run of the comparator, the figures that the sizing reads are wr
 | ngspice 45 | every bench |
 | KLayout (klayout.db in Python 3.11) | layout generators and the router |
 | Magic and Netgen | used by `signoff` for extraction and LVS |
-| Yosys, OpenROAD (`openroad`, not served by Debian) and OpenROAD-flow-scripts (sky130hd, at `$FLOW_HOME`), Icarus Verilog | synthesis, place and route and gate-level simulation of `ctrl_group` |
+| Yosys, OpenROAD (`openroad`, not served by Debian) and OpenROAD-flow-scripts (sky130hd, at `$FLOW_HOME`), Icarus Verilog | synthesis, place and route and gate-level simulation of the register |
 | SKY130 PDK (`$PDK_ROOT/sky130A`) | models, technology files and rules |
 | Python 3.11 with NumPy, Matplotlib, klayout and pytest (from PyPI through `make setup`) | the tool, its plots, the generators and the tests |
 
@@ -151,8 +151,8 @@ After a sign-off run of the comparator, the figures that the sizing reads are wr
 |---|---|
 | `dldo_sizer/` | the tool, and the post-processing of the benches |
 | `design/` | sizes written by `dldo-sizer size`, and the unit and comparator data it reads |
-| `cells/` | SPICE schematics of the project's own cells, every one generated (`cmp` and the power path from `design/dldo.toml`, `ctrl_group` from its routed database) |
-| `rtl/`, `flow/` | controller group Verilog and its OpenROAD-flow-scripts configuration |
+| `cells/` | SPICE schematics of the project's own cells, every one generated (`cmp` and the power path from `design/dldo.toml`, `ctrl_group` and `ctrl_top` from their routed databases) |
+| `rtl/`, `flow/` | register Verilog and its OpenROAD-flow-scripts configurations |
 | `layout/` | klayout.db generators, technology reader and router |
 | `benches/` | ngspice benches |
 | `signoff/` | sign-off configurations, copies of the locked limits, the pending list |

@@ -1,0 +1,202 @@
+# Register `ctrl`
+
+The register integrates the comparator's decisions into the code D = m C + F. The fine section holds F in 0 to N_F as a thermometer code and drives N_F fine units. The coarse section holds C in 0 to N_C and drives N_C coarse units, each of m fine units. The sizes come from `design/dldo.toml` (`fine_bits` = N_F, `coarse_bits` = N_C, `coarse_ratio` = m), which holds 50, 46 and 13 today. Bit i of a section is 1 exactly when i < its code, and each gate line is the inverse of its bit.
+
+`ctrl` holds one `ctrl_top` and two chains of `ctrl_group` blocks of 16 bits, ceil(N_F / 16) fine groups and ceil(N_C / 16) coarse groups (4 and 3 today). The last group of a section may be partial. Its unused bits are loaded with 0 and never set, and their gate lines are not pins of `ctrl`.
+
+| file | content |
+|---|---|
+| `rtl/ctrl_group.v` | the group, one macro for both sections |
+| `rtl/ctrl_top.v` | decision, coarse steps, shift clock, super-group gates, preset decoder |
+| `layout/ctrl_netlist.py` | writes `build/ctrl/ctrl_sizes.vh` (the sizes that `ctrl_top` includes) and the structural netlist `build/ctrl/ctrl.v` from `design/dldo.toml` |
+| `flow/ctrl_group/`, `flow/ctrl_top/` | OpenROAD-flow-scripts configurations |
+
+The generator refuses a design file whose m lies outside 1 to N_F, because the coarse steps load the fine section with N_F - m + 1 and m - 1.
+
+## Operation
+
+UP is high when more current is needed. At the falling edge of CLK the decision flop in `ctrl_top` captures UP as UPQ. The next rising edge of the shift clock, a copy of CLK delayed past the comparator's decision, moves the code:
+
+| MODE | UPQ | state | next state |
+|---|---|---|---|
+| 0 | any | any | C = min(PRESET, N_C), F = floor(N_F / 2) |
+| 1 | 1 | F < N_F | F + 1 |
+| 1 | 1 | F = N_F, C < N_C | C + 1, F = N_F - m + 1 (coarse step up) |
+| 1 | 1 | F = N_F, C = N_C | held (saturated) |
+| 1 | 0 | F > 0 | F - 1 |
+| 1 | 0 | F = 0, C > 0 | C - 1, F = m - 1 (coarse step down) |
+| 1 | 0 | F = 0, C = 0 | held (saturated) |
+
+D therefore moves by exactly one at every edge in mode 1 except at saturation. After a coarse step the fine code lies m - 1 units from the end it left, so a limit cycle never reaches the coarse section. RST_N clears every bit, UPQ and the step flags at once.
+
+MODE and PRESET are sampled at the shift edge. The constraints time them as inputs that change 4 ns after a rising edge of CLK, so they must never change in the first 4 ns after one. The testbench changes them 40 ns after the rising edge. RST_N is asynchronous and untimed, and the testbench releases it 10 ns after a falling edge.
+
+### Group
+
+Every group has its own sky130_fd_sc_hd__dlclkp_1 gate on the super-group clock. It is enabled only when the next edge writes one of its bits:
+
+    enable = LOAD | (UPQ ? (BELOW & !TOP) : (BOTTOM & !ABOVE))
+
+A shift up sets the lowest clear bit, which lies in the group whose BELOW is 1 and TOP is 0. A shift down clears the highest set bit, in the group whose BOTTOM is 1 and ABOVE is 0. At a boundary shared by two groups only the group that holds the written bit is enabled (the upper one going up), so exactly one fine group is clocked at every fine shift. The direction muxes see UPQ only through an instantiated and2 cell (select = UPQ & enable), so the flops and muxes of a group that is not enabled stay still while UPQ toggles in a limit cycle. A load takes priority over the shift, and each bit is a flop with asynchronous reset.
+
+### Top
+
+`ctrl_top` holds three flops on the falling edge of the ungated CLK: UPQ and the two step flags.
+
+    step_up   = UP & F full & !(C full)
+    step_down = !UP & F empty & !(C empty)
+
+The flags are captured with the decision rather than decoded from UPQ and the section ends. Decoded, they would be set for the half period after every edge that fills or empties the fine section, and the fine loads would toggle in a limit cycle next to a coarse step.
+
+| output | logic |
+|---|---|
+| GCLK_F | shift clock gated by !MODE \| !saturated, saturated = UPQ ? (F full & C full) : (F empty & C empty) |
+| GCLK_C | shift clock gated by !MODE \| step_up \| step_down |
+| UPQ_F | UPQ |
+| UPQ_C | step_up |
+| LOAD_F | !MODE \| step_up \| step_down |
+| LOAD_C | !MODE |
+| PAT_F | thermometer of N_F - m + 1 when MODE & step_up, of m - 1 when MODE & step_down, otherwise of floor(N_F / 2) |
+| PAT_C | bit i is PRESET > i |
+
+UPQ_C, PAT_F, PAT_C, LOAD_F and LOAD_C change only at a coarse step, a preset or a change of PRESET, so a limit cycle toggles nothing in the coarse section and no pattern line. The coarse super-group gate opens only at a coarse step or while MODE is low. At a coarse step every fine group loads and the one coarse group that holds the written coarse bit shifts. The fine super-group gate closes at saturation, when neither a shift nor a load is possible.
+
+The section ends come from the group outputs. F empty is the inverse of F_BOTTOM, which is BOTTOM of the first fine group. F full is the inverse of F_TOP_N, which is the gate line of fine bit N_F - 1 (GF_N[N_F - 1]). The gate line is used instead of TOP because bit N_F - 1 is not a group's top bit when the last group is partial. The coarse ends C_BOTTOM and C_TOP_N are taken in the same way.
+
+The shift clock is CLK through three sky130_fd_sc_hd__dlygate4sd3_1 cells and one dlygate4sd1_1. The delay cells slow down more than the comparator at the slow corner, so the line is sized at ff. The gate lines move after the shift clock by the group's gate, its clock buffers and the flop. The flow marks the delay cells as not to be touched, because the resizer would remove a chain of buffers.
+
+## Pins
+
+`ctrl_group`:
+
+| pin | dir | function |
+|---|---|---|
+| CLK | in | super-group clock (GCLK_F or GCLK_C) |
+| RST_N | in | asynchronous clear |
+| UPQ | in | shift direction, 1 up (UPQ_F or UPQ_C) |
+| LOAD | in | 1 loads PAT at the next clocked edge (LOAD_F or LOAD_C) |
+| PAT[15:0] | in | load pattern |
+| BELOW | in | bit below the group (TOP of the group below, 1 for the first group of a section) |
+| ABOVE | in | bit above the group (BOTTOM of the group above, 0 for the last group) |
+| BOTTOM | out | the group's lowest bit |
+| TOP | out | the group's highest bit |
+| GATE_N[15:0] | out | unit gate drive, low turns the unit on |
+| VDD, VSS | supply | 1.8 V logic supply and ground, on met4 straps |
+
+`ctrl_top`, with the widths of the present sizes (PRESET has the bits that count 0 to N_C):
+
+| pin | dir | function |
+|---|---|---|
+| CLK | in | sampling clock, ungated |
+| UP | in | comparator decision, captured on the falling edge of CLK |
+| RST_N | in | asynchronous clear of UPQ and the step flags |
+| MODE | in | 1 regulates, 0 loads the preset code |
+| PRESET[5:0] | in | coarse code loaded while MODE is low, saturated at N_C |
+| F_BOTTOM | in | fine bit 0 |
+| F_TOP_N | in | inverse of fine bit N_F - 1 |
+| C_BOTTOM | in | coarse bit 0 |
+| C_TOP_N | in | inverse of coarse bit N_C - 1 |
+| GCLK_F | out | fine super-group clock |
+| GCLK_C | out | coarse super-group clock |
+| UPQ_F | out | direction of the fine groups |
+| UPQ_C | out | direction of the coarse groups |
+| LOAD_F | out | load of the fine groups |
+| LOAD_C | out | load of the coarse groups |
+| PAT_F[49:0] | out | fine load pattern |
+| PAT_C[45:0] | out | coarse preset pattern |
+| VDD, VSS | supply | 1.8 V logic supply and ground, on met4 straps |
+
+`ctrl`:
+
+| pin | dir | function |
+|---|---|---|
+| CLK | in | sampling clock |
+| UP | in | comparator decision |
+| RST_N | in | asynchronous reset to code 0 |
+| MODE | in | 1 regulates, 0 loads the preset code |
+| PRESET[5:0] | in | start coarse code |
+| GF_N[49:0] | out | fine gate lines |
+| GC_N[45:0] | out | coarse gate lines |
+| VDD, VSS | supply | layout views only |
+
+In `build/ctrl/ctrl.v` the groups are `fine_0` to `fine_3` and `coarse_0` to `coarse_2`, the control nets are `gclk_f`, `gclk_c`, `upq_f`, `upq_c`, `load_f`, `load_c`, `pat_f` and `pat_c`, and the gate lines of unused bits are `fine_spare_n` and `coarse_spare_n`. The pattern bits of unused bits and the BELOW of each first group and ABOVE of each last group are constants, which the layout assembly must tie to VSS or VDD.
+
+## Implementation
+
+Both blocks are synthesised with Yosys (`read_slang`) to sky130_fd_sc_hd and placed and routed by OpenROAD-flow-scripts on sky130hd. The figures below come from `make ctrl` at commit 3db0062 and `signoff run signoff/dldo.toml --only drc,lvs,pex,rebuilt` on its views.
+
+| item | `ctrl_group` | `ctrl_top` |
+|---|---|---|
+| block size | 46.3 um by 46.3 um (2145 um2) | 50 um by 50 um (2500 um2) |
+| sequential and clock cells | 16 dfrtp_1, 1 dlclkp_1, 3 clkbuf_2 on the gated clock | 3 dfrtn_1, 2 dlclkp_2, 3 dlygate4sd3_1, 1 dlygate4sd1_1 |
+| other cells | 1 and2_1 (select), 103 logic cells | 114 logic cells, 26 buf_4 on output ports, 24 conb_1 |
+| standard cell area | 961 um2 | 991 um2 |
+| transistors | 1030 | 1028 |
+| extracted wiring (signoff PEX) | 688.7 fF | 762.3 fF |
+| setup slack at a 20 ns clock | 15.1 ns | 5.1 ns |
+| hold slack | 0.58 ns | 2.29 ns |
+
+`ctrl` with the present sizes holds 7 groups and `ctrl_top`, 8238 transistors.
+
+The ungated CLK reaches only the decision flops and the delay line in `ctrl_top`, without a clock tree, because it toggles every period. In the group, clock tree synthesis runs only on the gated net, with no delay buffers to balance it against anything. `ctrl_top` has no gated sinks of its own, so its clock tree step finds no net and does nothing. The input and output ports are not buffered, except in `ctrl_top` where several pattern bits have the same logic (bits 12 to 24 and 25 to 37 of PAT_F today). Ports on one net are shorted ports to LVS, so each of them keeps its own buf_4 from synthesis, and each constant port keeps its own tie cell. `flow/ctrl_top/keep.tcl` connects the supplies of those buffers and of the delay cells before it marks them, because the later global connection skips an instance that may not be touched.
+
+The flow writes a pin only on the pin purpose of its metal, so `flow/ctrl_group/pins.py` copies each pin onto drawn metal when it writes `build/gds/ctrl_group.gds` and `build/gds/ctrl_top.gds`. The LVS schematics `cells/ctrl_group.spice` and `cells/ctrl_top.spice` are the routed netlists written as kit cells by `flow/ctrl_group/write_spice.tcl` into `build/cells/`, and the committed copies are compared with them by the `rebuilt` check. Two builds from the same sources gave identical netlists.
+
+### Shift clock delay
+
+`flow/ctrl_top/delay.tcl` reads the routed `ctrl_top` with its extracted wiring into OpenSTA and writes `build/ctrl_top/delay.txt`. It takes CLK with a 0.1 ns slew and loads each gate output with 20 fF for the group clock pins and the assembly's wiring. The decision time is CLK to UP of the signed-off comparator (`design/comparator_measured.toml`).
+
+| corner | Liberty | CLK to GCLK_F | CLK to GCLK_C | comparator decision |
+|---|---|---|---|---|
+| tt | tt_025C_1v80 | 2.06 ns | 2.06 ns | 1.76 ns |
+| ss | ss_n40C_1v60 | 3.96 ns | 3.96 ns | 2.73 ns |
+| ff | ff_100C_1v95 | 1.44 ns | 1.44 ns | 1.32 ns |
+
+## Build and sign-off
+
+`make ctrl` writes the sizes header and `ctrl.v`, runs both flows into `build/orfs/`, and writes the GDS, the routed netlists and databases in `build/ctrl_group/` and `build/ctrl_top/`, the extraction `build/ctrl_top/ctrl_top.spef`, the two schematics and the delay report. `make test` depends on it.
+
+`signoff run signoff/dldo.toml --only drc,lvs,pex,rebuilt -v` gives for the register blocks:
+
+    pass ctrl_group: no violation
+    pass ctrl_top: no violation
+    pass ctrl_group: 1030 devices and 42 ports match
+    pass ctrl_top: 1028 devices and 118 ports match
+    pass ctrl_group: 688.7 fF and 0 resistors of wiring in build/signoff/dldo/netlists/ctrl_group.spice
+    pass ctrl_top: 762.3 fF and 0 resistors of wiring in build/signoff/dldo/netlists/ctrl_top.spice
+    pass cells/ctrl_group.spice: equals build/cells/ctrl_group.spice
+    pass cells/ctrl_top.spice: equals build/cells/ctrl_top.spice
+
+## Gate-level test
+
+`tests/ctrl_tb.v` simulates `ctrl` in Icarus Verilog with the kit's cell models and unit delays, against a reference model of C and F that applies the table of the operation section. The model also checks itself, so that D moves by exactly one at every mode-1 edge and stays only at the ends. CLK runs at 10 MHz. Each period checks every gate line of both sections, the spare lines of partial groups, and the pulses of every group's own clock gate and of both super-group clocks since the last check. An extra or missing pulse is an error. The expected pulses are one in every group at a preset, one in every fine group and in the coarse group of the written coarse bit at a coarse step, one in the fine group of the written bit at a fine shift, and none at saturation.
+
+`tests/test_ctrl.py` runs each sequence as its own test:
+
+| sequence | content |
+|---|---|
+| `presets` | every code of PRESET, in range and beyond N_C, each followed by one step up and one down |
+| `runs` | from D = 0 up to the top and into saturation, then down to 0 |
+| `fine_boundaries` | reversals at each fine group boundary and two codes either side |
+| `coarse_steps` | coarse steps up from F = N_F, N_F - 1 and N_F - 2 and down from F = 0, 1 and 2, each with reversals, at C = 0, 1, N_C - 1, N_C and either side of every coarse group boundary |
+| `saturation` | repeated decisions against both ends, with reversals |
+| `random` | 20,000 decisions from a fixed seed, in ten runs from presets spread over the coarse code |
+| `reset` | an asynchronous reset in the middle of a period after an up decision was captured, which must clear UPQ |
+| `limit_cycles` | 200 periods of alternating decisions inside a group, on both sides of a group boundary, next to both coarse steps and after a coarse step, counting every change of UPQ_C, PAT_F, PAT_C, LOAD_F and LOAD_C, which must be none |
+
+Every sequence runs on three builds: the RTL at the design sizes, the routed netlists of `ctrl_top` and `ctrl_group` under the generated `ctrl`, and the RTL at N_F = 37, N_C = 20, m = 7 and at N_F = 64, N_C = 106, m = 8. A test fails on a mismatch, on fewer periods than the sequence must hold, on an unknown sequence, and on a missing netlist, model or tool. `tests/test_ctrl_delay.py` runs the delay report on the built block, requires the shift clock to be past the comparator's decision at each corner, and fails the report on a missing, garbled or wrong netlist, an extraction of another design and an unset input.
+
+## Run times
+
+Measured on cores 6 and 7 of an 8-core machine shared with other work.
+
+| run | wall time |
+|---|---|
+| `make ctrl` from a clean build folder, both flows, schematics and delay report | 1 min 52 s |
+| `ctrl_top` flow alone | 50 to 57 s |
+| `signoff run signoff/dldo.toml --only drc,lvs,pex,rebuilt` (every cell of the configuration) | 10 s |
+| `python3 -m pytest tests/test_ctrl.py tests/test_ctrl_delay.py` (39 tests) | 22 s |
+
+## Current
+
+The register bench is not built yet, so the register's current has not been measured. The uniform register that this design replaces (19 groups, a decision flop and preset logic in each) drew 22 to 28 uA at 10 MHz on its group bench, on the extracted group of commit 88494de.
