@@ -17,7 +17,7 @@ $(SETUP): tools/setup.sh pyproject.toml
 SIZES ?= design/dldo.toml
 CMP_BENCHES := $(BUILD)/benches/offset.sp $(BUILD)/benches/decide.sp
 
-layout: $(SETUP) $(BUILD)/gds/cmp.gds $(CMP_BENCHES) power ctrl
+layout: $(SETUP) $(BUILD)/gds/cmp.gds $(CMP_BENCHES) power ctrl ctrl-layout
 
 $(BUILD)/cells/cmp.spice: layout/cmp_schematic.py dldo_sizer/trim.py $(SIZES)
 	$(PYTHON) -m layout.cmp_schematic --sizes $(SIZES) --out $@
@@ -84,6 +84,17 @@ $(BUILD)/cells/ctrl_top.spice: $(BUILD)/ctrl_top/ctrl_top.odb flow/ctrl_group/wr
 $(BUILD)/ctrl_top/delay.txt: $(TOP_VIEWS) flow/ctrl_top/delay.tcl
 	NETLIST=$(BUILD)/ctrl_top/ctrl_top.v SPEF=$(BUILD)/ctrl_top/ctrl_top.spef \
 		LIBERTY=$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib OUT=$@ sta -no_init -exit flow/ctrl_top/delay.tcl
+
+# the assembly of ctrl_top and the groups, and its LVS schematic
+ctrl-layout: $(BUILD)/gds/ctrl.gds $(BUILD)/cells/ctrl.spice
+
+$(BUILD)/cells/ctrl.spice: layout/ctrl_schematic.py layout/ctrl_netlist.py cells/ctrl_top.spice cells/ctrl_group.spice \
+		$(SIZES)
+	$(PYTHON) -m layout.ctrl_schematic --sizes $(SIZES) --out $@
+
+$(BUILD)/gds/ctrl.gds: layout/ctrl.py layout/ctrl_schematic.py layout/ctrl_netlist.py layout/router.py layout/tech.py \
+		$(BUILD)/gds/ctrl_top.gds $(BUILD)/gds/ctrl_group.gds cells/ctrl_top.spice cells/ctrl_group.spice $(SIZES)
+	$(PYTHON) -m layout.ctrl --sizes $(SIZES) --out $@
 
 netlists:
 	@true
