@@ -63,15 +63,19 @@ class Assembly:
     pads: dict
     result: object = None
     timing: dict = field(default_factory=dict)
+    plan: object = None
 
 
 @dataclass
 class Plan:
     """Channel widths in um around the row of macros."""
-    margin: float = 24.0
-    gap: float = 18.0
-    above: float = 36.0
-    below: float = 40.0
+    margin: float = 8.0
+    gap: float = 8.0
+    above: float = 10.0
+    below: float = 20.0
+
+    def wider(self, factor):
+        return Plan(*(round(value * factor, 3) for value in (self.margin, self.gap, self.above, self.below)))
 
 
 # macros
@@ -347,9 +351,22 @@ def router_nets(netlist, placed, pins):
     return nets, ties
 
 
-def assemble(sizes_path, top_gds, group_gds, cells=CELLS, plan=None, tech=None, log=None):
-    tech = tech or Tech.load()
+def assemble(sizes_path, top_gds, group_gds, cells=CELLS, plan=None, tech=None, log=None, tries=3):
+    """Builds the assembly, with channels half as wide again after each failed route."""
     plan = plan or Plan()
+    for attempt in range(tries):
+        try:
+            return build(sizes_path, top_gds, group_gds, cells, plan, tech, log)
+        except RouteError as error:
+            if attempt == tries - 1:
+                raise
+            if log:
+                log(f"{len(error.nets)} nets unrouted with {plan}, channels widened")
+            plan = plan.wider(1.5)
+
+
+def build(sizes_path, top_gds, group_gds, cells, plan, tech=None, log=None):
+    tech = tech or Tech.load()
     started = time.monotonic()
     sizes = ctrl_netlist.load(sizes_path)
     orders = {cell: port_order(Path(cells) / f"{cell}.spice", cell) for cell in MACROS}
@@ -422,7 +439,7 @@ def assemble(sizes_path, top_gds, group_gds, cells=CELLS, plan=None, tech=None, 
     cell.shapes(layout.layer(*tech.gds("prBoundary", "boundary"))).insert(outline)
     timing = {"read": load_time - started, "obstacles": setup_time - load_time, "route": route_time - setup_time,
               "total": time.monotonic() - started}
-    return Assembly(layout, cell, outline, placed, pins, found, pads, result, timing)
+    return Assembly(layout, cell, outline, placed, pins, found, pads, result, timing, plan)
 
 
 def main(argv=None):

@@ -1,0 +1,221 @@
+import argparse
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+from .numbers import UsageError, number
+from .sizing import OUTPUT as DESIGN
+from .sizing import SizingError, load_design
+from .wiring import statements
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build" / "extracted" / "ctrl.spice"
+OUTPUT = ROOT / "design" / "ctrl_wiring.toml"
+SCHEMATIC = ROOT / "cells" / "ctrl.spice"
+CELLS = ROOT / "cells"
+GENERATOR = "python3 -m dldo_sizer.ctrlwiring"
+
+# key in the design file and net of the extracted ctrl
+SPINE = {
+    "clk": "CLK",
+    "up": "UP",
+    "rst_n": "RST_N",
+    "gclk_f": "gclk_f",
+    "gclk_c": "gclk_c",
+    "upq_f": "upq_f",
+    "upq_c": "upq_c",
+    "load_f": "load_f",
+    "load_c": "load_c",
+}
+BUSES = {"pat": ("pat_f", "pat_c"), "gate": ("GF_N", "GC_N")}
+
+
+class WiringError(ValueError):
+    pass
+
+
+def capacitances(path):
+    """Sum of the capacitors on each net of an extracted netlist, in farads; devices are left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise WiringError(f"{path}: not found, signoff extract signoff/dldo.toml ctrl writes it")
+    totals = {}
+    for line_number, line in statements(path.read_text(errors="replace")):
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0][0] not in "cC":
+            continue
+        if len(words) != 4:
+            raise WiringError(f"{path}:{line_number}: capacitor {words[0]} is not NAME NODE NODE VALUE")
+        try:
+            value = number(words[3], words[0])
+        except UsageError:
+            raise WiringError(f"{path}:{line_number}: capacitor {words[0]} has no value: {words[3]!r}") from None
+        if value < 0:
+            raise WiringError(f"{path}:{line_number}: capacitor {words[0]} is negative: {words[3]!r}")
+        first, second = words[1], words[2]
+        if first == second:
+            continue
+        totals[first] = totals.get(first, 0.0) + value
+        totals[second] = totals.get(second, 0.0) + value
+    if not totals:
+        raise WiringError(f"{path}: no capacitor found")
+    return totals
+
+
+def members(schematic, cells):
+    """Net of ctrl to its (cell, port) members, from the LVS schematic and the macros' port orders."""
+    lines = statements(Path(schematic).read_text()) if Path(schematic).is_file() else None
+    if lines is None:
+        raise WiringError(f"{schematic}: not found, python3 -m layout.ctrl_schematic writes it")
+    orders, found = {}, {}
+    for _, line in lines:
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        cell = words[-1]
+        if cell not in orders:
+            orders[cell] = _ports(Path(cells) / f"{cell}.spice", cell)
+        nodes = words[1:-1]
+        if len(nodes) != len(orders[cell]):
+            raise WiringError(f"{schematic}: {words[0]} has {len(nodes)} nodes for the {len(orders[cell])} ports of {cell}")
+        for node, port in zip(nodes, orders[cell]):
+            found.setdefault(node, []).append((cell, port))
+    if not found:
+        raise WiringError(f"{schematic}: no instance found")
+    return found
+
+
+def _ports(path, cell):
+    if not path.is_file():
+        raise WiringError(f"{path}: not found")
+    for _, line in statements(path.read_text()):
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise WiringError(f"{path}: no .subckt {cell}")
+
+
+def nets(sizes):
+    """Key to net: the spine nets, then every pattern and gate line."""
+    found = dict(SPINE)
+    widths = (sizes["fine_bits"], sizes["coarse_bits"])
+    for key, buses in BUSES.items():
+        for bus, width in zip(buses, widths):
+            found |= {f"{bus}[{k}]": f"{bus}[{k}]" for k in range(width)}
+    return found
+
+
+def table(values, sizes):
+    """Spine figures by key, and the least and greatest pattern and gate line with their nets."""
+    figures = {key: values[net] for key, net in SPINE.items()}
+    widths = (sizes["fine_bits"], sizes["coarse_bits"])
+    for key, buses in BUSES.items():
+        bus_values = {f"{bus}[{k}]": values[f"{bus}[{k}]"] for bus, width in zip(buses, widths) for k in range(width)}
+        low = min(bus_values, key=lambda net: (bus_values[net], net))
+        high = max(bus_values, key=lambda net: (bus_values[net], net))
+        figures |= {f"{key}_min": bus_values[low], f"{key}_min_net": low, f"{key}_max": bus_values[high],
+                    f"{key}_max_net": high}
+    return figures
+
+
+def spine(path, sizes, schematic=None, macros=None, cells=None):
+    """Wiring in fF of every net that table() reports: the whole net, and without the macros' own part of it.
+
+    The macros' part is the capacitance on each member port in the macro's own extraction.
+    """
+    totals = capacitances(path)
+    wanted = nets(sizes)
+    for net in wanted.values():
+        if net not in totals:
+            raise WiringError(f"{path}: no capacitor on {net}")
+    whole = {net: totals[net] * 1e15 for net in wanted.values()}
+    if schematic is None:
+        return table(whole, sizes), None
+    connected = members(schematic, cells)
+    extracted, inside = {}, {}
+    for net in wanted.values():
+        if net not in connected:
+            raise WiringError(f"{schematic}: no net {net}")
+        inside[net] = 0.0
+        for cell, port in connected[net]:
+            if cell not in extracted:
+                extracted[cell] = capacitances(Path(macros) / f"{cell}.spice")
+            if port not in extracted[cell]:
+                raise WiringError(f"{Path(macros) / f'{cell}.spice'}: no capacitor on {port}")
+            inside[net] += extracted[cell][port]
+    route = {net: whole[net] - inside[net] * 1e15 for net in wanted.values()}
+    negative = [net for net, value in route.items() if value < 0]
+    if negative:
+        raise WiringError(f"the macros hold more than the whole net on {', '.join(negative)}")
+    return table(whole, sizes), table(route, sizes)
+
+
+def text(whole, route, sources):
+    lines = [f"# generated by {GENERATOR} from {', '.join(map(str, sources))}; do not edit",
+             "# wiring capacitance of each net of ctrl in fF: every extracted capacitor with one end on the net,",
+             "# to the supplies and to other nets; gate and junction capacitance are not in it",
+             "", "# the whole net, inside the macros too", "[net_ff]"]
+    for key, value in whole.items():
+        lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value:.2f}")
+    if route is not None:
+        lines += ["", "# the assembly's routes alone: the whole net less its members' own in each macro's extraction",
+                  "[route_ff]"]
+        for key, value in route.items():
+            lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value:.2f}")
+    return "\n".join(lines) + "\n"
+
+
+def read(path=OUTPUT):
+    """The committed figures, checked for every key and a finite, positive value."""
+    path = Path(path)
+    if not path.is_file():
+        raise WiringError(f"{path} is missing; {GENERATOR} writes it")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise WiringError(f"{path} is not TOML: {error}") from None
+    keys = list(SPINE) + [f"{bus}_{end}" for bus in BUSES for end in ("min", "max")]
+    for name in ("net_ff", "route_ff"):
+        group = data.get(name)
+        if not isinstance(group, dict):
+            raise WiringError(f"{path}: no [{name}] table")
+        for key in keys:
+            value = group.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise WiringError(f"{path}: {name}.{key} is missing or not a positive number")
+    return data
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR, description="write the wiring capacitance of the ctrl spine nets")
+    parser.add_argument("netlist", nargs="?", default=str(NETLIST), help="extracted ctrl (default %(default)s)")
+    parser.add_argument("--sizes", default=str(DESIGN), help="design file (default %(default)s)")
+    parser.add_argument("--schematic", default=str(SCHEMATIC), help="LVS schematic of ctrl (default %(default)s)")
+    parser.add_argument("--cells", default=str(CELLS), help="folder of the macros' schematics (default %(default)s)")
+    parser.add_argument("--macros", default=str(NETLIST.parent),
+                        help="folder of the extracted ctrl_top and ctrl_group (default %(default)s)")
+    parser.add_argument("--out", default=str(OUTPUT), help="output (default %(default)s)")
+    args = parser.parse_args(argv)
+    try:
+        sizes = load_design(args.sizes, {"fine_bits": int, "coarse_bits": int})
+        whole, route = spine(args.netlist, sizes, args.schematic, args.macros, args.cells)
+        sources = [args.netlist, Path(args.macros) / "ctrl_top.spice", Path(args.macros) / "ctrl_group.spice",
+                   args.schematic, args.sizes]
+        names = []
+        for path in sources:
+            path = Path(path).resolve()
+            names.append(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path)
+        Path(args.out).write_text(text(whole, route, names))
+    except (WiringError, SizingError, OSError) as error:
+        print(f"ctrlwiring: {error}", file=sys.stderr)
+        return 2
+    print(f"ctrlwiring: wrote {args.out}")
+    for key, value in whole.items():
+        if not isinstance(value, str):
+            print(f"ctrlwiring: {key} {value:.2f} fF, {route[key]:.2f} fF in the routes")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
