@@ -96,6 +96,11 @@ $(BUILD)/gds/ctrl.gds: layout/ctrl.py layout/ctrl_schematic.py layout/ctrl_netli
 		$(BUILD)/gds/ctrl_top.gds $(BUILD)/gds/ctrl_group.gds cells/ctrl_top.spice cells/ctrl_group.spice $(SIZES)
 	$(PYTHON) -m layout.ctrl --sizes $(SIZES) --out $@
 
+# wiring of the spine nets, from the extracted assembly and macros, into design/ctrl_wiring.toml
+ctrl-wiring: ctrl-layout
+	signoff extract signoff/dldo.toml ctrl ctrl_top ctrl_group
+	$(PYTHON) -m dldo_sizer.ctrlwiring
+
 netlists:
 	@true
 

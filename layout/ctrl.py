@@ -291,7 +291,7 @@ def channels(placed, outline):
 
 
 def tie_pads(ties, placed, found, tech, outline, clearance=2.0):
-    """A met4 pad under a met5 strap of the right supply for every tied pin, nearest to the pin."""
+    """A met4 pad under a met5 strap of the right supply for every tie net, nearest to the centre of its pins."""
     met4, via4 = tech.metal("met4"), tech.via("via4")
     half = up_to(via4.cut / 2 + max(via4.bottom_enclosure), tech.grid)
     spacing = 2 * half + 4 * met4.pitch
@@ -327,7 +327,8 @@ def draw_pads(layout, cell, tech, pads):
 # assembly
 
 def router_nets(netlist, placed, pins):
-    """Router nets: every ctrl net with its macro pins and cell pin, and one net for each pin tied to a supply."""
+    """Router nets: every ctrl net with its macro pins and cell pin, and for each macro one net of its pins tied to
+    a supply."""
     where = {p.name: p for p in placed}
     nets, ties = {}, {}
     for net, members in netlist.nets().items():
@@ -341,7 +342,7 @@ def router_nets(netlist, placed, pins):
             layer, shape = p.macro.pins[pin][0]
             shape = shape.moved(p.x, p.y)
             if net in SUPPLIES:
-                ties[f"{net}:{name}.{pin}"] = (net, shape.center(), layer, shape)
+                ties.setdefault(f"{net}:{name}", (net, []))[1].append((layer, shape))
             else:
                 shapes.append((layer, shape))
         if net in pins:
@@ -394,7 +395,11 @@ def build(sizes_path, top_gds, group_gds, cells, plan, tech=None, log=None):
     pins |= input_pins(placed, inputs, tech, outline)
     found = straps(placed, tech, outline)
     nets, ties = router_nets(netlist, placed, pins)
-    pads = tie_pads({name: (net, point) for name, (net, point, _, _) in ties.items()}, placed, found, tech, outline)
+    centres = {}
+    for name, (net, shapes) in ties.items():
+        points = [shape.center() for _, shape in shapes]
+        centres[name] = (net, db.DPoint(sum(p.x for p in points) / len(points), sum(p.y for p in points) / len(points)))
+    pads = tie_pads(centres, placed, found, tech, outline)
     load_time = time.monotonic()
 
     # macro shapes on a pin belong to the router net of that pin
@@ -402,8 +407,9 @@ def build(sizes_path, top_gds, group_gds, cells, plan, tech=None, log=None):
     for net, shapes in nets.items():
         for layer, shape in shapes:
             owner[(layer, shape)] = net
-    for name, (_, _, layer, shape) in ties.items():
-        owner[(layer, shape)] = name
+    for name, (_, shapes) in ties.items():
+        for layer, shape in shapes:
+            owner[(layer, shape)] = name
     router = Router(tech, (outline.left, outline.bottom, outline.right, outline.top), layers=ROUTING)
     for p in placed:
         for layer, shape, pin in p.macro.obstacles:
@@ -420,8 +426,8 @@ def build(sizes_path, top_gds, group_gds, cells, plan, tech=None, log=None):
             router.add_obstacle(layer, core)
     for net, shapes in nets.items():
         router.add_net(net, shapes)
-    for name, (net, _, layer, shape) in ties.items():
-        router.add_net(name, [(layer, shape), ("met4", pads[name][1])])
+    for name, (_, shapes) in ties.items():
+        router.add_net(name, shapes + [("met4", pads[name][1])])
     setup_time = time.monotonic()
     if log:
         log(f"{len(nets)} nets and {len(ties)} ties on a {outline.width():.2f} x {outline.height():.2f} um cell, "

@@ -1,0 +1,2 @@
+fine_bits = 2
+coarse_bits = 1

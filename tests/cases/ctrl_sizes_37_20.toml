@@ -1,0 +1,3 @@
+fine_bits = 37
+coarse_bits = 20
+coarse_ratio = 7
