@@ -6,7 +6,7 @@ The analysis follows "Limit Cycle Oscillation Reduction for Digital Low Dropout 
 
 ## Status
 
-The StrongARM comparator `cmp`, the power path (`punit`, `punit_coarse`, `parray`, `cout`) and the register blocks `ctrl_group` and `ctrl_top` are drawn and pass DRC, LVS and extraction. The register `ctrl` exists as a gate-level netlist generated from the design file (`doc/ctrl.md`). The describing-function analysis, the paper's qualitative results, the sampled-data model with its load sweeps, the design-window study and the sizing are built. The assembly of the block (`dldo_core`, `ctrl`, `dldo`) and its closed-loop bench are not built yet. `signoff/pending` lists every item that is not met or not built, with its reason.
+The StrongARM comparator `cmp`, the power path (`punit`, `punit_coarse`, `parray`, `cout`) and the register blocks `ctrl_group` and `ctrl_top` are drawn and pass DRC, LVS and extraction. The register `ctrl`, generated from the design file, is assembled from them by the project's router and passes DRC, LVS and extraction (`doc/ctrl.md`). The describing-function analysis, the paper's qualitative results, the sampled-data model with its load sweeps, the design-window study and the sizing are built. The assembly of the block (`dldo_core`, `dldo`) and its closed-loop bench are not built yet. `signoff/pending` lists every item that is not met or not built, with its reason.
 
 ## Set-up
 
@@ -151,7 +151,7 @@ After a sign-off run of the comparator, the figures that the sizing reads are wr
 |---|---|
 | `dldo_sizer/` | the tool, and the post-processing of the benches |
 | `design/` | sizes written by `dldo-sizer size`, and the unit and comparator data it reads |
-| `cells/` | SPICE schematics of the project's own cells, every one generated (`cmp` and the power path from `design/dldo.toml`, `ctrl_group` and `ctrl_top` from their routed databases) |
+| `cells/` | SPICE schematics of the project's own cells, every one generated (`cmp` and the power path from `design/dldo.toml`, `ctrl_group` and `ctrl_top` from their routed databases, `ctrl` from the design file) |
 | `rtl/`, `flow/` | register Verilog and its OpenROAD-flow-scripts configurations |
 | `layout/` | klayout.db generators, technology reader and router |
 | `benches/` | ngspice benches |

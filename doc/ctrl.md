@@ -152,6 +152,91 @@ The flow writes a pin only on the pin purpose of its metal, so `flow/ctrl_group/
 | ss | ss_n40C_1v60 | 3.96 ns | 3.96 ns | 2.73 ns |
 | ff | ff_100C_1v95 | 1.44 ns | 1.44 ns | 1.32 ns |
 
+## Assembly
+
+`layout/ctrl.py` draws `ctrl` with klayout.db from `build/gds/ctrl_top.gds`, `build/gds/ctrl_group.gds` and the netlist that `layout/ctrl_netlist.py` writes for `design/dldo.toml`. The connectivity is read from that Verilog, so the layout and the LVS schematic follow the same nets. `make ctrl-layout` writes `build/gds/ctrl.gds` and `build/cells/ctrl.spice`, and `make layout` depends on it.
+
+### Placement and channels
+
+The macros stand in one row in netlist order: `ctrl_top` at the left, then `fine_0` to `fine_3`, then `coarse_0` to `coarse_2`. The fine groups are next to `ctrl_top` because their clock and UPQ toggle every period. Every origin lies on a multiple of 0.92 um in x and 0.68 um in y, so the macros' met1 to met4 tracks coincide with the router's.
+
+| channel | width |
+|---|---|
+| left and right margins | 8 um |
+| between macros | 8 um |
+| above the row | 10 um |
+| below the row, towards the gate-line pins | 20 um |
+
+All signal nets are routed by one `Router` over the whole cell on met1 to met4. Every drawn shape of the macros on met1 to met4 and on via to via3 is an obstacle, and a shape that touches a pin belongs to that pin's net. The inside of each macro, its outline less the depth of its deepest pin, is blocked on all four layers, so the routes stay in the channels and only the pins reach past the macro edge. The spine nets are routed first (`gclk_f`, `upq_f`, `load_f`, `gclk_c`, `upq_c`, `load_c`, RST_N, CLK, UP). When a net cannot be routed, every channel is widened by half and the assembly starts again, at most three times. The present sizes route at the first attempt.
+
+The constant inputs are tied to the supplies by the router. The pins of one macro that are tied to one supply form one net (BELOW of each first group to VDD, ABOVE of each last group and the pattern bits of unused bits to VSS). It ends on a met4 pad with a via4 under a met5 strap of that supply, in the vertical channel nearest to the centre of its pins. The gate lines of unused bits stay open.
+
+### Power
+
+Four met5 straps, 3.02 um wide, cross the whole cell, VDD and VSS in turn. They are spread over the height that the met4 straps of every macro share. A via4 array of two cuts joins each met5 strap to the labelled met4 strap of its own net in every macro, and the macro's rails join its other straps. VDD and VSS are labelled on met5 at the left end of each strap.
+
+### Pins
+
+| pins | layer | edge | order |
+|---|---|---|---|
+| GF_N[0] to GF_N[N_F-1], GC_N[0] to GC_N[N_C-1] | met2, 0.14 um by 0.49 um | bottom | left to right in this order, each group's lines centred below that group, 1.84 um apart |
+| CLK, UP, RST_N, MODE, PRESET[0] to PRESET[k] | met3, 0.3 um by 0.8 um | left | top to bottom in this order, 2.72 um apart, centred on `ctrl_top` |
+| VDD, VSS | met5 | left | the strap ends |
+
+### Schematic
+
+`layout/ctrl_schematic.py` writes `cells/ctrl.spice`, the subcircuit `ctrl` with one instance of `ctrl_top` and one of `ctrl_group` for each group. It reads the Verilog that `layout/ctrl_netlist.py` writes for the design file, with the port orders of the committed `cells/ctrl_top.spice` and `cells/ctrl_group.spice`, and writes the constants as VDD and VSS. The ports follow the Verilog, bus bits ascending, then VDD and VSS. The reader refuses a connection whose width differs from the pin's, an unknown pin or net and a pin left open. LVS compares the flattened layout with the macros' own schematics, so no cell of the project is a black box.
+
+### Size and sign-off
+
+The figures come from `make ctrl-layout` at commit 41cae10 and `signoff run signoff/dldo.toml --only drc,lvs,pex,rebuilt -v` on its views.
+
+| item | value |
+|---|---|
+| outline | 453.56 um by 80.92 um (36,702 um2), macros 17,512 um2 of it |
+| routed nets | 220 signal nets and 4 tie nets, 36,872 um of wire, 771 vias |
+| DRC | no violation |
+| LVS | 8238 devices and 108 ports match |
+| extracted wiring (signoff PEX) | 9455 fF |
+
+### Extracted wiring
+
+`make ctrl-wiring` runs `signoff extract signoff/dldo.toml ctrl ctrl_top ctrl_group` and `python3 -m dldo_sizer.ctrlwiring`, which writes `design/ctrl_wiring.toml`. A net's wiring is the sum of every extracted capacitor with one end on it, to the supplies and to other nets. Gate and junction capacitance are not in it. The routes alone are the whole net less the capacitance on its member pins in each macro's own extraction. The tool fails on a missing netlist, a net with no capacitor, a capacitor line that is not NAME NODE NODE VALUE, a negative value, and a macro part larger than the whole net.
+
+| net | whole net | routes alone |
+|---|---|---|
+| CLK | 13.4 fF | 7.7 fF |
+| UP | 12.7 fF | 6.9 fF |
+| RST_N | 444.4 fF | 103.4 fF |
+| gclk_f (GCLK_F) | 70.2 fF | 45.2 fF |
+| gclk_c (GCLK_C) | 91.2 fF | 71.1 fF |
+| upq_f (UPQ_F) | 69.3 fF | 44.5 fF |
+| upq_c (UPQ_C) | 82.0 fF | 64.4 fF |
+| load_f (LOAD_F) | 199.2 fF | 58.3 fF |
+| load_c (LOAD_C) | 187.9 fF | 85.0 fF |
+| pattern lines, least (pat_f[0]) | 7.1 fF | 3.5 fF |
+| pattern lines, greatest (pat_c[41]) | 98.6 fF | 95.6 fF |
+| gate lines, least (GC_N[32]) | 5.4 fF | 2.9 fF |
+| gate lines, greatest (GC_N[45], which also reaches `ctrl_top`) | 69.3 fF | 60.3 fF |
+
+The routes of gclk_f are charged once a period, which at 1.8 V and 10 MHz is 0.81 uA. UPQ_F changes at most once a period in a limit cycle, so its routes add at most 0.40 uA.
+
+### Run times
+
+Measured on cores 4 and 5 of the shared 8-core machine.
+
+| run | wall time |
+|---|---|
+| `make ctrl-layout` (routing 30 s of it) | 33 s |
+| `signoff run signoff/dldo.toml --only drc,lvs,pex,rebuilt` (every cell of the configuration) | 43 s |
+| `signoff extract signoff/dldo.toml ctrl` | 21 s |
+| `python3 -m dldo_sizer.ctrlwiring` | 0.4 s |
+| `python3 -m pytest tests/test_ctrl_layout.py tests/test_ctrlwiring.py` | 48 s |
+
+### Tests
+
+`tests/test_ctrl_layout.py` assembles the built macros and checks that the labelled pins are exactly the Verilog's ports with VDD and VSS, that the gate lines lie on the bottom edge in port order and the inputs on the left edge, that no two macros overlap or touch, and that every net and tie is routed. It assembles stand-in macros with the agreed pins at N_F = 37, N_C = 20 and m = 7 and makes the same checks, and it fails a macro without a pin, a missing macro and macro schematics of other sizes. It also checks the Verilog reader. `tests/test_ctrlwiring.py` checks the wiring tool on a small case from `tests/cases/ctrl_pex/`, with the least and greatest nets in both orders, and each bad input above.
+
 ## Build and sign-off
 
 `make ctrl` writes the sizes header and `ctrl.v`, runs both flows into `build/orfs/`, and writes the GDS, the routed netlists and databases in `build/ctrl_group/` and `build/ctrl_top/`, the extraction `build/ctrl_top/ctrl_top.spef`, the two schematics and the delay report. `make test` depends on it.
