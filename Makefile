@@ -93,6 +93,7 @@ $(BUILD)/cells/ctrl.spice: layout/ctrl_schematic.py layout/ctrl_netlist.py cells
 	$(PYTHON) -m layout.ctrl_schematic --sizes $(SIZES) --out $@
 
 $(BUILD)/gds/ctrl.gds: layout/ctrl.py layout/ctrl_schematic.py layout/ctrl_netlist.py layout/router.py layout/tech.py \
+		layout/power.py layout/devices.py \
 		$(BUILD)/gds/ctrl_top.gds $(BUILD)/gds/ctrl_group.gds cells/ctrl_top.spice cells/ctrl_group.spice $(SIZES)
 	$(PYTHON) -m layout.ctrl --sizes $(SIZES) --out $@
 

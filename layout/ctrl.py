@@ -175,10 +175,6 @@ def _same_cell(layout_a, cell_a, layout_b, cell_b):
 
 # placement
 
-def _lcm(a, b):
-    return a * b // math.gcd(a, b)
-
-
 def steps(tech):
     """Placement steps in x and y that keep every macro's tracks on the router's tracks."""
     vertical = [tech.to_dbu(tech.metal(n).pitch) for n in ROUTING if not tech.metal(n).horizontal]

@@ -197,10 +197,10 @@ def port_order(path, cell):
 
 
 def load(sizes_path, cells=CELLS):
-    """The ctrl netlist from the design file, with the port orders of the committed macro schematics."""
+    """The ctrl netlist from the design file, and the port orders of the macro schematics it was read with."""
     sizes = ctrl_netlist.load(sizes_path)
     orders = {cell: port_order(Path(cells) / f"{cell}.spice", cell) for cell in ("ctrl_top", "ctrl_group")}
-    return sizes, parse_verilog(ctrl_netlist.netlist(sizes, sizes_path), orders)
+    return parse_verilog(ctrl_netlist.netlist(sizes, sizes_path), orders), orders
 
 
 def spice(netlist, orders, source):
@@ -223,8 +223,7 @@ def main(argv=None):
     try:
         source = Path(args.sizes).resolve()
         source = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
-        sizes, netlist = load(args.sizes, args.cells)
-        orders = {cell: port_order(Path(args.cells) / f"{cell}.spice", cell) for cell in ("ctrl_top", "ctrl_group")}
+        netlist, orders = load(args.sizes, args.cells)
         out = Path(args.out)
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(spice(netlist, orders, source))
