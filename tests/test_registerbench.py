@@ -1,0 +1,224 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from dldo_sizer import registerbench as bench
+
+CASES = Path(__file__).resolve().parent / "cases"
+GOOD = CASES / "register_tt.txt"
+SIZES = {"fine_bits": 50, "coarse_bits": 46, "coarse_ratio": 13}
+
+
+def good_text():
+    return GOOD.read_text()
+
+
+def results(text=None):
+    return bench.parse(text if text is not None else good_text())
+
+
+def scaled(found, run, part, factor):
+    changed = {key: dict(value) for key, value in found.items()}
+    read, first = changed[run][part]
+    changed[run][part] = (read * factor, first * factor)
+    return changed
+
+
+def test_good_output():
+    lines, by_position = bench.figures(SIZES, results())
+    values = dict(line.split(" = ") for line in lines)
+    totals = {name: by_position[name]["total"] for name in bench.POSITIONS}
+    assert float(values["iq_ua"]) == pytest.approx(max(totals.values()) * 1e6, abs=1e-4)
+    for name in bench.POSITIONS:
+        parts = by_position[name]
+        assert parts["total"] == pytest.approx(sum(parts[key] for key in bench.PARTS))
+        assert 1e-6 < parts["total"] < 100e-6
+
+
+def test_idle_counts_follow_the_sizes():
+    inside, boundary, step = bench.positions(SIZES)
+    assert (inside.bit, inside.active) == (25, [1])
+    assert (boundary.bit, boundary.active) == (31, [1, 2])
+    assert (step.bit, step.active) == (49, [3])
+    assert bench.idle_counts(SIZES, boundary) == (2, 3)
+    other = {"fine_bits": 64, "coarse_bits": 106, "coarse_ratio": 8}
+    assert [position.bit for position in bench.positions(other)] == [33, 31, 63]
+
+
+@pytest.mark.parametrize("run", bench.RUNS)
+def test_missing_run_fails(run):
+    text = "\n".join(line for line in good_text().splitlines() if not line.startswith(f"measure {run} "))
+    with pytest.raises(bench.BenchError, match=run):
+        bench.parse(text)
+
+
+def test_missing_part_fails():
+    text = "\n".join(line for line in good_text().splitlines() if not line.startswith("measure step group3 "))
+    with pytest.raises(bench.BenchError, match="group3"):
+        bench.figures(SIZES, bench.parse(text))
+
+
+@pytest.mark.parametrize("line", ["measure inside top -9.0E-13", "measure inside top abc -9.0E-13",
+                                  "measure inside top -9.0E-13 -9.0E-13 extra"])
+def test_garbled_line_fails(line):
+    with pytest.raises(bench.BenchError):
+        bench.parse(good_text().replace("measure inside top", "measure inside spare", 1) + "\n" + line)
+
+
+@pytest.mark.parametrize("word", ["nan", "NaN", "inf"])
+def test_not_finite_fails(word):
+    text = good_text().splitlines()
+    text = [line if not line.startswith("measure boundary group2 ") else f"measure boundary group2 {word} -1e-12"
+            for line in text]
+    with pytest.raises(bench.BenchError, match="finite|number"):
+        bench.parse("\n".join(text))
+
+
+def test_twice_given_fails():
+    line = next(line for line in good_text().splitlines() if line.startswith("measure inside top "))
+    with pytest.raises(bench.BenchError, match="twice"):
+        bench.parse(good_text() + "\n" + line)
+
+
+def test_unknown_run_fails():
+    with pytest.raises(bench.BenchError, match="unknown run"):
+        bench.parse(good_text() + "\nmeasure elsewhere top -1e-12 -1e-12")
+
+
+@pytest.mark.parametrize("order", [("inside", "step"), ("step", "inside")])
+def test_worst_of_unequal_positions_in_both_orders(order):
+    assert bench.worst({order[0]: 2.0, order[1]: 3.0}) == (order[1], 3.0)
+    assert bench.worst({order[0]: 3.0, order[1]: 2.0}) == (order[0], 3.0)
+
+
+@pytest.mark.parametrize("run, group", [("inside", "group1"), ("step", "group3")])
+def test_worst_follows_a_raised_position(run, group):
+    found = scaled(results(), run, group, 3.0)
+    lines, by_position = bench.figures(SIZES, found)
+    worst = max(by_position, key=lambda name: by_position[name]["total"])
+    assert worst == run
+    assert f"worst_position = {bench.POSITIONS.index(run) + 1}" in lines
+
+
+def test_settling_just_within_and_just_past_the_tolerance():
+    found = results()
+    for run in bench.POSITIONS + bench.IDLE_RUNS:
+        for part, (read, first) in found[run].items():
+            if part != "pins":
+                found[run][part] = (read, read)
+    bench.figures(SIZES, found)
+    total = bench.parts(SIZES, found, bench.positions(SIZES)[0])["total"]
+    for share, fails in ((0.049, False), (0.051, True)):
+        changed = {key: dict(value) for key, value in found.items()}
+        read, _ = changed["inside"]["top"]
+        changed["inside"]["top"] = (read, read - share * total * bench.READ_PERIODS * bench.PERIOD)
+        if fails:
+            with pytest.raises(bench.BenchError, match="settled"):
+                bench.figures(SIZES, changed)
+        else:
+            bench.figures(SIZES, changed)
+
+
+def test_negative_supply_current_fails():
+    found = scaled(results(), "inside", "group1", -1.0)
+    with pytest.raises(bench.BenchError, match="negative"):
+        bench.figures(SIZES, found)
+
+
+def test_wiring_file(tmp_path):
+    caps, provisional = bench.wiring(tmp_path / "absent.toml")
+    assert provisional and caps == bench.PROVISIONAL_FF
+    good = tmp_path / "good.toml"
+    good.write_text("[register_bench_ff]\n" + "".join(f"{key} = 12.5\n" for key in bench.PROVISIONAL_FF))
+    caps, provisional = bench.wiring(good)
+    assert not provisional and set(caps.values()) == {12.5}
+    for text in ("[register_bench_ff\n", "[other]\nsection = 1\n",
+                 "[register_bench_ff]\nsection = -1\nlink = 1\nend = 1\npattern = 1\ninput = 1\n",
+                 "[register_bench_ff]\nsection = 1\n"):
+        bad = tmp_path / "bad.toml"
+        bad.write_text(text)
+        with pytest.raises(bench.BenchError):
+            bench.wiring(bad)
+
+
+def test_deck_fills_every_field(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    group = " ".join(["ABOVE", "BELOW", "BOTTOM", "CLK"] + [f"GATE_N[{bit}]" for bit in range(16)] + ["LOAD"]
+                     + [f"PAT[{bit}]" for bit in range(16)] + ["RST_N", "TOP", "UPQ", "VDD", "VSS"])
+    top = " ".join(["CLK", "C_BOTTOM", "C_TOP_N", "F_BOTTOM", "F_TOP_N", "GCLK_C", "GCLK_F", "LOAD_C", "LOAD_F",
+                    "MODE"] + [f"PAT_C[{bit}]" for bit in range(46)] + [f"PAT_F[{bit}]" for bit in range(50)]
+                   + [f"PRESET[{bit}]" for bit in range(6)] + ["RST_N", "UP", "UPQ_C", "UPQ_F", "VDD", "VSS"])
+    array = " ".join([f"GF{bit}" for bit in range(50)] + ["GA0", "GA1"] + [f"GC{bit}" for bit in range(46)]
+                     + ["VIN", "VOUT"])
+    netlist.write_text(f".subckt ctrl_top {top}\n.ends\n.subckt ctrl_group {group}\n.ends\n"
+                       f".subckt parray {array}\n.ends\n")
+    runs = bench.decks(SIZES, "header.spice", str(netlist), bench.PROVISIONAL_FF)
+    assert [run.name for run in runs] == list(bench.RUNS)
+    for run in runs:
+        assert "@" not in run.text
+        assert run.text.count("\nxtop ") == (1 if run.name in bench.POSITIONS else 0)
+    boundary = runs[1].text
+    assert "\nxg1 " in boundary and "\nxg2 " in boundary and "\nxg0 " not in boundary
+
+
+def test_deck_with_a_missing_pin_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ctrl_top CLK UP VDD VSS\n.ends\n.subckt ctrl_group CLK VDD VSS\n.ends\n"
+                       ".subckt parray VIN VOUT\n.ends\n")
+    with pytest.raises(bench.BenchError, match="netlist has no pin"):
+        bench.decks(SIZES, "header.spice", str(netlist), bench.PROVISIONAL_FF)
+
+
+def test_missing_subcircuit_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt parray VIN VOUT\n.ends\n")
+    with pytest.raises(bench.BenchError, match="no subcircuit ctrl_top"):
+        bench.decks(SIZES, "header.spice", str(netlist), bench.PROVISIONAL_FF)
+
+
+def test_failed_simulation_fails(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    run = bench.Run("inside", "* broken deck\nx1 a b no_such_cell\n.control\ntran 1n 10n\n.endc\n.end\n")
+    with pytest.raises(bench.BenchError, match="ngspice stopped on inside"):
+        bench.run_deck(run, tmp_path)
+
+
+def test_window_lengths():
+    first, read = bench.windows()
+    assert math.isclose(first[1] - first[0], bench.READ_PERIODS * bench.PERIOD)
+    assert math.isclose(read[1] - read[0], bench.READ_PERIODS * bench.PERIOD)
+    assert read[1] <= bench.STOP + 1e-15
+
+
+def runs(folder):
+    """The sign-off run's layout of command logs, from the figures that each corner printed."""
+    for corner in bench.CORNERS:
+        (folder / corner).mkdir(parents=True)
+        shutil.copy(CASES / f"register_figures_{corner}.txt", folder / corner / "command.log")
+    return folder
+
+
+def test_summary_of_every_corner(tmp_path):
+    table = bench.summary(runs(tmp_path / "runs")).splitlines()
+    assert len(table) == 2 + len(bench.CORNERS)
+    assert all(line.count("|") == table[0].count("|") for line in table)
+    assert table[2].startswith("| tt | boundary |")
+
+
+def test_summary_with_a_missing_corner_fails(tmp_path):
+    runs(tmp_path / "runs")
+    shutil.rmtree(tmp_path / "runs" / "slow_cold")
+    with pytest.raises(bench.BenchError, match="slow_cold"):
+        bench.summary(tmp_path / "runs")
+
+
+@pytest.mark.parametrize("old, new", [("boundary_ua = ", "boundary_ua = nan"), ("top_ua = ", "spare = ")])
+def test_summary_with_a_bad_figure_fails(tmp_path, old, new):
+    runs(tmp_path / "runs")
+    log = tmp_path / "runs" / "fast_hot" / "command.log"
+    lines = [new if line.startswith(old) else line for line in log.read_text().splitlines()]
+    log.write_text("\n".join(lines) + "\n")
+    with pytest.raises(bench.BenchError, match="fast_hot"):
+        bench.summary(tmp_path / "runs")
