@@ -6,7 +6,7 @@ The analysis follows "Limit Cycle Oscillation Reduction for Digital Low Dropout 
 
 ## Status
 
-The StrongARM comparator `cmp`, the power path (`punit`, `punit_coarse`, `parray`, `cout`) and the controller group `ctrl_group` are drawn and pass DRC, LVS and extraction. The describing-function analysis, the paper's qualitative results, the sampled-data model with its load sweeps, the design-window study and the sizing are built. The assembly of the block (`dldo_core`, `ctrl`, `dldo`) and its closed-loop bench are not built yet. `signoff/pending` lists every item that is not met or not built, with its reason.
+The StrongARM comparator `cmp`, the power path (`punit`, `punit_coarse`, `parray`, `cout`) and the controller group `ctrl_group` are drawn and pass DRC, LVS and extraction. The describing-function analysis, the paper's qualitative results, the sampled-data model with its load sweeps, the design-window study and the sizing are built. The assembly of the block (`dldo_core`, `ctrl`, `dldo`) and its closed-loop bench are not built yet. The `register` bench measures the register's VDD current on the extracted `ctrl_top`, `ctrl_group` and `parray` at every corner, and `doc/ctrl.md` gives its method and figures. `signoff/pending` lists every item that is not met or not built, with its reason.
 
 ## Set-up
 
