@@ -75,4 +75,4 @@ The ratio is 1.04. `tests/test_registerhand.py` runs the estimate on the built v
 
 ### Run cost
 
-The fifteen runs of the three corners took 20 min 22 s of CPU in all, about 6.8 minutes a corner. A lone inside run at tt took 93 s on one core, and each run holds about 1.5 GB of memory. `signoff sim build/probe.toml register` for the three corners took 10 min 29 s under `taskset -c 2,3` (signoff ran two corners at once, each with two ngspice runs). Saving only the supply currents halved the time of a run against saving every node, and a maximum step of 10 ns changed the charges by less than 1 % against 2 ns. The measures integrate the charge, because ngspice's `avg` measure extends a window to the next time point and read up to 4 % high.
+The fifteen runs of the three corners took 20 min 22 s of CPU in all, about 6.8 minutes a corner. A lone inside run at tt took 93 s on one core, and each run holds about 1.5 GB of memory. `signoff sim build/probe.toml register` for the three corners took 10 min 29 s under `taskset -c 2,3` (signoff ran two corners at once, each with two ngspice runs). `signoff run -j 2 signoff/dldo.toml --only spec` under `taskset -c 2,3` on 4b0b7a0 gave the same figures in 11 min 5 s, of which the spec check took 665 s, and leaves the row open as `signoff/pending` lists it. Saving only the supply currents halved the time of a run against saving every node, and a maximum step of 10 ns changed the charges by less than 1 % against 2 ns. The measures integrate the charge, because ngspice's `avg` measure extends a window to the next time point and read up to 4 % high.
