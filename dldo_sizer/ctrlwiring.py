@@ -29,6 +29,17 @@ SPINE = {
     "load_c": "load_c",
 }
 BUSES = {"pat": ("pat_f", "pat_c"), "gate": ("GF_N", "GC_N")}
+GROUP_BITS = 16
+
+
+def links(sizes):
+    """Nets between neighbouring groups of a section: TOP to BELOW and BOTTOM to ABOVE."""
+    found = []
+    for section, bits in (("fine", sizes["fine_bits"]), ("coarse", sizes["coarse_bits"])):
+        groups = -(-bits // GROUP_BITS)
+        found += [f"{section}_top[{k}]" for k in range(groups - 1)]
+        found += [f"{section}_bottom[{k}]" for k in range(1, groups)]
+    return found
 
 
 class WiringError(ValueError):
@@ -103,6 +114,7 @@ def nets(sizes):
     for key, buses in BUSES.items():
         for bus, width in zip(buses, widths):
             found |= {f"{bus}[{k}]": f"{bus}[{k}]" for k in range(width)}
+    found |= {net: net for net in links(sizes)}
     return found
 
 
@@ -116,6 +128,13 @@ def table(values, sizes):
         high = max(bus_values, key=lambda net: (bus_values[net], net))
         figures |= {f"{key}_min": bus_values[low], f"{key}_min_net": low, f"{key}_max": bus_values[high],
                     f"{key}_max_net": high}
+    fine_lines = {f"GF_N[{k}]": values[f"GF_N[{k}]"] for k in range(sizes["fine_bits"])}
+    high = max(fine_lines, key=lambda net: (fine_lines[net], net))
+    figures |= {"fine_gate_max": fine_lines[high], "fine_gate_max_net": high}
+    link_values = {net: values[net] for net in links(sizes)}
+    if link_values:
+        high = max(link_values, key=lambda net: (link_values[net], net))
+        figures |= {"link_max": link_values[high], "link_max_net": high}
     return figures
 
 

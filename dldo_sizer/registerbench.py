@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import ctrlwiring
 from .sizing import SizingError, load_design
 from .study import FS
 
@@ -44,7 +45,8 @@ TOLERANCE = 0.05
 
 # Placeholder for the wiring of the assembled ctrl until its extraction exists: about 0.2 fF/um over one
 # group pitch (46 um) for a link between neighbours and over the four fine groups for a section-wide net.
-PROVISIONAL_FF = {"section": 50.0, "link": 10.0, "end": 50.0, "pattern": 10.0, "input": 50.0}
+SPINE_NETS = ("gclk_f", "upq_f", "load_f", "gclk_c", "upq_c", "load_c", "clk", "up")
+PROVISIONAL_FF = {net: 50.0 for net in SPINE_NETS} | {"link": 10.0, "end": 50.0, "pattern": 10.0, "gate": 0.0}
 
 RESULT = re.compile(r"^measure (\S+) (\S+) (\S+) (\S+)\s*$")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -149,22 +151,27 @@ def instance(name, cell, pins, connections):
 
 
 def wiring(path=WIRING):
-    """Capacitance in fF of each class of spine net, and whether it is the provisional figure."""
+    """Capacitance in fF of each spine net of the assembled ctrl, and whether it is the provisional figure.
+
+    The routes alone are taken, because the extracted macros in the bench hold their own part of each net. A
+    pattern line takes the greatest pattern route, the top fine bit's line to ctrl_top the greatest gate route,
+    every other fine gate line of a simulated group the greatest fine gate route, and a link between groups the
+    greatest link route.
+    """
     path = Path(path)
     if not path.is_file():
         return dict(PROVISIONAL_FF), True
     try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{path}: not TOML: {error}") from None
-    table = data.get("register_bench_ff")
-    if not isinstance(table, dict):
-        raise BenchError(f"{path}: no [register_bench_ff] table with the classes {', '.join(PROVISIONAL_FF)}")
+        routes = ctrlwiring.read(path)["route_ff"]
+    except ctrlwiring.WiringError as error:
+        raise BenchError(str(error)) from None
+    sources = {net: net for net in SPINE_NETS} | {"pattern": "pat_max", "end": "gate_max", "link": "link_max",
+                                                 "gate": "fine_gate_max"}
     result = {}
-    for key in PROVISIONAL_FF:
-        value = table.get(key)
+    for key, name in sources.items():
+        value = routes.get(name)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0:
-            raise BenchError(f"{path}: register_bench_ff.{key} must be a number of fF, at least 0")
+            raise BenchError(f"{path}: route_ff.{name} must be a number of fF, at least 0")
         result[key] = float(value)
     return result, False
 
@@ -264,7 +271,7 @@ def position_run(sizes, position, header, netlist, top_pins, group_pins, array_p
                "GCLK_F": "gclk_f", "GCLK_C": "gclk_c", "UPQ_F": "upq_f", "UPQ_C": "upq_c", "LOAD_F": "load_f",
                "LOAD_C": "load_c"}
     for net in ("gclk_f", "upq_f", "load_f", "gclk_c", "upq_c", "load_c"):
-        load(net, caps["section"])
+        load(net, caps[net])
     for bit in range(preset_bits):
         connect[f"PRESET[{bit}]"] = level(code >> bit & 1)
     for bit in range(fine):
@@ -293,6 +300,8 @@ def position_run(sizes, position, header, netlist, top_pins, group_pins, array_p
             used = global_bit < fine
             connect[f"PAT[{bit}]"] = level(used and position.value(global_bit))
             connect[f"GATE_N[{bit}]"] = f"gf{global_bit}" if used else f"spare{global_bit}"
+            if used and global_bit != fine - 1:
+                load(f"gf{global_bit}", caps["gate"])
         if index == 0:
             connect["BELOW"] = "vstim"
         elif index - 1 in active:
@@ -328,8 +337,8 @@ def position_run(sizes, position, header, netlist, top_pins, group_pins, array_p
         "xup up_in vss vss vdd_up vdd_up up sky130_fd_sc_hd__buf_2",
         "xup_free up_in vss vss vdd_up_free vdd_up_free up_free sky130_fd_sc_hd__buf_2",
     ]
-    load("clk", caps["input"])
-    load("up", caps["input"])
+    load("clk", caps["clk"])
+    load("up", caps["up"])
     supplies += [("clock", "vclock"), ("clock_free", "vclock_free"), ("up", "vup_buffer"),
                  ("up_free", "vup_free")]
     sources = ["vtop vdd_top 0 {vdd}"] + [f"vg{index} vdd_g{index} 0 {{vdd}}" for index in sorted(active)]
@@ -533,7 +542,7 @@ def run(folder, header, netlist, sizes=None, wiring_path=WIRING, jobs=2):
     results = parse("\n".join(outputs))
     lines, _ = figures(sizes, results)
     lines.append(f"spine_provisional = {1 if provisional else 0}")
-    lines.append(f"spine_section_ff = {caps['section']:g}")
+    lines.append(f"spine_gclk_f_ff = {caps['gclk_f']:g}")
     return lines
 
 

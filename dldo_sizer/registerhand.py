@@ -288,9 +288,9 @@ def estimate(sizes, position, counts, cells, library, extracted, spine, gate_pf)
     window = bench.READ_PERIODS * bench.PERIOD
     parts = {"top": 0.0, "groups": 0.0, "pins": 0.0}
     owner = {"top": "top", "group": "groups"}
-    external = {("top", "CLK"): ("pins", spine["input"] * 1e-3), ("top", "UP"): ("pins", spine["input"] * 1e-3),
-                ("top", "GCLK_F"): ("top", spine["section"] * 1e-3),
-                ("top", "UPQ_F"): ("top", spine["section"] * 1e-3)}
+    external = {("top", "CLK"): ("pins", spine["clk"] * 1e-3), ("top", "UP"): ("pins", spine["up"] * 1e-3),
+                ("top", "GCLK_F"): ("top", spine["gclk_f"] * 1e-3),
+                ("top", "UPQ_F"): ("top", spine["upq_f"] * 1e-3)}
     for bit in range(bench.GROUP_BITS):
         external[("group", f"GATE_N[{bit}]")] = ("groups", gate_pf)
     unmatched = []

@@ -127,20 +127,39 @@ def test_negative_supply_current_fails():
         bench.figures(SIZES, found)
 
 
+def wiring_text(route, drop=None):
+    keys = ["clk", "up", "rst_n", "gclk_f", "gclk_c", "upq_f", "upq_c", "load_f", "load_c", "pat_min", "pat_max",
+            "gate_min", "gate_max", "link_max", "fine_gate_max"]
+    lines = []
+    for table, value in (("net_ff", 20.0), ("route_ff", route)):
+        lines.append(f"[{table}]")
+        lines += [f"{key} = {value}" for key in keys if key != drop]
+    return "\n".join(lines) + "\n"
+
+
 def test_wiring_file(tmp_path):
     caps, provisional = bench.wiring(tmp_path / "absent.toml")
     assert provisional and caps == bench.PROVISIONAL_FF
     good = tmp_path / "good.toml"
-    good.write_text("[register_bench_ff]\n" + "".join(f"{key} = 12.5\n" for key in bench.PROVISIONAL_FF))
+    good.write_text(wiring_text(12.5))
     caps, provisional = bench.wiring(good)
-    assert not provisional and set(caps.values()) == {12.5}
-    for text in ("[register_bench_ff\n", "[other]\nsection = 1\n",
-                 "[register_bench_ff]\nsection = -1\nlink = 1\nend = 1\npattern = 1\ninput = 1\n",
-                 "[register_bench_ff]\nsection = 1\n"):
+    assert not provisional and set(caps) == set(bench.PROVISIONAL_FF) and set(caps.values()) == {12.5}
+    for text in ("[route_ff\n", "[other]\nsection = 1\n", wiring_text(-1.0), wiring_text(12.5, drop="link_max"),
+                 wiring_text(12.5, drop="gclk_f")):
         bad = tmp_path / "bad.toml"
         bad.write_text(text)
         with pytest.raises(bench.BenchError):
             bench.wiring(bad)
+
+
+def test_wiring_takes_each_net_from_the_committed_file():
+    from dldo_sizer import ctrlwiring
+    caps, provisional = bench.wiring()
+    routes = ctrlwiring.read()["route_ff"]
+    assert not provisional
+    assert caps["gclk_f"] == routes["gclk_f"] and caps["up"] == routes["up"]
+    assert caps["pattern"] == routes["pat_max"] and caps["end"] == routes["gate_max"]
+    assert caps["link"] == routes["link_max"]
 
 
 def test_deck_fills_every_field(tmp_path):
