@@ -292,7 +292,7 @@ def estimate(sizes, position, counts, cells, library, extracted, spine, gate_pf)
                 ("top", "GCLK_F"): ("top", spine["gclk_f"] * 1e-3),
                 ("top", "UPQ_F"): ("top", spine["upq_f"] * 1e-3)}
     for bit in range(bench.GROUP_BITS):
-        external[("group", f"GATE_N[{bit}]")] = ("groups", gate_pf)
+        external[("group", f"GATE_N[{bit}]")] = ("groups", gate_pf + spine.get("gate", 0.0) * 1e-3)
     unmatched = []
     by_name = {(scope, plain(net)): value for (scope, net), value in counts.items()}
     for scope, instances in cells.items():

@@ -306,17 +306,18 @@ Two small runs at each corner measure one idle group of each section, empty, wit
 
 | net | load in the bench | source of the figure |
 |---|---|---|
-| gate line of a simulated group | its unit in the extracted `parray` (gate and the array's own wiring) | `build/extracted/parray.spice` |
+| gate line of a simulated group | its unit in the extracted `parray` (gate and the array's own wiring) and the greatest fine gate route of `ctrl` (51.7 fF) | `build/extracted/parray.spice`, `design/ctrl_wiring.toml` |
 | gate line of a group that is not simulated | the same unit, held at its level by an ideal source | |
 | GA0, GA1 | held high (the aux drive belongs to the core) | |
-| GCLK_F, UPQ_F, LOAD_F, GCLK_C, UPQ_C, LOAD_C | 50 fF each, provisional | 0.2 fF/um over four group pitches |
-| PAT_F and PAT_C lines, links between simulated groups | 10 fF each, provisional | 0.2 fF/um over one group pitch (46 um) |
-| F_TOP_N from the top fine bit | 50 fF, provisional | |
-| CLK and UP from the core | 50 fF each, provisional | |
-| route from a gate output of `ctrl` to its unit | missing | not drawn |
+| GCLK_F, UPQ_F, LOAD_F, GCLK_C, UPQ_C, LOAD_C | the route of each net in `ctrl` (45.2, 44.5, 58.3, 71.1, 64.4 and 85.0 fF) | `design/ctrl_wiring.toml` |
+| PAT_F and PAT_C lines | the greatest pattern route (95.6 fF) | `design/ctrl_wiring.toml` |
+| links between simulated groups | the greatest link route (10.6 fF) | `design/ctrl_wiring.toml` |
+| F_TOP_N from the top fine bit | the greatest gate route (60.3 fF) | `design/ctrl_wiring.toml` |
+| CLK and UP inside `ctrl` | their routes (7.7 and 6.9 fF) | `design/ctrl_wiring.toml` |
+| route from a gate output of `ctrl` to its unit, and from the core's buffers to `ctrl` | missing | not drawn |
 | VIN, VOUT of the array | the corner's VIN and 0.8 V | |
 
-The spine figures are placeholders until the extraction of the assembled `ctrl` is written. The bench reads `design/ctrl_wiring.toml` when it exists and then expects a `[register_bench_ff]` table with the classes `section`, `link`, `end`, `pattern` and `input` in fF. While the file is missing it prints `spine_provisional = 1`. At tt the provisional capacitors draw about 2.7 uA (CLK and GCLK_F 0.9 uA each, UP and UPQ_F 0.45 uA each), and F_TOP_N adds 0.45 uA at the step position. One toggling gate line charges once per cycle of two periods, so every 10 fF of missing route adds about 0.09 uA.
+The extracted macros in the bench hold their own part of every net, so the bench adds only the assembly's routes, the `[route_ff]` table that `python3 -m dldo_sizer.ctrlwiring` writes from the extraction of `ctrl`. A pattern line, the gate lines and the links take the greatest figure of their kind. The bench prints `spine_provisional = 0` when it reads the file and falls back to provisional figures (50 fF a spine net) with `spine_provisional = 1` only when the file is missing. One toggling gate line charges once per cycle of two periods, so every 10 fF of the missing route to the array adds about 0.09 uA.
 
 CLK and UP reach `ctrl_top` through a `sky130_fd_sc_hd__clkbuf_4` and a `sky130_fd_sc_hd__buf_2` on VDD. They stand for the planned core's clock and decision buffers. An unloaded copy of each buffer receives the same input on its own supply. The difference between the two currents is the charge of the CLK and UP pins and routes, and that difference is counted. The buffers' own current belongs to the core's `iq` row.
 
@@ -324,36 +325,38 @@ Every input that changes reaches an extracted cell through a kit buffer, every s
 
 ### Results
 
-Made with `signoff sim build/probe.toml register` on 84092e3 plus this bench (`build/probe.toml` is `signoff/dldo.toml` with the bench entry), ngspice 45, extracted netlists. The parts are those of the worst position, and the table was written by `python3 -m dldo_sizer.registerbench --summary build/probe/spec/register`.
+Made with `signoff run -j 2 signoff/dldo.toml --only spec` under `taskset -c 0,1` on 1ab695f (the assembled `ctrl` extracted, its routes read from `design/ctrl_wiring.toml`), ngspice 45, extracted netlists, 655 s for the spec check. The parts are those of the worst position, and the table was written by `python3 -m dldo_sizer.registerbench --summary build/signoff/dldo/spec/register`.
 
 | corner | worst position | top | active groups | CLK and UP pins | idle fine groups | their pins | idle coarse groups | register | inside | boundary | step |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | boundary | 4.682 uA | 14.050 uA | 1.642 uA | 0.379 uA | 0.398 uA | 0.003 uA | 21.15 uA | 17.44 | 21.15 | 19.54 |
-| slow_cold | boundary | 4.153 uA | 12.190 uA | 1.473 uA | 0.303 uA | 0.404 uA | 0.002 uA | 18.53 uA | 15.27 | 18.53 | 17.15 |
-| fast_hot | boundary | 5.513 uA | 17.671 uA | 1.726 uA | 0.487 uA | 0.402 uA | 0.098 uA | 25.90 uA | 20.63 | 25.90 | 23.77 |
+| tt | boundary | 4.792 uA | 14.553 uA | 0.485 uA | 0.379 uA | 0.398 uA | 0.004 uA | 20.61 uA | 16.75 | 20.61 | 18.30 |
+| slow_cold | boundary | 4.260 uA | 12.754 uA | 0.452 uA | 0.303 uA | 0.404 uA | 0.002 uA | 18.17 uA | 14.77 | 18.17 | 16.16 |
+| fast_hot | boundary | 5.552 uA | 18.000 uA | 0.493 uA | 0.487 uA | 0.402 uA | 0.098 uA | 25.03 uA | 20.20 | 25.03 | 22.85 |
+
+The first runs of this bench on 84092e3, with provisional spine loads of 50 fF and 10 fF, gave 21.15, 18.53 and 25.90 uA. The extracted routes of CLK and UP are far shorter than the provisional 50 fF, so their pin charge fell from 1.6 to 0.5 uA, while the pattern, gate and section routes are longer.
 
 The row `iq_register` (at most 14 uA) is therefore not met at any corner. The groups dominate.
 
 | corner | group 1 inside | group 1 at the boundary | group 2 at the boundary | group 3 at the step | one idle fine group | its pins | one idle coarse group |
 |---|---|---|---|---|---|---|---|
-| tt | 10.17 uA | 8.71 uA | 5.34 uA | 12.11 uA | 0.189 uA | 0.199 uA | 1.2 nA |
-| slow_cold | 8.76 uA | 7.72 uA | 4.47 uA | 10.52 uA | 0.152 uA | 0.202 uA | 0.8 nA |
-| fast_hot | 12.23 uA | 10.45 uA | 7.23 uA | 15.18 uA | 0.243 uA | 0.201 uA | 32.6 nA |
+| tt | 10.53 uA | 9.24 uA | 5.31 uA | 11.93 uA | 0.189 uA | 0.199 uA | 1.2 nA |
+| slow_cold | 9.17 uA | 8.02 uA | 4.73 uA | 10.55 uA | 0.152 uA | 0.202 uA | 0.7 nA |
+| fast_hot | 12.94 uA | 10.99 uA | 7.01 uA | 15.42 uA | 0.243 uA | 0.201 uA | 32.7 nA |
 
-A clocked group draws 10 to 15 uA, against the 5 to 5.5 uA in the register budget of the architecture. Its 16 dfrtp_1 flops alone take 3.7 uA at tt from their clock pins (Liberty gives 0.041 pJ for the two clock edges of one flop). The direction line and its inverted copy each carry about 80 fF and toggle once per cycle, and every bit's next state is formed from GATE_N of its neighbours in NAND gates that these lines select. The NAND outputs toggle for the clear bits, so the current grows with the number of clear bits in the clocked group (group 3 at the step, with 14 clear bits, draws 2 uA more than group 1 inside, with 7). The code inside a group at its second bit would therefore draw about as much as the step position. At a boundary the upper neighbour is not clocked, but its enable rises for half a period after the lower group fills while UPQ is still high, so its direction line and NAND gates toggle as well (5.3 uA at tt).
+A clocked group draws 10 to 15 uA, against the 5 to 5.5 uA in the register budget of the architecture. Its 16 dfrtp_1 flops alone take 3.7 uA at tt from their clock pins (Liberty gives 0.041 pJ for the two clock edges of one flop). The direction line and its inverted copy each carry about 80 fF and toggle once per cycle, and every bit's next state is formed from GATE_N of its neighbours in NAND gates that these lines select. The NAND outputs toggle for the clear bits, so the current grows with the number of clear bits in the clocked group (group 3 at the step, with 14 clear bits, draws 1.4 uA more than group 1 inside, with 7). The code inside a group at its second bit would therefore draw about as much as the step position. At a boundary the upper neighbour is not clocked, but its enable rises for half a period after the lower group fills while UPQ is still high, so its direction line and NAND gates toggle as well (5.3 uA at tt).
 
 ### Hand check
 
-`python3 -m dldo_sizer.registerhand` estimates the inside position at tt from the routed netlists of `ctrl_top` and `ctrl_group`, the tt_025C_1v80 Liberty of sky130_fd_sc_hd and the extracted capacitance of every net. An Icarus Verilog run of the two routed blocks with the kit's cell models and the bench's stimulus gives the rises and falls of every net in the read window. Each rise then draws C V, where C is the extracted wiring of the net plus the Liberty capacitance of the pins on it, and the provisional spine load or the unit's gate where the net leaves the block. Each transition of a cell pin adds the cell's internal energy at 0.05 ns input slew and the net's load, and every cell adds its leakage. The sky130 tables hold the energy of the load in the rise values and subtract it in the fall values, so a rise and a fall together give the internal energy alone.
+`python3 -m dldo_sizer.registerhand` estimates the inside position at tt from the routed netlists of `ctrl_top` and `ctrl_group`, the tt_025C_1v80 Liberty of sky130_fd_sc_hd and the extracted capacitance of every net. An Icarus Verilog run of the two routed blocks with the kit's cell models and the bench's stimulus gives the rises and falls of every net in the read window. Each rise then draws C V, where C is the extracted wiring of the net plus the Liberty capacitance of the pins on it, and the route of the assembled `ctrl` (`design/ctrl_wiring.toml`) and the unit's gate where the net leaves the block. Each transition of a cell pin adds the cell's internal energy at 0.05 ns input slew and the net's load, and every cell adds its leakage. The sky130 tables hold the energy of the load in the rise values and subtract it in the fall values, so a rise and a fall together give the internal energy alone.
 
 | part | estimate | bench |
 |---|---|---|
-| `ctrl_top` | 4.03 uA | 4.46 uA |
-| fine group 1 | 9.96 uA | 10.17 uA |
-| CLK and UP pins | 1.69 uA | 1.64 uA |
-| sum | 15.68 uA | 16.27 uA |
+| `ctrl_top` | 4.11 uA | 4.57 uA |
+| fine group 1 | 10.42 uA | 10.53 uA |
+| CLK and UP pins | 0.54 uA | 0.48 uA |
+| sum | 15.08 uA | 15.59 uA |
 
-The ratio is 1.04. `tests/test_registerhand.py` runs the estimate on the built views and fails when the bench's sum lies outside 0.7 to 1.4 times the estimate, so a factor of two either way is caught. The estimate leaves out the array's own 3 fF on the toggling gate line and the short-circuit current of slow edges.
+The ratio is 1.03 (`python3 -m dldo_sizer.registerhand --run tests/cases/register_tt.txt`, the measure lines of the run on 1ab695f). `tests/test_registerhand.py` runs the estimate on the built views and fails when the bench's sum lies outside 0.7 to 1.4 times the estimate, so a factor of two either way is caught. The estimate leaves out the array's own 3 fF on the toggling gate line and the short-circuit current of slow edges.
 
 ### Run cost
 
