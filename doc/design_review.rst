@@ -161,3 +161,34 @@ Found while sizing the fine window
    * - A mode-1 gap is rarely hit by a grid.
      - At tau / T_S near 0.075 a gap is about 2 exp(-T_S / tau), 3e-6 of a step, wide, so a 20-point grid finds it only by chance.
      - ``sweep`` brackets every code change from 0.1 to 0.2 mA and every load off mode 1, and bisects the edges. ``tests/test_sampled.py`` checks the width against 2 exp(-T_S / tau) at two capacitances, and that an unreached gap is reported by its bound.
+
+Review of a lower-power register group
+--------------------------------------
+
+The register bench measured 20.6 uA at tt and 25.0 uA at fast_hot against the 14 uA of ``iq_register`` (``doc/ctrl.md``, section Current). A change to ``ctrl_group`` was written up and given to a fresh reviewer with the plan, the specification and the present sizes only: (A) the direction select taken from a latch that is transparent while the group's clock is low, (B) a three-input majority of the two neighbours and the select as the next state in place of the direction mux, (C) four nibble clock gates inside the group under the group's gate, with the group's enable rule applied at nibble level. The reviewer checked the next state in every one of the 4794 states of C, F and UPQ with a Python model, and ran an Icarus event model with delays over 400 random episodes (coarse steps, saturation, presets, resets at random phases) without a mismatch or a set unused bit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - finding
+     - case
+     - status
+   * - A decision flop on the delayed clock would defeat the latched select.
+     - F alternating 15 and 16 at slow_cold: with UPQ captured on the delayed shift clock, the upper group's latch opens 0.22 ns after the falling edge and UPQ arrives 0.68 to 0.79 ns later, so its select pulses every second period.
+     - Holds in the present design: ``ctrl_top`` captures UPQ on the falling edge of the undelayed CLK. A timing-annotated gate-level count of the neighbour's select is not written.
+   * - LOAD decoded from UPQ and the section ends pulses next to a coarse step.
+     - F alternating 49 and 50: after the edge to 50 a decoded LOAD stays high for the high phase with the old UPQ, and reaches every fine group's pattern select.
+     - Holds in the present design: the step flags are flops captured with the decision, so LOAD_F moves only when a step is due (``tests/test_ctrl.py`` counts the toggles of LOAD_F in limit cycles next to a coarse step).
+   * - The coarse groups would see UPQ every period.
+     - Any fine position: the coarse super-group clock rests low, so a select latch there stays transparent.
+     - Holds in the present design: UPQ_C is the step-up flag and is still in a limit cycle (``tests/test_ctrl.py``).
+   * - Unused bits of a partial group are protected by the super-group gate alone, and an out-of-range preset could set them.
+     - PRESET of 47 to 63 with N_C = 46, or the fine gate forced open at top saturation.
+     - The preset decoder writes only bits below N_C (PRESET > k for k < N_C), so a preset above N_C loads N_C. The gate-level test checks that unused bits never go high; a run with the super-group gate forced open is not written.
+   * - Hold of loads across separately hardened groups.
+     - LOAD_F and the end bits pass through ``ctrl_top`` to every fine flop and gate enable within the same edge; no single timing run covers the assembled ``ctrl``.
+     - Open: a hold check of the assembled ``ctrl`` with its extracted wiring is not done (also listed in ``doc/ctrl.md``).
+   * - The change cannot close the row.
+     - From the kit's Liberty clock energies: nibble gates save 12 flop clocks (3.1 uA) but add 4 gate clock pins (0.87 uA), and the select latches add about 0.7 uA at every position. Estimated at tt: inside 14 to 15 uA, next to a coarse step 16 to 17 uA, boundary 13 to 14 uA; fast_hot runs about 22 % above tt. ``ctrl_top`` (4.7 uA, with UPQ fanned out to every fine group each period), the pin charge and the idle groups stay.
+     - Not built. ``iq_register`` stays in ``signoff/pending`` with the measured figures. A register that meets 14 uA at fast_hot needs the group's change and a lower-power ``ctrl_top`` together, with a new review.
