@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup layout power ctrl netlists paper test signoff signoff-comparator signoff-dldo clean
+.PHONY: all setup layout power ctrl ctrl-layout ctrl-wiring netlists paper test signoff signoff-comparator signoff-dldo clean
 
 all: layout paper test
 
@@ -109,8 +109,14 @@ paper: $(SETUP)
 	mkdir -p $(BUILD)/paper
 	$(PYTHON) -m dldo_sizer paper --out $(BUILD)/paper
 
-# the tests read built views (the routed register blocks, the generated cells), so they come first
-test: layout
+# extracted register blocks, read by the hand check of the register bench
+EXTRACTED := $(BUILD)/extracted/ctrl_top.spice $(BUILD)/extracted/ctrl_group.spice
+
+$(EXTRACTED) &: $(BUILD)/gds/ctrl_top.gds $(BUILD)/gds/ctrl_group.gds cells/ctrl_top.spice cells/ctrl_group.spice
+	signoff extract signoff/dldo.toml ctrl_top ctrl_group
+
+# the tests read built views (the routed register blocks, their extraction, the generated cells), so they come first
+test: layout $(EXTRACTED)
 	$(PYTHON) -m pytest -q
 
 # the main job: every layout from source, then the sign-off of the comparator and of the block
