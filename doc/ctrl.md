@@ -359,6 +359,37 @@ The ratio is 1.04. `tests/test_registerhand.py` runs the estimate on the built v
 
 The fifteen runs of the three corners took 20 min 22 s of CPU in all, about 6.8 minutes a corner. A lone inside run at tt took 93 s on one core, and each run holds about 1.5 GB of memory. `signoff sim build/probe.toml register` for the three corners took 10 min 29 s under `taskset -c 2,3` (signoff ran two corners at once, each with two ngspice runs). `signoff run -j 2 signoff/dldo.toml --only spec` under `taskset -c 2,3` on 4b0b7a0 gave the same figures in 11 min 5 s, of which the spec check took 665 s, and leaves the row open as `signoff/pending` lists it. Saving only the supply currents halved the time of a run against saving every node, and a maximum step of 10 ns changed the charges by less than 1 % against 2 ns. The measures integrate the charge, because ngspice's `avg` measure extends a window to the next time point and read up to 4 % high.
 
+### Whole ctrl at transistor level
+
+`python3 -m dldo_sizer.ctrlwhole` fills `benches/ctrl_whole.sp` from `design/dldo.toml` and simulates the whole extracted `ctrl`, with every macro at transistor level and the assembly's wiring, loaded by the extracted `parray` on all 96 gate lines. The stimulus, the CLK and UP buffers with their unloaded copies, the windows and the settling test are those of the register bench. PRESET carries N_C / 2 (23), so the preset edge loads F = floor(N_F / 2) = 25, which is the bench's inside position. The script refuses a design file for which the two differ, and a deck in which a corner of the clock source lies closer than 0.1 ns to a corner of another source (the present deck keeps 4.9 ns). The figure is the charge that ctrl's VDD and the two buffers, less their copies, deliver over periods 2 and 3 after the preset edge. The bench is run once, outside CI, by `signoff sim signoff/ctrl_whole.toml ctrl_whole --corner tt`. That configuration includes `signoff/dldo.toml` and adds the bench, so the extraction and the model header are the register bench's own.
+
+The second bench of the configuration, `ctrl_whole_split`, runs the script with `--split`. It first cuts the flat extracted VDD into one supply for each macro and one for the capacitors between VDD and the routes of `ctrl`. A device belongs to the macro whose instance prefix its nodes carry. The 41 devices whose nodes are all nets of `ctrl` are the end-bit output inverters of the groups, which count with the group of their gate line, and tie and pattern drivers, which count with `ctrl_top`. VDD is one ideal node in the extraction, so the split changes the measurement and not the circuit.
+
+Both runs were made at tt on 1ab695f with the bench of 641706e (the unsplit run with an earlier copy of the script that wrote the same deck). The register bench ran on the same views by `signoff sim signoff/dldo.toml register --corner tt` with `REGISTER_BENCH_JOBS=1`, and its inside parts were read from its deck logs with `registerbench.parts`. `python3 -m dldo_sizer.ctrlwhole --compare` gives the ratio from the two command logs.
+
+| part | whole `ctrl`, split run | register bench, inside | difference |
+|---|---|---|---|
+| `ctrl_top`, with the CLK and UPQ pin charge of every fine group | 5.250 uA | 5.166 uA (top 4.569, idle pins 0.597) | +0.084 uA |
+| fine group 1 | 10.285 uA | 10.533 uA | -0.248 uA |
+| fine groups 0, 2 and 3 | 0.559 uA | 0.568 uA | -0.009 uA |
+| coarse groups | 0.0051 uA | 0.0035 uA | +0.0016 uA |
+| capacitors from VDD to the routes | 0.0047 uA | | +0.0047 uA |
+| CLK and UP pins | 0.498 uA | 0.485 uA | +0.013 uA |
+| register | 16.601 uA | 16.755 uA | -0.154 uA |
+
+The unsplit run gave 16.599 uA (16.102 uA from VDD and 0.497 uA at the pins), so the whole `ctrl` draws 0.991 times the bench's inside sum, within the plan's 10 %. Both runs settled within 0.02 %, and the split run's total lies within 0.01 % of the unsplit one.
+
+Most of the difference is in the toggling gate line. The bench loads every fine gate line of a simulated group with the greatest fine gate route (51.7 fF, GF_N[49]), while the route of GF_N[25] is 15.3 fF in the extraction (the whole net less the group's own part). The 36 fF that the bench adds are charged once per cycle of two periods, which is 0.33 uA. With the route of its own line the bench would read about 16.43 uA, and the whole `ctrl` lies 0.17 uA (1 %) above that, in fine group 1 (0.08 uA), `ctrl_top` (0.08 uA) and the pins (0.01 uA). These remainders were not traced further. The idle fine groups of the whole run, one full and two empty, draw 0.186 to 0.188 uA each against the bench's 0.189 uA.
+
+| run | wall time | CPU | peak memory |
+|---|---|---|---|
+| `ctrl_whole`, one ngspice run | 26 min 22 s | 1580 s | 4.9 GiB |
+| `ctrl_whole_split`, one ngspice run | 28 min 11 s | 1688 s | 4.9 GiB |
+| `signoff sim signoff/ctrl_whole.toml ctrl_whole --corner tt` in all | 26 min 51 s | | |
+| `signoff sim signoff/dldo.toml register --corner tt`, one ngspice run at a time | 6 min 22 s | | 1.9 GiB |
+
+Each run was pinned to one core of 6 and 7, and the two long runs overlapped. The 480 ns of a run take about 3.3 s of CPU per simulated nanosecond.
+
 ## Time-step stop of the uniform register's group bench
 
 The group bench of the uniform register stopped at slow_cold at 3.95 us with "timestep too small" (timestep 2.5e-22) naming vabove#branch, at the falling clock edge that opens the empty-group program. It was run again on the extracted group of the clean-clone build at commit d9039a0 (`python3 -m dldo_sizer.groupbench --corner slow_cold`, about 18 minutes on one core) and stopped at the same time. Four copies of the deck then isolated the trigger.
