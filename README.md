@@ -6,7 +6,7 @@ The analysis follows "Limit Cycle Oscillation Reduction for Digital Low Dropout 
 
 ## Status
 
-The StrongARM comparator `cmp`, the power path (`punit`, `punit_coarse`, `parray`, `cout`) and the register blocks `ctrl_group` and `ctrl_top` are drawn and pass DRC, LVS and extraction. The register `ctrl`, generated from the design file, is assembled from them by the project's router and passes DRC, LVS and extraction (`doc/ctrl.md`). The describing-function analysis, the paper's qualitative results, the sampled-data model with its load sweeps, the design-window study and the sizing are built. The assembly of the block (`dldo_core`, `dldo`) and its closed-loop bench are not built yet. The `register` bench measures the register's VDD current on the extracted `ctrl_top`, `ctrl_group` and `parray` at every corner (`doc/ctrl.md`). `signoff/pending` lists every item that is not met or not built, with its reason.
+The StrongARM comparator `cmp`, the power path (`punit`, `punit_coarse`, `parray`, `cout`) and the register blocks `ctrl_group` and `ctrl_top` are drawn and pass DRC, LVS and extraction. The register `ctrl`, generated from the design file, is assembled from them by the project's router and passes DRC, LVS and extraction (`doc/ctrl.md`). The describing-function analysis, the paper's qualitative results, the sampled-data model with its load sweeps, the design-window study and the sizing are built. The assembly of the block (`dldo_core`, `dldo`) and its closed-loop bench are not built yet. The `register` bench measures the register's VDD current on the extracted `ctrl_top`, `ctrl_group` and `parray` at every corner (`doc/ctrl.md`): 20.6 uA at tt and 25.0 uA at fast_hot against the specification's 14 uA, so the row stands in `signoff/pending`. `signoff/pending` lists every item that is not met or not built, with its reason.
 
 ## Set-up
 
@@ -15,7 +15,7 @@ On a fresh machine two commands do everything, from the project's root:
     make signoff
     make test
 
-`make signoff` is the main job: it sets the machine up, builds every layout and netlist from source and runs `signoff run signoff/comparator.toml` and `signoff run signoff/dldo.toml`. `make test` sets the machine up, builds the views that the tests read (the routed register blocks and the generated cells) and runs `python3 -m pytest`. Run bare, `python3 -m pytest` needs `make layout` first, and the tests that read a built view fail and name it while it is missing.
+`make signoff` is the main job: it sets the machine up, builds every layout and netlist from source and runs `signoff run signoff/comparator.toml` and `signoff run signoff/dldo.toml`. `make test` sets the machine up, builds the views that the tests read (the routed register blocks, their extraction and the generated cells) and runs `python3 -m pytest`. Run bare, `python3 -m pytest` needs `make layout` and the extraction of `ctrl_top` and `ctrl_group` first, and the tests that read a built view fail and name it while it is missing.
 
 Both start with `make setup` (`tools/setup.sh`, once per build folder). It installs from Debian the tools that are missing (`ngspice`, `klayout`, `magic`, `netgen-lvs`, `yosys`, `iverilog`), and installs this project with pip as an editable package with what it imports (`numpy`, `matplotlib`, `klayout`, `pytest`), which puts `dldo-sizer` on PATH; pip fetches `setuptools` and `wheel`, the build system that `pyproject.toml` names. It then checks what no package serves and stops with a line for each that is missing: `signoff` (the machine's sign-off command), `openroad`, OpenROAD-flow-scripts at `$FLOW_HOME` (default `/opt/orfs/flow`) and the SKY130 kit at `$PDK_ROOT/sky130A`. By hand the install is `python3 -m pip install --editable '.[layout,test]'`.
 
