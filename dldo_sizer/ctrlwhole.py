@@ -276,13 +276,10 @@ def main(argv=None):
             return 1
         print("\n".join(lines))
         return 0
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"error: ctrlwhole: {error.args[0]} is not set; signoff sim runs this bench", file=sys.stderr)
+    found = bench.signoff_environment("ctrlwhole")
+    if found is None:
         return 2
+    folder, header, netlist = found
     try:
         sizes = load_design(keys=bench.KEYS)
         names, parts = None, ("ctrl",)

@@ -4,10 +4,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .numbers import UsageError, number
 from .sizing import OUTPUT as DESIGN
 from .sizing import SizingError, load_design
-from .wiring import statements
+from .wiring import WiringError, capacitor_value, statements
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "extracted" / "ctrl.spice"
@@ -42,10 +41,6 @@ def links(sizes):
     return found
 
 
-class WiringError(ValueError):
-    pass
-
-
 def capacitances(path):
     """Sum of the capacitors on each net of an extracted netlist, in farads; devices are left out."""
     path = Path(path)
@@ -58,12 +53,7 @@ def capacitances(path):
             continue
         if len(words) != 4:
             raise WiringError(f"{path}:{line_number}: capacitor {words[0]} is not NAME NODE NODE VALUE")
-        try:
-            value = number(words[3], words[0])
-        except UsageError:
-            raise WiringError(f"{path}:{line_number}: capacitor {words[0]} has no value: {words[3]!r}") from None
-        if value < 0:
-            raise WiringError(f"{path}:{line_number}: capacitor {words[0]} is negative: {words[3]!r}")
+        value = capacitor_value(path, line_number, words)
         first, second = words[1], words[2]
         if first == second:
             continue

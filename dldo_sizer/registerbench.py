@@ -579,6 +579,15 @@ def summary(folder, corners=CORNERS):
     return "\n".join(rows)
 
 
+def signoff_environment(program):
+    """The run folder, model header and netlist that signoff hands a command bench, or None after one line."""
+    try:
+        return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"error: {program}: {error.args[0]} is not set; signoff runs this bench", file=sys.stderr)
+        return None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dldo_sizer.registerbench",
                                      description="register VDD current bench, run by signoff for each corner")
@@ -594,13 +603,10 @@ def main(argv=None):
             print(f"error: registerbench: {error}", file=sys.stderr)
             return 1
         return 0
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"error: registerbench: {error.args[0]} is not set; signoff runs this bench", file=sys.stderr)
+    found = signoff_environment("registerbench")
+    if found is None:
         return 2
+    folder, header, netlist = found
     try:
         lines = run(folder, header, netlist, jobs=args.jobs)
     except (BenchError, SizingError, OSError) as error:

@@ -19,6 +19,19 @@ def statements(text):
     return lines
 
 
+def capacitor_value(path, line_number, words):
+    """Value in farads of a capacitor line NAME NODE NODE VALUE, checked."""
+    if len(words) < 4:
+        raise WiringError(f"{path}:{line_number}: capacitor {words[0]} is not NAME NODE NODE VALUE")
+    try:
+        value = number(words[3], words[0])
+    except UsageError:
+        raise WiringError(f"{path}:{line_number}: capacitor {words[0]} has no value: {words[3]!r}") from None
+    if value < 0:
+        raise WiringError(f"{path}:{line_number}: capacitor {words[0]} is negative: {words[3]!r}")
+    return value
+
+
 def wiring_capacitance(path, net="VOUT", other=None):
     """Sum of the capacitors with one end on net (and the other on other, if given), in farads.
 
@@ -36,14 +49,7 @@ def wiring_capacitance(path, net="VOUT", other=None):
             seen = True
         if words[0][0] not in "cC":
             continue
-        if len(words) < 4:
-            raise WiringError(f"{path}:{line_number}: capacitor {words[0]} is not NAME NODE NODE VALUE")
-        try:
-            value = number(words[3], words[0])
-        except UsageError:
-            raise WiringError(f"{path}:{line_number}: capacitor {words[0]} has no value: {words[3]!r}") from None
-        if value < 0:
-            raise WiringError(f"{path}:{line_number}: capacitor {words[0]} is negative: {words[3]!r}")
+        value = capacitor_value(path, line_number, words)
         ends = words[1:3]
         if net in ends and ends[0] != ends[1] and (other is None or other in ends):
             total += value

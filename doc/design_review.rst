@@ -148,7 +148,7 @@ Found while sizing the fine window
      - fix and cover
    * - The coarse ratio error is larger than a few percent.
      - With a coarse unit drawn m times as wide as the fine unit, the extracted units carry 3 % (fast_hot) to 12.5 % (fs, -40 C) more current per um in the coarse unit, from the narrow-width effect of the fine unit.
-     - ``sampled`` takes the error measured at each condition from ``design/unit_current.txt`` and the sizing checks it and 3 % either side. A positive error only makes a coarse step larger, so the model refuses an error only where a coarse step would move the output the wrong way. ``tests/test_sampled.py`` covers the coarse steps by hand-worked sequences.
+     - ``sampled`` takes the error measured at each condition from ``design/unit_current.txt`` and the sizing checks it and 3 % either side. A positive error only makes a coarse step larger, so the model refuses an error only where a coarse step would move the output the wrong way. ``tests/test_sampled.py`` covers the coarse steps against sequences worked out step by step.
    * - A long coarse device breaks the latch-up rule.
      - A coarse unit of 19.5 um (m = 25 at W = 0.78 um) failed Magic's LU.3, because its one n-tap sits below the diffusion.
      - The sizing keeps the coarse device below 14 um when it picks m, and ``tests/test_sizing.py`` checks the committed sizes against it.

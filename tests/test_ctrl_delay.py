@@ -57,9 +57,13 @@ def test_shift_clock_follows_the_comparator(tmp_path):
     (CASES / "missing.v", SPEF, "is missing"),
     (CASES / "ctrl_top_garbled.v", SPEF, "syntax error"),
     (CASES / "ctrl_top_no_coarse_gate.v", SPEF, "has no port GCLK_C"),
-    (NETLIST, CASES / "ctrl_group_header.spef", "not an extraction of ctrl_top"),
+    (NETLIST, "other", "not an extraction of ctrl_top"),
 ], ids=["missing", "garbled", "no_port", "other_spef"])
 def test_bad_input_fails(tmp_path, netlist, spef, says):
+    if spef == "other":
+        # the header of another block's extraction, written here so that no extraction file is committed
+        spef = tmp_path / "ctrl_group_header.spef"
+        spef.write_text('*SPEF "ieee 1481-1999"\n*DESIGN "ctrl_group"\n')
     result, out = measure(tmp_path, netlist, spef)
     assert result.returncode != 0
     assert says in result.stdout + result.stderr

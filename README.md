@@ -17,7 +17,7 @@ On a fresh machine two commands do everything, from the project's root:
 
 `make signoff` is the main job: it sets the machine up, builds every layout and netlist from source and runs `signoff run signoff/comparator.toml` and `signoff run signoff/dldo.toml`. `make test` sets the machine up, builds the views that the tests read (the routed register blocks, their extraction and the generated cells) and runs `python3 -m pytest`. Run bare, `python3 -m pytest` needs `make layout` and the extraction of `ctrl_top` and `ctrl_group` first, and the tests that read a built view fail and name it while it is missing.
 
-Both start with `make setup` (`tools/setup.sh`, once per build folder). It installs from Debian the tools that are missing (`ngspice`, `klayout`, `magic`, `netgen-lvs`, `yosys`, `iverilog`), and installs this project with pip as an editable package with what it imports (`numpy`, `matplotlib`, `klayout`, `pytest`), which puts `dldo-sizer` on PATH; pip fetches `setuptools` and `wheel`, the build system that `pyproject.toml` names. It then checks what no package serves and stops with a line for each that is missing: `signoff` (the machine's sign-off command), `openroad`, OpenROAD-flow-scripts at `$FLOW_HOME` (default `/opt/orfs/flow`) and the SKY130 kit at `$PDK_ROOT/sky130A`. By hand the install is `python3 -m pip install --editable '.[layout,test]'`.
+Both start with `make setup` (`tools/setup.sh`, once per build folder). It installs from Debian the tools that are missing (`ngspice`, `klayout`, `magic`, `netgen-lvs`, `yosys`, `iverilog`), and installs this project with pip as an editable package with what it imports (`numpy`, `matplotlib`, `klayout`, `pytest`), which puts `dldo-sizer` on PATH; pip fetches `setuptools` and `wheel`, the build system that `pyproject.toml` names. It then checks what no package serves and stops with a line for each that is missing: `signoff` (the machine's sign-off command), `openroad`, OpenROAD-flow-scripts at `$FLOW_HOME` (default `/opt/orfs/flow`) and the SKY130 kit at `$PDK_ROOT/sky130A`. Without make, the install is `python3 -m pip install --editable '.[layout,test]'`.
 
 `bash .ci/run` does both commands from a clean tree, writes the status table of every row to `build/status.md`, prints it and `signoff/pending` with the wall time of each step, and fails when any step fails.
 

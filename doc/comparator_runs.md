@@ -171,7 +171,7 @@ The residual at the extreme corners is lower than in run G. The samples drew sma
 
 ## Earlier runs of the 4-bit trim
 
-Until 6db8245 `cells/cmp.spice` was written by hand with four magnitude bits (TRIM0 to TRIM3, sign on TRIM4), and the decks searched plus and minus 100 mV with 13 decisions and ended with the frozen code at the corner. The runs below were made on that cell.
+Until 6db8245 `cells/cmp.spice` was not generated and held four magnitude bits (TRIM0 to TRIM3, sign on TRIM4), and the decks searched plus and minus 100 mV with 13 decisions and ended with the frozen code at the corner. The runs below were made on that cell.
 
 | run | command |
 |---|---|
