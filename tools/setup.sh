@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Set-up of a fresh machine for this project: the Debian packages of the tools that are missing, the Python
-# packages that the project imports, and a check of what no package serves. Run by `make setup`.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 PYTHON=${PYTHON:-python3}
