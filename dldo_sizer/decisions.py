@@ -14,6 +14,7 @@ UNDECIDED_BAND = 0.1
 PERIODS = 32
 POINTS_PER_PERIOD = 10
 MINIMUM_POINTS = 2
+CODE_TOLERANCE = 0.05
 
 # Supply readings are multiplied by the sign to give the current that each supply delivers. Under
 # "ngspice" a voltage source reads negative while it delivers, as ngspice reports i(vin) and i(vdd).
@@ -281,7 +282,7 @@ def column(table, name):
 
 def measure(table, start, stop, vdd, vref=VREF, delay=None, periods=PERIODS, clock="v(clk)", up="v(up)",
             vout="v(vout)", vin_current="i(vin)", vdd_current="i(vdd)", load_current="i(vload)",
-            convention="ngspice", added=0.0):
+            convention="ngspice", added=0.0, code=None, total=None):
     time = column(table, "time")
     window(time, column(table, vout), start, stop, "VOUT")
     edges = rising_edges(time, column(table, clock), vdd)
@@ -308,9 +309,13 @@ def measure(table, start, stop, vdd, vref=VREF, delay=None, periods=PERIODS, clo
     if isinstance(load_current, str):
         load_current = column(table, load_current)
     signed_error = dc_error_mv(time, column(table, vout), start, stop, vref)
+    inside = 1
+    if code is not None:
+        codes = code_at(time, column(table, code), edges + delay, total)
+        inside = int(codes.min() > 0 and codes.max() < total)
     figures = {
         "decisions": len(decisions),
-        "regulated": regulated(decisions),
+        "regulated": regulated(decisions) * inside,
         "ripple_mv": ripple_mv(time, column(table, vout), start, stop),
         "dc_error_mv": abs(signed_error),
         "dc_error_signed_mv": signed_error,
@@ -322,6 +327,23 @@ def measure(table, start, stop, vdd, vref=VREF, delay=None, periods=PERIODS, clo
     except DecisionError as error:
         raise DecisionError(str(error), figures) from None
     return figures
+
+
+def code_at(time, code, instants, total):
+    """The register's code at each sampling instant, a whole number from 0 to total."""
+    if isinstance(total, bool) or not isinstance(total, (int, np.integer)) or total < 1:
+        raise DecisionError(f"the register's total is {total!r}, not a whole number of at least 1")
+    time, code = waveform(time, code, "the code")
+    values = np.interp(instants, time, code)
+    nearest = np.round(values)
+    far = np.flatnonzero(np.abs(values - nearest) > CODE_TOLERANCE)
+    if far.size:
+        k = far[0]
+        raise DecisionError(f"the code is {values[k]:.3f} at {instants[k] * 1e9:.3f} ns, not a whole number, so "
+                            f"a gate line has not settled")
+    if nearest.min() < 0 or nearest.max() > total:
+        raise DecisionError(f"the code runs from {nearest.min():g} to {nearest.max():g}, outside 0 to {total}")
+    return nearest.astype(int)
 
 
 # command line

@@ -23,6 +23,9 @@ IDLE_RUNS = ("idle_fine", "idle_coarse")
 RUNS = POSITIONS + IDLE_RUNS
 PARTS = ("top", "groups", "pins", "idle_fine", "idle_pins", "idle_coarse")
 CORNERS = ("tt", "slow_cold", "fast_hot")
+TIMED = "inside"
+TIMING_FILE = "design/register_timing.toml"
+TIMING_NAMES = ("gate_delay_rise", "gate_delay_fall", "gate_rise", "gate_fall")
 
 # timing of every run: the preset edge, then mode-1 decisions; the figure is the mean of periods 3 and 4
 PERIOD = 1 / FS
@@ -234,6 +237,51 @@ def measure_lines(run, supplies):
     return lines
 
 
+def timing_lines(run, gate):
+    """Both edges of the toggling gate line in the read cycle and the rising CLK edges before them, for the
+    loop bench's gate-line timing. CLK is the buffered clock at ctrl's CLK pin."""
+    start = seconds(edge(READ_EDGE) - 5e-9)
+    lines = ["let half = 0.5*v(vstim)[0]", "let low = 0.1*v(vstim)[0]", "let high = 0.9*v(vstim)[0]"]
+    for sense in ("rise", "fall"):
+        lines.append(f"meas tran {sense}_at when v({gate})=$&half {sense}=1 td={start}")
+    lines.append(f"meas tran rise_time trig v({gate}) val=$&low rise=1 td={start} "
+                 f"targ v({gate}) val=$&high rise=1 td={start}")
+    lines.append(f"meas tran fall_time trig v({gate}) val=$&high fall=1 td={start} "
+                 f"targ v({gate}) val=$&low fall=1 td={start}")
+    for count in (1, 2):
+        lines.append(f"meas tran clock_{count} when v(clk)=$&half rise={count} td={start}")
+    lines.append(f'echo "timing {run} $&rise_at $&fall_at $&rise_time $&fall_time $&clock_1 $&clock_2"')
+    return lines
+
+
+def parse_timing(text, run=None):
+    """Delay from the rising CLK edge to each edge of the gate line, and the 10 to 90 % edge times, in s."""
+    run = run or TIMED
+    found = [line.split()[2:] for line in text.splitlines() if line.startswith(f"timing {run} ")]
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} timing lines of the {run} run, not 1")
+    words = found[0]
+    if len(words) != 6:
+        raise BenchError(f"garbled timing line of the {run} run: {' '.join(words)}")
+    rise_at, fall_at, rise_time, fall_time, *clocks = (number(word, f"{run} timing") for word in words)
+    delays = {}
+    for sense, at in (("rise", rise_at), ("fall", fall_at)):
+        before = [clock for clock in clocks if clock < at]
+        if not before or at - max(before) > PERIOD / 2:
+            raise BenchError(f"the gate line's {sense} at {at * 1e9:.3f} ns follows no rising CLK edge by less "
+                             f"than half a period")
+        delays[sense] = at - max(before)
+    if not (0 < rise_time < PERIOD / 4 and 0 < fall_time < PERIOD / 4):
+        raise BenchError(f"gate edge times {rise_time * 1e9:.3f} and {fall_time * 1e9:.3f} ns are not inside "
+                         f"0 to a quarter period")
+    return {"gate_delay_rise": delays["rise"], "gate_delay_fall": delays["fall"], "gate_rise": rise_time,
+            "gate_fall": fall_time}
+
+
+def timing_figures(timing):
+    return [f"{name}_ns = {value * 1e9:.4f}" for name, value in timing.items()]
+
+
 def common_fields(header, netlist):
     return {"header": header, "netlist": netlist, "vout": f"{VOUT:g}", "clock": "0", "step": seconds(STEP),
             "stop": seconds(STOP), "max_step": seconds(MAX_STEP),
@@ -345,12 +393,17 @@ def position_run(sizes, position, header, netlist, top_pins, group_pins, array_p
     sources += ["vclock vdd_clock 0 {vdd}", "vclock_free vdd_clock_free 0 {vdd}", "vup_buffer vdd_up 0 {vdd}",
                 "vup_free vdd_up_free 0 {vdd}"]
 
+    measures = measure_lines(position.name, supplies)
+    saves = [f"i({source})" for _, source in supplies]
+    if position.name == TIMED:
+        measures += timing_lines(position.name, f"gf{position.bit}")
+        saves += ["v(clk)", f"v(gf{position.bit})", "v(vstim)"]
+
     fields = common_fields(header, netlist)
     fields.update({"supplies": "\n".join(sources), "stimulus": "\n".join(stimulus),
                    "levels": "\n".join(loads), "circuit": "\n".join(circuit),
                    "clock": clock_wave(), "decisions": step_wave(decisions(), 0),
-                   "measures": "\n".join(measure_lines(position.name, supplies)),
-                   "saves": " ".join(f"i({source})" for _, source in supplies)})
+                   "measures": "\n".join(measures), "saves": " ".join(saves)})
     return Run(position.name, fill(fields), [part for part, _ in supplies])
 
 
@@ -541,6 +594,7 @@ def run(folder, header, netlist, sizes=None, wiring_path=WIRING, jobs=2):
         outputs = list(pool.map(lambda item: run_deck(item, folder), runs))
     results = parse("\n".join(outputs))
     lines, _ = figures(sizes, results)
+    lines += timing_figures(parse_timing("\n".join(outputs)))
     lines.append(f"spine_provisional = {1 if provisional else 0}")
     lines.append(f"spine_gclk_f_ff = {caps['gclk_f']:g}")
     return lines
@@ -557,6 +611,43 @@ def corner_figures(text, corner):
     missing = [name for name in names + ["worst_position"] if name not in found]
     if missing:
         raise BenchError(f"{corner}: no figure {', '.join(missing)}")
+    return found
+
+
+def write_timing(folder, out=None, corners=CORNERS):
+    """Gate-line timing of every corner from the timed run's log, as the loop bench reads it."""
+    out = Path(out or ROOT / TIMING_FILE)
+    lines = [f"# generated by python3 -m dldo_sizer.registerbench --timing from the register bench's {TIMED} run",
+             "# delay from CLK rising at ctrl's CLK pin to the gate line crossing VDD/2, 10 to 90 % edge times", ""]
+    for corner in corners:
+        log = Path(folder) / corner / f"{TIMED}.log"
+        if not log.is_file():
+            raise BenchError(f"no {TIMED} run of the corner {corner} in {folder}")
+        timing = parse_timing(log.read_text())
+        lines.append(f"[{corner}]")
+        lines += [f"{name}_ns = {value * 1e9:.4f}" for name, value in timing.items()]
+        lines.append("")
+    out.write_text("\n".join(lines))
+    return out
+
+
+def read_timing(corner, path=None):
+    """The gate-line timing of one corner in s, each figure present and inside 0 to a quarter period."""
+    path = Path(path or ROOT / TIMING_FILE)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise BenchError(f"{path} is missing; python3 -m dldo_sizer.registerbench --timing writes it") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if corner not in data:
+        raise BenchError(f"{path} has no corner {corner}")
+    found = {}
+    for name in TIMING_NAMES:
+        value = data[corner].get(f"{name}_ns")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value * 1e-9 < PERIOD / 4:
+            raise BenchError(f"{path}: {corner}.{name}_ns is {value!r}, not a time inside 0 to a quarter period")
+        found[name] = value * 1e-9
     return found
 
 
@@ -595,7 +686,17 @@ def main(argv=None):
                         help="ngspice runs at once (default %(default)s)")
     parser.add_argument("--summary", metavar="FOLDER",
                         help="print the table by part from a sign-off run's folder of this bench instead")
+    parser.add_argument("--timing", metavar="FOLDER",
+                        help=f"write the gate-line timing of a sign-off run's folder of this bench to {TIMING_FILE}")
     args = parser.parse_args(argv)
+    if args.timing:
+        try:
+            path = write_timing(args.timing)
+        except (BenchError, OSError) as error:
+            print(f"error: registerbench: {error}", file=sys.stderr)
+            return 1
+        print(f"registerbench: wrote {path}")
+        return 0
     if args.summary:
         try:
             print(summary(args.summary))

@@ -241,3 +241,70 @@ def test_summary_with_a_bad_figure_fails(tmp_path, old, new):
     log.write_text("\n".join(lines) + "\n")
     with pytest.raises(bench.BenchError, match="fast_hot"):
         bench.summary(tmp_path / "runs")
+
+
+# gate-line timing of the inside run (the tt line of a run of the register bench on ccde96a)
+
+TIMING_LINE = "timing inside 2.5368E-07 3.53531E-07 5.74799E-10 2.83603E-10 2.50155E-07 3.50155E-07"
+
+
+def test_timing_by_hand():
+    found = bench.parse_timing(TIMING_LINE)
+    # the rise follows the first clock edge and the fall the second
+    assert found["gate_delay_rise"] == pytest.approx(253.68e-9 - 250.155e-9, abs=1e-13)
+    assert found["gate_delay_fall"] == pytest.approx(353.531e-9 - 350.155e-9, abs=1e-13)
+    assert found["gate_rise"] == pytest.approx(0.5748e-9, rel=1e-4)
+    assert found["gate_fall"] == pytest.approx(0.2836e-9, rel=1e-4)
+
+
+@pytest.mark.parametrize("text", ["", TIMING_LINE + "\n" + TIMING_LINE, TIMING_LINE.rsplit(" ", 1)[0],
+                                  TIMING_LINE.replace("2.5368E-07", "failed"),
+                                  TIMING_LINE.replace("2.5368E-07", "2.4E-07"),
+                                  TIMING_LINE.replace("5.74799E-10", "2.6E-08")])
+def test_bad_timing_fails(text):
+    with pytest.raises(bench.BenchError):
+        bench.parse_timing(text)
+
+
+def test_timing_just_inside_half_a_period():
+    line = TIMING_LINE.replace("2.5368E-07", "2.9999E-07")
+    assert bench.parse_timing(line)["gate_delay_rise"] == pytest.approx(49.835e-9, abs=1e-12)
+    with pytest.raises(bench.BenchError):
+        bench.parse_timing(TIMING_LINE.replace("2.5368E-07", "3.0017E-07"))
+
+
+def test_timing_file_round_trip(tmp_path):
+    for corner in bench.CORNERS:
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "inside.log").write_text("ngspice noise\n" + TIMING_LINE + "\n")
+    out = bench.write_timing(tmp_path, tmp_path / "timing.toml")
+    found = bench.read_timing("slow_cold", out)
+    assert found["gate_delay_fall"] == pytest.approx(3.376e-9, rel=1e-3)
+    with pytest.raises(bench.BenchError):
+        bench.read_timing("nokit_corner", out)
+    (tmp_path / "fast_hot" / "inside.log").unlink()
+    with pytest.raises(bench.BenchError):
+        bench.write_timing(tmp_path, tmp_path / "other.toml")
+
+
+@pytest.mark.parametrize("text", ["[tt]\ngate_delay_rise_ns = 3.5\n", "[tt\n",
+                                  "[tt]\ngate_delay_rise_ns = 3.5\ngate_delay_fall_ns = -1\ngate_rise_ns = 0.5\n"
+                                  "gate_fall_ns = 0.3\n",
+                                  "[tt]\ngate_delay_rise_ns = 3.5\ngate_delay_fall_ns = 3.4\ngate_rise_ns = 0.5\n"
+                                  "gate_fall_ns = 30\n"])
+def test_bad_timing_file_fails(tmp_path, text):
+    path = tmp_path / "timing.toml"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.read_timing("tt", path)
+
+
+def test_missing_timing_file_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.read_timing("tt", tmp_path / "none.toml")
+
+
+def test_committed_timing_holds_every_corner():
+    for corner in bench.CORNERS:
+        found = bench.read_timing(corner)
+        assert found["gate_delay_fall"] < found["gate_delay_rise"] + 1e-9
