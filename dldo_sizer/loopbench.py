@@ -322,7 +322,10 @@ def parse_trim(text, sizes):
             match = TRIM_LINE.match(line.strip())
             if not match:
                 raise BenchError(f"garbled trim line {line!r}")
-            code, threshold = (float(word) for word in match.groups())
+            try:
+                code, threshold = (registerbench.number(word, "trim threshold") for word in match.groups())
+            except registerbench.BenchError as error:
+                raise BenchError(str(error)) from None
             found.append((int(round(code)), threshold))
     if len(found) != TRIM_STEPS:
         raise BenchError(f"the trim search gave {len(found)} thresholds, not {TRIM_STEPS}")
@@ -367,7 +370,7 @@ def initial_changes(value):
 def load_wave(segment):
     points = [(0.0, 0.0), (edge(0), 0.0), (edge(1), segment.points[0].iload)]
     for previous, point in zip(segment.points, segment.points[1:]):
-        step = edge(point.start_edge - SETTLE) - PERIOD + LOAD_OFFSET
+        step = edge(point.start_edge - SETTLE) + LOAD_OFFSET
         points += [(step, previous.iload), (step + LOAD_EDGE_TIME, point.iload)]
     return " ".join(f"{seconds(time)} {value:.6e}" for time, value in points)
 

@@ -1,0 +1,72 @@
+# Closed-loop bench
+
+The `loop` bench runs the regulator as one closed loop. The extracted `dldo_core` (array, output capacitor, comparator, clock and decision buffers, aux gate drive) is simulated at transistor level, and `ctrl` runs as its routed gate-level netlist in an XSPICE `d_cosim` instance under Icarus Verilog. The bench is the command `python3 -m dldo_sizer.loopbench`, which signoff starts once for each corner, load and mismatch sample of the rows `iq`, `load_range`, `mode`, `mode_prediction`, `ripple`, `dc_error` and `dc_error_mismatch`. It fills `benches/loop_trim.sp` and `benches/loop.sp` from `design/dldo.toml`, runs them in the run's own folder and prints the figures.
+
+## Deck
+
+| part | in the deck |
+|---|---|
+| core | the extracted `dldo_core` from signoff's netlist, the first instance of both decks |
+| supplies | VIN and VDD of the corner, VSS at 0, VREF 0.8 V |
+| load | an ideal current sink on VOUT, stepped inside the running loop, and an ideal capacitor of 0 or `max_load_cap_pf` |
+| CLK | a 10 MHz pulse on the core's CLK pin with 0.2 ns edges |
+| register inputs | CLK_REG and UP of the core, RST_N, MODE and PRESET through one adc_bridge (VDD / 2, 10 ps) |
+| register | `ctrl_cosim`, a wrapper of `ctrl` with scalar ports, compiled with the routed `ctrl_top` and `ctrl_group` and the kit's cell models |
+| gate lines | three dac_bridge instances of at most 32 lines, 0 to VDD, with the edge times of the register bench |
+| code | a B source that sums the gate lines into the number of units on, read by the post processing only |
+
+The bit order of a `d_cosim` vector port is most significant first, so the wrapper has scalar ports only. The instance holds 106 connections. Every digital input is driven to the opposite level at 5 ns and to its own level at 10 ns, because `d_cosim` sees no event at time 0. RST_N is low from 10 to 30 ns. MODE goes high 30 ns after rising edge 1, so the preset loads at edges 0 and 1 and the loop regulates from edge 2 on (edges at 50 ns + n 100 ns).
+
+The kit's Verilog models delay only the sequential cells, so in the simulation a gate line follows CLK by exactly one flop delay. The wrapper is compiled with that delay set so that the gate line crosses VDD / 2 at the delay that the register bench measures on the extracted register (`design/register_timing.toml`, written by `python3 -m dldo_sizer.registerbench --timing FOLDER` from a sign-off run of that bench). The delay is the mean of the rising and falling gate lines, less the adc_bridge's 10 ps and half of the dac_bridge's ramp. A dac ramp has the measured 10 to 90 % time divided by 0.8.
+
+| corner | CLK to gate line rise | CLK to gate line fall | 10 to 90 % rise | 10 to 90 % fall |
+|---|---|---|---|---|
+| tt | 3.525 ns | 3.376 ns | 0.575 ns | 0.284 ns |
+| slow_cold | 5.307 ns | 4.861 ns | 0.977 ns | 0.376 ns |
+| fast_hot | 2.580 ns | 2.473 ns | 0.489 ns | 0.263 ns |
+
+The table is the register bench's `inside` run on the extracted `ctrl_top`, `ctrl_group` and `parray` (`signoff sim signoff/dldo.toml register` on ccde96a).
+
+## Trim
+
+The trim code is found once in each run, at 27 C with VDD 1.8 V and VIN 0.9 V, on the run's process and mismatch sample. `benches/loop_trim.sp` holds the same core with VOUT forced by a voltage source and every unit off. A threshold is found by bisection to 0.25 mV, one decision per 12 ns transient: at code 0 and at full scale within +-40 mV, then at the code that the two predict and its two neighbours within +-3 mV of the prediction. The code whose threshold lies nearest VREF is frozen. A search that ends on the edge of its bracket or meets an undecided decision fails the run.
+
+The sky130 models draw mismatch at parse time in the order of the instances, so the core is the first instance of both decks and a sample draws the same devices in the trim search and in the loop. The XSPICE elements draw nothing.
+
+## Schedule and load points
+
+At 0.1 mA a run holds two transients, one with no added capacitance and one with `max_load_cap_pf`. Each holds four load points a quarter of a fine unit apart (0.1 mA + k I_unit / 4, with I_unit the fine unit's current at VOUT = 0.8 V in the corner's table). At 2 mA a run holds one transient with no added capacitance, at 2 mA and one unit below. The preset is the coarse code nearest the code that `dldo_sizer/sampled.py` settles to at the first load. The first window opens 16 periods plus four after the number of periods that the preset lies from that code. Each point reads 32 periods, and the load then steps within 1 ns, 30 ns after the next rising edge, and settles for 16 periods before the next window.
+
+## Figures
+
+Each window is read by `dldo_sizer/decisions.py`. UP is sampled a quarter period after every rising CLK edge. Mixed run lengths, a window that opens with a run longer than four decisions, and fewer than 16 periods between the first reversal and the first window fail. A code at a sampling instant that is not within 0.05 of a whole number, or that reaches 0 or N, gives `regulated` = 0.
+
+| figure | meaning |
+|---|---|
+| `regulated` | 1 when every point's decisions alternate and its code stays inside 0 to N |
+| `mode` | 1 when every point runs mode 1; otherwise the greatest other mode, or 0 where a window holds no single mode |
+| `mode_agree` | 1 when the measured mode of every point equals the mode of `sampled` at the same load, corner, capacitance and preset |
+| `ripple_mv` | greatest peak-to-peak VOUT of the points, kickback and gate feedthrough included |
+| `ripple_settled_mv` | greatest range of VOUT 1 ns before the rising edges, where the comparator samples it |
+| `ripple_model_error` | greatest relative difference between `ripple_settled_mv` and the ripple of `sampled` |
+| `dc_error_mv` | greatest magnitude of the window's mean VOUT minus 0.8 V |
+| `iq_ua` | greatest I(VIN) + I(VDD) - I(load) of the core over a window |
+| `trim_code` | the frozen trim code |
+
+The sampled model holds no kickback and no gate feedthrough, so its ripple is compared with the settled range. The kickback shows as a dip of about 3 mV at each rising edge on the 4.5 pF of the core at tt.
+
+## Probe runs
+
+The figures below come from probe runs on a24d99a with a schematic-level core (the extracted `parray` and `cmp`, the schematic `cout` and the kit cells, without the core's own wiring), each on one core of the shared 8-core machine.
+
+| corner, load, added C | mode | ripple | settled ripple | sampled | df | DC error | IQ | time |
+|---|---|---|---|---|---|---|---|---|
+| tt, 0.1 mA, none | 1 | 14.6 mV | 8.48 mV | 8.49 mV | 7.26 mV | 3.51 mV | 2.61 uA | 110 s |
+| tt, 2 mA, none | 1 | 2.48 mV | 0.84 mV | 0.42 mV | 0.38 mV | 0.78 mV | 2.58 uA | 106 s with the trim |
+| slow_cold, 0.1 mA, none and 2.5 pF | 1 at 7 points, mixed at 1 | 7.77 mV | 3.81 mV | 3.82 mV | 3.20 mV | 2.37 mV | 2.25 uA | 297 s |
+| slow_cold, 2 mA, none | 1 | 1.29 mV | 0.20 mV | 0.19 mV | 0.16 mV | 0.17 mV | 2.25 uA | 102 s |
+| fast_hot, 0.1 mA, none and 2.5 pF | 1 | 22.1 mV | 14.1 mV | 14.1 mV | 12.0 mV | 5.51 mV | 3.08 uA | 312 s |
+
+The tt run at 2 mA stepped its load inside the first window in that probe (fixed since), which is where its settled ripple of two steps comes from. At slow_cold with 2.5 pF the fourth light point (0.10299 mA) put the settled level of code 25 at 800.58 mV, within a fraction of a millivolt of the comparator's threshold with the code frozen at 27 C. At that level the comparator decided up at some edges and down at others, so the runs mixed lengths 1 and 2 and neither the mode row nor the prediction holds there. The sampled model has no comparator memory, so it gives mode 1 at that load.
+
+A transient of the loop costs about 5 s of CPU per simulated microsecond on one thread, and the trim search 34 s.
