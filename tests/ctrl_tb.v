@@ -324,6 +324,53 @@ module ctrl_tb;
     reg [8*32-1:0] selected;
     integer value, boundary, offset, chunk, n;
 
+    // recorded decisions: the preset and its code on the first line, then one decision and code a period
+    reg [8*512-1:0] replay_path;
+    integer replay_file, replay_read, replay_up, replay_code, replay_periods;
+
+    task replay;
+        begin
+            replay_file = 0;
+            if (!$value$plusargs("replay=%s", replay_path))
+                $display("replay: no +replay=PATH given");
+            else begin
+                replay_file = $fopen(replay_path, "r");
+                if (replay_file == 0)
+                    $display("replay: cannot open %0s", replay_path);
+            end
+            if (replay_file == 0)
+                errors = errors + 1;
+            else begin
+                replay_read = $fscanf(replay_file, " %d %d", value, replay_code);
+                if (replay_read != 2 || ^{value, replay_code} === 1'bx || value < 0 || value >= (1 << PRESET_BITS)) begin
+                    $display("replay: garbled preset line in %0s", replay_path);
+                    errors = errors + 1;
+                end else begin
+                    load(value);
+                    $display("replay preset %0d code %0d recorded %0d", value, RATIO * coarse + fine, replay_code);
+                    replay_periods = 0;
+                    replay_read = $fscanf(replay_file, " %d %d", replay_up, replay_code);
+                    while (replay_read == 2 && ^replay_code !== 1'bx && (replay_up === 0 || replay_up === 1)) begin
+                        cycle(replay_up[0], 1'b1);
+                        replay_periods = replay_periods + 1;
+                        $display("replay period %0d up %0d code %0d recorded %0d", replay_periods, replay_up,
+                                 RATIO * coarse + fine, replay_code);
+                        replay_read = $fscanf(replay_file, " %d %d", replay_up, replay_code);
+                    end
+                    // the scan of the blanks after the last line reads nothing and meets the end of the file
+                    if (replay_read > 0 || !$feof(replay_file)) begin
+                        $display("replay: garbled line after period %0d in %0s", replay_periods, replay_path);
+                        errors = errors + 1;
+                    end else if (replay_periods == 0) begin
+                        $display("replay: %0s holds no period", replay_path);
+                        errors = errors + 1;
+                    end
+                end
+                $fclose(replay_file);
+            end
+        end
+    endtask
+
     initial begin
         for (n = 0; n < FINE_GROUPS; n = n + 1) fine_pulses[n] = 0;
         for (n = 0; n < COARSE_GROUPS; n = n + 1) coarse_pulses[n] = 0;
@@ -426,6 +473,9 @@ module ctrl_tb;
                 cycle(1'b1, 1'b1);
                 limit_cycle("after a coarse step up", 1'b0);
             end
+
+            "replay":
+                replay;
 
             default: begin
                 $display("unknown sequence %0s", selected);

@@ -12,6 +12,7 @@ BENCH = ROOT / "tests" / "ctrl_tb.v"
 RTL = [ROOT / "rtl" / "ctrl_top.v", ROOT / "rtl" / "ctrl_group.v"]
 BUILT = ROOT / "build" / "ctrl"
 ROUTED = [ROOT / "build" / "ctrl_top" / "ctrl_top.v", ROOT / "build" / "ctrl_group" / "ctrl_group.v"]
+REPLAY = ROOT / "tests" / "cases" / "loop" / "replay_tt_light_none.txt"
 
 SEQUENCES = ["presets", "runs", "fine_boundaries", "coarse_steps", "saturation", "random", "reset", "limit_cycles"]
 OTHER_SIZES = [
@@ -80,16 +81,17 @@ def least_cycles(sizes, sequence):
     }[sequence]
 
 
-def run(bench, sequence):
+def run(bench, sequence, *arguments, least=None):
     image, sizes = bench
-    result = subprocess.run(["vvp", "-n", str(image), f"+sequence={sequence}"], capture_output=True, text=True,
-                            timeout=600)
+    result = subprocess.run(["vvp", "-n", str(image), f"+sequence={sequence}", *arguments], capture_output=True,
+                            text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
     lines = result.stdout.splitlines()
     assert not [line for line in lines if line.startswith("MISMATCH")], result.stdout
     summary = [line for line in lines if line.startswith(f"sequence {sequence} ")]
     assert summary and summary[-1].endswith("errors 0"), result.stdout
-    assert int(summary[-1].split()[3]) >= least_cycles(sizes, sequence), result.stdout
+    least = least_cycles(sizes, sequence) if least is None else least
+    assert int(summary[-1].split()[3]) >= least, result.stdout
     assert "PASS" in lines, result.stdout
     return result.stdout
 
@@ -132,3 +134,59 @@ def test_other_sizes(other_rtl, sequence):
 def test_unknown_sequence_fails(design_rtl):
     with pytest.raises(AssertionError):
         run(design_rtl, "presets_typo")
+
+
+# decisions of the recorded tt light-load loop run
+
+def replay(bench, path=REPLAY):
+    rows = [[int(word) for word in line.split()] for line in path.read_text().splitlines() if line.strip()]
+    output = run(bench, "replay", f"+replay={path}", least=len(rows))
+    found = [line.split() for line in output.splitlines() if line.startswith("replay ")]
+    return rows, found
+
+
+def test_replay_rtl(design_rtl):
+    rows, found = replay(design_rtl)
+    assert len(found) == len(rows)
+
+
+@pytest.fixture(scope="module")
+def routed_replay(design_routed):
+    return replay(design_routed)
+
+
+def test_replay_routed(routed_replay):
+    rows, found = routed_replay
+    assert len(rows) == 21
+    assert found[0][:2] == ["replay", "preset"] and int(found[0][2]) == rows[0][0]
+    assert [int(words[4]) for words in found[1:]] == [up for up, _ in rows[1:]]
+
+
+def test_replay_routed_follows_recording(routed_replay):
+    rows, found = routed_replay
+    model = [int(words[-3]) for words in found]
+    assert model == [code for _, code in rows]
+
+
+@pytest.mark.parametrize("text", [None, "", "0 25\n", "0 25\n1 x\n", "0 25\n1 24 7\n", "0 25\n2 26\n",
+                                  "99 25\n0 24\n"],
+                         ids=["missing", "empty", "no_period", "unknown", "garbled", "not_a_decision",
+                              "preset_too_large"])
+def test_replay_broken_file_fails(design_rtl, tmp_path, text):
+    path = tmp_path / "replay.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(AssertionError, match="replay: "):
+        run(design_rtl, "replay", f"+replay={path}", least=1)
+
+
+def test_replay_comparison_sees_a_wrong_code(design_rtl, tmp_path):
+    lines = REPLAY.read_text().splitlines()
+    up, code = lines[14].split()
+    lines[14] = f"{up} {int(code) + 1}"
+    path = tmp_path / "replay.txt"
+    path.write_text("\n".join(lines) + "\n")
+    rows, found = replay(design_rtl, path)
+    model = [int(words[-3]) for words in found]
+    assert model != [code for _, code in rows]
+    assert [k for k, (value, (_, code)) in enumerate(zip(model, rows)) if value != code] == [14]

@@ -16,6 +16,8 @@ READ = 32
 VDD = 1.8
 TOTAL = 648
 
+PRESET = 0
+REGULATE_EDGE = 2
 CLEAN_EDGE = 35
 SLEW_EDGE = 2
 MIXED_RUNS = [1, 1, 2, 1, 1, 2]
@@ -91,13 +93,13 @@ def mixed(data):
 def replay(data):
     """The preset and the recorded code after it, then each period's decision and the code it leads to."""
     time, code = data[:, 0], data[:, CODE_COLUMN]
-    preset_code = np.interp(edge(2) - LEAD, time, code)
-    rows = [f"0 {round(preset_code)}"]
+    preset_code = np.interp(edge(REGULATE_EDGE) - LEAD, time, code)
+    rows = [f"{PRESET} {round(preset_code)}"]
     for period in range(1, REPLAY_PERIODS + 1):
         up = int(decision(data, period))
-        after = np.interp(edge(period + 2) - LEAD, time, code)
+        after = np.interp(edge(period + REGULATE_EDGE) - LEAD, time, code)
         if abs(after - round(after)) > 0.05:
-            sys.exit(f"make_cases: the code is {after:.3f} before edge {period + 2}, not a whole number")
+            sys.exit(f"make_cases: the code is {after:.3f} before edge {period + REGULATE_EDGE}, not a whole number")
         rows.append(f"{up} {round(after)}")
     return "\n".join(rows) + "\n"
 
