@@ -81,6 +81,8 @@ def hand_figures(table, start, stop):
     return {
         "edges": len(edges),
         "runs": set(runs.tolist()),
+        "mode": int(runs[0]) if len(set(runs.tolist())) == 1 else 0,
+        "regulated": int(len(changes) > 0 and codes.min() > 0.5 and codes.max() < TOTAL - 0.5),
         "codes": codes,
         "ripple_mv": (window.max() - window.min()) * 1e3,
         "ripple_settled_mv": (before.max() - before.min()) * 1e3,
@@ -101,9 +103,9 @@ def test_clean_window_by_hand(case):
     assert 0 < hand["iq_ua"] < 20
 
     figures = measured(table)
-    assert figures["mode"] == 1
+    assert figures["mode"] == hand["mode"] == 1
     assert figures["decisions"] == 32
-    assert figures["regulated"] == 1
+    assert figures["regulated"] == hand["regulated"] == 1
     assert figures["ripple_mv"] == pytest.approx(hand["ripple_mv"], rel=1e-3)
     assert figures["ripple_settled_mv"] == pytest.approx(hand["ripple_settled_mv"], rel=1e-3)
     assert figures["dc_error_signed_mv"] == pytest.approx(hand["dc_error_signed_mv"], rel=1e-3)
@@ -184,6 +186,7 @@ def test_slew_fails_settling_first(case):
 
 def test_code_stuck_at_total(case):
     figures = measured(case("stuck"))
+    assert hand_figures(case("stuck"), START, STOP)["regulated"] == 0
     assert figures["regulated"] == 0
     assert figures["mode"] == 1
     assert figures["ripple_mv"] == measured(case("clean"))["ripple_mv"]
