@@ -30,6 +30,10 @@ class DecisionError(Exception):
         self.figures = dict(figures or {})
 
 
+class TransientError(DecisionError):
+    """The window has not reached the limit cycle, so it gives no steady-state figure at all."""
+
+
 # decision sequence
 
 def checked_decisions(decisions):
@@ -68,7 +72,7 @@ def mode(decisions):
         raise DecisionError(f"UP stays {state} for all {len(values)} decisions, so the loop does not regulate "
                             f"(regulated = 0)")
     if lengths[0] > TRANSIENT_RUN:
-        raise DecisionError(f"the window opens with a run of {lengths[0]} equal decisions, more than "
+        raise TransientError(f"the window opens with a run of {lengths[0]} equal decisions, more than "
                             f"{TRANSIENT_RUN}, so the loop is still slewing from its preset")
 
     complete = lengths[1:-1]
@@ -83,7 +87,7 @@ def mode(decisions):
     # loop left the limit cycle inside the window, so the window does not hold a mode.
     found = complete[0]
     if lengths[-1] > found:
-        raise DecisionError(f"the window closes with a run of {lengths[-1]} equal decisions, longer than "
+        raise TransientError(f"the window closes with a run of {lengths[-1]} equal decisions, longer than "
                             f"the mode {found} of its complete runs")
     return found
 
@@ -224,9 +228,13 @@ def read_wrdata(path):
     if not path.is_file():
         raise DecisionError(f"{path} is missing")
     try:
-        lines = path.read_text().splitlines()
+        text = path.read_text()
     except UnicodeDecodeError:
         raise DecisionError(f"{path} is not a text file") from None
+    # wrdata ends every row with a newline, so a file cut inside its last number shows here
+    if text and not text.endswith("\n"):
+        raise DecisionError(f"{path} ends inside a line, so it was cut short")
+    lines = text.splitlines()
     numbered = [(k, line.split()) for k, line in enumerate(lines, 1) if line.strip()]
     if not numbered:
         raise DecisionError(f"{path} is empty")
@@ -325,7 +333,7 @@ def measure(table, start, stop, vdd, vref=VREF, delay=None, periods=PERIODS, clo
     try:
         figures["mode"] = mode(decisions)
     except DecisionError as error:
-        raise DecisionError(str(error), figures) from None
+        raise type(error)(str(error), figures) from None
     return figures
 
 

@@ -41,6 +41,7 @@ READ = 32
 LOAD_OFFSET = 30e-9
 LOAD_EDGE_TIME = 1e-9
 WINDOW_LEAD = 1e-9
+TIME_TOLERANCE = 1e-15
 STEP = 20e-12
 MAX_STEP = 1e-9
 
@@ -442,8 +443,8 @@ def measure_point(table, point, vdd, total, reversal, first):
     start = edge(point.start_edge) - WINDOW_LEAD
     stop = edge(point.start_edge + READ) - WINDOW_LEAD
     if first:
-        if reversal is None or reversal > start - SETTLE * PERIOD + WINDOW_LEAD:
-            raise decisions.DecisionError(f"fewer than {SETTLE} periods of settling between the first reversal "
+        if reversal is None or reversal > start - SETTLE * PERIOD + WINDOW_LEAD + TIME_TOLERANCE:
+            raise decisions.TransientError(f"fewer than {SETTLE} periods of settling between the first reversal "
                                           f"and the window at {start * 1e6:.3f} us")
     figures = decisions.measure(table, start, stop, vdd, vref=VREF, periods=READ, clock="v(clk)", up="v(up)",
                                 vout="v(vout)", vin_current="i(vinput)", vdd_current="i(vlogic)",
@@ -457,7 +458,7 @@ def settled_ripple_mv(table, start, stop, vdd):
     leaves out the kickback and gate feedthrough around the edges, which the sampled model does not hold."""
     time = decisions.column(table, "time")
     edges = decisions.rising_edges(time, decisions.column(table, "v(clk)"), vdd)
-    edges = edges[(edges > start) & (edges < stop + WINDOW_LEAD)]
+    edges = edges[(edges > start) & (edges < stop)]
     if len(edges) < 2:
         raise decisions.DecisionError(f"the window holds {len(edges)} rising CLK edges")
     levels = np.interp(edges - WINDOW_LEAD, time, decisions.column(table, "v(vout)"))
@@ -469,18 +470,17 @@ def worst(points):
     ripple, DC error and IQ are the greatest of the points."""
     if not points:
         raise BenchError("no load point was measured")
-    measured = [point for point in points if not point.error]
     figures = {
         "regulated": min((point.figures.get("regulated", 0) for point in points), default=0),
         "mode": 1 if all(point.figures.get("mode") == 1 for point in points) else 0,
         "mode_agree": int(all(point.figures.get("mode", -1) == point.predicted_mode for point in points)),
     }
-    errors = [abs(point.figures["ripple_settled_mv"] / point.predicted_ripple_mv - 1) for point in measured
+    errors = [abs(point.figures["ripple_settled_mv"] / point.predicted_ripple_mv - 1) for point in points
               if "ripple_settled_mv" in point.figures and point.predicted_ripple_mv > 0]
     if errors:
         figures["ripple_model_error"] = max(errors)
     for name in ("ripple_mv", "ripple_settled_mv", "dc_error_mv", "iq_ua"):
-        values = [point.figures[name] for point in measured if name in point.figures]
+        values = [point.figures[name] for point in points if name in point.figures]
         if values:
             figures[name] = max(values)
     if figures["mode"] == 0:
@@ -515,6 +515,8 @@ def run(folder, header, netlist, corner, iload, vdd, sizes=None, timing=None, in
         for point in segment.points:
             try:
                 point.figures = measure_point(table, point, vdd, total, reversal, point is segment.points[0])
+            except decisions.TransientError as error:
+                raise BenchError(f"{segment.name} at {point.iload * 1e3:.5f} mA: {error}") from None
             except decisions.DecisionError as error:
                 point.error = str(error)
                 point.figures = dict(error.figures)

@@ -144,10 +144,6 @@ def test_settling_limit(case, late, passes):
             measured(case("clean"), reversal=reversal, first=True)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: measure_point compares the reversal with the window start "
-                   "without a tolerance, and for a window at edge 34 (and 17, 18, 20, 76 and others) "
-                   "start - 16 periods + lead comes out one rounding step below edge(start - 16), so a "
-                   "reversal exactly 16 periods before the window is refused")
 def test_settling_limit_exact_at_edge_34(case):
     table = case("clean")
     table["time"] = table["time"] - loopbench.PERIOD
@@ -228,15 +224,20 @@ def test_settled_ripple_needs_two_edges(case):
 # broken files
 
 def test_truncated_file(unpack):
-    with pytest.raises(DecisionError, match="line 3002 is garbled: 5 columns"):
+    with pytest.raises(DecisionError, match="ends inside a line"):
         decisions.read_wrdata(unpack("truncated.txt.xz"))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: read_wrdata takes a last row cut inside its last number "
-                   "(-2.661559373 A for -2.661559373e-05 A) as data, because it checks neither the final "
-                   "newline nor the fixed width of wrdata's columns")
+def test_short_row_with_its_newline(tmp_path, unpack):
+    text = unpack("truncated.txt.xz").read_text() + "\n"
+    path = tmp_path / "short.txt"
+    path.write_text(text)
+    with pytest.raises(DecisionError, match="line 3002 is garbled: 5 columns"):
+        decisions.read_wrdata(path)
+
+
 def test_truncated_inside_last_number(unpack):
-    with pytest.raises(DecisionError):
+    with pytest.raises(DecisionError, match="ends inside a line"):
         decisions.read_wrdata(unpack("truncated_number.txt.xz"))
 
 

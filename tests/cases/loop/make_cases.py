@@ -104,8 +104,10 @@ def replay(data):
     return "\n".join(rows) + "\n"
 
 
-def write(folder, name, header, rows):
-    text = header + "\n" + "\n".join(rows if isinstance(rows, list) else [line(values) for values in rows]) + "\n"
+def write(folder, name, header, rows, cut=False):
+    # a file cut while it was written ends inside its last line
+    text = header + "\n" + "\n".join(rows if isinstance(rows, list) else [line(values) for values in rows])
+    text += "" if cut else "\n"
     with lzma.open(folder / name, "wt") as out:
         out.write(text)
 
@@ -131,8 +133,8 @@ def main(argv=None):
 
     # a line cut inside its fifth column, and one cut inside its last number
     broken = clean[GARBLED_LINE]
-    write(folder, "truncated.txt.xz", header, clean[:GARBLED_LINE] + [broken[:75]])
-    write(folder, "truncated_number.txt.xz", header, clean[:GARBLED_LINE] + [broken[:-5]])
+    write(folder, "truncated.txt.xz", header, clean[:GARBLED_LINE] + [broken[:75]], cut=True)
+    write(folder, "truncated_number.txt.xz", header, clean[:GARBLED_LINE] + [broken[:-5]], cut=True)
 
     vout = broken.split()[3]
     garbled = broken.replace(vout, vout[:5] + "O" + vout[6:])

@@ -14,8 +14,8 @@ The recording is the light-load segment with no added load capacitance at tt (0.
 | `stuck.txt.xz` | the clean window with v(code) set to the total code 648 |
 | `mixed.txt.xz` | periods of the clean window placed one after another, so that the decisions run U D UU D U DD over the same window times |
 | `slew.txt.xz` | a window at rising edges 2 to 33, where the code walks down from its preset 25 to 13 |
-| `truncated.txt.xz` | the clean window cut inside the fifth column of row 3001 |
-| `truncated_number.txt.xz` | the clean window cut inside the last number of row 3001, so that the cut row still holds seven numbers |
+| `truncated.txt.xz` | the clean window cut inside the fifth column of row 3001, with no newline after it |
+| `truncated_number.txt.xz` | the clean window cut inside the last number of row 3001, so that the cut row still holds seven numbers, with no newline after it |
 | `garbled.txt.xz` | the clean window with one letter in the VOUT value of row 3001 |
 | `replay_tt_light_none.txt` | the decisions and codes of the first 20 periods after the preset, for `+sequence=replay` of `tests/ctrl_tb.v` |
 
