@@ -136,7 +136,7 @@ After a sign-off run of the comparator, the figures that the sizing reads are wr
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS and extraction of every cell, and the specification's rows on extracted netlists over corners and mismatch |
-| ngspice 45 | every bench |
+| ngspice 45 | every bench; its XSPICE `d_cosim` with `ivlng.so` and Icarus Verilog's `libvvp.so` (in `/usr/local/lib/ngspice`) runs the register inside the `loop` bench |
 | KLayout (klayout.db in Python 3.11) | layout generators and the router |
 | Magic and Netgen | used by `signoff` for extraction and LVS |
 | Yosys, OpenROAD (`openroad`, not served by Debian) and OpenROAD-flow-scripts (sky130hd, at `$FLOW_HOME`), Icarus Verilog | synthesis, place and route and gate-level simulation of the register |
