@@ -1,7 +1,8 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup layout power ctrl ctrl-layout ctrl-wiring netlists paper test signoff signoff-comparator signoff-dldo clean
+.PHONY: all setup layout power ctrl ctrl-layout core-layout ctrl-wiring netlists paper test signoff signoff-comparator \
+	signoff-dldo clean
 
 all: layout paper test
 
@@ -17,7 +18,7 @@ $(SETUP): tools/setup.sh pyproject.toml
 SIZES ?= design/dldo.toml
 CMP_BENCHES := $(BUILD)/benches/offset.sp $(BUILD)/benches/decide.sp
 
-layout: $(SETUP) $(BUILD)/gds/cmp.gds $(CMP_BENCHES) power ctrl ctrl-layout
+layout: $(SETUP) $(BUILD)/gds/cmp.gds $(CMP_BENCHES) power ctrl ctrl-layout core-layout
 
 $(BUILD)/cells/cmp.spice: layout/cmp_schematic.py dldo_sizer/trim.py $(SIZES)
 	$(PYTHON) -m layout.cmp_schematic --sizes $(SIZES) --out $@
@@ -96,6 +97,17 @@ $(BUILD)/gds/ctrl.gds: layout/ctrl.py layout/ctrl_schematic.py layout/ctrl_netli
 		layout/power.py layout/devices.py \
 		$(BUILD)/gds/ctrl_top.gds $(BUILD)/gds/ctrl_group.gds cells/ctrl_top.spice cells/ctrl_group.spice $(SIZES)
 	$(PYTHON) -m layout.ctrl --sizes $(SIZES) --out $@
+
+# the analog core: array, capacitor, comparator and the kit buffers, and its LVS schematic
+core-layout: $(BUILD)/gds/dldo_core.gds $(BUILD)/cells/dldo_core.spice
+
+$(BUILD)/cells/dldo_core.spice: layout/core_schematic.py layout/schematics.py $(SIZES)
+	$(PYTHON) -m layout.core_schematic --sizes $(SIZES) --out $@
+
+$(BUILD)/gds/dldo_core.gds: layout/core.py layout/core_schematic.py layout/ctrl.py layout/router.py layout/tech.py \
+		layout/power.py layout/devices.py $(BUILD)/gds/parray.gds $(BUILD)/gds/cout.gds $(BUILD)/gds/cmp.gds \
+		cells/parray.spice cells/cout.spice cells/cmp.spice $(SIZES)
+	$(PYTHON) -m layout.core --sizes $(SIZES) --out $@
 
 # wiring of the spine nets, from the extracted assembly and macros, into design/ctrl_wiring.toml
 ctrl-wiring: ctrl-layout
