@@ -366,6 +366,31 @@ def draw_power(layout, cell, tech, found):
             cell.shapes(index).insert(shape)
 
 
+# wells
+
+def well_gap(wells):
+    """Least distance in um between n-wells of different nets, None when every well is on one net."""
+    least = None
+    nets = sorted(wells)
+    for i, first in enumerate(nets):
+        for second in nets[i + 1:]:
+            for a in wells[first]:
+                for b in wells[second]:
+                    dx = max(a.left - b.right, b.left - a.right, 0.0)
+                    dy = max(a.bottom - b.top, b.bottom - a.top, 0.0)
+                    gap = math.hypot(dx, dy) if not a.overlaps(b) else 0.0
+                    least = gap if least is None else min(least, gap)
+    return least
+
+
+def check_wells(wells, tech):
+    least = well_gap(wells)
+    space = tech.rule("nwell.2a")
+    if least is not None and least < space - 1e-9:
+        raise AssemblyError(f"n-wells of different nets are {least:.3f} um apart, under the {space} um of nwell.2a")
+    return least
+
+
 # assembly
 
 def row_cells(instances):
@@ -419,18 +444,29 @@ def build(sizes_path, gds, cells, plan, tech=None, log=None):
         if nets["VPB"] != nets["VPWR"] or nets["VNB"] != nets["VGND"]:
             raise AssemblyError(f"{name}: a row cell needs VPB on VPWR and VNB on VGND")
         placed[name] = Placed(name, kit[cell_name], *spots[name], nets)
+    supplies = {(p.nets["VPWR"], p.nets["VGND"]) for p in placed.values() if p.macro in kit.values()}
+    if len(supplies) != 1:
+        raise AssemblyError("the cells of the row differ in their VPWR and VGND nets")
+    row_power, row_ground = supplies.pop()
     for name, cell_name in row:
         if name not in placed:
-            placed[name] = Placed(name, kit[cell_name], *spots[name], {"VPWR": "VDD", "VGND": "VSS"})
+            placed[name] = Placed(name, kit[cell_name], *spots[name], {"VPWR": row_power, "VGND": row_ground})
     for p in placed.values():
         cell.insert(db.DCellInstArray(p.macro.cell.cell_index(), db.DTrans(p.x, p.y)))
     by_cell = {p.macro.name: p for p in placed.values()}
     array, cap, comparator = (by_cell[name] for name in MACROS)
 
+    # wells of different nets apart
+    wells = {}
+    for p in placed.values():
+        net = p.nets["VIN"] if p is array else p.nets.get("VPB") or p.nets.get("VDD") or p.nets.get("VPWR")
+        for well in p.macro.wells:
+            wells.setdefault(net, []).append(well.moved(p.x, p.y))
+    check_wells(wells, tech)
+
     # ports
     gates = core_schematic.gate_ports(sizes)
-    supplies = ["VIN", "VOUT", "VDD", "VSS"]
-    inputs = [port for port in ports if port not in gates and port not in supplies]
+    inputs = [port for port in ports if port not in gates and port not in ("VIN", "VOUT", "VDD", "VSS")]
     pins = gate_pins(gates, outline, array.bbox.center().x, tech)
     pins |= input_pins(inputs, outline, comparator.bbox.center().y + 4, tech)
     power = power_shapes(array, cap, outline, straps, plan, tech)
@@ -534,11 +570,6 @@ def build(sizes_path, gds, cells, plan, tech=None, log=None):
         label(layout, cell, tech, layer, net, shape)
     cell.shapes(layout.layer(*tech.gds("prBoundary", "boundary"))).insert(outline)
 
-    wells = {}
-    for p in placed.values():
-        net = p.nets["VIN"] if p is array else p.nets.get("VPB") or p.nets.get("VDD") or p.nets.get("VPWR")
-        for well in p.macro.wells:
-            wells.setdefault(net, []).append(well.moved(p.x, p.y))
     timing = {"read": load_time - started, "obstacles": setup_time - load_time, "route": route_time - setup_time,
               "total": time.monotonic() - started}
     return Assembly(layout, cell, outline, list(placed.values()), pins, power, wells, result, timing, plan)
