@@ -521,10 +521,6 @@ def build(sizes_path, gds, cells, plan, tech=None, log=None):
     for net, (layer, shape) in pins.items():
         if net == "VIN":
             continue
-        if net == "VOUT":
-            for shape in power["VOUT"]:
-                add(net, "met4", shape)
-            continue
         add(net, layer, shape)
     load_time = time.monotonic()
 
@@ -549,8 +545,11 @@ def build(sizes_path, gds, cells, plan, tech=None, log=None):
     ring = cap.bbox.enlarged(keep, keep)
     router.add_obstacle("met3", ring, "VSS")
     router.add_obstacle("met3", box(ring.left, mim.bottom - keep - tech.metal("met3").spacing, ring.right, ring.top))
+    # the comparator senses VOUT at the port, away from the drop along the bar and strap
     for shape in power["VIN"]:
         router.add_obstacle("met4", shape)
+    for shape in power["VOUT"]:
+        router.add_obstacle("met4", shape, "VOUT")
     for net, shapes in nets.items():
         router.add_net(net, shapes)
     setup_time = time.monotonic()
