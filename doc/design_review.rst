@@ -21,7 +21,7 @@ First review
      - critical
      - At fast_hot and 0.1 mA with N = 200 the unit carries 30.7 uA and R_eff is 1.03 kohm, so one unit moves the output by 31.5 mV and the quantisation error alone reaches 15.8 mV.
      - N is sized from the strongest unit at light load and the weakest unit at full load (about 300 units), and it is an output of the sizing tool.
-     - ``tests/test_sampled.py`` checks the 31.5 mV step against the hand calculation and that a sweep from 0.1 to 0.2 mA reaches 15.8 mV of DC error, over the 12 mV budget. The loop bench at 0.1 mA and fast_hot belongs to the block step.
+     - ``tests/test_sampled.py`` checks the 31.5 mV step against the hand calculation and that a sweep from 0.1 to 0.2 mA reaches 15.8 mV of DC error, over the 12 mV budget. The loop bench on the extracted core reads at most 14.1 mV of settled ripple and 5.59 mV of DC error at fast_hot and 0.1 mA (``signoff sim signoff/dldo.toml loop`` on 46bd309, ``doc/loop.md``).
    * - 2
      - Mode-2 gaps lie between mode-1 load bands.
      - critical
@@ -45,25 +45,25 @@ First review
      - major
      - A preset 32 codes away, 48 periods run and the last 32 read gives, at 0.1 mA and fast_hot, a mean run length of 1.68 (mode 2), 97 mV ripple and +33 mV error.
      - The preset lies within half a group of the predicted code, the loop settles 16 periods after the first reversal, and a window that opens with a run longer than four decisions fails.
-     - ``tests/test_decisions.py`` fails a window of 20 up decisions followed by alternation and passes the part taken 16 periods after the first reversal. The loop bench's use of it belongs to the block step.
+     - ``tests/test_decisions.py`` fails a window of 20 up decisions followed by alternation and passes the part taken 16 periods after the first reversal. ``dldo_sizer/loopbench.py`` opens its first window 20 periods plus the preset's distance after regulation starts, fails the run on fewer than 16 periods after the first reversal or on a window that opens with a long run, and ``tests/test_loop_post.py`` fails a recorded slew window.
    * - 6
      - CI time and memory did not close.
      - critical
      - The 2-core budget summed to 72 minutes, and six parallel whole-block runs needed about 30 GB.
      - The loop bench simulates a window of the core and four register groups, CI is budgeted on 2 cores, and the whole-block run moved to the long form.
-     - ``.ci/run`` prints the wall time of every step. The comparator benches' read time, time per simulated microsecond and memory are in ``doc/comparator_runs.md``. The timing of the first extracted loop run belongs to the block step.
+     - ``.ci/run`` prints the wall time of every step. The comparator benches' read time, time per simulated microsecond and memory are in ``doc/comparator_runs.md``. The loop bench's runs on the extracted core took 434 to 469 s at 0.1 mA and 147 to 178 s at 2 mA on a loaded machine (``doc/loop.md``).
    * - 7
      - Leakage of an off unit was quoted at the simulator's gmin floor.
      - minor
      - 0.14 pA/um is gmin times VDS, and the probe had no junction areas.
      - The wording of the plan was corrected. Leakage is measured on the extracted array with its junction areas.
-     - Not built yet. The loop bench's IQ at fast_hot belongs to the block step.
+     - The extracted array carries its junction areas, and the loop bench's IQ of the core at fast_hot is 3.77 uA, array leakage included (``doc/loop.md``).
    * - 8
      - The register leaks too much at 125 C (found while fixing the plan).
      - major
      - A dfxtp_1 leaks 14 nA and a mux2_1 6 nA at ff and 100 C (Liberty), about 6 uA for 300 bits, and roughly three times as much at 125 C.
      - The hot corner is 100 C, which is also the hot Liberty corner, and the IQ budget carries leakage explicitly.
-     - The locked corner fast_hot (100 C). The IQ row at fast_hot belongs to the block step.
+     - The locked corner fast_hot (100 C). The ``iq`` row judges fast_hot on the loop bench (3.78 uA at 2 mA).
 
 Second review
 -------------
@@ -83,7 +83,7 @@ The second review was made from the plan and the specification alone. Each case 
      - A re-trim at every corner hides offset drift.
      - The offset bench measured and trimmed at each corner's own temperature and supply, so the drift of a part trimmed once in production was never seen. The trim capacitors' effect depends on the pair's overdrive, while a threshold mismatch does not.
      - The offset bench trims once at 27 C and 1.8 V on the corner's process and mismatch sample, freezes the code, and then measures the threshold at the corner's temperature and supply.
-     - The bench is fixed in ``benches/offset.sp``, and the project row ``offset_residual_drift`` judges the frozen code on 20 samples at slow_cold and fast_hot. The case holds on the circuit. The worst frozen-code residual of each sign-off run is in ``doc/comparator_runs.md``, and the row stands in ``signoff/pending`` while a sample exceeds 2 mV. The loop bench must use the same frozen code, which belongs to the block step.
+     - The bench is fixed in ``benches/offset.sp``, and the project row ``offset_residual_drift`` judges the frozen code on 20 samples at slow_cold and fast_hot. The case holds on the circuit. The worst frozen-code residual of each sign-off run is in ``doc/comparator_runs.md``, and the row stands in ``signoff/pending`` while a sample exceeds 2 mV. The loop bench trims once at 27 C, 1.8 V and 0.9 V on the run's process and mismatch sample and freezes the code (``doc/loop.md``).
    * - 2
      - A clock-gated UPQ goes stale at a group boundary.
      - If the clock gate also clocks the UPQ capture, a group that stopped after a reversal keeps an old decision, and a later down step can set a bit above the code and lock the register.
@@ -93,22 +93,22 @@ The second review was made from the plan and the specification alone. Each case 
      - A wrong threshold is invisible at the fixed light load.
      - At fast_hot four and five units give 791 and 814 mV at 0.1 mA, so any threshold between them gives the same mean. A threshold moved to 792 mV by coupling reads 2.5 mV of error at 0.1 mA but 21 mV at 0.124 mA.
      - Each loop run steps the load from the row's value through one unit current, staying inside 0.1 to 2 mA, and reports the worst DC error, for the mismatch samples too.
-     - Not built yet. It belongs to the loop bench, and the pending row of ``dc_error`` names it.
+     - Built in ``dldo_sizer/loopbench.py``: four points a quarter unit apart at 0.1 mA and the row's load and one unit below at 2 mA, each set in one transient, the worst DC error reported, for the mismatch samples too. At fast_hot and 0.1 mA the four points read 5.59, 2.22, 1.17 and 4.56 mV.
    * - 4
      - Comparator noise exceeds half a step at 2 mA.
      - At slow_cold and 2 mA one unit moves the output by about 0.3 mV, so mode 1 leaves the comparator about 0.15 mV of overdrive. Transient runs without device noise cannot show wrong decisions.
      - A noise budget against half a step at 2 mA, checked with a noise run of the comparator. If the comparator's current limit cannot meet it, several main units switch per step at high load, with the auxiliary units scaled to match.
-     - Still open. The pending row of ``mode`` names it.
+     - Still open. The transient loop bench has no device noise, and the pending row ``mission:noise`` names the noise run.
    * - 5
      - A mixed limit cycle passes as mode 1.
      - The sequence U D UU D U DD has a mean run length of 1.33, which rounds to 1 although Sum covers three levels.
      - Mode M is reported only when every complete run of the steady-state window has length M, and a window with mixed run lengths fails.
-     - ``dldo_sizer/decisions.py`` reports a mode only when every complete run has the same length, and ``tests/test_decisions.py`` fails the sequence U D UU D U DD. The loop bench's use of it belongs to the block step.
+     - ``dldo_sizer/decisions.py`` reports a mode only when every complete run has the same length, and ``tests/test_decisions.py`` fails the sequence U D UU D U DD. The loop bench gives mode 0 for a point with mixed runs, which fails the ``mode`` row, and ``tests/test_loop_post.py`` checks a mixed window made from recorded periods.
    * - 6
      - The load's own capacitance is missing from the mode-1 limit.
      - A user such as the delay line that adds 10 pF raises tau to 26 ns at light load, so about 4 % of load positions run mode 2 with about 47 mV ripple.
      - A maximum load capacitance on VOUT is stated, and the sizing subtracts it and the wiring from the allowed total. The loop bench and the sweeps run with no added load and with the maximum.
-     - ``dldo-sizer size`` takes the capacitance that tau / T_S of 0.075 at 0.1 mA allows beside the extracted array (its AC capacitance at VOUT, wiring and devices) and the capacitor's wiring, gives half of it to the MIM and writes the rest as ``max_load_cap_pf``, and every sweep runs with no added load and with the maximum (``tests/test_sizing.py`` checks that 0.2 pF more breaks the limit). The loop bench with both loads belongs to the block step, and the pending row of ``mode`` names it.
+     - ``dldo-sizer size`` takes the capacitance that tau / T_S of 0.075 at 0.1 mA allows beside the extracted array (its AC capacitance at VOUT, wiring and devices) and the capacitor's wiring, gives half of it to the MIM and writes the rest as ``max_load_cap_pf``, and every sweep runs with no added load and with the maximum (``tests/test_sizing.py`` checks that 0.2 pF more breaks the limit). The loop bench runs the light points with no added load and with 2.5 pF.
 
 Found while building the comparator
 -----------------------------------
@@ -131,10 +131,10 @@ Found while building the comparator
      - The trim capacitors were doubled. The offset bench fails a run whose offset lies beyond the range, and the sign-off run judges the extracted netlist.
    * - The register's current breaks the IQ row.
      - The extracted group bench draws 11.4 uA (tt) to 13.4 uA (fast_hot) for the active group and 0.57 to 0.80 uA for each idle group. With 19 groups for N = 300 the register alone takes 22 to 28 uA, against the 20 uA row and the plan's 5 uA share for the clocked groups.
-     - Not fixed. The pending row of ``iq`` names it, and the register's clocking must be revisited before the block is assembled.
+     - Revisited in the fine-window register (``doc/ctrl.md``). It still draws 20.6 uA at tt and 25.0 uA at fast_hot, and the pending row of ``iq_register`` names it.
    * - The windowed loop bench does not fit CI.
      - Four extracted groups and the core hold about 7,000 transistors, not the 3,000 planned. One extracted group simulates at about 226 s per microsecond, so a 6 us loop run would take one to two hours on one thread.
-     - Not fixed. The plan's verification must be re-planned (for example a behavioural register in the CI bench, with the extracted groups kept for the long form), and that change needs its own review before it is built.
+     - The third version of the plan runs the register in CI as its routed gate-level netlist in XSPICE d_cosim beside the extracted core, and that is how ``dldo_sizer/loopbench.py`` is built. The comparison with the register at transistor level runs outside CI.
 
 Found while sizing the fine window
 ----------------------------------
