@@ -55,6 +55,24 @@ Each window is read by `dldo_sizer/decisions.py`. UP is sampled a quarter period
 
 The sampled model holds no kickback and no gate feedthrough, so its ripple is compared with the settled range. The kickback shows as a dip of about 3 mV at each rising edge on the 4.5 pF of the core at tt.
 
+## Sign-off figures
+
+`signoff sim signoff/dldo.toml loop` on the extracted `dldo_core` at a3c9a13, on cores 2 to 5 of the shared 8-core machine. Each figure is the worst of the run's points.
+
+| corner, load | mode | mode agrees | ripple | settled ripple | sampled | DC error | IQ | trim code | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 0.1 mA | 1 | 1 | 16.05 mV | 8.48 mV | 8.49 mV | 3.53 mV | 3.24 uA | -3 | 434 s |
+| tt, 2 mA | 1 | 1 | 2.50 mV | 0.42 mV | 0.42 mV | 0.35 mV | 3.27 uA | -3 | 178 s |
+| slow_cold, 0.1 mA | 1 | 1 | 8.89 mV | 3.87 mV | 3.90 mV | 2.38 mV | 2.85 uA | -3 | 469 s |
+| slow_cold, 2 mA | mixed | 0 | 1.58 mV | 0.20 mV | 0.19 mV | 0.23 mV | 2.86 uA | -3 | 172 s |
+| fast_hot, 0.1 mA | 1 | 1 | 24.00 mV | 14.11 mV | 14.11 mV | 5.59 mV | 3.77 uA | -3 | 443 s |
+| fast_hot, 2 mA | 1 | 1 | 3.87 mV | 0.70 mV | 0.69 mV | 1.31 mV | 3.78 uA | -3 | 147 s |
+| tt, 0.1 mA, 6 mismatch samples | 1 | 1 | 15.64 to 16.40 mV | 8.15 to 8.83 mV | | 3.70 to 5.14 mV | 3.24 to 3.28 uA | -8 to 3 | 426 s each |
+
+The settled ripple lies within 10 % of the sampled model at every corner (`ripple_model_error` 0.3 %, 9.7 % and 0.1 % at 0.1 mA, 0.1 %, 2.6 % and 2.0 % at 2 mA). On the mismatch samples it lies up to 20 % off, because the model holds the nominal unit and the toggling units of a sample differ from it. The peak-to-peak ripple is the settled ripple plus the comparator's kickback at the edges.
+
+At slow_cold and 2 mA the first point (the row's load) mixed run lengths 1 and 2 (2 2 1 1 1 ... 1 2 2 1 1 2). The settled level of code 456 was 799.869 mV, within microvolts of the comparator's threshold with the code frozen at 27 C. At that level the comparator decided up at some edges and down at others, according to the decisions before, so Sum visited three levels. The point one unit below ran mode 1. The step at that point is 0.2 mV. A probe on a schematic-level core (below) showed the same at slow_cold, 0.103 mA and 2.5 pF, where a level lay within a fraction of a millivolt of the threshold. The sampled model has no comparator memory and decides a tie the same way every time, so it gives mode 1 at both points, and neither the `mode` row nor the `mode_prediction` row holds there.
+
 ## Probe runs
 
 The figures below come from probe runs on a24d99a with a schematic-level core (the extracted `parray` and `cmp`, the schematic `cout` and the kit cells, without the core's own wiring), each on one core of the shared 8-core machine.
