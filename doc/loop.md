@@ -66,7 +66,7 @@ The sampled model holds no kickback and no gate feedthrough, so its ripple is co
 | slow_cold, 0.1 mA | 1 | 1 | 8.89 mV | 3.87 mV | 3.90 mV | 2.38 mV | 2.85 uA | -3 | 469 s |
 | slow_cold, 2 mA | mixed | 0 | 1.58 mV | 0.20 mV | 0.19 mV | 0.23 mV | 2.86 uA | -3 | 172 s |
 | fast_hot, 0.1 mA | 1 | 1 | 24.00 mV | 14.11 mV | 14.11 mV | 5.59 mV | 3.77 uA | -3 | 443 s |
-| fast_hot, 2 mA | 1 | 1 | 3.87 mV | 0.70 mV | 0.69 mV | 1.31 mV | 3.78 uA | -3 | 147 s |
+| fast_hot, 2 mA | 1 | 1 | 3.87 mV | 0.70 mV | 0.72 mV | 1.31 mV | 3.78 uA | -3 | 147 s |
 | tt, 0.1 mA, 6 mismatch samples | 1 | 1 | 15.64 to 16.40 mV | 8.15 to 8.83 mV | | 3.70 to 5.14 mV | 3.24 to 3.28 uA | -8 to 3 | 426 s each |
 
 The settled ripple lies within 10 % of the sampled model at every corner (`ripple_model_error` 0.3 %, 9.7 % and 0.1 % at 0.1 mA, 0.1 %, 2.6 % and 2.0 % at 2 mA). On the mismatch samples it lies up to 20 % off, because the model holds the nominal unit and the toggling units of a sample differ from it. The peak-to-peak ripple is the settled ripple plus the comparator's kickback at the edges.
