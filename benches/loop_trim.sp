@@ -2,7 +2,7 @@
 * template: python3 -m dldo_sizer.loopbench fills in the marked fields for each run
 .include @header@
 .include @netlist@
-.option method=gear
+.option method=gear klu
 
 * core first, so that a mismatch sample draws exactly as in the loop
 @core@

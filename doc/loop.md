@@ -87,4 +87,4 @@ The figures below come from probe runs on a24d99a with a schematic-level core (t
 
 The tt run at 2 mA stepped its load inside the first window in that probe (fixed since), which is where its settled ripple of two steps comes from. At slow_cold with 2.5 pF the fourth light point (0.10299 mA) put the settled level of code 25 at 800.58 mV, within a fraction of a millivolt of the comparator's threshold with the code frozen at 27 C. At that level the comparator decided up at some edges and down at others, so the runs mixed lengths 1 and 2 and neither the mode row nor the prediction holds there. The sampled model has no comparator memory, so it gives mode 1 at that load.
 
-A transient of the loop costs about 5 s of CPU per simulated microsecond on one thread with a 1 ns maximum step, and the trim search 34 s. A 2 ns maximum step (the bench's) took 12 % less time on one tt window and changed no figure by more than 0.002 mV or 0.1 %.
+On the schematic-level core a transient cost about 5 s of CPU per simulated microsecond on one thread with a 1 ns maximum step, and the trim search 34 s. On the extracted core one tt window of 7 us took 61 s with ngspice's default sparse solver and 41 s with KLU, with the same time points and the same figures to four digits, so both decks use KLU (`.option klu`); the sign-off figures above were made before that change. A relative tolerance of 2e-3 saved another 9 % but moved IQ by 0.7 %, and it is not used. A 2 ns maximum step (the bench's) took 12 % less time on one tt window and changed no figure by more than 0.002 mV or 0.1 %.
