@@ -2,7 +2,7 @@
 * template: python3 -m dldo_sizer.registerbench fills in the marked fields for each run of each corner
 .include @header@
 .include @netlist@
-.option method=gear
+.option method=gear klu
 
 * supplies
 vss vss 0 0

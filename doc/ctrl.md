@@ -321,7 +321,7 @@ The extracted macros in the bench hold their own part of every net, so the bench
 
 CLK and UP reach `ctrl_top` through a `sky130_fd_sc_hd__clkbuf_4` and a `sky130_fd_sc_hd__buf_2` on VDD. They stand for the planned core's clock and decision buffers. An unloaded copy of each buffer receives the same input on its own supply. The difference between the two currents is the charge of the CLK and UP pins and routes, and that difference is counted. The buffers' own current belongs to the core's `iq` row.
 
-Every input that changes reaches an extracted cell through a kit buffer, every source edge is 0.2 ns, and the method is gear. No run at any corner stopped on a time step.
+Every input that changes reaches an extracted cell through a kit buffer, every source edge is 0.2 ns, and the method is gear. The deck uses the KLU solver: on the tt inside run it took 64 s against 115 s with ngspice's default solver, with every measure equal to six digits (runs on cores 2 and 3 at 659b55a). No run at any corner stopped on a time step.
 
 ### Results
 
