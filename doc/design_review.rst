@@ -192,3 +192,23 @@ The register bench measured 20.6 uA at tt and 25.0 uA at fast_hot against the 14
    * - The change cannot close the row.
      - From the kit's Liberty clock energies: nibble gates save 12 flop clocks (3.1 uA) but add 4 gate clock pins (0.87 uA), and the select latches add about 0.7 uA at every position. Estimated at tt: inside 14 to 15 uA, next to a coarse step 16 to 17 uA, boundary 13 to 14 uA; fast_hot runs about 22 % above tt. ``ctrl_top`` (4.7 uA, with UPQ fanned out to every fine group each period), the pin charge and the idle groups stay.
      - Not built. ``iq_register`` stays in ``signoff/pending`` with the measured figures. A register that meets 14 uA at fast_hot needs the group's change and a lower-power ``ctrl_top`` together, with a new review.
+
+Found while building the loop
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - finding
+     - case
+     - status
+   * - A settled level at the comparator's threshold gives no single mode.
+     - slow_cold, 2 mA, extracted core: code 456 settles at 799.869 mV, within microvolts of the threshold of the code frozen at 27 C, and the comparator decides up at some edges and down at others after the same level, so the runs mix lengths 1 and 2. A schematic-level probe showed the same at slow_cold, 0.103 mA and 2.5 pF.
+     - Open. The ``mode`` and ``mode_prediction`` rows stand in ``signoff/pending`` with the figure. The sampled model decides a tie the same way every time. A fix needs a larger step at heavy load or a comparator whose decision does not follow its history, which is a change of the plan and needs its own review.
+   * - The peak-to-peak ripple holds the comparator's kickback.
+     - At tt and 0.1 mA the loop reads 16.0 mV peak to peak against 8.48 mV between the settled levels. The difference is a dip of about 3 mV at each rising edge on the 4.5 pF at VOUT.
+     - The ``ripple`` row judges the peak-to-peak figure (24.0 mV at most). The bench compares the settled range with the sampled model, within 10 % at every corner.
+   * - The gate lines move after the aux units.
+     - The register bench measures CLK to gate line at 3.4 to 3.5 ns at tt, 4.9 to 5.3 ns at slow_cold and 2.5 to 2.6 ns at fast_hot, against a decision time of 1.76, 2.73 and 1.32 ns, so Sum is D + 3 or D for 1 to 2.5 ns after each edge.
+     - Measured and kept. The loop runs with that delay (``design/register_timing.toml``), and the settled ripple stays within 10 % of the model, so the lag does not break the analysis at these loads. It is not yet traced whether it widens the band of the finding above.
