@@ -16,6 +16,7 @@ from .sizing import SizingError, load_design
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "loop_whole.sp"
 CELLS = ("dldo_core", "ctrl_top", "ctrl_group")
+BUFFER = "sky130_fd_sc_hd__buf_2"
 FIGURES = ("mode", "ripple_mv", "ripple_settled_mv", "dc_error_mv", "dc_error_signed_mv")
 TOLERANCE_MV = 1.0
 MARGIN = 2
@@ -159,7 +160,7 @@ def code_expression(sizes, fine_nets, coarse_nets):
 
 
 def whole_deck(sizes, header, netlist, segment, trim_code, vdd, active, caps, data):
-    pins = {cell: register.ports(netlist, cell) for cell in CELLS}
+    pins = {cell: register.ports(netlist, cell) for cell in CELLS + (BUFFER,)}
     circuit, loads, supplies, fine_nets, coarse_nets = register_circuit(sizes, active, segment.preset, caps)
     connect = loop.connections(sizes, pins["dldo_core"])
     for bit, net in enumerate(fine_nets):
@@ -237,7 +238,7 @@ def run(folder, header, netlist, corner, vdd, sizes=None, timing=None, caps=None
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    for cell in CELLS:
+    for cell in CELLS + (BUFFER,):
         register.ports(netlist, cell)
     segment = light_point(corner, sizes, inputs)
     point = segment.points[0]
