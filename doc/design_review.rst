@@ -192,3 +192,20 @@ The register bench measured 20.6 uA at tt and 25.0 uA at fast_hot against the 14
    * - The change cannot close the row.
      - From the kit's Liberty clock energies: nibble gates save 12 flop clocks (3.1 uA) but add 4 gate clock pins (0.87 uA), and the select latches add about 0.7 uA at every position. Estimated at tt: inside 14 to 15 uA, next to a coarse step 16 to 17 uA, boundary 13 to 14 uA; fast_hot runs about 22 % above tt. ``ctrl_top`` (4.7 uA, with UPQ fanned out to every fine group each period), the pin charge and the idle groups stay.
      - Not built. ``iq_register`` stays in ``signoff/pending`` with the measured figures. A register that meets 14 uA at fast_hot needs the group's change and a lower-power ``ctrl_top`` together, with a new review.
+
+Found while building the loop
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - finding
+     - case
+     - fix and cover
+   * - The mixed-signal loop agrees with the register at transistor level at tt and 0.1 mA.
+     - The first light-load point at tt (0.1 mA, no added capacitance) ran twice on the extracted ``dldo_core`` with trim code -3: once with ``ctrl`` in ``d_cosim``, and once with the extracted ``ctrl_top`` and fine groups 0 and 1 at transistor level and every other group at constant levels. The fine code ran from 25 to a limit cycle between 12 and 13 in both. Mixed-signal: mode 1, ripple 15.659 mV, settled ripple 8.097 mV, DC error +1.719 mV, 59 s of CPU. Transistor level: mode 1, ripple 15.550 mV, settled ripple 8.097 mV, DC error +1.715 mV, 2629 s of CPU.
+     - Agrees (``agree = 1``) by ``signoff sim signoff/loop_whole.toml loop_whole --corner tt`` on aed426a. The ripple differs by -0.11 mV and the DC error by -0.004 mV, against 1 mV. The same run on the schematic-level stand-in core (892057d, trim code -1) gave -0.30 and -0.002 mV. ``tests/test_loopwhole.py`` covers the deck and the comparison. The other corners and 2 mA are not run, so ``mission:whole_block_run`` stays in ``signoff/pending``.
+   * - The extracted core holds no kit subcircuit.
+     - The extraction of ``dldo_core`` is flat, so a deck that buffers MODE and RST_N with sky130_fd_sc_hd__buf_2 finds no such subcircuit in a netlist of ``dldo_core``, ``ctrl_top`` and ``ctrl_group`` alone.
+     - ``signoff/loop_whole.toml`` names the buffer among its cells, and the bench fails before any run when a cell or the buffer is missing (``tests/test_loopwhole.py``).

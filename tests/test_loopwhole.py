@@ -105,9 +105,9 @@ def table(codes, vdd=1.8):
     return {"time": time, "v(clk)": clock, "v(code)": code}
 
 
-def test_fine_range_from_the_preset_on():
-    found = table([0, 25, 24, 23, 22, 23, 22, 23])
-    assert whole.fine_range(found, 1.8, 0, SIZES) == (22, 25)
+@pytest.mark.parametrize("codes", [[0, 25, 24, 23, 22, 23, 22, 23], [0, 22, 23, 24, 25, 24, 25, 24]])
+def test_fine_range_from_the_preset_on_in_both_orders(codes):
+    assert whole.fine_range(table(codes), 1.8, 0, SIZES) == (22, 25)
 
 
 def test_fine_range_less_the_coarse_code():

@@ -70,3 +70,38 @@ The figures below come from probe runs on a24d99a with a schematic-level core (t
 The tt run at 2 mA stepped its load inside the first window in that probe (fixed since), which is where its settled ripple of two steps comes from. At slow_cold with 2.5 pF the fourth light point (0.10299 mA) put the settled level of code 25 at 800.58 mV, within a fraction of a millivolt of the comparator's threshold with the code frozen at 27 C. At that level the comparator decided up at some edges and down at others, so the runs mixed lengths 1 and 2 and neither the mode row nor the prediction holds there. The sampled model has no comparator memory, so it gives mode 1 at that load.
 
 A transient of the loop costs about 5 s of CPU per simulated microsecond on one thread with a 1 ns maximum step, and the trim search 34 s. A 2 ns maximum step (the bench's) took 12 % less time on one tt window and changed no figure by more than 0.002 mV or 0.1 %.
+
+## Register at transistor level
+
+Outside CI, `python3 -m dldo_sizer.loopwhole` runs the first light-load point of the bench (0.1 mA, no added capacitance, the first of the four points) twice on the same extracted core with the same frozen trim code. The first run is the bench's own mixed-signal deck. In the second, `benches/loop_whole.sp` holds the extracted `ctrl_top` and the fine groups that switch, at transistor level, and every other group is replaced by the levels of its gate lines and boundary bits. The trim search runs once, before the first run.
+
+The groups are chosen from the mixed-signal run. Every fine group that holds a bit which toggles from the last preset edge on, or within two codes of one, is taken, and so is the neighbour whose BELOW or ABOVE is such a bit. At tt the fine code runs from the preset's 25 down to a limit cycle between 12 and 13, so fine groups 0 and 1 are at transistor level. The second run fails when its own code moves a group that it holds at constant levels.
+
+The connections are those of the register bench's position runs: the same pin names and tie levels, the routes of `design/ctrl_wiring.toml` as loads, and PAT of each simulated group tied to the thermometer of the preset's fine code, which equals PAT_F of `ctrl_top` while no coarse step is due. `ctrl_top` takes CLK_REG and UP straight from the core. MODE and RST_N have the mixed-signal run's waveforms and reach the register through sky130_fd_sc_hd__buf_2, and PRESET is tied to the preset's coarse code. The gate lines of the simulated groups go straight to the core's GF pins, the idle fine gate lines are held high above the code and low below it, and every coarse gate line is held high (coarse code 0). The register has its own supplies, so `iq_ua` stays the core's.
+
+| figure | meaning |
+|---|---|
+| `mixed_*`, `whole_*` | `mode`, `ripple_mv`, `ripple_settled_mv`, `dc_error_mv` and `dc_error_signed_mv` of the mixed-signal and the transistor-level run |
+| `*_difference_mv` | transistor-level run less mixed-signal run, for the ripple, the settled ripple and the signed DC error |
+| `agree` | 1 only when the modes are equal and the ripple and the signed DC error differ by at most 1 mV |
+| `groups` | the number of fine groups at transistor level |
+| `trim_cpu_s`, `mixed_cpu_s`, `whole_cpu_s` | CPU time of each ngspice run |
+
+The bench is run by `signoff sim signoff/loop_whole.toml loop_whole --corner tt`. That configuration includes `signoff/dldo.toml` and adds the bench with the extracted `dldo_core`, `ctrl_top` and `ctrl_group` and the kit's sky130_fd_sc_hd__buf_2. The buffer must be named, because the extraction of the core is flat and holds no kit subcircuit. The bench has a limit of 180 minutes.
+
+`tests/test_loopwhole.py` checks the deck (every pin connected, every net with one connection an output, the gate lines of the simulated groups on the core's pins, the levels of the idle groups and of PRESET at coarse codes 0 and 3, the code expression, the route loads), the choice of groups at and beside the group boundaries, the code range read from a transient, the comparison just inside and past 1 mV in both orders, and fails a missing cell, an unknown pin, a choice of groups that misses the preset's code, a code between whole numbers and a missing or non-finite figure.
+
+### Results
+
+Each comparison ran at tt on one core of the shared machine, the stand-in on core 7 and the sign-off run on core 6.
+
+| core netlist | run | mode | ripple | settled ripple | DC error | CPU |
+|---|---|---|---|---|---|---|
+| schematic-level stand-in | mixed-signal | 1 | 14.183 mV | 8.097 mV | +1.708 mV | 35 s |
+| schematic-level stand-in | transistor level, fine groups 0 and 1 | 1 | 13.882 mV | 8.097 mV | +1.706 mV | 2581 s |
+| extracted `dldo_core` | mixed-signal | 1 | 15.659 mV | 8.097 mV | +1.719 mV | 59 s |
+| extracted `dldo_core` | transistor level, fine groups 0 and 1 | 1 | 15.550 mV | 8.097 mV | +1.715 mV | 2629 s |
+
+The extracted rows come from `signoff sim signoff/loop_whole.toml loop_whole --corner tt` on aed426a (the core of 46bd309 merged), about 47 minutes in all. The trim search froze code -3 (-0.07 mV) and took 57 s more. The stand-in rows come from a call of `loopwhole.run` outside signoff on 892057d with the stand-in core of the probe runs above, the same extracted `ctrl_top` and `ctrl_group` as the sign-off run, and trim code -1. Both runs agree (`agree = 1`). The modes are equal, the ripple differs by -0.11 mV (stand-in -0.30 mV), the settled ripple by less than 0.001 mV and the DC error by -0.004 mV (stand-in -0.002 mV). The settled ripple is equal, so the difference in ripple lies in the peaks between the sampling instants, where the gate lines of the extracted groups have their own slopes and feedthrough in place of the dac_bridge's ramps. It was not traced further.
+
+The transistor-level run of 6.85 us costs about 384 s of CPU per simulated microsecond on the extracted core (377 s on the stand-in) and holds about 2 GB of memory. The same point at the other corners, and at 2 mA, has not been run.
