@@ -369,7 +369,9 @@ def initial_changes(value):
 
 
 def load_wave(segment):
-    points = [(0.0, 0.0), (edge(0), 0.0), (edge(1), segment.points[0].iload)]
+    # every corner of the load lies 30 ns off the clock's, which keeps the time step clear of coinciding breakpoints
+    start = edge(0) + LOAD_OFFSET
+    points = [(0.0, 0.0), (start, 0.0), (start + PERIOD, segment.points[0].iload)]
     for previous, point in zip(segment.points, segment.points[1:]):
         step = edge(point.start_edge - SETTLE) + LOAD_OFFSET
         points += [(step, previous.iload), (step + LOAD_EDGE_TIME, point.iload)]

@@ -229,3 +229,15 @@ def test_code_expression_counts_units_on():
 def test_missing_register_views_fail(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.register_sources(tmp_path)
+
+
+def test_load_corners_lie_off_the_clock_corners():
+    for segment in bench.segments("tt", 0.1e-3, SIZES) + bench.segments("tt", 2e-3, SIZES):
+        words = bench.load_wave(segment).split()
+        times = [float(word[:-1]) * 1e-9 for word in words[0::2]][1:]
+        clock = []
+        for index in range(segment.stop_edge + 1):
+            rise = bench.edge(index)
+            clock += [rise - bench.EDGE / 2, rise + bench.EDGE / 2, rise + bench.PERIOD / 2 - bench.EDGE / 2,
+                      rise + bench.PERIOD / 2 + bench.EDGE / 2]
+        assert min(abs(time - corner) for time in times for corner in clock) > 1e-9
