@@ -22,7 +22,9 @@ CONFIGS = ("comparator", "dldo")
 OUTPUT = ROOT / "doc" / "status.md"
 # what the sign-off says of a row whose bench or layout does not exist
 NOT_BUILT = re.compile(r"there is no \[\[bench\]\] named|has no layout yet")
-FIGURE = re.compile(r"^(-?[0-9.]+(?:e-?\d+)?) (\S+) \((at most|at least) (-?[0-9.]+)\)(.*)$")
+# a figure, its unit where the row has one, and one or two bars: "3.78 uA (at most 6)", "0 (at least 1, at most 1)"
+NUMBER = r"-?[0-9.]+(?:e[-+]?\d+)?"
+FIGURE = re.compile(rf"^({NUMBER})(?: ([^\s(]+))? \((?:at most|at least) {NUMBER}(?:, at most {NUMBER})?\)(.*)$")
 
 
 class StatusError(ValueError):
@@ -114,8 +116,8 @@ def place(config, row, origin, report, pending, path):
             match = FIGURE.match(text)
             if not match:
                 raise StatusError(f"{path}: cannot read the figure of row {name}: {text!r}")
-            where = match.group(5).split(";")[0].strip()
-            figure = f"{match.group(1)} {match.group(2)} {where}".strip()
+            where = match.group(3).split(";")[0].strip()
+            figure = " ".join(part for part in (match.group(1), match.group(2), where) if part)
         return Row(config, name, origin, state, figure, limit, reason)
     if row.get("stretch"):
         value = report["figures"].get(f"spec.{name}")

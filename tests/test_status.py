@@ -34,7 +34,11 @@ def test_every_row_is_placed(reports):
     assert rows["comparator:offset_residual_drift"].reason.startswith("2.04 mV at fast_hot")
     assert rows["comparator:kickback"].state == "stretch, past its bar"
     assert rows["comparator:offset_sigma"].state == "stretch, within its bar"
-    assert rows["dldo:ripple"].state == "not built" and rows["dldo:area"].state == "not built"
+    # the dldo report is the one of the .ci/run of a clean clone of 659b55a
+    assert rows["dldo:ripple"].state == "met" and rows["dldo:ripple"].figure == "23.9997 mV at fast_hot iload=0.1m"
+    assert rows["dldo:load_range"].state == "met" and rows["dldo:load_range"].figure == "1 at tt iload=0.1m"
+    assert rows["dldo:mode"].state == "not met" and rows["dldo:mode"].figure == "0 at slow_cold iload=2m"
+    assert rows["dldo:area"].state == "not built"
     assert [run[2] for run in runs] == ["OPEN", "OPEN"]
     assert any(key == "mission:noise" for key, _ in others)
     # every locked row of both configurations is in the table
@@ -124,3 +128,27 @@ def test_table_renders(reports, tmp_path):
 def test_run_is_named_when_given(reports, tmp_path):
     assert status.main(["--reports", str(reports), "--out", str(tmp_path / "s.md"), "--run", "run Q"]) == 0
     assert ", from run Q." in (tmp_path / "s.md").read_text()
+
+
+@pytest.mark.parametrize("text, figure", [
+    ("3.77785 uA (at most 6) at fast_hot iload=2m; 6 values", "3.77785 uA at fast_hot iload=2m"),
+    ("1 (at least 1) at tt iload=0.1m; 6 values from 1 to 1", "1 at tt iload=0.1m"),
+    ("0 (at least 1, at most 1) at slow_cold iload=2m; 1 outside", "0 at slow_cold iload=2m"),
+    ("2.5e-05 V (at least 1e-06)", "2.5e-05 V"),
+])
+def test_figures_with_and_without_a_unit(reports, text, figure):
+    def change(data):
+        data["checks"]["spec"]["items"][0]["text"] = text
+    edit(reports, "dldo", change)
+    rows, _, _ = rows_by_name(reports)
+    first = status.spec_rows("dldo", ROOT / "signoff")[0][0]["name"]
+    assert rows[f"dldo:{first}"].figure == figure
+
+
+@pytest.mark.parametrize("text", ["1 (at least)", "(at least 1) 1", "one (at least 1)", "1 uA (near 6)"])
+def test_garbled_figures_fail(reports, text):
+    def change(data):
+        data["checks"]["spec"]["items"][0]["text"] = text
+    edit(reports, "dldo", change)
+    with pytest.raises(status.StatusError, match="cannot read the figure"):
+        status.collect(reports=reports)
