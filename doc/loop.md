@@ -69,7 +69,7 @@ The sampled model holds no kickback and no gate feedthrough, so its ripple is co
 | fast_hot, 2 mA | 1 | 1 | 3.87 mV | 0.70 mV | 0.72 mV | 1.31 mV | 3.78 uA | -3 | 147 s |
 | tt, 0.1 mA, 6 mismatch samples | 1 | 1 | 15.64 to 16.40 mV | 8.15 to 8.83 mV | | 3.70 to 5.14 mV | 3.24 to 3.28 uA | -8 to 3 | 426 s each |
 
-The settled ripple lies within 10 % of the sampled model at every corner (`ripple_model_error` 0.3 %, 9.7 % and 0.1 % at 0.1 mA, 0.1 %, 2.6 % and 2.0 % at 2 mA). On the mismatch samples it lies up to 20 % off, because the model holds the nominal unit and the toggling units of a sample differ from it. Against the amplitude of the describing function the settled ripple lies 2 to 22 % higher at 0.1 mA and 7 to 25 % higher at 2 mA, and 13 of the 30 corner points lie more than 15 % off. The describing function takes the pass device as a linear resistance VDS / I_load, while the sampled model and the loop follow the unit's tabulated I-V, and the df amplitude printed by the bench has two decimals, which at 2 mA (0.16 mV at slow_cold) is itself a few percent. The comparison with the sampled model is the one that the delayed shift clock must hold, and it does. The peak-to-peak ripple is the settled ripple plus the comparator's kickback at the edges.
+The settled ripple lies within 10 % of the sampled model at every corner (`ripple_model_error` 0.3 %, 9.7 % and 0.1 % at 0.1 mA, 0.1 %, 2.6 % and 2.0 % at 2 mA). On the mismatch samples it lies up to 20 % off, because the model holds the nominal unit and the toggling units of a sample differ from it. Against the amplitude of the describing function the settled ripple lies 2 to 22 % higher at 0.1 mA and 7 to 25 % higher at 2 mA, and 13 of the 30 corner points lie more than 15 % off. The describing function takes the pass device as a linear resistance VDS / I_load, while the sampled model and the loop follow the unit's tabulated I-V, and the df amplitude printed by the bench has two decimals, which at 2 mA (0.16 mV at slow_cold) is itself a few percent. A bound of 15 % therefore holds against the sampled model at every corner point but against the describing function at only 17 of the 30, and that is a miss. The peak-to-peak ripple is the settled ripple plus the comparator's kickback at the edges.
 
 At slow_cold and 2 mA the first point (the row's load) mixed run lengths 1 and 2 (2 2 1 1 1 ... 1 2 2 1 1 2). The settled level of code 456 was 799.869 mV, within microvolts of the comparator's threshold with the code frozen at 27 C. At that level the comparator decided up at some edges and down at others, according to the decisions before, so Sum visited three levels. The point one unit below ran mode 1. The step at that point is 0.2 mV. A probe on a schematic-level core (below) showed the same at slow_cold, 0.103 mA and 2.5 pF, where a level lay within a fraction of a millivolt of the threshold. The sampled model has no comparator memory and decides a tie the same way every time, so it gives mode 1 at both points, and neither the `mode` row nor the `mode_prediction` row holds there.
 
