@@ -256,13 +256,10 @@ def segments(corner, iload, sizes, inputs=None):
 # decks
 
 def fill(template, fields):
-    text = template.read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@\w+@", text)
-    if left:
-        raise BenchError(f"{template}: fields left unfilled: {', '.join(sorted(set(left)))}")
-    return text
+    try:
+        return registerbench.fill(fields, template)
+    except registerbench.BenchError as error:
+        raise BenchError(str(error)) from None
 
 
 def core_ports(netlist):

@@ -289,13 +289,13 @@ def common_fields(header, netlist):
             "reset": step_wave([(RESET_END, 1)], 0)}
 
 
-def fill(fields):
-    text = TEMPLATE.read_text()
+def fill(fields, template=TEMPLATE):
+    text = template.read_text()
     for key, value in fields.items():
         text = text.replace(f"@{key}@", str(value))
     left = re.findall(r"@\w+@", text)
     if left:
-        raise BenchError(f"{TEMPLATE}: fields left unfilled: {', '.join(sorted(set(left)))}")
+        raise BenchError(f"{template}: fields left unfilled: {', '.join(sorted(set(left)))}")
     return text
 
 

@@ -241,3 +241,8 @@ def test_load_corners_lie_off_the_clock_corners():
             clock += [rise - bench.EDGE / 2, rise + bench.EDGE / 2, rise + bench.PERIOD / 2 - bench.EDGE / 2,
                       rise + bench.PERIOD / 2 + bench.EDGE / 2]
         assert min(abs(time - corner) for time in times for corner in clock) > 1e-9
+
+
+def test_unfilled_template_field_fails():
+    with pytest.raises(bench.BenchError, match="fields left unfilled"):
+        bench.fill(bench.LOOP, {"header": "header.spice"})
