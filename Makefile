@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup layout power ctrl ctrl-layout core-layout ctrl-wiring netlists paper test signoff signoff-comparator \
+.PHONY: all setup layout views power ctrl ctrl-layout core-layout ctrl-wiring netlists paper test signoff signoff-comparator \
 	signoff-dldo clean
 
 all: layout paper test
@@ -108,6 +108,13 @@ $(BUILD)/gds/dldo_core.gds: layout/core.py layout/core_schematic.py layout/ctrl.
 		layout/power.py layout/devices.py $(BUILD)/gds/parray.gds $(BUILD)/gds/cout.gds $(BUILD)/gds/cmp.gds \
 		cells/parray.spice cells/cout.spice cells/cmp.spice $(SIZES)
 	$(PYTHON) -m layout.core --sizes $(SIZES) --out $@
+
+# the committed schematics from their generators, after a change of design/dldo.toml or of a generator
+COMMITTED := punit punit_coarse parray cout cmp ctrl_group ctrl_top ctrl dldo_core
+
+views: layout
+	for cell in $(COMMITTED); do cmp -s $(BUILD)/cells/$$cell.spice cells/$$cell.spice || \
+		cp $(BUILD)/cells/$$cell.spice cells/$$cell.spice; done
 
 # wiring of the spine nets, from the extracted assembly and macros, into design/ctrl_wiring.toml
 ctrl-wiring: ctrl-layout

@@ -264,8 +264,8 @@ def build(tech=None, schematic=SCHEMATIC):
     channel = snap(tech.metal("met1").pitch * 5)
     tap_half = (rules.licon + 2 * rules.diff_licon) / 2
 
-    # input quad with dummies
-    pair = by_name["xina1"]
+    # input quad with dummies, rows sized by its widest device
+    pair = max((by_name[name] for row in QUAD for name in row), key=lambda device: device.w)
     pair_width = mos_size(rules, pair.w, pair.l)[0]
     step = snap(pair_width + column)
     quad_y = []

@@ -149,11 +149,20 @@ def netlist(sizes, source):
     return "\n".join(lines)
 
 
+def keep_or_write(path, text):
+    # an unchanged file keeps its time, so make does not run the register's flows again after a change
+    # of design/dldo.toml that leaves the register alone (beta, the capacitor)
+    if path.exists() and path.read_text() == text:
+        return False
+    path.write_text(text)
+    return True
+
+
 def write(sizes, out, source):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    (out / "ctrl_sizes.vh").write_text(header(sizes, source))
-    (out / "ctrl.v").write_text(netlist(sizes, source))
+    keep_or_write(out / "ctrl_sizes.vh", header(sizes, source))
+    keep_or_write(out / "ctrl.v", netlist(sizes, source))
     return out
 
 

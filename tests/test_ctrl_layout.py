@@ -1,4 +1,5 @@
 import itertools
+import os
 import re
 from pathlib import Path
 
@@ -233,3 +234,20 @@ def test_reader_refuses_bad_connections(connections, message):
 def test_reader_refuses_a_garbled_statement():
     with pytest.raises(ctrl_schematic.NetlistError, match="cannot read statement"):
         ctrl_schematic.parse_verilog(module(".A({I, w}), .B(I), .Y(I)", "    wire [1:0 w;\n"), ORDERS)
+
+
+
+def test_netlist_writer_keeps_an_unchanged_file(tmp_path):
+    sizes = ctrl_netlist.load(DESIGN)
+    ctrl_netlist.write(sizes, tmp_path, "test")
+    files = [tmp_path / "ctrl_sizes.vh", tmp_path / "ctrl.v"]
+    for path in files:
+        os.utime(path, ns=(10**18, 10**18))
+    ctrl_netlist.write(sizes, tmp_path, "test")
+    assert [path.stat().st_mtime_ns for path in files] == [10**18, 10**18]
+
+    (tmp_path / "ctrl.v").write_text("module ctrl; endmodule\n")
+    os.utime(tmp_path / "ctrl.v", ns=(10**18, 10**18))
+    ctrl_netlist.write(sizes, tmp_path, "test")
+    assert (tmp_path / "ctrl.v").read_text() == ctrl_netlist.netlist(sizes, "test")
+    assert (tmp_path / "ctrl.v").stat().st_mtime_ns != 10**18

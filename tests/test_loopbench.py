@@ -80,6 +80,19 @@ def test_trim_threshold_just_inside_and_past_the_searched_span():
         bench.parse_trim(trim_text(lines(bench.TRIM_SPAN - bench.TRIM_RESOLUTION / 2)), SIZES)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trim_offset_beyond_the_range_takes_the_full_code(sign):
+    gain = -30e-3 / 31
+    th0 = -63e-3 * sign
+    full = -31 * sign
+    rest = th0 + gain * full
+    lines = [(0, th0), (31, th0 + gain * 31), (full, rest), (full, rest), (full, rest)]
+    code, threshold = bench.parse_trim(trim_text(lines), SIZES)
+    assert code == full
+    assert threshold == pytest.approx(rest)
+    assert abs(threshold) > 30e-3
+
+
 def test_trim_near_threshold_just_inside_and_past_its_bracket():
     base = [(0, -1.17e-3), (31, -38.5e-3), (-1, 0.1e-3), (-2, 1.4e-3), (0, -1.17e-3)]
     gain = (-38.5e-3 + 1.17e-3) / 31
