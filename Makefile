@@ -89,13 +89,14 @@ $(BUILD)/ctrl_top/delay.txt: $(TOP_VIEWS) flow/ctrl_top/delay.tcl
 # the assembly of ctrl_top and the groups, and its LVS schematic
 ctrl-layout: $(BUILD)/gds/ctrl.gds $(BUILD)/cells/ctrl.spice
 
+# ctrl reads only the register's sizes, which its netlist holds, so it waits for the netlist and not the design file
 $(BUILD)/cells/ctrl.spice: layout/ctrl_schematic.py layout/ctrl_netlist.py cells/ctrl_top.spice cells/ctrl_group.spice \
-		$(SIZES)
+		$(CTRL_NETLIST)
 	$(PYTHON) -m layout.ctrl_schematic --sizes $(SIZES) --out $@
 
 $(BUILD)/gds/ctrl.gds: layout/ctrl.py layout/ctrl_schematic.py layout/ctrl_netlist.py layout/router.py layout/tech.py \
 		layout/power.py layout/devices.py \
-		$(BUILD)/gds/ctrl_top.gds $(BUILD)/gds/ctrl_group.gds cells/ctrl_top.spice cells/ctrl_group.spice $(SIZES)
+		$(BUILD)/gds/ctrl_top.gds $(BUILD)/gds/ctrl_group.gds cells/ctrl_top.spice cells/ctrl_group.spice $(CTRL_NETLIST)
 	$(PYTHON) -m layout.ctrl --sizes $(SIZES) --out $@
 
 # the analog core: array, capacitor, comparator and the kit buffers, and its LVS schematic
@@ -104,10 +105,11 @@ core-layout: $(BUILD)/gds/dldo_core.gds $(BUILD)/cells/dldo_core.spice
 $(BUILD)/cells/dldo_core.spice: layout/core_schematic.py layout/schematics.py $(SIZES)
 	$(PYTHON) -m layout.core_schematic --sizes $(SIZES) --out $@
 
+# the port orders come from the schematics of this build, so a change of the sizes reaches the core at once
 $(BUILD)/gds/dldo_core.gds: layout/core.py layout/core_schematic.py layout/ctrl.py layout/router.py layout/tech.py \
 		layout/power.py layout/devices.py $(BUILD)/gds/parray.gds $(BUILD)/gds/cout.gds $(BUILD)/gds/cmp.gds \
-		cells/parray.spice cells/cout.spice cells/cmp.spice $(SIZES)
-	$(PYTHON) -m layout.core --sizes $(SIZES) --out $@
+		$(BUILD)/cells/parray.spice $(BUILD)/cells/cout.spice $(BUILD)/cells/cmp.spice $(SIZES)
+	$(PYTHON) -m layout.core --sizes $(SIZES) --cells $(BUILD)/cells --out $@
 
 # the committed schematics from their generators, after a change of design/dldo.toml or of a generator
 COMMITTED := punit punit_coarse parray cout cmp ctrl_group ctrl_top ctrl dldo_core

@@ -77,7 +77,7 @@ while step < 5
     let mid = (lo + hi)/2
     let vv = 0.8 + mid
     alter vforce dc=$&vv
-    tran 20p @decision_end@ 0 20p
+    tran 20p @decision_end@ 0 100p
     let n = length(time)
     let u = v(up)[n-1]
     if abs(u - 0.9) < 0.4

@@ -58,7 +58,7 @@ First review
      - 0.14 pA/um is gmin times VDS, and the probe had no junction areas.
      - The wording of the plan was corrected. Leakage is measured on the extracted array with its junction areas.
      - The extracted array carries its junction areas, and the loop bench's IQ of the core at fast_hot is 3.77 uA, array leakage included (``doc/loop.md``).
-   * - 8
+   * - (found)
      - The register leaks too much at 125 C (found while fixing the plan).
      - major
      - A dfxtp_1 leaks 14 nA and a mux2_1 6 nA at ff and 100 C (Liberty), about 6 uA for 300 bits, and roughly three times as much at 125 C.
@@ -109,6 +109,71 @@ The second review was made from the plan and the specification alone. Each case 
      - A user such as the delay line that adds 10 pF raises tau to 26 ns at light load, so about 4 % of load positions run mode 2 with about 47 mV ripple.
      - A maximum load capacitance on VOUT is stated, and the sizing subtracts it and the wiring from the allowed total. The loop bench and the sweeps run with no added load and with the maximum.
      - ``dldo-sizer size`` takes the capacitance that tau / T_S of 0.075 at 0.1 mA allows beside the extracted array (its AC capacitance at VOUT, wiring and devices) and the capacitor's wiring, gives half of it to the MIM and writes the rest as ``max_load_cap_pf``, and every sweep runs with no added load and with the maximum (``tests/test_sizing.py`` checks that 0.2 pF more breaks the limit). The loop bench runs the light points with no added load and with 2.5 pF.
+
+Third version of the plan
+-------------------------
+
+The third version of the plan (the design review of the plan, section Third version) was reviewed twice before it was built, once as a whole and once for the fine-window register. This table holds every finding of both reviews, numbered as there, with the test or run that covers it in the present design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 30 38
+
+   * - #
+     - finding
+     - severity
+     - fix as built
+     - covered by
+   * - 8
+     - A uniform array needs far more units than planned, and one XSPICE instance cannot carry them.
+     - critical
+     - The register is a fine window over a coarse array, N_F = 50, m = 13 and N_C = 46 (96 bits for 648 fine units). The loop bench's d_cosim instance has 106 connections, and the gate lines leave through three dac_bridge instances of at most 32 lines.
+     - ``tests/test_sizing.py`` (``test_uniform_array_of_300_units_is_infeasible``, ``test_fine_window_holds_the_light_load_and_a_coarse_step``). ``tests/test_ctrl.py`` runs every coarse step at C = 0, 1, N_C - 1 and N_C and 20,000 random decisions on the RTL and on the routed netlists. The loop bench on the extracted core at every corner gives mode 1 at every point but slow_cold and 2 mA (``doc/loop.md``).
+   * - 9
+     - The DC-error budget was closed at fast_hot, not at the strongest crossing.
+     - major
+     - The sizing closes the budget at the strongest crossing with the cold residual and the kickback scaled to the smallest capacitance on VOUT, plus 1 mV.
+     - ``tests/test_sizing.py`` (``test_budget_by_hand``, ``test_budget_takes_each_corner_residual_in_both_orders``, ``test_step_follows_the_strongest_condition_in_both_orders``). The loop runs at the crossings are not made (``mission:crossings`` in ``signoff/pending``).
+   * - 10
+     - The register's 14 uA did not hold at fast_hot.
+     - major
+     - UPQ reaches a group's direction muxes only through that group's enable, the coarse groups are clocked only at a coarse step, and the bench takes the wiring from the extraction of ``ctrl`` (``doc/ctrl.md``).
+     - The ``register`` bench at every corner and code position, and the whole extracted ``ctrl`` at transistor level, which draws 0.991 times the bench's sum at tt. The row is not met: 20.6 uA at tt and 25.0 uA at fast_hot, because one clocked group alone draws 10 to 15 uA (``iq_register`` in ``signoff/pending``).
+   * - 11
+     - The CI budget did not close on 2 cores.
+     - major
+     - Every issue that adds a bench times ``.ci/run`` under ``taskset -c 0,1``, and no row, sample, point or fault is dropped.
+     - ``.ci/run`` prints the time of every step. The clean-clone run of the issue that built the block is given in ``doc/dldo.md``.
+   * - 12
+     - Some charges were counted by neither current bench.
+     - minor
+     - The register bench loads every gate output with the extracted route and the unit's gate, and CLK and UP arrive through copies of the core's buffers. The loop bench counts the core alone.
+     - The ``register`` bench (``doc/ctrl.md``, section Loads) and the whole-``ctrl`` comparison. The routes from the gate outputs of ``ctrl`` to the core and from the core's buffers to ``ctrl`` exist only since ``dldo`` was assembled, and the register bench does not yet read them from its extraction, so that part of the charge is still missing from the bench.
+   * - 13
+     - Mode-1 gaps narrow but never close.
+     - major
+     - C_total with the user's maximum is sized for tau / T_S of at most 0.075 at 0.1 mA, and ``sweep`` bisects every gap edge.
+     - ``tests/test_sampled.py`` (``test_gap_width_follows_the_settling_of_one_period``, ``test_gap_bisection_bounds_a_gap_it_does_not_reach``) and ``tests/test_sizing.py`` (``test_capacitor_split_keeps_tau_within_the_limit``). The committed sizes give a widest gap of 1.2e-5 of a step.
+   * - 14
+     - The register moved before the aux units.
+     - major
+     - The register shifts on a copy of CLK delayed in ``ctrl_top`` past the comparator's slowest decision, and ``sampled`` carries both delays.
+     - ``tests/test_ctrl_delay.py`` requires the shift clock to follow the comparator's decision at every corner, and ``tests/test_sampled.py`` (``test_delay_keeps_mode1``). In the loop bench the settled ripple lies within 10 % of ``sampled`` at every corner point. Against the describing function it lies 2 to 25 % higher, more than 15 % at 13 of 30 points (``doc/loop.md``). The gate lines still move 1 to 2.5 ns after the aux units (section Found while building the loop).
+   * - 15
+     - Both groups at a shared edge were clocked.
+     - major
+     - Only the group that the next shift writes is enabled.
+     - ``tests/test_ctrl.py`` counts the pulses of every group's clock gate at every period, with reversals at and beside every group boundary. The ``register`` bench measures the boundary position, where the unclocked neighbour's direction line still toggles (5.3 uA at tt).
+   * - 16
+     - The register and loop benches cost more than budgeted.
+     - major
+     - Register positions are loaded by reset and preset and run two periods with only the switching cells at transistor level. The light-load points step the load inside one transient. A coarse unit is one device m times as wide.
+     - ``tests/test_registerbench.py``, ``tests/test_loopbench.py`` (``test_light_run_holds_four_points_a_quarter_unit_apart_at_both_capacitances``, ``test_load_steps_inside_the_loop_between_windows``), and the step times of ``.ci/run`` under ``taskset -c 0,1``.
+   * - 17
+     - The fine reload ignored the ends of the coarse code.
+     - minor
+     - The coarse step and the reload are gated on C below N_C and above 0.
+     - ``tests/test_sampled.py`` (``test_coarse_code_saturates_at_both_ends``) and the ``coarse_steps`` and ``saturation`` sequences of ``tests/test_ctrl.py``, which run at C = 0 and C = N_C on the RTL and on the routed netlists.
 
 Found while building the comparator
 -----------------------------------

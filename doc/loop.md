@@ -29,7 +29,7 @@ The table is the register bench's `inside` run on the extracted `ctrl_top`, `ctr
 
 ## Trim
 
-The trim code is found once in each run, at 27 C with VDD 1.8 V and VIN 0.9 V, on the run's process and mismatch sample. `benches/loop_trim.sp` holds the same core with VOUT forced by a voltage source and every unit off. A threshold is found by bisection to 0.25 mV, one decision per 12 ns transient: at code 0 and at full scale within +-40 mV, then at the code that the two predict and its two neighbours within +-3 mV of the prediction. The code whose threshold lies nearest VREF is frozen. A search that ends on the edge of its bracket or meets an undecided decision fails the run.
+The trim code is found once in each run, at 27 C with VDD 1.8 V and VIN 0.9 V, on the run's process and mismatch sample. `benches/loop_trim.sp` holds the same core with VOUT forced by a voltage source and every unit off. A threshold is found by bisection to 0.25 mV, one decision per 12 ns transient with a 0.1 ns maximum step: at code 0 and at full scale within +-150 mV, then at the code that the two predict and its two neighbours within +-3 mV of the prediction. The code whose threshold lies nearest VREF is frozen. A search that ends on the edge of its bracket or meets an undecided decision fails the run. An offset beyond the trim range leaves the full code of the opposing sign, and the loop then shows the rest as DC error. The bracket is wide enough to measure the input pair of the unbalanced_pair fault (about -57 mV at code 0).
 
 The sky130 models draw mismatch at parse time in the order of the instances, so the core is the first instance of both decks and a sample draws the same devices in the trim search and in the loop. The XSPICE elements draw nothing.
 
@@ -87,7 +87,9 @@ The figures below come from probe runs on a24d99a with a schematic-level core (t
 
 The tt run at 2 mA stepped its load inside the first window in that probe (fixed since), which is where its settled ripple of two steps comes from. At slow_cold with 2.5 pF the fourth light point (0.10299 mA) put the settled level of code 25 at 800.58 mV, within a fraction of a millivolt of the comparator's threshold with the code frozen at 27 C. At that level the comparator decided up at some edges and down at others, so the runs mixed lengths 1 and 2 and neither the mode row nor the prediction holds there. The sampled model has no comparator memory, so it gives mode 1 at that load.
 
-On the schematic-level core a transient cost about 5 s of CPU per simulated microsecond on one thread with a 1 ns maximum step, and the trim search 34 s. On the extracted core one tt window of 7 us took 61 s with ngspice's default sparse solver and 41 s with KLU, with the same time points and the same figures to four digits, so both decks use KLU (`.option klu`); the sign-off figures above were made before that change. A relative tolerance of 2e-3 saved another 9 % but moved IQ by 0.7 %, and it is not used. A 2 ns maximum step (the bench's) took 12 % less time on one tt window and changed no figure by more than 0.002 mV or 0.1 %.
+On the schematic-level core a transient cost about 5 s of CPU per simulated microsecond on one thread with a 1 ns maximum step, and the trim search 34 s. On the extracted core one tt window of 7 us took 61 s with ngspice's default sparse solver and 41 s with KLU, with the same time points and the same figures to four digits, so both decks use KLU (`.option klu`); the sign-off figures above were made before that change. A relative tolerance of 2e-3 saved another 9 % but moved IQ by 0.7 %, and it is not used. A 2 ns maximum step took 12 % less time on one tt window and changed no figure by more than 0.002 mV or 0.1 %.
+
+Both decks were made cheaper again for the fault runs, which repeat the loop on three copies of the block. The loop deck now uses a 5 ns maximum step and ngspice's device bypass (`.option bypass=1`). On the first 4 us of the tt light-load deck (extracted core of a3c9a13, one thread) this took 16.9 s against 22.2 s, with 5556 time points against 6549. The VOUT samples 1 ns before each edge moved by at most 0.18 uV, the peak-to-peak VOUT of the last microsecond by +0.08 mV and IQ by +0.14 %. A relative tolerance of 2e-3 on top saved about 7 % more but lowered I(VDD) by 0.7 % again, so it is still not used. The trim deck's maximum step went from 20 ps to 0.1 ns, which cut the tt search from 54 s to 17 s. The thresholds of the five codes moved by at most 0.16 mV, less than the search's resolution, and the frozen code stayed -3.
 
 ## Register at transistor level
 
