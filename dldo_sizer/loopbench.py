@@ -5,7 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -80,6 +80,7 @@ class Segment:
     cuser: float
     preset: int
     points: list
+    model: object = None
 
     @property
     def stop_edge(self):
@@ -205,7 +206,10 @@ def preset_for(found, iload):
     """Coarse code of the preset nearest the code that the sampled loop settles to at this load, and the
     number of fine units between the two."""
     result = sampled.simulate(found, [iload])
-    code = int(round(float(result.codes[0].mean())))
+    return preset_near(found, int(round(float(result.codes[0].mean()))))
+
+
+def preset_near(found, code):
     coarse, fine = found.register.preset([code])
     return int(coarse[0]), abs(int(found.register.code(coarse[0], fine[0])) - code)
 
@@ -227,9 +231,10 @@ def df_amplitude_mv(found, iload, mode=1):
     return 0.0
 
 
-def segments(corner, iload, sizes, inputs=None):
+def segments(corner, iload, sizes, inputs=None, offset=0.0):
     """The segments of one run: at the light load four points a quarter unit apart, with no added capacitance
-    and with the maximum; at the heavy load the row's load and one unit below."""
+    and with the maximum; at the heavy load the row's load and one unit below. The model's comparator has
+    the offset that the trim search left, so that the preset follows a threshold away from VREF."""
     found = []
     light = abs(iload - LIGHT) < 1e-9
     heavy = abs(iload - HEAVY) < 1e-9
@@ -238,19 +243,35 @@ def segments(corner, iload, sizes, inputs=None):
                          f"not {iload * 1e3:g} mA")
     caps = [0.0, sizes["max_load_cap_pf"] * 1e-12] if light else [0.0]
     for cuser in caps:
-        model = plant(corner, sizes, cuser, inputs)
+        model = replace(plant(corner, sizes, cuser, inputs), offset=offset)
         unit = unit_current(model)
         loads = [iload + k * unit / 4 for k in range(LIGHT_POINTS)] if light else [iload, iload - unit]
         preset, distance = preset_for(model, loads[0])
-        first = REGULATE_EDGE + distance + SLEW_MARGIN + SETTLE
-        points = []
-        for index, load in enumerate(loads):
-            start = first + index * (SETTLE + READ)
-            mode, ripple = predict(model, load, preset)
-            points.append(Point(load, start, mode, ripple, df_amplitude_mv(model, load)))
         name = f"loop_{'light' if light else 'heavy'}_{'max' if cuser else 'none'}"
-        found.append(Segment(name, cuser, preset, points))
+        found.append(laid_out(name, cuser, model, loads, preset, distance))
     return found
+
+
+def laid_out(name, cuser, model, loads, preset, distance):
+    first = REGULATE_EDGE + distance + SLEW_MARGIN + SETTLE
+    points = []
+    for index, load in enumerate(loads):
+        start = first + index * (SETTLE + READ)
+        mode, ripple = predict(model, load, preset)
+        points.append(Point(load, start, mode, ripple, df_amplitude_mv(model, load)))
+    return Segment(name, cuser, preset, points, model)
+
+
+def moved(segment, code):
+    """The segment again with the preset nearest the code that the loop reached at its first reversal."""
+    preset, distance = preset_near(segment.model, code)
+    return laid_out(segment.name, segment.cuser, segment.model, [point.iload for point in segment.points],
+                    preset, distance)
+
+
+def settles_in_time(segment, reversal):
+    start = edge(segment.points[0].start_edge) - WINDOW_LEAD
+    return reversal is not None and reversal <= start - SETTLE * PERIOD + WINDOW_LEAD + TIME_TOLERANCE
 
 
 # decks
@@ -428,6 +449,18 @@ def run_ngspice(deck, folder, name):
 
 # figures
 
+def run_segment(sizes, header, netlist, segment, image, ins, outs, code, timing, vdd, folder, data):
+    run_ngspice(loop_deck(sizes, header, netlist, segment, image, ins, outs, code, timing, vdd, data),
+                folder, segment.name)
+    table = decisions.read_wrdata(folder / data)
+    return table, first_reversal(table, vdd, edge(REGULATE_EDGE) - WINDOW_LEAD)
+
+
+def reversal_code(table, reversal):
+    time = decisions.column(table, "time")
+    return int(round(float(np.interp(reversal - WINDOW_LEAD, time, decisions.column(table, "v(code)")))))
+
+
 def first_reversal(table, vdd, after):
     edges = decisions.rising_edges(table["time"], decisions.column(table, "v(clk)"), vdd)
     edges = edges[(edges > after) & (edges + PERIOD / 4 < table["time"][-1])]
@@ -496,21 +529,29 @@ def run(folder, header, netlist, corner, iload, vdd, sizes=None, timing=None, in
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     report = []
 
-    found = segments(corner, iload, sizes, inputs)
     image, ins, outs = compile_register(folder, sizes, timing, root)
 
     log = run_ngspice(trim_deck(sizes, header, netlist), folder, "trim")
     code, threshold = parse_trim(log, sizes)
     report.append(f"trim code {code}, threshold {threshold * 1e3:+.2f} mV at 27 C")
+    found = segments(corner, iload, sizes, inputs, offset=threshold)
 
     total = sizes["fine_bits"] + sizes["coarse_ratio"] * sizes["coarse_bits"]
     points = []
     for segment in found:
         data = f"{segment.name}.txt"
-        run_ngspice(loop_deck(sizes, header, netlist, segment, image, ins, outs, code, timing, vdd, data),
-                    folder, segment.name)
-        table = decisions.read_wrdata(folder / data)
-        reversal = first_reversal(table, vdd, edge(REGULATE_EDGE) - WINDOW_LEAD)
+        table, reversal = run_segment(sizes, header, netlist, segment, image, ins, outs, code, timing, vdd,
+                                      folder, data)
+
+        # a threshold that drifts from 27 C to the corner moves the code away from the model's, and the
+        # slew from the preset then eats the settling; the segment is run once more from the code reached
+        if reversal is not None and not settles_in_time(segment, reversal):
+            reached = reversal_code(table, reversal)
+            segment = moved(segment, reached)
+            report.append(f"{segment.name}: first reversal at code {reached}, too late for the window; "
+                          f"run again from preset {segment.preset}")
+            table, reversal = run_segment(sizes, header, netlist, segment, image, ins, outs, code, timing, vdd,
+                                          folder, data)
         for point in segment.points:
             try:
                 point.figures = measure_point(table, point, vdd, total, reversal, point is segment.points[0])

@@ -1,6 +1,7 @@
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from dldo_sizer import loopbench as bench
@@ -168,6 +169,48 @@ def test_preset_lies_near_the_predicted_code():
     coarse, distance = bench.preset_for(model, 2e-3)
     assert 0 <= coarse <= SIZES["coarse_bits"]
     assert distance <= SIZES["coarse_ratio"] // 2 + 1
+
+
+def test_preset_near_a_code_by_hand():
+    model = bench.plant("slow_cold", SIZES, 0.0)
+    # 456 = 13 * 33 + 27, and the preset loads the fine section at 25
+    assert bench.preset_near(model, 456) == (33, 2)
+    assert bench.preset_near(model, 0) == (0, 25)
+
+
+def test_threshold_below_vref_needs_fewer_units():
+    (plain,) = bench.segments("tt", 2e-3, SIZES)
+    (low,) = bench.segments("tt", 2e-3, SIZES, offset=-25e-3)
+    assert low.model.offset == -25e-3 and plain.model.offset == 0.0
+    code = bench.sampled.simulate(plain.model, [2e-3]).codes[0].mean()
+    lower = bench.sampled.simulate(low.model, [2e-3]).codes[0].mean()
+    # a unit passes more current at 0.775 V than at 0.8 V, so the balance lies several coarse units lower
+    assert lower < code - 2 * SIZES["coarse_ratio"]
+
+
+def test_moved_segment_keeps_its_loads_and_opens_after_the_new_slew():
+    (segment,) = bench.segments("tt", 2e-3, SIZES)
+    again = bench.moved(segment, 100)
+    assert [point.iload for point in again.points] == [point.iload for point in segment.points]
+    preset, distance = bench.preset_near(segment.model, 100)
+    assert again.preset == preset
+    assert again.points[0].start_edge == bench.REGULATE_EDGE + distance + bench.SLEW_MARGIN + bench.SETTLE
+    assert again.points[1].start_edge - again.points[0].start_edge == bench.SETTLE + bench.READ
+
+
+def test_settling_just_in_time_and_one_period_late():
+    (segment,) = bench.segments("tt", 2e-3, SIZES)
+    latest = bench.edge(segment.points[0].start_edge - bench.SETTLE)
+    assert bench.settles_in_time(segment, latest)
+    assert bench.settles_in_time(segment, latest - bench.PERIOD)
+    assert not bench.settles_in_time(segment, latest + bench.PERIOD)
+    assert not bench.settles_in_time(segment, None)
+
+
+def test_reversal_code_reads_the_code_before_the_edge():
+    time = np.array([0.0, 100e-9, 198.9e-9, 199.5e-9, 300e-9])
+    table = {"time": time, "v(code)": np.array([40.0, 40.0, 41.0, 42.0, 42.0])}
+    assert bench.reversal_code(table, 200e-9) == 41
 
 
 def test_every_digital_input_gets_an_edge_after_time_zero():
