@@ -1,8 +1,8 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup layout power ctrl ctrl-layout core-layout ctrl-wiring netlists paper test signoff signoff-comparator \
-	signoff-dldo clean
+.PHONY: all setup layout power ctrl ctrl-layout core-layout dldo-layout ctrl-wiring netlists paper test signoff \
+	signoff-comparator signoff-dldo clean
 
 all: layout paper test
 
@@ -18,7 +18,7 @@ $(SETUP): tools/setup.sh pyproject.toml
 SIZES ?= design/dldo.toml
 CMP_BENCHES := $(BUILD)/benches/offset.sp $(BUILD)/benches/decide.sp
 
-layout: $(SETUP) $(BUILD)/gds/cmp.gds $(CMP_BENCHES) power ctrl ctrl-layout core-layout
+layout: $(SETUP) $(BUILD)/gds/cmp.gds $(CMP_BENCHES) power ctrl ctrl-layout core-layout dldo-layout
 
 $(BUILD)/cells/cmp.spice: layout/cmp_schematic.py dldo_sizer/trim.py $(SIZES)
 	$(PYTHON) -m layout.cmp_schematic --sizes $(SIZES) --out $@
@@ -108,6 +108,18 @@ $(BUILD)/gds/dldo_core.gds: layout/core.py layout/core_schematic.py layout/ctrl.
 		layout/power.py layout/devices.py $(BUILD)/gds/parray.gds $(BUILD)/gds/cout.gds $(BUILD)/gds/cmp.gds \
 		cells/parray.spice cells/cout.spice cells/cmp.spice $(SIZES)
 	$(PYTHON) -m layout.core --sizes $(SIZES) --out $@
+
+# the block: core below ctrl, the gate lines between them, and its LVS schematic
+dldo-layout: $(BUILD)/gds/dldo.gds $(BUILD)/cells/dldo.spice
+
+$(BUILD)/cells/dldo.spice: layout/dldo_schematic.py layout/core_schematic.py layout/ctrl_schematic.py \
+		layout/ctrl_netlist.py cells/dldo_core.spice cells/ctrl.spice $(SIZES)
+	$(PYTHON) -m layout.dldo_schematic --sizes $(SIZES) --out $@
+
+$(BUILD)/gds/dldo.gds: layout/dldo.py layout/dldo_schematic.py layout/core.py layout/ctrl.py layout/router.py \
+		layout/tech.py layout/power.py layout/devices.py $(BUILD)/gds/dldo_core.gds $(BUILD)/gds/ctrl.gds \
+		cells/dldo_core.spice cells/ctrl.spice $(SIZES)
+	$(PYTHON) -m layout.dldo --sizes $(SIZES) --out $@
 
 # wiring of the spine nets, from the extracted assembly and macros, into design/ctrl_wiring.toml
 ctrl-wiring: ctrl-layout

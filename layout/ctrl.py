@@ -89,11 +89,11 @@ def _boxes(region):
                 yield piece.bbox()
 
 
-def read_macro(layout, path, name, tech):
+def read_macro(layout, path, name, tech, layers=ROUTING, hint="make ctrl builds it"):
     """Copies cell name from path into layout; returns its pins, labelled supply straps and obstacles."""
     path = Path(path)
     if not path.is_file():
-        raise AssemblyError(f"{path} is missing; make ctrl builds it")
+        raise AssemblyError(f"{path} is missing; {hint}")
     source = db.Layout()
     source.read(str(path))
     top = source.cell(name)
@@ -122,7 +122,7 @@ def read_macro(layout, path, name, tech):
     outline = outline or top.dbbox()
 
     pins, supplies = {}, {}
-    for layer in ROUTING:
+    for layer in layers:
         shapes = source.find_layer(*tech.pin_layer(layer))
         texts = source.find_layer(*tech.label_layer(layer))
         if texts is None:
