@@ -1,8 +1,8 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup layout views power ctrl ctrl-layout core-layout ctrl-wiring netlists paper test signoff signoff-comparator \
-	signoff-dldo clean
+.PHONY: all setup layout views power ctrl ctrl-layout core-layout dldo-layout ctrl-wiring netlists paper test signoff \
+	signoff-comparator signoff-dldo clean
 
 all: layout paper test
 
@@ -18,7 +18,7 @@ $(SETUP): tools/setup.sh pyproject.toml
 SIZES ?= design/dldo.toml
 CMP_BENCHES := $(BUILD)/benches/offset.sp $(BUILD)/benches/decide.sp
 
-layout: $(SETUP) $(BUILD)/gds/cmp.gds $(CMP_BENCHES) power ctrl ctrl-layout core-layout
+layout: $(SETUP) $(BUILD)/gds/cmp.gds $(CMP_BENCHES) power ctrl ctrl-layout core-layout dldo-layout
 
 $(BUILD)/cells/cmp.spice: layout/cmp_schematic.py dldo_sizer/trim.py $(SIZES)
 	$(PYTHON) -m layout.cmp_schematic --sizes $(SIZES) --out $@
@@ -112,11 +112,23 @@ $(BUILD)/gds/dldo_core.gds: layout/core.py layout/core_schematic.py layout/ctrl.
 	$(PYTHON) -m layout.core --sizes $(SIZES) --cells $(BUILD)/cells --out $@
 
 # the committed schematics from their generators, after a change of design/dldo.toml or of a generator
-COMMITTED := punit punit_coarse parray cout cmp ctrl_group ctrl_top ctrl dldo_core
+COMMITTED := punit punit_coarse parray cout cmp ctrl_group ctrl_top ctrl dldo_core dldo
 
 views: layout
 	for cell in $(COMMITTED); do cmp -s $(BUILD)/cells/$$cell.spice cells/$$cell.spice || \
 		cp $(BUILD)/cells/$$cell.spice cells/$$cell.spice; done
+
+# the block: core below ctrl, the gate lines between them, and its LVS schematic
+dldo-layout: $(BUILD)/gds/dldo.gds $(BUILD)/cells/dldo.spice
+
+$(BUILD)/cells/dldo.spice: layout/dldo_schematic.py layout/core_schematic.py layout/ctrl_schematic.py \
+		layout/ctrl_netlist.py $(BUILD)/cells/dldo_core.spice $(BUILD)/cells/ctrl.spice $(SIZES)
+	$(PYTHON) -m layout.dldo_schematic --sizes $(SIZES) --cells $(BUILD)/cells --out $@
+
+$(BUILD)/gds/dldo.gds: layout/dldo.py layout/dldo_schematic.py layout/core.py layout/ctrl.py layout/router.py \
+		layout/tech.py layout/power.py layout/devices.py $(BUILD)/gds/dldo_core.gds $(BUILD)/gds/ctrl.gds \
+		$(BUILD)/cells/dldo_core.spice $(BUILD)/cells/ctrl.spice $(SIZES)
+	$(PYTHON) -m layout.dldo --sizes $(SIZES) --cells $(BUILD)/cells --out $@
 
 # wiring of the spine nets, from the extracted assembly and macros, into design/ctrl_wiring.toml
 ctrl-wiring: ctrl-layout
