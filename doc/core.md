@@ -2,7 +2,7 @@
 
 The core holds the power array `parray`, the output capacitor `cout`, the comparator `cmp` and one row of kit cells: the clock buffer `sky130_fd_sc_hd__clkbuf_4` (CLK to CLK_REG, which clocks the comparator) and two `sky130_fd_sc_hd__buf_2` (UP of the latch to the port UP, and UPB of the latch to both aux gates GA0 and GA1 of the array). The comparator's VFB input is on VOUT. The schematic is `cells/dldo_core.spice`, which `layout/core_schematic.py` writes from `design/dldo.toml`.
 
-`layout/core.py` reads `build/gds/parray.gds`, `build/gds/cout.gds`, `build/gds/cmp.gds` and the kit cells from the sky130_fd_sc_hd GDS under `$PDK_ROOT`, places them, draws VIN and VOUT on met4 and routes every other net with the project's router. The connections come from the schematic generator and the port orders of the committed `cells/parray.spice`, `cells/cout.spice`, `cells/cmp.spice` and the kit's SPICE library, so the layout follows the same netlist as LVS. `make core-layout` writes `build/gds/dldo_core.gds` and `build/cells/dldo_core.spice`, and `make layout` depends on it.
+`layout/core.py` reads `build/gds/parray.gds`, `build/gds/cout.gds`, `build/gds/cmp.gds` and the kit cells from the sky130_fd_sc_hd GDS under `$PDK_ROOT`, places them, draws VIN and VOUT on met4 and routes every other net with the project's router. The connections come from the schematic generator and the port orders of `parray`, `cout` and `cmp` in the schematics of the same build (`build/cells/`, which the `rebuilt` check compares with the committed copies) and of the kit's SPICE library, so the layout follows the same netlist as LVS and a change of the design file reaches the core in one build. `make core-layout` writes `build/gds/dldo_core.gds` and `build/cells/dldo_core.spice`, and `make layout` depends on it.
 
 ## Floorplan
 

@@ -314,7 +314,7 @@ Two small runs at each corner measure one idle group of each section, empty, wit
 | links between simulated groups | the greatest link route (10.6 fF) | `design/ctrl_wiring.toml` |
 | F_TOP_N from the top fine bit | the greatest gate route (60.3 fF) | `design/ctrl_wiring.toml` |
 | CLK and UP inside `ctrl` | their routes (7.7 and 6.9 fF) | `design/ctrl_wiring.toml` |
-| route from a gate output of `ctrl` to its unit, and from the core's buffers to `ctrl` | missing | not drawn |
+| route from a gate output of `ctrl` to its unit, and from the core's buffers to `ctrl` | missing | drawn in `dldo` (`doc/dldo.md`) but not yet read from its extraction |
 | VIN, VOUT of the array | the corner's VIN and 0.8 V | |
 
 The extracted macros in the bench hold their own part of every net, so the bench adds only the assembly's routes, the `[route_ff]` table that `python3 -m dldo_sizer.ctrlwiring` writes from the extraction of `ctrl`. A pattern line, the gate lines and the links take the greatest figure of their kind. The bench prints `spine_provisional = 0` when it reads the file and falls back to provisional figures (50 fF a spine net) with `spine_provisional = 1` only when the file is missing. One toggling gate line charges once per cycle of two periods, so every 10 fF of the missing route to the array adds about 0.09 uA.

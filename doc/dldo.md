@@ -1,6 +1,6 @@
 # Block `dldo`
 
-The block holds one `dldo_core` and one `ctrl`. The register sits above the core, and the 96 gate lines run between them through a channel of their own. The schematic is `cells/dldo.spice`, which `layout/dldo_schematic.py` writes from `design/dldo.toml` and the port orders of the committed `cells/dldo_core.spice` and `cells/ctrl.spice`. `layout/dldo.py` reads `build/gds/dldo_core.gds` and `build/gds/ctrl.gds`, places them, draws the gate lines and routes every other net with the project's router. `make dldo-layout` writes `build/gds/dldo.gds` and `build/cells/dldo.spice`, and `make layout` depends on it.
+The block holds one `dldo_core` and one `ctrl`. The register sits above the core, and the 96 gate lines run between them through a channel of their own. The schematic is `cells/dldo.spice`, which `layout/dldo_schematic.py` writes from `design/dldo.toml` and the port orders of `dldo_core` and `ctrl` in the schematics of the same build (`build/cells/`). `layout/dldo.py` reads `build/gds/dldo_core.gds` and `build/gds/ctrl.gds`, places them, draws the gate lines and routes every other net with the project's router. `make dldo-layout` writes `build/gds/dldo.gds` and `build/cells/dldo.spice`, and `make layout` depends on it.
 
 ## Connectivity
 
@@ -101,6 +101,18 @@ The present sizes route at the first attempt: 20 nets, 3118 um of wire and 7 via
 | area (`dldo.area_um2`, from LVS) | 119,475 um2, against the `area` row's 250,000 um2 |
 
 The area row of the specification was not judged by a spec check, because `--only` takes checks and groups and not a single row, and the spec group would run the loop and register benches. The figure is the one that the LVS check reports for the outline. Antenna and density rules are not run.
+
+## Wiring between the core and the register
+
+`signoff extract signoff/dldo.toml dldo` writes `build/extracted/dldo.spice`. The figures below come from that extraction of the views of 45c7685, against the extractions of `dldo_core`, `ctrl`, `ctrl_group` and `parray` of the same build. Each is the sum of the extracted capacitors with one end on the net.
+
+| net | whole net in `dldo` | parts already in the two benches | added by the block's routes |
+|---|---|---|---|
+| CLK_REG | 61.1 fF | 15.6 fF in `dldo_core`, 13.4 fF on CLK in `ctrl` | 32.1 fF |
+| UP | 54.3 fF | 10.0 fF in `dldo_core`, 12.7 fF in `ctrl` | 31.6 fF |
+| greatest fine gate line (GF_N[5]) | 89.2 fF | 80.0 fF of routes beside the array's and the group's own part | 28.3 fF over the 51.7 fF that the register bench loads |
+
+The `register` bench does not read these yet, and the `loop` bench counts the core alone, so neither holds this charge. By hand at 1.8 V and 10 MHz, CLK_REG toggles every period (0.58 uA), UP and one fine gate line once in two periods (0.28 and 0.25 uA), about 1.1 uA in all on VDD. This would raise `register.iq_ua` by about that much at every corner.
 
 ## Tests
 
