@@ -16,7 +16,7 @@ from layout import core_schematic
 from layout.ctrl import AssemblyError, steps, up_to
 from layout.devices import box
 from layout.power import label
-from layout.router import Router, RouteError
+from layout.router import Router, RouteError, widened
 from layout.tech import Tech, TechError, pdk_root
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -406,16 +406,7 @@ def row_cells(instances):
 
 def assemble(sizes_path=DESIGN, gds=GDS, cells=CELLS, plan=None, tech=None, log=None, tries=3):
     """Builds the assembly, with every space half as wide again after each failed route."""
-    plan = plan or Plan()
-    for attempt in range(tries):
-        try:
-            return build(sizes_path, gds, cells, plan, tech, log)
-        except RouteError as error:
-            if attempt == tries - 1:
-                raise
-            if log:
-                log(f"{len(error.nets)} nets unrouted with {plan}, spaces widened")
-            plan = plan.wider(1.5)
+    return widened(lambda tried: build(sizes_path, gds, cells, tried, tech, log), plan or Plan(), tries, log)
 
 
 def build(sizes_path, gds, cells, plan, tech=None, log=None):

@@ -15,7 +15,7 @@ from layout import ctrl_netlist
 from layout.ctrl_schematic import CELLS, SUPPLIES, NetlistError, port_order, parse_verilog
 from layout.devices import box
 from layout.power import label, via_array
-from layout.router import Router, RouteError
+from layout.router import Router, RouteError, widened
 from layout.tech import Tech, TechError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -350,16 +350,8 @@ def router_nets(netlist, placed, pins):
 
 def assemble(sizes_path, top_gds, group_gds, cells=CELLS, plan=None, tech=None, log=None, tries=3):
     """Builds the assembly, with channels half as wide again after each failed route."""
-    plan = plan or Plan()
-    for attempt in range(tries):
-        try:
-            return build(sizes_path, top_gds, group_gds, cells, plan, tech, log)
-        except RouteError as error:
-            if attempt == tries - 1:
-                raise
-            if log:
-                log(f"{len(error.nets)} nets unrouted with {plan}, channels widened")
-            plan = plan.wider(1.5)
+    return widened(lambda tried: build(sizes_path, top_gds, group_gds, cells, tried, tech, log), plan or Plan(),
+                   tries, log, "channels")
 
 
 def build(sizes_path, top_gds, group_gds, cells, plan, tech=None, log=None):

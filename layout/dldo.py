@@ -17,7 +17,7 @@ from layout.ctrl import AssemblyError, draw_pads, read_macro, steps, tie_pads, u
 from layout.ctrl_schematic import SUPPLIES, NetlistError
 from layout.devices import box
 from layout.power import label
-from layout.router import Router, RouteError
+from layout.router import Router, RouteError, widened
 from layout.tech import Tech, TechError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -254,16 +254,8 @@ def rail_feet(core, outline, tech):
 
 def assemble(sizes_path=DESIGN, gds=GDS, cells=CELLS, plan=None, tech=None, log=None, tries=3):
     """Builds the assembly, with every margin half as wide again after each failed route."""
-    plan = plan or Plan()
-    for attempt in range(tries):
-        try:
-            return build(sizes_path, gds, cells, plan, tech, log)
-        except RouteError as error:
-            if attempt == tries - 1:
-                raise
-            if log:
-                log(f"{len(error.nets)} nets unrouted with {plan}, margins widened")
-            plan = plan.wider(1.5)
+    return widened(lambda tried: build(sizes_path, gds, cells, tried, tech, log), plan or Plan(), tries, log,
+                   "margins")
 
 
 def build(sizes_path, gds, cells, plan, tech=None, log=None):

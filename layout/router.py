@@ -20,6 +20,19 @@ class RouteError(Exception):
         super().__init__(message)
 
 
+def widened(attempt, plan, tries=3, log=None, spaces="spaces"):
+    """Runs attempt(plan), with the plan's spaces half as wide again after each failed route."""
+    for index in range(tries):
+        try:
+            return attempt(plan)
+        except RouteError as error:
+            if index == tries - 1:
+                raise
+            if log:
+                log(f"{len(error.nets)} nets unrouted with {plan}, {spaces} widened")
+            plan = plan.wider(1.5)
+
+
 @dataclass
 class Shape:
     layer: str

@@ -8,7 +8,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 import pytest
 
-from layout.router import Router, RouteError
+from layout.router import Router, RouteError, widened
 from layout.tech import Tech
 
 CASES = Path(__file__).parent / "cases"
@@ -227,3 +227,33 @@ def test_wide_net_gets_via_arrays(tech, tmp_path):
     layout, top = build(tech, router, [(l, b) for _, l, b in pins])
     check_connectivity(tech, layout, top, pins)
     assert run_drc(tech, layout, tmp_path) == {}
+
+
+class _Plan:
+    def __init__(self, scale=1.0):
+        self.scale = scale
+
+    def wider(self, factor):
+        return _Plan(self.scale * factor)
+
+    def __str__(self):
+        return f"scale {self.scale:g}"
+
+
+def test_widened_retries_with_wider_plans_then_gives_up():
+    seen, lines = [], []
+
+    def attempt(plan):
+        seen.append(plan.scale)
+        if len(seen) < 3:
+            raise RouteError(["a", "b"])
+        return plan.scale
+
+    assert widened(attempt, _Plan(), tries=3, log=lines.append) == pytest.approx(2.25)
+    assert seen == [1.0, 1.5, pytest.approx(2.25)]
+    assert lines == ["2 nets unrouted with scale 1, spaces widened", "2 nets unrouted with scale 1.5, spaces widened"]
+
+    seen.clear()
+    with pytest.raises(RouteError):
+        widened(attempt, _Plan(), tries=2)
+    assert seen == [1.0, 1.5]
