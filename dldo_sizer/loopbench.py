@@ -571,10 +571,32 @@ def run(folder, header, netlist, corner, iload, vdd, sizes=None, timing=None, in
     return figures, report
 
 
+def predictions(sizes, inputs=None):
+    """Lines of the sampled model's mode and ripple at every point of the bench, from the bench's presets."""
+    lines = []
+    for corner in CORNERS:
+        for iload in (LIGHT, HEAVY):
+            for segment in segments(corner, iload, sizes, inputs):
+                points = " ".join(f"{point.iload * 1e3:.5f} mA mode {point.predicted_mode} "
+                                  f"{point.predicted_ripple_mv:.2f} mV;" for point in segment.points)
+                lines.append(f"{corner} {segment.name} preset {segment.preset}: {points.rstrip(';')}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dldo_sizer.loopbench",
                                      description="closed-loop bench of the extracted core, run by signoff")
-    parser.parse_args(argv)
+    parser.add_argument("--predict", action="store_true",
+                        help="print the sampled model's mode and ripple at every point of the bench and stop")
+    parser.add_argument("--sizes", default=str(DESIGN), help="design file for --predict (default %(default)s)")
+    args = parser.parse_args(argv)
+    if args.predict:
+        try:
+            print("\n".join(predictions(load_design(args.sizes, keys=KEYS))))
+        except (BenchError, SizingError, sampled.ModelError) as error:
+            print(f"error: loopbench: {error}", file=sys.stderr)
+            return 2
+        return 0
     found = registerbench.signoff_environment("loopbench")
     if found is None:
         return 2

@@ -302,3 +302,32 @@ def test_load_corners_lie_off_the_clock_corners():
 def test_unfilled_template_field_fails():
     with pytest.raises(bench.BenchError, match="fields left unfilled"):
         bench.fill(bench.LOOP, {"header": "header.spice"})
+
+
+# sampled model at the bench's points, the hand check of the beta1 fault
+
+def test_prediction_of_the_design_is_mode_1_everywhere(capsys):
+    assert bench.main(["--predict"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 9
+    assert sum(line.count(" mode 1 ") for line in lines) == 30
+    assert " mode 2 " not in "\n".join(lines)
+
+
+def test_prediction_with_one_aux_unit_is_mode_2_with_the_same_ripple(tmp_path, capsys):
+    design = ROOT / "design" / "dldo.toml"
+    patched = tmp_path / "dldo.toml"
+    patched.write_text(design.read_text().replace("\nbeta = 2\n", "\nbeta = 1\n"))
+    assert bench.main(["--predict", "--sizes", str(patched)]) == 0
+    one = capsys.readouterr().out.splitlines()
+    assert bench.main(["--predict"]) == 0
+    two = capsys.readouterr().out.splitlines()
+    assert sum(line.count(" mode 2 ") for line in one) == 30
+    assert [line.replace(" mode 2 ", " mode 1 ") for line in one] == two
+
+
+def test_prediction_of_a_garbled_design_fails(tmp_path, capsys):
+    garbled = tmp_path / "dldo.toml"
+    garbled.write_text("beta = [\n")
+    assert bench.main(["--predict", "--sizes", str(garbled)]) == 2
+    assert "error: loopbench" in capsys.readouterr().err

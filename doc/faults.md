@@ -1,0 +1,25 @@
+# Planted faults
+
+Two faults of the specification are planted in copies of the project by `signoff`. Each is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. The `[[fault]]` entries of `signoff/dldo.toml` apply it to a copy, run `make views` there, which builds every layout and schematic from the patched sources and copies the regenerated schematics over the committed ones, and then simulate the one row that the entry names on the copy's extracted `dldo_core`.
+
+| entry | patch | row | expected |
+|---|---|---|---|
+| `beta1_mode` | `tests/faults/beta1.patch` | `mode` | fails: the copy runs mode 2 |
+| `beta1_ripple` | `tests/faults/beta1.patch` | `ripple` | passes on the copy, a listed miss |
+| `unbalanced_pair` | `tests/faults/unbalanced_pair.patch` | `dc_error` | fails: the trim cannot cancel the offset |
+
+## One auxiliary unit
+
+`beta1.patch` sets `beta = 1` in `design/dldo.toml`. The copy's `parray` then holds one aux unit (GA0), and the core drives it from the latch's UPB as before. The register, the comparator and the capacitor are unchanged, so `make views` leaves `ctrl` alone (its netlist writer keeps an unchanged file's time) and rebuilds the array, the core and the block.
+
+In the regime of the sizing, tau is far shorter than T_S, so each level of the output settles within the period. With beta = 2 the output alternates between the levels of D + 1 and D + 2 units (mode 1). With beta = 1 the loop runs mode 2, and its levels also lie one unit step apart, so the ripple is the same (the architecture, section Sizing relations, relation 4).
+
+The hand check is the tool's own prediction, which the loop bench prints beside each measured point. `python3 -m dldo_sizer.loopbench --predict --sizes FILE` prints the model's mode and ripple at every point of the bench. On `design/dldo.toml` with `beta = 1` (at 980f26b) it gives mode 2 at all 30 points, with the same sampled ripple as beta = 2 to 0.01 mV: 7.36 to 8.49 mV at tt and 0.1 mA, 3.67 to 3.90 mV at slow_cold and 12.83 to 14.11 mV at fast_hot.
+
+## Unbalanced input pair
+
+`unbalanced_pair.patch` draws both devices of the VREF side of the input quad (`xina1`, `xina2`) 2 um wide in place of 4 um, in the schematic generator and through it in the layout. The comparator generator sizes the rows of the quad by its widest device, so the patched quad is still drawn without overlap.
+
+At the start of integration the tail switch is on and both drains are precharged to VDD, so both sides of the pair are saturated with their sources at the tail node. A DC solve of the tail switch and the pair with the kit's models at tt and 27 C gives a tail voltage of 0.11 V, VGS = 0.69 V and a threshold with body effect of 0.575 V (L = 0.3 um), so VOV = 0.115 V. In the square law the two sides carry equal current when (W / 2) VOV,A^2 = W VOV,B^2, so the threshold of VOUT moves by -(sqrt(2) - 1) VOV = -48 mV. The same balance solved with the kit's device models, by a DC sweep of VFB with both drains at VDD, gives -62.9 mV.
+
+The trim reaches about 30 mV at tt (code 31 moves the threshold by 30.2 mV on the extracted core at 27 C), so the copy keeps more than 15 mV of offset after trim.
