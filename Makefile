@@ -55,9 +55,10 @@ $(CTRL_NETLIST) &: layout/ctrl_netlist.py $(SIZES)
 	$(PYTHON) -m layout.ctrl_netlist --sizes $(SIZES) --out $(BUILD)/ctrl
 
 # place and route of one block, then its views: pins copied onto drawn metal, routed netlist, database
+# The flow's own Makefile is not safe under -j, so it runs on one job while make -j builds the other cells beside it.
 define orfs_block
 	rm -rf $(BUILD)/orfs/$(1)
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/$(1)/config.mk FLOW_HOME=$(FLOW_HOME) \
+	$(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/$(1)/config.mk FLOW_HOME=$(FLOW_HOME) \
 		WORK_HOME=$(CURDIR)/$(BUILD)/orfs/$(1) NUM_CORES=2 finish
 	mkdir -p $(BUILD)/gds $(BUILD)/$(1)
 	$(PYTHON) flow/ctrl_group/pins.py $(BUILD)/orfs/$(1)/results/sky130hd/$(1)/base/6_final.gds $(BUILD)/gds/$(1).gds
