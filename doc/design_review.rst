@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the D-LDO had two reviews before the block was built. The first review had three parts (ordinary operation, limits and mode changes, budgets), and its fixes are already part of the plan. The second review was made by reading the plan and the specification. This table holds every finding of both, the fix, and the test or run that covers it. A covering test that belongs to a later step of the work is named as such, and it does not exist yet.
+The plan of the D-LDO had two reviews before the block was built. The first review had three parts (ordinary operation, limits and mode changes, budgets), and its fixes are already part of the plan. The second review was made by reading the plan and the specification. This table holds every finding of both, the fix, and the test or run that covers it. A covering test that belongs to a later step of the work is named as such, and it does not exist yet. The findings of the plan's third version follow in their own section.
 
 First review
 ------------
@@ -27,7 +27,7 @@ First review
      - critical
      - N = 200, C_L = 40 pF, fast_hot, 0.107 mA gives tau / T_S = 0.38. Table I allows only mode 1, but no mode-1 orbit exists and the loop runs mode 2 with 66 mV ripple.
      - C_L is kept small enough that tau / T_S is about 0.15 or less at light load. The predicted mode comes from the sampled model at the bench point, and the load sweep reports mode-1 coverage.
-     - The case at 0.107 mA is a listed miss in ``tests/test_sampled.py``: the sampled model runs mode 1 there with 25 mV of ripple. The gaps do exist, near whole multiples of the unit current (0.121 to 0.124 mA, 0.153 and 0.184 mA), and cover 5.5 % of the loads from 0.1 to 0.2 mA, with about 50 mV of ripple. A test at 0.1225 mA covers them, and the study sweeps every condition. The long-form sweep of the extracted block belongs to the block step.
+     - The case at 0.107 mA is a listed miss in ``tests/test_sampled.py``: the sampled model runs mode 1 there with 25 mV of ripple. The gaps do exist, near whole multiples of the unit current (0.121 to 0.124 mA, 0.153 and 0.184 mA), and cover 5.5 % of the loads from 0.1 to 0.2 mA, with about 50 mV of ripple. A test at 0.1225 mA covers them, and the study sweeps every condition. A dense load sweep of the extracted block belongs to the long form and is not run yet.
    * - 3
      - Table I approximates the plant phase.
      - major
@@ -39,7 +39,7 @@ First review
      - major
      - Where beta = 2 passes (tau / T_S of 0.2 or less), both copies have the same ripple (N = 263, 10 pF gives 24.0 mV for both).
      - The fault entry stays, the design is not weakened, and the miss is listed with the analysis.
-     - ``doc/study.md`` gives the beta = 1 ripple at every point of the design window, and ``tests/test_sampled.py`` checks that both copies have the same ripple where tau is short. The pending row ``mission:fault:beta1_ripple`` lists the miss. The fault entry belongs to the block step.
+     - ``doc/study.md`` gives the beta = 1 ripple at every point of the design window, and ``tests/test_sampled.py`` checks that both copies have the same ripple where tau is short. The ``[[fault]]`` entry ``beta1_ripple`` of ``signoff/dldo.toml`` plants ``tests/faults/beta1.patch`` in a copy of the block. In ``signoff run -j 4 signoff/dldo.toml`` at 45c7685 the copy's ripple reached at most 23.29 mV against 24.18 mV of the design, so the entry does not catch, and ``dldo:faults:beta1_ripple`` and ``mission:fault:beta1_ripple`` list the miss (``doc/faults.md``).
    * - 5
      - The bench read the slew from the preset as steady state.
      - major

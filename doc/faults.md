@@ -23,3 +23,26 @@ The hand check is the tool's own prediction, which the loop bench prints beside 
 At the start of integration the tail switch is on and both drains are precharged to VDD, so both sides of the pair are saturated with their sources at the tail node. A DC solve of the tail switch and the pair with the kit's models at tt and 27 C gives a tail voltage of 0.11 V, VGS = 0.69 V and a threshold with body effect of 0.575 V (L = 0.3 um), so VOV = 0.115 V. In the square law the two sides carry equal current when (W / 2) VOV,A^2 = W VOV,B^2, so the threshold of VOUT moves by -(sqrt(2) - 1) VOV = -48 mV. The same balance solved with the kit's device models, by a DC sweep of VFB with both drains at VDD, gives -62.9 mV.
 
 The trim reaches about 30 mV at tt (code 31 moves the threshold by 30.2 mV on the extracted core at 27 C), so the copy keeps more than 15 mV of offset after trim.
+
+## Results
+
+The figures below come from `signoff run -j 4 signoff/dldo.toml -v` at 45c7685 on cores 2 to 5 (32 min 21 s of wall time, 1052 s of it in the faults check). It ended SIGNOFF OPEN with every failing item on the pending list.
+
+| entry | verdict of the check | figures on the copy | figures without the fault |
+|---|---|---|---|
+| `beta1_mode` | not counted: the mode row fails without the fault (slow_cold, 2 mA) | mode 2 at five runs, mixed run lengths (mode 0) at tt and 2 mA | mode 1 at five runs, mixed at slow_cold and 2 mA |
+| `beta1_ripple` | not caught | ripple 1.47 to 23.29 mV, worst at fast_hot and 0.1 mA | ripple 1.60 to 24.18 mV, worst at fast_hot and 0.1 mA |
+| `unbalanced_pair` | caught by `spec:dc_error` | DC error 22.75 to 32.45 mV at all six runs, worst at fast_hot and 0.1 mA | DC error 0.23 to 5.59 mV |
+
+Both open entries stand in `signoff/pending`. The beta = 1 copy fails the mode row at every run, so it would be caught once the row passes without the fault. Its ripple stays within 1 mV of the design's at every corner and load, as the analysis expects.
+
+### Hand checks against the runs
+
+| figure | by hand or model | measured on the copy |
+|---|---|---|
+| mode of the beta = 1 copy at the 30 points | 2 at every point (`loopbench --predict`) | 2 at every point of five runs; at tt and 2 mA the runs mixed lengths 2 and 1 |
+| threshold shift of the unbalanced pair at tt | -48 mV (square law), -62.9 mV (DC solve with the kit's models) | -52.7 mV: -56.6 mV at code 0 on the copy against -3.9 mV on the design, in the trim search of the tt run |
+| the same at the process of slow_cold and fast_hot, 27 C | | -51.7 mV and -54.2 mV |
+| threshold left after trim | at most -30 mV of trim at tt, so below -22 mV | -24.5 mV at tt, -25.7 mV and -23.2 mV at the other two, with code -31 |
+
+The measured shift lies 10 % above the square law and 16 % below the DC solve, which takes the pair's current at the start of integration and leaves out the regeneration. At 2 mA the first reversal came later than the schedule allows, at code 202 at tt, where the model with the trimmed threshold settles near 198.5 from preset 13, and at code 365 at slow_cold. Both segments therefore ran a second time from the preset nearest the code reached (`doc/loop.md`, section Schedule and load points). No run of the design without the fault needed a second transient.
