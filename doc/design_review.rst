@@ -143,7 +143,7 @@ The third version of the plan (the design review of the plan, section Third vers
      - The CI budget did not close on 2 cores.
      - major
      - Every issue that adds a bench times ``.ci/run`` under ``taskset -c 0,1``, and no row, sample, point or fault is dropped.
-     - ``.ci/run`` prints the time of every step. The clean-clone run of the issue that built the block is given in ``doc/dldo.md``.
+     - ``.ci/run`` prints the time of every step. The first clean-clone run with the whole block and its faults took 4068 s, over the limit, and the changes that followed are in ``doc/dldo.md``, section Run times.
    * - 12
      - Some charges were counted by neither current bench.
      - minor

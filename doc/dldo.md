@@ -114,6 +114,20 @@ The area row of the specification was not judged by a spec check, because `--onl
 
 The `register` bench does not read these yet, and the `loop` bench counts the core alone, so neither holds this charge. By hand at 1.8 V and 10 MHz, CLK_REG toggles every period (0.58 uA), UP and one fine gate line once in two periods (0.28 and 0.25 uA), about 1.1 uA in all on VDD. This would raise `register.iq_ua` by about that much at every corner.
 
+## Run times
+
+The clean-clone `.ci/run` of 45c7685 under `taskset -c 0,1` with an empty HOME was the first with the whole block and the fault entries. It ended with exit 0 after 4068 s, over the 60 minutes that CI may take.
+
+| step | wall time |
+|---|---|
+| install | 6 s |
+| build (`make layout netlists paper`) | 189 s |
+| tests (`make test`) | 173 s |
+| `signoff run signoff/comparator.toml` | 346 s |
+| `signoff run signoff/dldo.toml` | 3354 s, of which the spec check 1477 s and the faults check 1876 s |
+
+The commits that followed build with `make -j`, run the tests beside the comparator's sign-off (the tests use one core) and give the loop deck a relative tolerance of 2e-3 (`doc/loop.md`, section Probe runs).
+
 ## Tests
 
 `tests/test_dldo_layout.py` builds the block from `build/gds` and checks that every pin and probe net is labelled exactly once on metal of the top cell, that the inputs lie on the left edge, VDD and VSS on met5 there and VIN and VOUT on the bottom edge, and that the macros lie apart inside the outline with `ctrl` above the core. For each gate net of the schematic it checks that the drawn line joins the pin of `ctrl` and the core port that carry that net, and that lines of different nets keep the spacing of met2 and met3. It checks that the router joins exactly the other nets, and that the schematic's ports equal the labels. It makes the same checks on stand-in macros with the agreed pins at N_F = 37, N_C = 20 and a trim of 4 bits (`tests/cases/dldo_sizes_37_20.toml`). The level order, the balance of the core's offset (in both mirror images), the order of the gate pins and the probe list at group sizes of 16 and 17 bits are tested apart. A missing input GDS, a missing cell schematic, a macro without a gate pin, committed cells of other sizes and a garbled design file must fail.
