@@ -20,9 +20,9 @@ The hand check is the tool's own prediction, which the loop bench prints beside 
 
 `unbalanced_pair.patch` draws both devices of the VREF side of the input quad (`xina1`, `xina2`) 2 um wide in place of 4 um, in the schematic generator and through it in the layout. The comparator generator sizes the rows of the quad by its widest device, so the patched quad is still drawn without overlap.
 
-At the start of integration the tail switch is on and both drains are precharged to VDD, so both sides of the pair are saturated with their sources at the tail node. A DC solve of the tail switch and the pair with the kit's models at tt and 27 C gives a tail voltage of 0.11 V, VGS = 0.69 V and a threshold with body effect of 0.575 V (L = 0.3 um), so VOV = 0.115 V. In the square law the two sides carry equal current when (W / 2) VOV,A^2 = W VOV,B^2, so the threshold of VOUT moves by -(sqrt(2) - 1) VOV = -48 mV. The same balance solved with the kit's device models, by a DC sweep of VFB with both drains at VDD, gives -62.9 mV.
+At the start of integration the tail switch is on and both drains are precharged to VDD, so both sides of the pair are saturated with their sources at the tail node. An operating point of the tail switch and the pair with the kit's models at tt and 27 C (`benches/pair_offset.sp`) gives a tail voltage of 0.11 V, VGS = 0.69 V and a threshold with body effect of 0.571 to 0.575 V (L = 0.3 um), so VOV is about 0.115 to 0.119 V. In the square law the two sides carry equal current when (W / 2) VOV,A^2 = W VOV,B^2, so the threshold of VOUT moves by -(sqrt(2) - 1) VOV,B = -48 to -49 mV. The same balance solved with the kit's device models, by the DC sweep of VFB in the same deck with both drains at VDD, gives -62.9 mV. The deck runs as `sed "s|@pdk_root@|$PDK_ROOT|" benches/pair_offset.sp > build/pair_offset.sp && ngspice -b build/pair_offset.sp`.
 
-The trim reaches about 30 mV at tt (code 31 moves the threshold by 30.2 mV on the extracted core at 27 C), so the copy keeps more than 15 mV of offset after trim.
+The trim reaches about 30 mV at tt (code 31 moves the threshold by 30.2 mV on the extracted core at 27 C), so by these estimates the copy keeps 18 to 33 mV of offset after trim, more than the 15 mV of the DC-error row.
 
 ## Results
 
@@ -41,8 +41,8 @@ Both open entries stand in `signoff/pending`. The beta = 1 copy fails the mode r
 | figure | by hand or model | measured on the copy |
 |---|---|---|
 | mode of the beta = 1 copy at the 30 points | 2 at every point (`loopbench --predict`) | 2 at every point of five runs; at tt and 2 mA the runs mixed lengths 2 and 1 |
-| threshold shift of the unbalanced pair at tt | -48 mV (square law), -62.9 mV (DC solve with the kit's models) | -52.7 mV: -56.6 mV at code 0 on the copy against -3.9 mV on the design, in the trim search of the tt run |
+| threshold shift of the unbalanced pair at tt | -48 to -49 mV (square law), -62.9 mV (DC solve with the kit's models) | -52.7 mV: -56.6 mV at code 0 on the copy against -3.9 mV on the design, in the trim search of the tt run |
 | the same at the process of slow_cold and fast_hot, 27 C | | -51.7 mV and -54.2 mV |
-| threshold left after trim | at most -30 mV of trim at tt, so below -22 mV | -24.5 mV at tt, -25.7 mV and -23.2 mV at the other two, with code -31 |
+| threshold left after trim | about 30 mV of trim at tt, so -18 to -33 mV | -24.5 mV at tt, -25.7 mV and -23.2 mV at the other two, with code -31 |
 
-The measured shift lies 10 % above the square law and 16 % below the DC solve, which takes the pair's current at the start of integration and leaves out the regeneration. At 2 mA the first reversal came later than the schedule allows, at code 202 at tt, where the model with the trimmed threshold settles near 198.5 from preset 13, and at code 365 at slow_cold. Both segments therefore ran a second time from the preset nearest the code reached (`doc/loop.md`, section Schedule and load points). No run of the design without the fault needed a second transient.
+The measured shift lies 7 to 10 % above the square law and 16 % below the DC solve, which takes the pair's current at the start of integration and leaves out the regeneration. At 2 mA the first reversal came later than the schedule allows, at code 202 at tt, where the model with the trimmed threshold settles near 198.5 from preset 13, and at code 365 at slow_cold. Both segments therefore ran a second time from the preset nearest the code reached (`doc/loop.md`, section Schedule and load points). No run of the design without the fault needed a second transient.
