@@ -131,9 +131,9 @@ $(BUILD)/gds/dldo.gds: layout/dldo.py layout/dldo_schematic.py layout/core.py la
 		$(BUILD)/cells/dldo_core.spice $(BUILD)/cells/ctrl.spice $(SIZES)
 	$(PYTHON) -m layout.dldo --sizes $(SIZES) --cells $(BUILD)/cells --out $@
 
-# wiring of the spine nets, from the extracted assembly and macros, into design/ctrl_wiring.toml
-ctrl-wiring: ctrl-layout
-	signoff extract signoff/dldo.toml ctrl ctrl_top ctrl_group
+# wiring of the register's nets, from the extracted assemblies and cells, into design/ctrl_wiring.toml
+ctrl-wiring: ctrl-layout dldo-layout
+	signoff extract signoff/dldo.toml ctrl ctrl_top ctrl_group dldo dldo_core parray
 	$(PYTHON) -m dldo_sizer.ctrlwiring
 
 netlists:

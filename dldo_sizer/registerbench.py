@@ -157,24 +157,27 @@ def wiring(path=WIRING):
     """Capacitance in fF of each spine net of the assembled ctrl, and whether it is the provisional figure.
 
     The routes alone are taken, because the extracted macros in the bench hold their own part of each net. A
-    pattern line takes the greatest pattern route, the top fine bit's line to ctrl_top the greatest gate route,
-    every other fine gate line of a simulated group the greatest fine gate route, and a link between groups the
-    greatest link route.
+    pattern line takes the greatest pattern route and a link between groups the greatest link route. CLK and
+    UP take their routes in the assembled block from the core's buffers, the top fine bit's line its own route
+    in the block, and every other fine gate line of a simulated group the greatest fine gate route in the block,
+    from ctrl through the channel and the core to its unit.
     """
     path = Path(path)
     if not path.is_file():
         return dict(PROVISIONAL_FF), True
     try:
-        routes = ctrlwiring.read(path)["route_ff"]
+        data = ctrlwiring.read(path)
     except ctrlwiring.WiringError as error:
         raise BenchError(str(error)) from None
-    sources = {net: net for net in SPINE_NETS} | {"pattern": "pat_max", "end": "gate_max", "link": "link_max",
-                                                 "gate": "fine_gate_max"}
+    sources = ({net: ("route_ff", net) for net in SPINE_NETS if net not in ("clk", "up")}
+               | {"clk": ("block_route_ff", "clk"), "up": ("block_route_ff", "up"),
+                  "pattern": ("route_ff", "pat_max"), "link": ("route_ff", "link_max"),
+                  "end": ("block_route_ff", "end"), "gate": ("block_route_ff", "fine_gate_max")})
     result = {}
-    for key, name in sources.items():
-        value = routes.get(name)
+    for key, (table, name) in sources.items():
+        value = data[table].get(name)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0:
-            raise BenchError(f"{path}: route_ff.{name} must be a number of fF, at least 0")
+            raise BenchError(f"{path}: {table}.{name} must be a number of fF, at least 0")
         result[key] = float(value)
     return result, False
 

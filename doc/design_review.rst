@@ -148,7 +148,7 @@ The third version of the plan (the design review of the plan, section Third vers
      - Some charges were counted by neither current bench.
      - minor
      - The register bench loads every gate output with the extracted route and the unit's gate, and CLK and UP arrive through copies of the core's buffers. The loop bench counts the core alone.
-     - The ``register`` bench (``doc/ctrl.md``, section Loads) and the whole-``ctrl`` comparison. The routes from the gate outputs of ``ctrl`` to the core and from the core's buffers to ``ctrl`` exist only since ``dldo`` was assembled, and the register bench does not yet read them from its extraction, so that part of the charge is still missing from the bench.
+     - The ``register`` bench (``doc/ctrl.md``, section Loads) and the whole-``ctrl`` comparison. Since ``dldo`` is assembled the bench loads CLK, UP and the fine gate lines with their routes in the block's extraction, less the parts that the core, the array and the macros hold (``design/ctrl_wiring.toml``, table ``block_route_ff``; ``tests/test_ctrlwiring.py`` checks the subtraction on a small case by hand).
    * - 13
      - Mode-1 gaps narrow but never close.
      - major

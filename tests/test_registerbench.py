@@ -127,13 +127,15 @@ def test_negative_supply_current_fails():
         bench.figures(SIZES, found)
 
 
-def wiring_text(route, drop=None):
+def wiring_text(route, drop=None, block=None):
     keys = ["clk", "up", "rst_n", "gclk_f", "gclk_c", "upq_f", "upq_c", "load_f", "load_c", "pat_min", "pat_max",
             "gate_min", "gate_max", "link_max", "fine_gate_max"]
+    block_keys = ["clk", "up", "fine_gate_max", "end"]
     lines = []
-    for table, value in (("net_ff", 20.0), ("route_ff", route)):
+    for table, value, names in (("net_ff", 20.0, keys), ("route_ff", route, keys),
+                                ("block_route_ff", route if block is None else block, block_keys)):
         lines.append(f"[{table}]")
-        lines += [f"{key} = {value}" for key in keys if key != drop]
+        lines += [f"{key} = {value}" for key in names if key != drop]
     return "\n".join(lines) + "\n"
 
 
@@ -144,8 +146,12 @@ def test_wiring_file(tmp_path):
     good.write_text(wiring_text(12.5))
     caps, provisional = bench.wiring(good)
     assert not provisional and set(caps) == set(bench.PROVISIONAL_FF) and set(caps.values()) == {12.5}
+    mixed = tmp_path / "mixed.toml"
+    mixed.write_text(wiring_text(12.5, block=40.0))
+    caps, _ = bench.wiring(mixed)
+    assert {key for key, value in caps.items() if value == 40.0} == {"clk", "up", "end", "gate"}
     for text in ("[route_ff\n", "[other]\nsection = 1\n", wiring_text(-1.0), wiring_text(12.5, drop="link_max"),
-                 wiring_text(12.5, drop="gclk_f")):
+                 wiring_text(12.5, drop="gclk_f"), wiring_text(12.5, drop="end"), wiring_text(12.5, block=-1.0)):
         bad = tmp_path / "bad.toml"
         bad.write_text(text)
         with pytest.raises(bench.BenchError):
@@ -155,11 +161,16 @@ def test_wiring_file(tmp_path):
 def test_wiring_takes_each_net_from_the_committed_file():
     from dldo_sizer import ctrlwiring
     caps, provisional = bench.wiring()
-    routes = ctrlwiring.read()["route_ff"]
+    data = ctrlwiring.read()
+    routes, block = data["route_ff"], data["block_route_ff"]
     assert not provisional
-    assert caps["gclk_f"] == routes["gclk_f"] and caps["up"] == routes["up"]
-    assert caps["pattern"] == routes["pat_max"] and caps["end"] == routes["gate_max"]
-    assert caps["link"] == routes["link_max"]
+    assert caps["gclk_f"] == routes["gclk_f"] and caps["upq_f"] == routes["upq_f"]
+    assert caps["pattern"] == routes["pat_max"] and caps["link"] == routes["link_max"]
+    assert caps["clk"] == block["clk"] and caps["up"] == block["up"]
+    assert caps["end"] == block["end"] and caps["gate"] == block["fine_gate_max"]
+    # the block's routes hold the routes inside ctrl
+    assert block["clk"] > routes["clk"] and block["up"] > routes["up"]
+    assert block["fine_gate_max"] > routes["fine_gate_max"]
 
 
 def test_deck_fills_every_field(tmp_path):

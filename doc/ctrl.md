@@ -201,7 +201,7 @@ The figures come from `make ctrl-layout` at commit 41cae10 and `signoff run sign
 
 ### Extracted wiring
 
-`make ctrl-wiring` runs `signoff extract signoff/dldo.toml ctrl ctrl_top ctrl_group` and `python3 -m dldo_sizer.ctrlwiring`, which writes `design/ctrl_wiring.toml`. A net's wiring is the sum of every extracted capacitor with one end on it, to the supplies and to other nets. Gate and junction capacitance are not in it. The routes alone are the whole net less the capacitance on its member pins in each macro's own extraction. The tool fails on a missing netlist, a net with no capacitor, a capacitor line that is not NAME NODE NODE VALUE, a negative value, and a macro part larger than the whole net.
+`make ctrl-wiring` runs `signoff extract signoff/dldo.toml ctrl ctrl_top ctrl_group dldo dldo_core parray` and `python3 -m dldo_sizer.ctrlwiring`, which writes `design/ctrl_wiring.toml`. A net's wiring is the sum of every extracted capacitor with one end on it, to the supplies and to other nets. Gate and junction capacitance are not in it. The routes alone are the whole net less the capacitance on its member pins in each macro's own extraction. The tool fails on a missing netlist, a net with no capacitor, a capacitor line that is not NAME NODE NODE VALUE, a negative value, and a macro part larger than the whole net.
 
 | net | whole net | routes alone |
 |---|---|---|
@@ -306,18 +306,17 @@ Two small runs at each corner measure one idle group of each section, empty, wit
 
 | net | load in the bench | source of the figure |
 |---|---|---|
-| gate line of a simulated group | its unit in the extracted `parray` (gate and the array's own wiring) and the greatest fine gate route of `ctrl` (51.7 fF) | `build/extracted/parray.spice`, `design/ctrl_wiring.toml` |
+| gate line of a simulated group | its unit in the extracted `parray` (gate and the array's own wiring) and the greatest fine gate route in `dldo`, from `ctrl` through the channel and the core (80.0 fF, GF_N[5]) | `build/extracted/parray.spice`, `design/ctrl_wiring.toml` |
 | gate line of a group that is not simulated | the same unit, held at its level by an ideal source | |
 | GA0, GA1 | held high (the aux drive belongs to the core) | |
 | GCLK_F, UPQ_F, LOAD_F, GCLK_C, UPQ_C, LOAD_C | the route of each net in `ctrl` (45.2, 44.5, 58.3, 71.1, 64.4 and 85.0 fF) | `design/ctrl_wiring.toml` |
 | PAT_F and PAT_C lines | the greatest pattern route (95.6 fF) | `design/ctrl_wiring.toml` |
 | links between simulated groups | the greatest link route (10.6 fF) | `design/ctrl_wiring.toml` |
-| F_TOP_N from the top fine bit | the greatest gate route (60.3 fF) | `design/ctrl_wiring.toml` |
-| CLK and UP inside `ctrl` | their routes (7.7 and 6.9 fF) | `design/ctrl_wiring.toml` |
-| route from a gate output of `ctrl` to its unit, and from the core's buffers to `ctrl` | missing | drawn in `dldo` (`doc/dldo.md`) but not yet read from its extraction |
+| F_TOP_N from the top fine bit | the route of that line in `dldo` (76.7 fF) | `design/ctrl_wiring.toml` |
+| CLK and UP from the core's buffers | their routes in `dldo`, less the core's own part (39.8 and 38.5 fF) | `design/ctrl_wiring.toml` |
 | VIN, VOUT of the array | the corner's VIN and 0.8 V | |
 
-The extracted macros in the bench hold their own part of every net, so the bench adds only the assembly's routes, the `[route_ff]` table that `python3 -m dldo_sizer.ctrlwiring` writes from the extraction of `ctrl`. A pattern line, the gate lines and the links take the greatest figure of their kind. The bench prints `spine_provisional = 0` when it reads the file and falls back to provisional figures (50 fF a spine net) with `spine_provisional = 1` only when the file is missing. One toggling gate line charges once per cycle of two periods, so every 10 fF of the missing route to the array adds about 0.09 uA.
+The extracted macros in the bench hold their own part of every net, so the bench adds only the assembly's routes. `python3 -m dldo_sizer.ctrlwiring` writes them to `design/ctrl_wiring.toml`: the `[route_ff]` table from the extraction of `ctrl`, and the `[block_route_ff]` table from the extraction of `dldo` less the parts that `dldo_core`, `parray` and the macros hold in their own extractions (`doc/dldo.md`). A pattern line, the gate lines and the links take the greatest figure of their kind. The bench prints `spine_provisional = 0` when it reads the file and falls back to provisional figures (50 fF a spine net) with `spine_provisional = 1` only when the file is missing. One toggling gate line charges once per cycle of two periods, so every 10 fF of its route adds about 0.09 uA.
 
 CLK and UP reach `ctrl_top` through a `sky130_fd_sc_hd__clkbuf_4` and a `sky130_fd_sc_hd__buf_2` on VDD. They stand for the planned core's clock and decision buffers. An unloaded copy of each buffer receives the same input on its own supply. The difference between the two currents is the charge of the CLK and UP pins and routes, and that difference is counted. The buffers' own current belongs to the core's `iq` row.
 
@@ -325,17 +324,17 @@ Every input that changes reaches an extracted cell through a kit buffer, every s
 
 ### Results
 
-Made with `signoff run -j 2 signoff/dldo.toml --only spec` under `taskset -c 0,1` on 1ab695f (the assembled `ctrl` extracted, its routes read from `design/ctrl_wiring.toml`), ngspice 45, extracted netlists, 655 s for the spec check. The parts are those of the worst position, and the table was written by `python3 -m dldo_sizer.registerbench --summary build/signoff/dldo/spec/register`.
+Made with `signoff sim -j 3 signoff/dldo.toml register` on the extracted views of the assembled block, with the routes of `ctrl` and of `dldo` read from `design/ctrl_wiring.toml` (the commit that added the block's routes, cores 2 to 5). The parts are those of the worst position, and the table was written by `python3 -m dldo_sizer.registerbench --summary build/signoff/dldo.sim.register/spec/register`.
 
 | corner | worst position | top | active groups | CLK and UP pins | idle fine groups | their pins | idle coarse groups | register | inside | boundary | step |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | boundary | 4.792 uA | 14.553 uA | 0.485 uA | 0.379 uA | 0.398 uA | 0.004 uA | 20.61 uA | 16.75 | 20.61 | 18.30 |
-| slow_cold | boundary | 4.260 uA | 12.754 uA | 0.452 uA | 0.303 uA | 0.404 uA | 0.002 uA | 18.17 uA | 14.77 | 18.17 | 16.16 |
-| fast_hot | boundary | 5.552 uA | 18.000 uA | 0.493 uA | 0.487 uA | 0.402 uA | 0.098 uA | 25.03 uA | 20.20 | 25.03 | 22.85 |
+| tt | boundary | 4.776 uA | 14.729 uA | 1.349 uA | 0.379 uA | 0.398 uA | 0.004 uA | 21.63 uA | 17.92 | 21.63 | 19.55 |
+| slow_cold | boundary | 4.274 uA | 12.520 uA | 1.213 uA | 0.303 uA | 0.404 uA | 0.002 uA | 18.72 uA | 15.61 | 18.72 | 16.75 |
+| fast_hot | boundary | 5.608 uA | 18.828 uA | 1.409 uA | 0.487 uA | 0.402 uA | 0.098 uA | 26.83 uA | 21.43 | 26.83 | 23.69 |
 
-The first runs of this bench on 84092e3, with provisional spine loads of 50 fF and 10 fF, gave 21.15, 18.53 and 25.90 uA. The extracted routes of CLK and UP are far shorter than the provisional 50 fF, so their pin charge fell from 1.6 to 0.5 uA, while the pattern, gate and section routes are longer.
+The first runs of this bench on 84092e3, with provisional spine loads of 50 fF and 10 fF, gave 21.15, 18.53 and 25.90 uA. With the routes of `ctrl` alone (1ab695f) it gave 20.61, 18.17 and 25.03 uA. The routes of the block add about 1 uA at every corner, most of it the charge of CLK_REG and UP between the core and `ctrl` (the CLK and UP pins went from 0.485 to 1.349 uA at tt).
 
-The row `iq_register` (at most 14 uA) is therefore not met at any corner. The groups dominate.
+The row `iq_register` (at most 14 uA) is therefore not met at any corner. The groups dominate. The table below is from the run of 1ab695f, before the block's routes.
 
 | corner | group 1 inside | group 1 at the boundary | group 2 at the boundary | group 3 at the step | one idle fine group | its pins | one idle coarse group |
 |---|---|---|---|---|---|---|---|
@@ -352,11 +351,11 @@ A clocked group draws 10 to 15 uA, against the 5 to 5.5 uA in the register budge
 | part | estimate | bench |
 |---|---|---|
 | `ctrl_top` | 4.11 uA | 4.57 uA |
-| fine group 1 | 10.42 uA | 10.53 uA |
-| CLK and UP pins | 0.54 uA | 0.48 uA |
-| sum | 15.08 uA | 15.59 uA |
+| fine group 1 | 10.68 uA | 10.83 uA |
+| CLK and UP pins | 1.40 uA | 1.35 uA |
+| sum | 16.20 uA | 16.75 uA |
 
-The ratio is 1.03 (`python3 -m dldo_sizer.registerhand --run tests/cases/register_tt.txt`, the measure lines of the run on 1ab695f). `tests/test_registerhand.py` runs the estimate on the built views and fails when the bench's sum lies outside 0.7 to 1.4 times the estimate, so a factor of two either way is caught. The estimate leaves out the array's own 3 fF on the toggling gate line and the short-circuit current of slow edges.
+The ratio is 1.03 (`python3 -m dldo_sizer.registerhand --run tests/cases/register_tt.txt`, the measure lines of the run with the block's routes). With the routes of `ctrl` alone (run of 1ab695f) the sum was 15.59 uA against an estimate of 15.08 uA, also 1.03. `tests/test_registerhand.py` runs the estimate on the built views and fails when the bench's sum lies outside 0.7 to 1.4 times the estimate, so a factor of two either way is caught. The estimate leaves out the array's own 3 fF on the toggling gate line and the short-circuit current of slow edges.
 
 ### Run cost
 

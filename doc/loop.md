@@ -21,11 +21,11 @@ The kit's Verilog models delay only the sequential cells, so in the simulation a
 
 | corner | CLK to gate line rise | CLK to gate line fall | 10 to 90 % rise | 10 to 90 % fall |
 |---|---|---|---|---|
-| tt | 3.525 ns | 3.376 ns | 0.575 ns | 0.284 ns |
-| slow_cold | 5.307 ns | 4.861 ns | 0.977 ns | 0.376 ns |
-| fast_hot | 2.580 ns | 2.473 ns | 0.489 ns | 0.263 ns |
+| tt | 3.649 ns | 3.440 ns | 0.789 ns | 0.366 ns |
+| slow_cold | 5.591 ns | 4.925 ns | 1.370 ns | 0.400 ns |
+| fast_hot | 2.712 ns | 2.551 ns | 0.683 ns | 0.328 ns |
 
-The table is the register bench's `inside` run on the extracted `ctrl_top`, `ctrl_group` and `parray` (`signoff sim signoff/dldo.toml register` on ccde96a).
+The table is the register bench's `inside` run on the extracted `ctrl_top`, `ctrl_group` and `parray`, with the gate line loaded by its route in the assembled block (`signoff sim -j 3 signoff/dldo.toml register` on the commit that added the block's routes). Before that, with the route inside `ctrl` alone (ccde96a), the delays were 0.06 to 0.28 ns shorter and the rising edges 0.2 to 0.4 ns faster.
 
 ## Trim
 
