@@ -138,7 +138,7 @@ The third version of the plan (the design review of the plan, section Third vers
      - The register's 14 uA did not hold at fast_hot.
      - major
      - UPQ reaches a group's direction muxes only through that group's enable, the coarse groups are clocked only at a coarse step, and the bench takes the wiring from the extraction of ``ctrl`` (``doc/ctrl.md``).
-     - The ``register`` bench at every corner and code position, and the whole extracted ``ctrl`` at transistor level, which draws 0.991 times the bench's sum at tt. The row is not met: 20.6 uA at tt and 25.0 uA at fast_hot, because one clocked group alone draws 10 to 15 uA (``iq_register`` in ``signoff/pending``).
+     - The ``register`` bench at every corner and code position, and the whole extracted ``ctrl`` at transistor level, which draws 0.991 times the bench's sum at tt. The row is not met: 21.6 uA at tt and 26.8 uA at fast_hot with the block's routes, because one clocked group alone draws 10 to 15 uA (``iq_register`` in ``signoff/pending``).
    * - 11
      - The CI budget did not close on 2 cores.
      - major
@@ -196,7 +196,7 @@ Found while building the comparator
      - The trim capacitors were doubled. The offset bench fails a run whose offset lies beyond the range, and the sign-off run judges the extracted netlist.
    * - The register's current breaks the IQ row.
      - The extracted group bench draws 11.4 uA (tt) to 13.4 uA (fast_hot) for the active group and 0.57 to 0.80 uA for each idle group. With 19 groups for N = 300 the register alone takes 22 to 28 uA, against the 20 uA row and the plan's 5 uA share for the clocked groups.
-     - Revisited in the fine-window register (``doc/ctrl.md``). It still draws 20.6 uA at tt and 25.0 uA at fast_hot, and the pending row of ``iq_register`` names it.
+     - Revisited in the fine-window register (``doc/ctrl.md``). It still draws 21.6 uA at tt and 26.8 uA at fast_hot (20.6 and 25.0 uA before the block's routes were counted), and the pending row of ``iq_register`` names it.
    * - The windowed loop bench does not fit CI.
      - Four extracted groups and the core hold about 7,000 transistors, not the 3,000 planned. One extracted group simulates at about 226 s per microsecond, so a 6 us loop run would take one to two hours on one thread.
      - The third version of the plan runs the register in CI as its routed gate-level netlist in XSPICE d_cosim beside the extracted core, and that is how ``dldo_sizer/loopbench.py`` is built. The comparison with the register at transistor level runs outside CI.

@@ -6,7 +6,7 @@ The analysis follows "Limit Cycle Oscillation Reduction for Digital Low Dropout 
 
 ## Status
 
-The StrongARM comparator `cmp`, the power path (`punit`, `punit_coarse`, `parray`, `cout`) and the register blocks `ctrl_group` and `ctrl_top` are drawn and pass DRC, LVS and extraction. The register `ctrl`, generated from the design file, is assembled from them by the project's router and passes DRC, LVS and extraction (`doc/ctrl.md`). The describing-function analysis, the paper's qualitative results, the sampled-data model with its load sweeps, the design-window study and the sizing are built. The analog core `dldo_core` is assembled from `parray`, `cout`, `cmp` and three kit buffers by the project's router and passes DRC, LVS and extraction (`doc/core.md`). The `loop` bench runs the extracted core in a closed loop with `ctrl` as its routed gate-level netlist in XSPICE d_cosim (`doc/loop.md`). On the extracted core it meets the rows `iq`, `load_range`, `ripple`, `dc_error` and `dc_error_mismatch` at every corner and load, and the `mode` and `mode_prediction` rows at every point but the 2 mA load at slow_cold, where the loop mixes run lengths 1 and 2. The block `dldo` is assembled from `dldo_core` and `ctrl` by the project's own code, with the 96 gate lines drawn through a channel between them, and passes DRC, LVS and extraction whole; it measures 471.04 um by 253.64 um (119,475 um2, `doc/dldo.md`). The faults of the specification are planted by `signoff` from `tests/faults/` (`doc/faults.md`). The `register` bench measures the register's VDD current on the extracted `ctrl_top`, `ctrl_group` and `parray` at every corner (`doc/ctrl.md`): 20.6 uA at tt and 25.0 uA at fast_hot against the specification's 14 uA, so the row stands in `signoff/pending`. `signoff/pending` lists every item that is not met or not built, with its reason.
+The StrongARM comparator `cmp`, the power path (`punit`, `punit_coarse`, `parray`, `cout`) and the register blocks `ctrl_group` and `ctrl_top` are drawn and pass DRC, LVS and extraction. The register `ctrl`, generated from the design file, is assembled from them by the project's router and passes DRC, LVS and extraction (`doc/ctrl.md`). The describing-function analysis, the paper's qualitative results, the sampled-data model with its load sweeps, the design-window study and the sizing are built. The analog core `dldo_core` is assembled from `parray`, `cout`, `cmp` and three kit buffers by the project's router and passes DRC, LVS and extraction (`doc/core.md`). The `loop` bench runs the extracted core in a closed loop with `ctrl` as its routed gate-level netlist in XSPICE d_cosim (`doc/loop.md`). On the extracted core it meets the rows `iq`, `load_range`, `ripple`, `dc_error` and `dc_error_mismatch` at every corner and load, and the `mode` and `mode_prediction` rows at every point but the 2 mA load at slow_cold, where the loop mixes run lengths 1 and 2. The block `dldo` is assembled from `dldo_core` and `ctrl` by the project's own code, with the 96 gate lines drawn through a channel between them, and passes DRC, LVS and extraction whole; it measures 471.04 um by 253.64 um (119,475 um2, `doc/dldo.md`). The faults of the specification are planted by `signoff` from `tests/faults/` (`doc/faults.md`). The `register` bench measures the register's VDD current on the extracted `ctrl_top`, `ctrl_group` and `parray` at every corner, with the routes of the assembled block (`doc/ctrl.md`): 21.6 uA at tt and 26.8 uA at fast_hot against the specification's 14 uA, so the row stands in `signoff/pending`. `signoff/pending` lists every item that is not met or not built, with its reason.
 
 ## Set-up
 
