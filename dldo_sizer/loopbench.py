@@ -543,8 +543,9 @@ def run(folder, header, netlist, corner, iload, vdd, sizes=None, timing=None, in
         table, reversal = run_segment(sizes, header, netlist, segment, image, ins, outs, code, timing, vdd,
                                       folder, data)
 
-        # a threshold that drifts from 27 C to the corner moves the code away from the model's, and the
-        # slew from the preset then eats the settling; the segment is run once more from the code reached
+        # At 2 mA a unit moves VOUT by less than a millivolt, so a small miss of the model's code (a threshold
+        # that drifts from 27 C to the corner, a comparator far from VREF) outlasts the slew margin. The
+        # segment is then run once more from the code reached.
         if reversal is not None and not settles_in_time(segment, reversal):
             reached = reversal_code(table, reversal)
             segment = moved(segment, reached)

@@ -113,7 +113,7 @@ The second review was made from the plan and the specification alone. Each case 
 Third version of the plan
 -------------------------
 
-The third version of the plan (the design review of the plan, section Third version) was reviewed twice before it was built, once as a whole and once for the fine-window register. This table holds every finding of both reviews, numbered as there, with the test or run that covers it in the present design.
+The design review of the plan, section Third version, records two reviews of the plan's third version, one of the whole plan and one of the fine-window register. This table holds every finding of both, numbered as there, with the test or run that covers it in the present design.
 
 .. list-table::
    :header-rows: 1

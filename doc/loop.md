@@ -35,7 +35,7 @@ The sky130 models draw mismatch at parse time in the order of the instances, so 
 
 ## Schedule and load points
 
-At 0.1 mA a run holds two transients, one with no added capacitance and one with `max_load_cap_pf`. Each holds four load points a quarter of a fine unit apart (0.1 mA + k I_unit / 4, with I_unit the fine unit's current at VOUT = 0.8 V in the corner's table). At 2 mA a run holds one transient with no added capacitance, at 2 mA and one unit below. The preset is the coarse code nearest the code that `dldo_sizer/sampled.py` settles to at the first load, with the model's comparator at the threshold that the trim search left at 27 C. The first window opens 16 periods plus four after the number of periods that the preset lies from that code. Each point reads 32 periods, and the load then steps within 1 ns, 30 ns after the next rising edge, and settles for 16 periods before the next window. The threshold drifts between 27 C and the corner, so at 2 mA, where a unit moves VOUT by 0.2 to 0.7 mV, the loop can reach its first reversal too late for the first window. The segment is then run once more with the preset nearest the code at that reversal, and the run fails if the second transient is late again. The command log names every segment that ran twice.
+At 0.1 mA a run holds two transients, one with no added capacitance and one with `max_load_cap_pf`. Each holds four load points a quarter of a fine unit apart (0.1 mA + k I_unit / 4, with I_unit the fine unit's current at VOUT = 0.8 V in the corner's table). At 2 mA a run holds one transient with no added capacitance, at 2 mA and one unit below. The preset is the coarse code nearest the code that `dldo_sizer/sampled.py` settles to at the first load, with the model's comparator at the threshold that the trim search left at 27 C. The first window opens 16 periods plus four after the number of periods that the preset lies from that code. Each point reads 32 periods, and the load then steps within 1 ns, 30 ns after the next rising edge, and settles for 16 periods before the next window. At 2 mA a unit moves VOUT by only 0.2 to 0.7 mV, so a small miss of the model's code (a threshold that drifts between 27 C and the corner, or a comparator far from VREF) can bring the first reversal too late for the first window. The segment is then run once more with the preset nearest the code at that reversal, and the run fails if the second transient is late again. The command log names every segment that ran twice.
 
 ## Figures
 
