@@ -2,7 +2,7 @@
 * template: python3 -m dldo_sizer.loopbench fills in the marked fields for each segment of a run
 .include @header@
 .include @netlist@
-.option method=gear klu bypass=1 reltol=2e-3
+.option method=gear klu bypass=1
 .nodeset v(vout)=0.8
 
 * core first, so that a mismatch sample draws exactly as in the trim search

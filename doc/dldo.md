@@ -126,7 +126,7 @@ The clean-clone `.ci/run` of 45c7685 under `taskset -c 0,1` with an empty HOME w
 | `signoff run signoff/comparator.toml` | 346 s |
 | `signoff run signoff/dldo.toml` | 3354 s, of which the spec check 1477 s and the faults check 1876 s |
 
-The commits that followed build with `make -j`, run the tests beside the comparator's sign-off (the tests use one core) and give the loop deck a relative tolerance of 2e-3 (`doc/loop.md`, section Probe runs).
+The commits that followed build with `make -j` and run the tests beside the comparator's sign-off, since the tests use one core. A relative tolerance of 2e-3 in the loop deck was tried in one clean-clone run and dropped again, because it changed the mode at two load points (`doc/loop.md`, section Probe runs).
 
 ## Tests
 

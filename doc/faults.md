@@ -26,7 +26,7 @@ The trim reaches about 30 mV at tt (code 31 moves the threshold by 30.2 mV on th
 
 ## Results
 
-The figures below come from `signoff run -j 4 signoff/dldo.toml -v` at 45c7685 on cores 2 to 5 (32 min 21 s of wall time, 1052 s of it in the faults check), and the clean-clone `.ci/run` of the same commit under `taskset -c 0,1` gave the same figures (1876 s in the faults check). Both ended SIGNOFF OPEN with every failing item on the pending list. The loop deck had no relative tolerance of its own then (`doc/loop.md`).
+The figures below come from `signoff run -j 4 signoff/dldo.toml -v` at 45c7685 on cores 2 to 5 (32 min 21 s of wall time, 1052 s of it in the faults check), and the clean-clone `.ci/run` of the same commit under `taskset -c 0,1` gave the same figures (1876 s in the faults check). Both ended SIGNOFF OPEN with every failing item on the pending list.
 
 | entry | verdict of the check | figures on the copy | figures without the fault |
 |---|---|---|---|

@@ -87,17 +87,17 @@ The figures below come from probe runs on a24d99a with a schematic-level core (t
 
 The tt run at 2 mA stepped its load inside the first window in that probe (fixed since), which is where its settled ripple of two steps comes from. At slow_cold with 2.5 pF the fourth light point (0.10299 mA) put the settled level of code 25 at 800.58 mV, within a fraction of a millivolt of the comparator's threshold with the code frozen at 27 C. At that level the comparator decided up at some edges and down at others, so the runs mixed lengths 1 and 2 and neither the mode row nor the prediction holds there. The sampled model has no comparator memory, so it gives mode 1 at that load.
 
-On the schematic-level core a transient cost about 5 s of CPU per simulated microsecond on one thread with a 1 ns maximum step, and the trim search 34 s. On the extracted core one tt window of 7 us took 61 s with ngspice's default sparse solver and 41 s with KLU, with the same time points and the same figures to four digits, so both decks use KLU (`.option klu`); the sign-off figures above were made before that change. A relative tolerance of 2e-3 saved another 9 % on that window but moved IQ by 0.7 %, and it was left out then (it is used now, see below). A 2 ns maximum step took 12 % less time on one tt window and changed no figure by more than 0.002 mV or 0.1 %.
+On the schematic-level core a transient cost about 5 s of CPU per simulated microsecond on one thread with a 1 ns maximum step, and the trim search 34 s. On the extracted core one tt window of 7 us took 61 s with ngspice's default sparse solver and 41 s with KLU, with the same time points and the same figures to four digits, so both decks use KLU (`.option klu`); the sign-off figures above were made before that change. A relative tolerance of 2e-3 saved another 9 % on that window but moved IQ by 0.7 %, and it was left out (see below). A 2 ns maximum step took 12 % less time on one tt window and changed no figure by more than 0.002 mV or 0.1 %.
 
-Both decks were made cheaper again for the fault runs, which repeat the loop on three copies of the block. The loop deck now uses a 5 ns maximum step and ngspice's device bypass (`.option bypass=1`). On the first 4 us of the tt light-load deck (extracted core of a3c9a13, one thread) this took 16.9 s against 22.2 s, with 5556 time points against 6549. The VOUT samples 1 ns before each edge moved by at most 0.18 uV, the peak-to-peak VOUT of the last microsecond by +0.08 mV and IQ by +0.14 %. A relative tolerance of 2e-3 (ngspice's default is 1e-3) is used as well. On the whole first light segment at tt (the deck of the sign-off run of 45c7685, 21.25 us, one core each, run side by side) the three settings compare as follows.
+Both decks were made cheaper again for the fault runs, which repeat the loop on three copies of the block. The loop deck now uses a 5 ns maximum step and ngspice's device bypass (`.option bypass=1`). On the first 4 us of the tt light-load deck (extracted core of a3c9a13, one thread) this took 16.9 s against 22.2 s, with 5556 time points against 6549. The VOUT samples 1 ns before each edge moved by at most 0.18 uV, the peak-to-peak VOUT of the last microsecond by +0.08 mV and IQ by +0.14 %. A relative tolerance of 2e-3 (ngspice's default is 1e-3) was tried as well and is not used. On the whole first light segment at tt (the deck of the sign-off run of 45c7685, 21.25 us, one core each, run side by side) the three settings compare as follows.
 
 | deck options | CPU time | ripple of the four points | settled ripple | DC error | IQ |
 |---|---|---|---|---|---|
-| KLU, bypass, 5 ns step | 106 s | 15.737, 15.908, 16.144, 14.894 mV | 8.097, 8.288, 8.481, 7.384 mV | +1.711, -0.350, -2.415, +3.514 mV | 3.2349 to 3.2460 uA |
+| KLU, bypass, 5 ns step (the bench's) | 106 s | 15.737, 15.908, 16.144, 14.894 mV | 8.097, 8.288, 8.481, 7.384 mV | +1.711, -0.350, -2.415, +3.514 mV | 3.2349 to 3.2460 uA |
 | KLU, 2 ns step, without bypass (before) | 135 s | 15.659, 15.851, 16.045, 14.831 mV | the same | +1.719, -0.342, -2.406, +3.520 mV | 3.2301 to 3.2437 uA |
-| KLU, bypass, 5 ns step, reltol 2e-3 (the bench's) | 78 s | 15.665, 15.899, 16.070, 14.845 mV | the same | +1.704, -0.356, -2.427, +3.512 mV | 3.2102 to 3.2194 uA |
+| KLU, bypass, 5 ns step, reltol 2e-3 | 78 s | 15.665, 15.899, 16.070, 14.845 mV | the same | +1.704, -0.356, -2.427, +3.512 mV | 3.2102 to 3.2194 uA |
 
-The tolerance moves the ripple by at most 0.07 mV, the DC error by at most 0.012 mV and IQ by -0.6 %, and leaves the settled ripple and the mode unchanged. The trapezoidal method took 79 s on the same segment but raised IQ by 0.9 %, and it is not used. The trim deck's maximum step went from 20 ps to 0.1 ns, which cut the tt search from 54 s to 17 s. The thresholds of the five codes moved by at most 0.16 mV, less than the search's resolution, and the frozen code stayed -3.
+On that segment the tolerance moved the ripple by at most 0.07 mV, the DC error by at most 0.012 mV and IQ by -0.6 %, and left the settled ripple and the mode unchanged. In the clean-clone `.ci/run` of 166dd9a, which used it, two light-load points changed their mode against the runs without it: mismatch sample 1 at tt, 0.10377 mA with 2.5 pF ran mode 2 (15.66 mV settled ripple), and slow_cold at 0.1 mA with 2.5 pF mixed run lengths 1 and 2. The same decks with the default tolerance ran mode 1 at both points (mode 1, +4.91 mV DC error, and mode 1 at all four points of the slow_cold segment), so the tolerance decides the mode where a level lies close to the threshold, and the bench keeps the default. The trapezoidal method took 79 s on the same segment but raised IQ by 0.9 %, and it is not used. The trim deck's maximum step went from 20 ps to 0.1 ns, which cut the tt search from 54 s to 17 s. The thresholds of the five codes moved by at most 0.16 mV, less than the search's resolution, and the frozen code stayed -3.
 
 ## Register at transistor level
 
