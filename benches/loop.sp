@@ -34,6 +34,9 @@ vmode mode_in 0 pwl(@mode@)
 * code of the register, for the post script
 bcode code 0 v=@code@
 
+* only the vectors that the post processing reads are kept, which saves a quarter of the run time
+.save v(clk) v(up) v(vout) v(code) i(vinput) i(vlogic)
+
 .control
 set wr_vecnames
 set wr_singlescale

@@ -97,7 +97,7 @@ Both decks were made cheaper again for the fault runs, which repeat the loop on 
 | KLU, 2 ns step, without bypass (before) | 135 s | 15.659, 15.851, 16.045, 14.831 mV | the same | +1.719, -0.342, -2.406, +3.520 mV | 3.2301 to 3.2437 uA |
 | KLU, bypass, 5 ns step, reltol 2e-3 | 78 s | 15.665, 15.899, 16.070, 14.845 mV | the same | +1.704, -0.356, -2.427, +3.512 mV | 3.2102 to 3.2194 uA |
 
-On that segment the tolerance moved the ripple by at most 0.07 mV, the DC error by at most 0.012 mV and IQ by -0.6 %, and left the settled ripple and the mode unchanged. In the clean-clone `.ci/run` of 166dd9a, which used it, two light-load points changed their mode against the runs without it: mismatch sample 1 at tt, 0.10377 mA with 2.5 pF ran mode 2 (15.66 mV settled ripple), and slow_cold at 0.1 mA with 2.5 pF mixed run lengths 1 and 2. The same decks with the default tolerance ran mode 1 at both points (mode 1, +4.91 mV DC error, and mode 1 at all four points of the slow_cold segment), so the tolerance decides the mode where a level lies close to the threshold, and the bench keeps the default. The trapezoidal method took 79 s on the same segment but raised IQ by 0.9 %, and it is not used. The trim deck's maximum step went from 20 ps to 0.1 ns, which cut the tt search from 54 s to 17 s. The thresholds of the five codes moved by at most 0.16 mV, less than the search's resolution, and the frozen code stayed -3.
+On that segment the tolerance moved the ripple by at most 0.07 mV, the DC error by at most 0.012 mV and IQ by -0.6 %, and left the settled ripple and the mode unchanged. In the clean-clone `.ci/run` of 166dd9a, which used it, two light-load points changed their mode against the runs without it: mismatch sample 1 at tt, 0.10377 mA with 2.5 pF ran mode 2 (15.66 mV settled ripple), and slow_cold at 0.1 mA with 2.5 pF mixed run lengths 1 and 2. The same decks with the default tolerance ran mode 1 at both points (mode 1, +4.91 mV DC error, and mode 1 at all four points of the slow_cold segment), so the tolerance decides the mode where a level lies close to the threshold, and the bench keeps the default. The loop deck keeps only the six vectors that the post processing reads (`.save`), which changes no number of the output and took 22.4 s against 29.2 s on the first 4 us of the tt light-load deck, run side by side on one core each. The trapezoidal method took 79 s on the same segment but raised IQ by 0.9 %, and it is not used. The trim deck's maximum step went from 20 ps to 0.1 ns, which cut the tt search from 54 s to 17 s. The thresholds of the five codes moved by at most 0.16 mV, less than the search's resolution, and the frozen code stayed -3.
 
 ## Register at transistor level
 
