@@ -99,6 +99,10 @@ Both decks were made cheaper again for the fault runs, which repeat the loop on 
 
 On that segment the tolerance moved the ripple by at most 0.07 mV, the DC error by at most 0.012 mV and IQ by -0.6 %, and left the settled ripple and the mode unchanged. In the clean-clone `.ci/run` of 166dd9a, which used it, two light-load points changed their mode against the runs without it: mismatch sample 1 at tt, 0.10377 mA with 2.5 pF ran mode 2 (15.66 mV settled ripple), and slow_cold at 0.1 mA with 2.5 pF mixed run lengths 1 and 2. The same decks with the default tolerance ran mode 1 at both points (mode 1, +4.91 mV DC error, and mode 1 at all four points of the slow_cold segment), so the tolerance decides the mode where a level lies close to the threshold, and the bench keeps the default. The loop deck keeps only the six vectors that the post processing reads (`.save`), which changes no number of the output and took 22.4 s against 29.2 s on the first 4 us of the tt light-load deck, run side by side on one core each. The trapezoidal method took 79 s on the same segment but raised IQ by 0.9 %, and it is not used. The trim deck's maximum step went from 20 ps to 0.1 ns, which cut the tt search from 54 s to 17 s. The thresholds of the five codes moved by at most 0.16 mV, less than the search's resolution, and the frozen code stayed -3.
 
+Where the time goes was read from one `signoff run signoff/dldo.toml --only spec` of c413ad1 on six cores of the shared machine (10 min 32 s, 3535 s of user CPU), from the times of each run's files. A light-load run took 272 to 344 s, of which 16 to 26 s for the trim search and 120 to 184 s for each of its two segments. A heavy-load run took 80 to 83 s, of which 58 to 60 s for its one segment. No segment was run a second time. The nine light-load runs (three corners and six mismatch samples) hold about 90 % of the time. On the fast_hot 2 mA segment alone (`rusage all`, one core), device loading took 56.0 s of 84.8 s, factoring 9.6 s and solving 2.9 s, over 15,719 accepted and 5262 rejected time points with 71,890 iterations for 239 transistors, 10 MIM capacitors, 3969 extracted capacitors and the XSPICE instances. `perf` put 0.3 % of the time in Icarus Verilog and the code models. About 56 % of the accepted points lie in the 5 ns after each rising CLK edge (decision, register and gate lines) and 25 % in the 5 ns after each falling edge (the comparator's reset), and the rest of each period runs at the 5 ns maximum step.
+
+With an XSPICE instance in the circuit ngspice lowers the truncation error tolerance `trtol` from 7 to 1 (its log says so). The control variable `xtrtol=7` keeps the default, and on the same fast_hot 2 mA segment it took 44.4 s against 84.8 s with 8927 accepted points. It moved IQ from 3.779 to 5.129 uA, the DC error from +1.30 to +0.62 mV, and the second point (1.98897 mA) from mode 1 with 0.70 mV of settled ripple to mode 2 with 1.41 mV, so the bench keeps ngspice's choice.
+
 ## Register at transistor level
 
 Outside CI, `python3 -m dldo_sizer.loopwhole` runs the first light-load point of the bench (0.1 mA, no added capacitance, the first of the four points) twice on the same extracted core with the same frozen trim code. The first run is the bench's own mixed-signal deck. In the second, `benches/loop_whole.sp` holds the extracted `ctrl_top` and the fine groups that switch, at transistor level, and every other group is replaced by the levels of its gate lines and boundary bits. The trim search runs once, before the first run.
