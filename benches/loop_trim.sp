@@ -43,6 +43,12 @@ let n = 0
 let u = 0
 let th = 0
 let gain = 0
+* end of a decision
+* A transient stops once UP has passed three quarters of its swing with the StrongARM's own set line high,
+* because UP alone could show the SR latch leaving its start before the comparator decides.
+stop when v(up) > 1.35 when v(xcore.xcmp_seta) > 0.9
+stop when v(up) < 0.45 when v(xcore.xcmp_setb) > 0.9
+
 while step < 5
   let code = 0
   if step = 1

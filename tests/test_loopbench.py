@@ -263,6 +263,9 @@ def test_trim_deck_fills_every_field():
     assert "@" not in deck
     assert "option temp=27" in deck
     assert deck.index("xcore") < deck.index("vinput")
+    # a transient ends at a decision only with the comparator's own set line of that side high
+    assert "stop when v(up) > 1.35 when v(xcore.xcmp_seta) > 0.9" in deck
+    assert "stop when v(up) < 0.45 when v(xcore.xcmp_setb) > 0.9" in deck
 
 
 def test_deck_with_a_missing_core_fails(tmp_path):

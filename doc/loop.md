@@ -29,7 +29,7 @@ The table is the register bench's `inside` run on the extracted `ctrl_top`, `ctr
 
 ## Trim
 
-The trim code is found once in each run, at 27 C with VDD 1.8 V and VIN 0.9 V, on the run's process and mismatch sample. `benches/loop_trim.sp` holds the same core with VOUT forced by a voltage source and every unit off. A threshold is found by bisection to 0.25 mV, one decision per 12 ns transient with a 0.1 ns maximum step: at code 0 and at full scale within +-150 mV, then at the code that the two predict and its two neighbours within +-3 mV of the prediction. The code whose threshold lies nearest VREF is frozen. A search that ends on the edge of its bracket or meets an undecided decision fails the run. An offset beyond the trim range leaves the full code of the opposing sign, and the loop then shows the rest as DC error. The bracket is wide enough to measure the input pair of the unbalanced_pair fault (about -57 mV at code 0).
+The trim code is found once in each run, at 27 C with VDD 1.8 V and VIN 0.9 V, on the run's process and mismatch sample. `benches/loop_trim.sp` holds the same core with VOUT forced by a voltage source and every unit off. A threshold is found by bisection to 0.25 mV, one decision per transient with a 0.1 ns maximum step, which stops once UP has passed three quarters of its swing with the comparator's set line of that side high, or at 12 ns: at code 0 and at full scale within +-150 mV, then at the code that the two predict and its two neighbours within +-3 mV of the prediction. The code whose threshold lies nearest VREF is frozen. A search that ends on the edge of its bracket or meets an undecided decision fails the run. An offset beyond the trim range leaves the full code of the opposing sign, and the loop then shows the rest as DC error. The bracket is wide enough to measure the input pair of the unbalanced_pair fault (about -57 mV at code 0).
 
 The sky130 models draw mismatch at parse time in the order of the instances, so the core is the first instance of both decks and a sample draws the same devices in the trim search and in the loop. The XSPICE elements draw nothing.
 
@@ -98,6 +98,8 @@ Both decks were made cheaper again for the fault runs, which repeat the loop on 
 | KLU, bypass, 5 ns step, reltol 2e-3 | 78 s | 15.665, 15.899, 16.070, 14.845 mV | the same | +1.704, -0.356, -2.427, +3.512 mV | 3.2102 to 3.2194 uA |
 
 On that segment the tolerance moved the ripple by at most 0.07 mV, the DC error by at most 0.012 mV and IQ by -0.6 %, and left the settled ripple and the mode unchanged. In the clean-clone `.ci/run` of 166dd9a, which used it, two light-load points changed their mode against the runs without it: mismatch sample 1 at tt, 0.10377 mA with 2.5 pF ran mode 2 (15.66 mV settled ripple), and slow_cold at 0.1 mA with 2.5 pF mixed run lengths 1 and 2. The same decks with the default tolerance ran mode 1 at both points (mode 1, +4.91 mV DC error, and mode 1 at all four points of the slow_cold segment), so the tolerance decides the mode where a level lies close to the threshold, and the bench keeps the default. The loop deck keeps only the six vectors that the post processing reads (`.save`), which changes no number of the output and took 22.4 s against 29.2 s on the first 4 us of the tt light-load deck, run side by side on one core each. The trapezoidal method took 79 s on the same segment but raised IQ by 0.9 %, and it is not used. The trim deck's maximum step went from 20 ps to 0.1 ns, which cut the tt search from 54 s to 17 s. The thresholds of the five codes moved by at most 0.16 mV, less than the search's resolution, and the frozen code stayed -3.
+
+The stop at the decision took the trim search of the slow_cold light-load run of c413ad1 from 28.3 s to 14.6 s on one core, with the same five thresholds to the last digit and the same code (-3).
 
 Where the time goes was read from one `signoff run signoff/dldo.toml --only spec` of c413ad1 on six cores of the shared machine (10 min 32 s, 3535 s of user CPU), from the times of each run's files. A light-load run took 272 to 344 s, of which 16 to 26 s for the trim search and 120 to 184 s for each of its two segments. A heavy-load run took 80 to 83 s, of which 58 to 60 s for its one segment. No segment was run a second time. The nine light-load runs (three corners and six mismatch samples) hold about 90 % of the time. On the fast_hot 2 mA segment alone (`rusage all`, one core), device loading took 56.0 s of 84.8 s, factoring 9.6 s and solving 2.9 s, over 15,719 accepted and 5262 rejected time points with 71,890 iterations for 239 transistors, 10 MIM capacitors, 3969 extracted capacitors and the XSPICE instances. `perf` put 0.3 % of the time in Icarus Verilog and the code models. About 56 % of the accepted points lie in the 5 ns after each rising CLK edge (decision, register and gate lines) and 25 % in the 5 ns after each falling edge (the comparator's reset), and the rest of each period runs at the 5 ns maximum step.
 
