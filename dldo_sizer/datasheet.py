@@ -102,7 +102,7 @@ def lines_of(config, values, rows):
 
 
 def spec_table(lines):
-    table = ["| row | condition | least | typical | greatest | unit | limit | values | state |",
+    table = ["| row | condition | least | typical | greatest | unit | limit | values | state of the row |",
              "|---|---|---|---|---|---|---|---|---|"]
     for line in lines:
         load = re.fullmatch(r"iload=([0-9.]+)m", line.condition)

@@ -31,7 +31,7 @@ The load may add at most 2.5 pF to VOUT. More capacitance lengthens the output t
 
 ## Specification
 
-Every figure below comes from the sign-off run named above: `signoff run signoff/comparator.toml` and `signoff run signoff/dldo.toml` on the extracted layout. Least and greatest are taken over the three corners (tt at 27 C, VDD 1.8 V, VIN 0.9 V; slow_cold: ss at -40 C, 1.6 V, 0.882 V, high R and C; fast_hot: ff at 100 C, 1.95 V, 0.918 V, low R and C), and over the mismatch samples where a row has them. The typical figure is the one at tt without mismatch, or the median of the samples. The states are those of `doc/status.md`, and `signoff/pending` gives the reason of every row that is not met.
+Every figure below comes from the sign-off run named above: `signoff run signoff/comparator.toml` and `signoff run signoff/dldo.toml` on the extracted layout. Least and greatest are taken over the three corners (tt at 27 C, VDD 1.8 V, VIN 0.9 V; slow_cold: ss at -40 C, 1.6 V, 0.882 V, high R and C; fast_hot: ff at 100 C, 1.95 V, 0.918 V, low R and C), and over the mismatch samples where a row has them. The typical figure is the one at tt without mismatch, or the median of the samples. The state is that of the whole row over every condition, as in `doc/status.md`, and `signoff/pending` gives the reason of every row that is not met.
 
 @spec_table@
 

@@ -126,7 +126,16 @@ The clean-clone `.ci/run` of 45c7685 under `taskset -c 0,1` with an empty HOME w
 | `signoff run signoff/comparator.toml` | 346 s |
 | `signoff run signoff/dldo.toml` | 3354 s, of which the spec check 1477 s and the faults check 1876 s |
 
-The commits that followed build with `make -j` and run the tests beside the comparator's sign-off, since the tests use one core. A relative tolerance of 2e-3 in the loop deck was tried in one clean-clone run and dropped again, because it changed the mode at two load points (`doc/loop.md`, section Probe runs).
+The commits that followed build with `make -j` and run the tests beside the comparator's sign-off, since the tests use one core. The clean-clone `.ci/run` of c413ad1 under `taskset -c 0,1` with an empty HOME ended with exit 0 after 3832 s (63 min 52 s), still over the 60 minutes. Long-form runs of other work used the machine's other six cores at the same time.
+
+| step | wall time |
+|---|---|
+| install | 9 s |
+| build | 142 s |
+| tests beside `signoff run signoff/comparator.toml` | 480 s (the tests alone 275 s) |
+| `signoff run signoff/dldo.toml` | 3201 s, of which the spec check 1477 s and the faults check 1723 s |
+
+Nine light-load runs of the loop bench take about 90 % of the spec check, and the faults check repeats the loop on the patched copies (`doc/loop.md`, section Probe runs). A relative tolerance of 2e-3 in the loop deck was tried in one clean-clone run and dropped again, because it changed the mode at two load points (`doc/loop.md`, section Probe runs).
 
 ## Tests
 
