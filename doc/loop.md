@@ -99,6 +99,8 @@ Both decks were made cheaper again for the fault runs, which repeat the loop on 
 
 On that segment the tolerance moved the ripple by at most 0.07 mV, the DC error by at most 0.012 mV and IQ by -0.6 %, and left the settled ripple and the mode unchanged. In the clean-clone `.ci/run` of 166dd9a, which used it, two light-load points changed their mode against the runs without it: mismatch sample 1 at tt, 0.10377 mA with 2.5 pF ran mode 2 (15.66 mV settled ripple), and slow_cold at 0.1 mA with 2.5 pF mixed run lengths 1 and 2. The same decks with the default tolerance ran mode 1 at both points (mode 1, +4.91 mV DC error, and mode 1 at all four points of the slow_cold segment), so the tolerance decides the mode where a level lies close to the threshold, and the bench keeps the default. The loop deck keeps only the six vectors that the post processing reads (`.save`), which changes no number of the output and took 22.4 s against 29.2 s on the first 4 us of the tt light-load deck, run side by side on one core each. The trapezoidal method took 79 s on the same segment but raised IQ by 0.9 %, and it is not used. The trim deck's maximum step went from 20 ps to 0.1 ns, which cut the tt search from 54 s to 17 s. The thresholds of the five codes moved by at most 0.16 mV, less than the search's resolution, and the frozen code stayed -3.
 
+A 10 ns maximum step in the loop deck was tried on six segments of the same run (two cores of the shared machine). It cut the accepted time points by only 4 to 5 % (for example 14,766 against 15,760 at slow_cold and 2 mA), because the quiet part of each period holds few points. At slow_cold and 2 mA it left the second point's figures within 0.002 mV and 0.1 % and the first point still mixing run lengths 1 and 2, in another order. It is not used.
+
 The stop at the decision took the trim search of the slow_cold light-load run of c413ad1 from 28.3 s to 14.6 s on one core, with the same five thresholds to the last digit and the same code (-3).
 
 Where the time goes was read from one `signoff run signoff/dldo.toml --only spec` of c413ad1 on six cores of the shared machine (10 min 32 s, 3535 s of user CPU), from the times of each run's files. A light-load run took 272 to 344 s, of which 16 to 26 s for the trim search and 120 to 184 s for each of its two segments. A heavy-load run took 80 to 83 s, of which 58 to 60 s for its one segment. No segment was run a second time. The nine light-load runs (three corners and six mismatch samples) hold about 90 % of the time. On the fast_hot 2 mA segment alone (`rusage all`, one core), device loading took 56.0 s of 84.8 s, factoring 9.6 s and solving 2.9 s, over 15,719 accepted and 5262 rejected time points with 71,890 iterations for 239 transistors, 10 MIM capacitors, 3969 extracted capacitors and the XSPICE instances. `perf` put 0.3 % of the time in Icarus Verilog and the code models. About 56 % of the accepted points lie in the 5 ns after each rising CLK edge (decision, register and gate lines) and 25 % in the 5 ns after each falling edge (the comparator's reset), and the rest of each period runs at the 5 ns maximum step.
