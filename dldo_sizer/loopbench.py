@@ -433,18 +433,34 @@ def loop_deck(sizes, header, netlist, segment, image, inputs, outputs, trim_code
         "step": seconds(STEP), "stop": seconds(stop), "max_step": seconds(MAX_STEP), "data": data})
 
 
-def run_ngspice(deck, folder, name):
+def run_ngspice(deck, folder, name, stops=False):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, OMP_NUM_THREADS="1"))
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    stopped = re.search(r"(timestep too small|simulation interrupted|^error)", log, re.IGNORECASE | re.MULTILINE)
+    stopped = unexpected_stop(log, stops)
     if done.returncode != 0 or stopped:
         reason = stopped.group(0) if stopped else f"exit code {done.returncode}"
         raise BenchError(f"ngspice stopped on {name} ({reason}); see {folder / (name + '.log')}")
     return log
+
+
+def unexpected_stop(log, stops):
+    """The first sign in a log of a transient that did not end as the deck meant. A deck with stops ends each
+    transient that meets one as interrupted, right after ngspice names the condition met."""
+    found = re.search(r"(timestep too small|^error)", log, re.IGNORECASE | re.MULTILINE)
+    if found:
+        return found
+    lines = log.splitlines()
+    for index, line in enumerate(lines):
+        if "simulation interrupted" not in line.lower():
+            continue
+        before = [text for text in lines[max(0, index - 4):index] if text.strip()]
+        if not (stops and any("condition met: stop" in text for text in before)):
+            return re.search(r"simulation interrupted", line, re.IGNORECASE)
+    return None
 
 
 # figures
@@ -531,7 +547,7 @@ def run(folder, header, netlist, corner, iload, vdd, sizes=None, timing=None, in
 
     image, ins, outs = compile_register(folder, sizes, timing, root)
 
-    log = run_ngspice(trim_deck(sizes, header, netlist), folder, "trim")
+    log = run_ngspice(trim_deck(sizes, header, netlist), folder, "trim", stops=True)
     code, threshold = parse_trim(log, sizes)
     report.append(f"trim code {code}, threshold {threshold * 1e3:+.2f} mV at 27 C")
     found = segments(corner, iload, sizes, inputs, offset=threshold)

@@ -248,7 +248,7 @@ def run(folder, header, netlist, corner, vdd, sizes=None, timing=None, caps=None
 
     # mixed-signal run
     image, ins, outs = loop.compile_register(folder, sizes, timing, root)
-    log, wall, cpu = timed(loop.run_ngspice, loop.trim_deck(sizes, header, netlist), folder, "trim")
+    log, wall, cpu = timed(loop.run_ngspice, loop.trim_deck(sizes, header, netlist), folder, "trim", True)
     trim_code, threshold = loop.parse_trim(log, sizes)
     report.append(f"trim code {trim_code}, threshold {threshold * 1e3:+.2f} mV at 27 C")
     cost.append(f"trim_cpu_s = {cpu:.0f}")

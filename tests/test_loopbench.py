@@ -334,3 +334,37 @@ def test_prediction_of_a_garbled_design_fails(tmp_path, capsys):
     garbled.write_text("beta = [\n")
     assert bench.main(["--predict", "--sizes", str(garbled)]) == 2
     assert "error: loopbench" in capsys.readouterr().err
+
+
+STOPPED = """trim threshold -3 -0.000103673
+Note: Simulation executed from .control section
+2 : condition met: stop  when v(up) < 0.45 when v(xcore.xcmp_setb) > 0.9
+doAnalyses: pause requested
+
+tran simulation interrupted
+"""
+
+
+def test_a_stop_of_the_deck_is_not_a_failure():
+    assert bench.unexpected_stop(STOPPED, stops=True) is None
+
+
+@pytest.mark.parametrize("log, stops", [
+    (STOPPED, False),
+    ("trim threshold 0 0.001\ntran simulation interrupted\n", True),
+    (STOPPED + "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", True),
+    (STOPPED + "Error: v(xcore.xcmp_nothere): no such node\n", True),
+])
+def test_other_ends_of_a_transient_fail(log, stops):
+    assert bench.unexpected_stop(log, stops) is not None
+
+
+def test_trim_run_with_an_interruption_fails(tmp_path, monkeypatch):
+    class Done:
+        returncode = 0
+        stdout = "trim threshold 0 0.001\n"
+        stderr = "tran simulation interrupted\n"
+
+    monkeypatch.setattr(bench.subprocess, "run", lambda *args, **kwargs: Done())
+    with pytest.raises(bench.BenchError, match="simulation interrupted"):
+        bench.run_ngspice("* deck\n", tmp_path, "trim", stops=True)
