@@ -21,17 +21,18 @@ FIGURES = ("mode", "ripple_mv", "ripple_settled_mv", "dc_error_mv", "dc_error_si
 TOLERANCE_MV = 1.0
 MARGIN = 2
 RUNS = ("mixed", "whole")
+LOADS = {"light": loop.LIGHT, "heavy": loop.HEAVY}
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def light_point(corner, sizes, inputs=None):
-    """The first segment of the light-load run, with no added capacitance, cut to its first point."""
-    segment = loop.segments(corner, loop.LIGHT, sizes, inputs)[0]
+def first_point(corner, iload, sizes, inputs=None, offset=0.0):
+    """The loop bench's first segment at this load, with no added capacitance, cut to its first point."""
+    segment = loop.segments(corner, iload, sizes, inputs, offset)[0]
     if segment.cuser != 0:
-        raise BenchError(f"the first light-load segment adds {segment.cuser:g} F, not none")
+        raise BenchError(f"the first segment at {iload * 1e3:g} mA adds {segment.cuser:g} F, not none")
     return dataclasses.replace(segment, points=segment.points[:1])
 
 
@@ -65,6 +66,24 @@ def fine_range(table, vdd, preset, sizes):
     codes = decisions.code_at(table["time"], decisions.column(table, "v(code)"), instants, total)
     fine = codes - sizes["coarse_ratio"] * min(preset, sizes["coarse_bits"])
     return int(fine.min()), int(fine.max())
+
+
+def check_coarse(lowest, highest, preset, sizes, run):
+    """Fails when the fine code, counted from the preset's coarse code, leaves 0 to N_F, which only a coarse step
+    can do because the code moves by one at every edge."""
+    fine = sizes["fine_bits"]
+    if lowest < 0 or highest > fine:
+        raise BenchError(f"the {run} run took a coarse step from coarse code {min(preset, sizes['coarse_bits'])} "
+                         f"(fine code {lowest} to {highest}, outside 0 to {fine}), but the bench holds no coarse "
+                         f"group at transistor level")
+
+
+def late_reversal(table, segment, vdd):
+    """The code at the first reversal when that comes too late for the point's window, otherwise None."""
+    reversal = loop.first_reversal(table, vdd, loop.edge(loop.REGULATE_EDGE) - loop.WINDOW_LEAD)
+    if reversal is None or loop.settles_in_time(segment, reversal):
+        return None
+    return loop.reversal_code(table, reversal)
 
 
 def register_circuit(sizes, active, preset, caps):
@@ -231,7 +250,14 @@ def compare(mixed, whole, tolerance=TOLERANCE_MV):
     return lines
 
 
-def run(folder, header, netlist, corner, vdd, sizes=None, timing=None, caps=None, inputs=None, root=ROOT):
+def describe(segment, corner):
+    point = segment.points[0]
+    return (f"point {point.iload * 1e3:.5f} mA at {corner}, preset {segment.preset}, window from edge "
+            f"{point.start_edge}, stop at edge {segment.stop_edge}")
+
+
+def run(folder, header, netlist, corner, vdd, iload=loop.LIGHT, sizes=None, timing=None, caps=None, inputs=None,
+        root=ROOT):
     sizes = sizes or load_design(keys=loop.KEYS)
     timing = timing or register.read_timing(corner)
     caps = caps or register.wiring()[0]
@@ -240,23 +266,33 @@ def run(folder, header, netlist, corner, vdd, sizes=None, timing=None, caps=None
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     for cell in CELLS + (BUFFER,):
         register.ports(netlist, cell)
-    segment = light_point(corner, sizes, inputs)
-    point = segment.points[0]
-    report = [f"point {point.iload * 1e3:.5f} mA at {corner}, preset {segment.preset}, window from edge "
-              f"{point.start_edge}, stop at edge {segment.stop_edge}"]
-    cost = []
+    report, cost = [], []
 
-    # mixed-signal run
+    # trim, then the point with the preset that follows the trimmed threshold, as in the loop bench
     image, ins, outs = loop.compile_register(folder, sizes, timing, root)
     log, wall, cpu = timed(loop.run_ngspice, loop.trim_deck(sizes, header, netlist), folder, "trim")
     trim_code, threshold = loop.parse_trim(log, sizes)
-    report.append(f"trim code {trim_code}, threshold {threshold * 1e3:+.2f} mV at 27 C")
+    segment = first_point(corner, iload, sizes, inputs, threshold)
+    report += [describe(segment, corner), f"trim code {trim_code}, threshold {threshold * 1e3:+.2f} mV at 27 C"]
     cost.append(f"trim_cpu_s = {cpu:.0f}")
+
+    # mixed-signal run
     deck = loop.loop_deck(sizes, header, netlist, segment, image, ins, outs, trim_code, timing, vdd, "mixed.txt")
     _, wall, cpu = timed(loop.run_ngspice, deck, folder, "mixed")
+
+    # A first reversal too late for the window is run once more from the code reached, as the loop bench does.
+    reached = late_reversal(decisions.read_wrdata(folder / "mixed.txt"), segment, vdd)
+    if reached is not None:
+        segment = loop.moved(segment, reached)
+        report.append(f"mixed run: first reversal at code {reached}, too late for the window; run again from "
+                      f"preset {segment.preset}: " + describe(segment, corner))
+        deck = loop.loop_deck(sizes, header, netlist, segment, image, ins, outs, trim_code, timing, vdd, "mixed.txt")
+        _, again, more = timed(loop.run_ngspice, deck, folder, "mixed")
+        wall, cpu = wall + again, cpu + more
     cost += [f"mixed_wall_s = {wall:.0f}", f"mixed_cpu_s = {cpu:.0f}"]
     mixed, table = measured(folder, "mixed", segment, vdd, sizes)
     lowest, highest = fine_range(table, vdd, segment.preset, sizes)
+    check_coarse(lowest, highest, segment.preset, sizes, "mixed")
     active = toggled_groups(lowest, highest, sizes, MARGIN)
     report.append(f"mixed run: fine code {lowest} to {highest}, fine groups at transistor level "
                   f"{', '.join(map(str, active))}" + (f"; {mixed.error}" if mixed.error else ""))
@@ -267,6 +303,7 @@ def run(folder, header, netlist, corner, vdd, sizes=None, timing=None, caps=None
     cost += [f"whole_wall_s = {wall:.0f}", f"whole_cpu_s = {cpu:.0f}"]
     whole, table = measured(folder, "whole", segment, vdd, sizes)
     low, high = fine_range(table, vdd, segment.preset, sizes)
+    check_coarse(low, high, segment.preset, sizes, "transistor-level")
     report.append(f"transistor-level run: fine code {low} to {high}" + (f"; {whole.error}" if whole.error else ""))
     outside = sorted(set(toggled_groups(low, high, sizes)) - set(active))
     if outside:
@@ -279,9 +316,11 @@ def run(folder, header, netlist, corner, vdd, sizes=None, timing=None, caps=None
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dldo_sizer.loopwhole",
-                                     description="the loop bench's first light-load point with the register "
+                                     description="the loop bench's first point at one load with the register "
                                                  "groups that hold the code at transistor level, run by signoff")
-    parser.parse_args(argv)
+    parser.add_argument("--load", choices=sorted(LOADS), default="light",
+                        help="the 0.1 mA (light) or the 2 mA (heavy) segment (default %(default)s)")
+    args = parser.parse_args(argv)
     found = register.signoff_environment("loopwhole")
     if found is None:
         return 2
@@ -296,7 +335,7 @@ def main(argv=None):
         print(f"error: loopwhole: {error}", file=sys.stderr)
         return 2
     try:
-        lines, report = run(folder, header, netlist, corner, vdd)
+        lines, report = run(folder, header, netlist, corner, vdd, LOADS[args.load])
     except (BenchError, loop.BenchError, register.BenchError, decisions.DecisionError, SizingError,
             OSError) as error:
         print(f"error: loopwhole: {error}", file=sys.stderr)

@@ -27,7 +27,7 @@ def netlist(tmp_path):
 
 
 def segment(preset=None):
-    found = whole.light_point("tt", SIZES)
+    found = whole.first_point("tt", loop.LIGHT, SIZES)
     if preset is not None:
         found.preset = preset
     return found
@@ -63,13 +63,28 @@ def pins(text, name, netlist):
 # the point
 
 def test_light_point_is_the_first_point_without_added_capacitance():
-    found = whole.light_point("tt", SIZES)
+    found = whole.first_point("tt", loop.LIGHT, SIZES)
     full = loop.segments("tt", loop.LIGHT, SIZES)[0]
     assert found.cuser == 0 and len(found.points) == 1
     assert found.points[0].iload == pytest.approx(loop.LIGHT)
     assert found.points[0].start_edge == full.points[0].start_edge
     assert found.stop_edge == full.points[0].start_edge + loop.READ + 1
     assert len(full.points) == loop.LIGHT_POINTS
+
+
+@pytest.mark.parametrize("offset", [0.0, -2e-3])
+def test_heavy_point_is_the_first_point_of_the_bench_with_its_offset(offset):
+    found = whole.first_point("tt", loop.HEAVY, SIZES, offset=offset)
+    (full,) = loop.segments("tt", loop.HEAVY, SIZES, offset=offset)
+    assert found.cuser == 0 and len(found.points) == 1 and len(full.points) == 2
+    assert found.points[0].iload == pytest.approx(loop.HEAVY)
+    assert found.preset == full.preset > 0
+    assert found.stop_edge == full.points[0].start_edge + loop.READ + 1
+
+
+def test_load_without_a_point_fails():
+    with pytest.raises(loop.BenchError):
+        whole.first_point("tt", 1e-3, SIZES)
 
 
 # groups that switch
@@ -126,6 +141,48 @@ def test_missing_code_column_fails():
     del found["v(code)"]
     with pytest.raises(decisions.DecisionError):
         whole.fine_range(found, 1.8, 0, SIZES)
+
+
+# coarse steps and late reversals
+
+@pytest.mark.parametrize("lowest, highest", [(0, 30), (20, 50), (0, 50)])
+def test_fine_code_within_the_section_keeps_the_coarse_code(lowest, highest):
+    whole.check_coarse(lowest, highest, 17, SIZES, "mixed")
+
+
+@pytest.mark.parametrize("lowest, highest", [(-1, 30), (20, 51), (-1, 51)])
+def test_fine_code_past_an_end_is_a_coarse_step(lowest, highest):
+    with pytest.raises(whole.BenchError, match="coarse step from coarse code 17"):
+        whole.check_coarse(lowest, highest, 17, SIZES, "mixed")
+
+
+def turning(reverse_at, up_first=True, periods=40):
+    """A table whose decision turns at the rising edge reverse_at, with the code counting towards it."""
+    codes = [0] + [100 + index for index in range(1, periods)]
+    found = table(codes)
+    index = np.clip(((found["time"] - loop.FIRST_EDGE) // loop.PERIOD).astype(int), 0, periods - 1)
+    up = np.where(index < reverse_at, up_first, not up_first).astype(float) * 1.8
+    return found | {"v(up)": up}
+
+
+@pytest.mark.parametrize("up_first", [True, False])
+def test_reversal_in_time_keeps_the_segment(up_first):
+    point = whole.first_point("tt", loop.HEAVY, SIZES)
+    last = point.points[0].start_edge - loop.SETTLE
+    assert whole.late_reversal(turning(last, up_first), point, 1.8) is None
+    assert whole.late_reversal(turning(last - 3, up_first), point, 1.8) is None
+
+
+@pytest.mark.parametrize("up_first", [True, False])
+def test_late_reversal_gives_the_code_reached(up_first):
+    point = whole.first_point("tt", loop.HEAVY, SIZES)
+    late = point.points[0].start_edge - loop.SETTLE + 1
+    assert whole.late_reversal(turning(late, up_first), point, 1.8) == 100 + late - 1
+
+
+def test_no_reversal_is_left_to_the_measurement():
+    point = whole.first_point("tt", loop.HEAVY, SIZES)
+    assert whole.late_reversal(turning(100), point, 1.8) is None
 
 
 # deck
@@ -193,6 +250,21 @@ def test_idle_group_below_holds_its_bits_set(netlist):
     assert [core[f"GC{bit}"] for bit in range(4)] == ["vss", "vss", "vss", "vstim"]
     assert top["C_BOTTOM"] == "vstim"
     assert [top[f"PRESET[{bit}]"] for bit in range(3)] == ["vstim", "vstim", "vss"]
+
+
+def test_heavy_point_holds_the_coarse_lines_and_preset_at_its_coarse_code(netlist):
+    point = whole.first_point("tt", loop.HEAVY, SIZES)
+    text = whole.whole_deck(SIZES, "header.spice", str(netlist), point, -1, 1.8, (1,), CAPS, "whole.txt")
+    core = pins(text, "xcore", netlist)
+    top = pins(text, "xtop", netlist)
+    code = point.preset
+    assert 0 < code < SIZES["coarse_bits"]
+    assert [core[f"GC{bit}"] for bit in range(SIZES["coarse_bits"])] == ["vss"] * code + ["vstim"] * (
+        SIZES["coarse_bits"] - code)
+    assert [top[f"PRESET[{bit}]"] for bit in range(loop.preset_bits(SIZES))] == [
+        "vstim" if code >> bit & 1 else "vss" for bit in range(loop.preset_bits(SIZES))]
+    assert top["C_BOTTOM"] == "vstim" and top["C_TOP_N"] == "vstim"
+    assert all(core[f"GF{bit}"] == "vss" for bit in range(16))
 
 
 def test_code_expression_gives_the_preset_code(netlist):
@@ -295,12 +367,21 @@ def test_figure_that_is_not_a_finite_number_fails(value):
 
 # configuration
 
-def test_configuration_adds_the_bench_to_the_block():
+def test_configuration_adds_a_bench_for_each_load():
     config = tomllib.loads((ROOT / "signoff" / "loop_whole.toml").read_text())
     assert config["include"] == "signoff/dldo.toml"
-    (bench,) = config["bench"]
-    assert bench["command"] == "python3 -m dldo_sizer.loopwhole"
-    assert bench["cell"] == list(whole.CELLS) + [whole.BUFFER]
+    light, heavy = config["bench"]
+    assert light["name"] == "loop_whole" and light["command"] == "python3 -m dldo_sizer.loopwhole"
+    assert heavy["name"] == "loop_whole_heavy" and heavy["command"] == "python3 -m dldo_sizer.loopwhole --load heavy"
+    for bench in (light, heavy):
+        assert bench["cell"] == list(whole.CELLS) + [whole.BUFFER]
+    assert whole.LOADS == {"light": loop.LIGHT, "heavy": loop.HEAVY}
+
+
+def test_unknown_load_is_refused():
+    with pytest.raises(SystemExit) as stop:
+        whole.main(["--load", "2m"])
+    assert stop.value.code == 2
 
 
 def test_outside_signoff_it_refuses_to_run(monkeypatch, capsys):
