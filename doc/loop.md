@@ -101,11 +101,11 @@ On that segment the tolerance moved the ripple by at most 0.07 mV, the DC error 
 
 ## Register at transistor level
 
-Outside CI, `python3 -m dldo_sizer.loopwhole` runs the first light-load point of the bench (0.1 mA, no added capacitance, the first of the four points) twice on the same extracted core with the same frozen trim code. The first run is the bench's own mixed-signal deck. In the second, `benches/loop_whole.sp` holds the extracted `ctrl_top` and the fine groups that switch, at transistor level, and every other group is replaced by the levels of its gate lines and boundary bits. The trim search runs once, before the first run.
+Outside CI, `python3 -m dldo_sizer.loopwhole` runs the first point of one segment of the bench twice on the same extracted core with the same frozen trim code. With `--load light` (the default) the point is the first light-load point (0.1 mA, no added capacitance, the first of the four points), and with `--load heavy` it is the first point of the 2 mA segment, the row's load. The first run is the bench's own mixed-signal deck. In the second, `benches/loop_whole.sp` holds the extracted `ctrl_top` and the fine groups that switch, at transistor level, and every other group is replaced by the levels of its gate lines and boundary bits. The trim search runs once, before the first run, and the preset follows the threshold that it left, as in the loop bench. When the first reversal of the mixed-signal run comes too late for the window, that run is repeated once with the preset nearest the code reached, and the transistor-level run takes the moved preset. The command log then names the move.
 
-The groups are chosen from the mixed-signal run. Every fine group that holds a bit which toggles from the last preset edge on, or within two codes of one, is taken, and so is the neighbour whose BELOW or ABOVE is such a bit. At tt the fine code runs from the preset's 25 down to a limit cycle between 12 and 13, so fine groups 0 and 1 are at transistor level. The second run fails when its own code moves a group that it holds at constant levels.
+The groups are chosen from the mixed-signal run. Every fine group that holds a bit which toggles from the last preset edge on, or within two codes of one, is taken, and so is the neighbour whose BELOW or ABOVE is such a bit. The fine code is the code less m times the preset's coarse code. At tt and 0.1 mA it runs from the preset's 25 down to a limit cycle between 12 and 13, so fine groups 0 and 1 are at transistor level. The second run fails when its own code moves a group that it holds at constant levels. No coarse group is simulated, so either run fails when its fine code leaves 0 to N_F, which only a coarse step can cause because the code moves by one at every edge. The mixed-signal run is checked before the transistor-level run starts.
 
-The connections are those of the register bench's position runs: the same pin names and tie levels, the routes of `design/ctrl_wiring.toml` as loads, and PAT of each simulated group tied to the thermometer of the preset's fine code, which equals PAT_F of `ctrl_top` while no coarse step is due. `ctrl_top` takes CLK_REG and UP straight from the core. MODE and RST_N have the mixed-signal run's waveforms and reach the register through sky130_fd_sc_hd__buf_2, and PRESET is tied to the preset's coarse code. The gate lines of the simulated groups go straight to the core's GF pins, the idle fine gate lines are held high above the code and low below it, and every coarse gate line is held high (coarse code 0). The register has its own supplies, so `iq_ua` stays the core's.
+The connections are those of the register bench's position runs: the same pin names and tie levels, the routes of `design/ctrl_wiring.toml` as loads, and PAT of each simulated group tied to the thermometer of the preset's fine code, which equals PAT_F of `ctrl_top` while no coarse step is due. `ctrl_top` takes CLK_REG and UP straight from the core. MODE and RST_N have the mixed-signal run's waveforms and reach the register through sky130_fd_sc_hd__buf_2, and PRESET is tied to the preset's coarse code. The gate lines of the simulated groups go straight to the core's GF pins, and the idle fine gate lines are held high above the code and low below it. The coarse gate lines below the preset's coarse code are held low and the others high, and C_BOTTOM and C_TOP_N follow that code (at 0.1 mA the coarse code is 0). The register has its own supplies, so `iq_ua` stays the core's.
 
 | figure | meaning |
 |---|---|
@@ -115,9 +115,9 @@ The connections are those of the register bench's position runs: the same pin na
 | `groups` | the number of fine groups at transistor level |
 | `trim_cpu_s`, `mixed_cpu_s`, `whole_cpu_s` | CPU time of each ngspice run |
 
-The bench is run by `signoff sim signoff/loop_whole.toml loop_whole --corner tt`. That configuration includes `signoff/dldo.toml` and adds the bench with the extracted `dldo_core`, `ctrl_top` and `ctrl_group` and the kit's sky130_fd_sc_hd__buf_2. The buffer must be named, because the extraction of the core is flat and holds no kit subcircuit. The bench has a limit of 180 minutes.
+The light point is run by `signoff sim signoff/loop_whole.toml loop_whole --corner NAME` and the 2 mA point by the bench `loop_whole_heavy` of the same configuration, which passes `--load heavy`. That configuration includes `signoff/dldo.toml` and adds both benches with the extracted `dldo_core`, `ctrl_top` and `ctrl_group` and the kit's sky130_fd_sc_hd__buf_2. The buffer must be named, because the extraction of the core is flat and holds no kit subcircuit. Each bench has a limit of 180 minutes.
 
-`tests/test_loopwhole.py` checks the deck (every pin connected, every net with one connection an output, the gate lines of the simulated groups on the core's pins, the levels of the idle groups and of PRESET at coarse codes 0 and 3, the code expression, the route loads), the choice of groups at and beside the group boundaries, the code range read from a transient, the comparison just inside and past 1 mV in both orders, and fails a missing cell, an unknown pin, a choice of groups that misses the preset's code, a code between whole numbers and a missing or non-finite figure.
+`tests/test_loopwhole.py` checks the points of both loads against the loop bench's segments, the deck (every pin connected, every net with one connection an output, the gate lines of the simulated groups on the core's pins, the levels of the idle groups and of PRESET at coarse codes 0 and 3 and at the 2 mA preset, the code expression, the route loads), the choice of groups at and beside the group boundaries, the code range read from a transient, a fine code at either end and one past it, a first reversal at the last edge in time and one edge later in both directions, the comparison just inside and past 1 mV in both orders, and the two benches of the configuration. It fails a load without a point, an unknown `--load`, a missing cell, an unknown pin, a choice of groups that misses the preset's code, a code between whole numbers and a missing or non-finite figure.
 
 ### Results
 
