@@ -223,8 +223,22 @@ def measured(folder, name, segment, vdd, sizes):
     except decisions.DecisionError as error:
         point.error = str(error)
         point.figures = dict(error.figures)
+
+        # A window of mixed run lengths still has a settled ripple, and both runs are compared on it.
+        start = loop.edge(point.start_edge) - loop.WINDOW_LEAD
+        stop = loop.edge(point.start_edge + loop.READ) - loop.WINDOW_LEAD
+        point.figures["ripple_settled_mv"] = loop.settled_ripple_mv(table, start, stop, vdd)
     point.figures["mode"] = loop.worst([point])["mode"]
     return point, table
+
+
+def check_figures(figures, run):
+    for name in FIGURES:
+        if name not in figures:
+            raise BenchError(f"the {run} run gave no {name}")
+        value = figures[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"the {run} run's {name} is {value!r}, not a finite number")
 
 
 def compare(mixed, whole, tolerance=TOLERANCE_MV):
@@ -232,13 +246,8 @@ def compare(mixed, whole, tolerance=TOLERANCE_MV):
     only when the modes are equal and the ripple and the signed DC error differ by at most tolerance."""
     lines = []
     for run, figures in zip(RUNS, (mixed, whole)):
-        for name in FIGURES:
-            if name not in figures:
-                raise BenchError(f"the {run} run gave no {name}")
-            value = figures[name]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise BenchError(f"the {run} run's {name} is {value!r}, not a finite number")
-            lines.append(f"{run}_{name} = {value:.6g}")
+        check_figures(figures, run)
+        lines += [f"{run}_{name} = {figures[name]:.6g}" for name in FIGURES]
     differences = {name: whole[name] - mixed[name] for name in FIGURES}
     lines += [f"mode_equal = {int(mixed['mode'] == whole['mode'])}",
               f"ripple_difference_mv = {differences['ripple_mv']:.6g}",
@@ -291,6 +300,7 @@ def run(folder, header, netlist, corner, vdd, iload=loop.LIGHT, sizes=None, timi
         wall, cpu = wall + again, cpu + more
     cost += [f"mixed_wall_s = {wall:.0f}", f"mixed_cpu_s = {cpu:.0f}"]
     mixed, table = measured(folder, "mixed", segment, vdd, sizes)
+    check_figures(mixed.figures, "mixed")
     lowest, highest = fine_range(table, vdd, segment.preset, sizes)
     check_coarse(lowest, highest, segment.preset, sizes, "mixed")
     active = toggled_groups(lowest, highest, sizes, MARGIN)

@@ -185,6 +185,42 @@ def test_no_reversal_is_left_to_the_measurement():
     assert whole.late_reversal(turning(100), point, 1.8) is None
 
 
+# figures of one run
+
+def transient(path, pattern, point, vdd=1.8):
+    """A wrdata file of the point's segment: UP high up to edge 6, then the pattern repeated, and VOUT rising
+    by 0.1 mV at every rising CLK edge."""
+    periods = point.stop_edge
+    time = np.arange(0, loop.edge(periods), 1e-9)
+    index = np.clip(((time - loop.FIRST_EDGE) // loop.PERIOD).astype(int), 0, periods - 1)
+    since = time - loop.FIRST_EDGE - index * loop.PERIOD
+    clock = np.where((since < loop.PERIOD / 2) & (time >= loop.FIRST_EDGE), vdd, 0.0)
+    ups = [1] * 6 + [pattern[k % len(pattern)] for k in range(periods)]
+    up = np.array(ups, dtype=float)[index] * vdd
+    vout = 0.8 + 1e-4 * index
+    code = np.full(len(time), 450.0)
+    columns = {"time": time, "v(clk)": clock, "v(up)": up, "v(vout)": vout, "v(code)": code,
+               "i(vinput)": np.full(len(time), -2e-3), "i(vlogic)": np.full(len(time), -1e-6)}
+    rows = [" ".join(columns)] + [" ".join(f"{columns[name][k]:.9e}" for name in columns) for k in range(len(time))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("pattern, mode", [([0, 1], 1), ([0, 1, 1, 0, 0, 1], 0), ([1, 0, 0, 1, 1, 0], 0)])
+def test_every_figure_is_measured_with_one_mode_and_with_mixed_run_lengths(tmp_path, pattern, mode):
+    point = whole.first_point("tt", loop.HEAVY, SIZES)
+    transient(tmp_path / "mixed.txt", pattern, point)
+    found, _ = whole.measured(tmp_path, "mixed", point, 1.8, SIZES)
+    whole.check_figures(found.figures, "mixed")
+    assert found.figures["mode"] == mode and bool(found.error) == (mode == 0)
+    assert found.figures["ripple_settled_mv"] == pytest.approx(0.1 * (loop.READ - 1), abs=1e-6)
+
+
+def test_missing_transient_fails(tmp_path):
+    point = whole.first_point("tt", loop.HEAVY, SIZES)
+    with pytest.raises(decisions.DecisionError, match="missing"):
+        whole.measured(tmp_path, "mixed", point, 1.8, SIZES)
+
+
 # deck
 
 def test_deck_fills_every_field_and_holds_the_chosen_groups(netlist):
