@@ -363,11 +363,35 @@ The fifteen runs of the three corners took 20 min 22 s of CPU in all, about 6.8 
 
 ### Whole ctrl at transistor level
 
-`python3 -m dldo_sizer.ctrlwhole` fills `benches/ctrl_whole.sp` from `design/dldo.toml` and simulates the whole extracted `ctrl`, with every macro at transistor level and the assembly's wiring, loaded by the extracted `parray` on all 96 gate lines. The stimulus, the CLK and UP buffers with their unloaded copies, the windows and the settling test are those of the register bench. PRESET carries N_C / 2 (23), so the preset edge loads F = floor(N_F / 2) = 25, which is the bench's inside position. The script refuses a design file for which the two differ, and a deck in which a corner of the clock source lies closer than 0.1 ns to a corner of another source (the present deck keeps 4.9 ns). The figure is the charge that ctrl's VDD and the two buffers, less their copies, deliver over periods 2 and 3 after the preset edge. The bench is run once, outside CI, by `signoff sim signoff/ctrl_whole.toml ctrl_whole --corner tt`. That configuration includes `signoff/dldo.toml` and adds the bench, so the extraction and the model header are the register bench's own.
+`python3 -m dldo_sizer.ctrlwhole` fills `benches/ctrl_whole.sp` from `design/dldo.toml` and simulates the whole extracted `ctrl`, with every macro at transistor level and the assembly's wiring, loaded by the extracted `parray` on all 96 gate lines. The stimulus, the CLK and UP buffers with their unloaded copies, the windows and the settling test are those of the register bench. PRESET carries N_C / 2 (23), so the preset edge loads F = floor(N_F / 2) = 25, which is the bench's inside position. The script refuses a design file for which the two differ, and a deck in which a corner of the clock source lies closer than 0.1 ns to a corner of another source (the present deck keeps 4.9 ns). The figure is the charge that ctrl's VDD and the two buffers, less their copies, deliver over periods 2 and 3 after the preset edge. The bench is run outside CI, once for each corner, by `signoff sim signoff/ctrl_whole.toml ctrl_whole --corner NAME`. That configuration includes `signoff/dldo.toml` and adds the bench, so the extraction and the model header are the register bench's own.
 
 The second bench of the configuration, `ctrl_whole_split`, runs the script with `--split`. It first cuts the flat extracted VDD into one supply for each macro and one for the capacitors between VDD and the routes of `ctrl`. A device belongs to the macro whose instance prefix its nodes carry. The 41 devices whose nodes are all nets of `ctrl` are the end-bit output inverters of the groups, which count with the group of their gate line, and tie and pattern drivers, which count with `ctrl_top`. VDD is one ideal node in the extraction, so the split changes the measurement and not the circuit.
 
-Both runs were made at tt on 1ab695f with the bench of 641706e (the unsplit run with an earlier copy of the script that wrote the same deck). The register bench ran on the same views by `signoff sim signoff/dldo.toml register --corner tt` with `REGISTER_BENCH_JOBS=1`, and its inside parts were read from its deck logs with `registerbench.parts`. `python3 -m dldo_sizer.ctrlwhole --compare` gives the ratio from the two command logs.
+#### Results
+
+| corner | whole `ctrl` | of it VDD | of it CLK and UP pins | register bench, inside | ratio |
+|---|---|---|---|---|---|
+| tt | 16.599 uA | 16.102 uA | 0.497 uA | 17.919 uA | 0.926 |
+| slow_cold | 14.476 uA | 14.005 uA | 0.471 uA | 15.610 uA | 0.927 |
+| fast_hot | 20.071 uA | 19.576 uA | 0.496 uA | 21.429 uA | 0.937 |
+
+The whole `ctrl` ran by `signoff sim signoff/ctrl_whole.toml ctrl_whole --corner NAME -j 1 --out build/signoff/cw_NAME`, at tt and slow_cold on c413ad1 and at fast_hot on b8a08cc, which leaves the bench and its deck unchanged. The register bench ran on b8a08cc by `signoff sim signoff/dldo.toml register --corner NAME -j 1 --out build/signoff/reg_NAME` with `REGISTER_BENCH_JOBS=1`, on the same views and with the block's routes from `design/ctrl_wiring.toml`. The ratio is the output of `python3 -m dldo_sizer.ctrlwhole --compare` on the two command logs of each corner. Every run settled within 0.02 % (`settle_change_pct` 0.018, 0.011 and 0.019), and the tt figure equals that of the earlier run on 1ab695f (16.599 uA).
+
+The whole `ctrl` draws 0.926 to 0.937 times the bench's inside sum, within the plan's 10 %. Before the block's routes were added to the register bench the ratio at tt was 0.991 (below). The bench now loads the register with routes of `dldo` that lie outside `ctrl` and that the whole run does not hold: CLK and UP between the core and `ctrl` (39.8 and 38.5 fF), and the toggling fine gate line with the greatest route through the channel and the core (80.0 fF in place of 51.7 fF). The bench's CLK and UP pins draw 1.350, 1.220 and 1.409 uA at tt, slow_cold and fast_hot against 0.497, 0.471 and 0.496 uA in the whole run, which is 0.853, 0.749 and 0.913 uA of the differences of 1.320, 1.134 and 1.358 uA. At tt the toggling fine group of the bench rose from 10.533 to 10.827 uA with the longer gate route. The remaining 0.17 uA equals the difference of the register's own parts before the block's routes (16.270 uA in the bench against 16.102 uA from the whole run's VDD). The inside parts come from the deck logs of each run through `registerbench.parts`.
+
+| run | corner | wall time | CPU | peak memory |
+|---|---|---|---|---|
+| `ctrl_whole`, ngspice | tt | 26 min 54 s | 1596 s | 4.9 GiB |
+| `ctrl_whole`, ngspice | slow_cold | 21 min 55 s | 1304 s | 4.9 GiB |
+| `ctrl_whole`, ngspice | fast_hot | 20 min 40 s | 1234 s | 4.9 GiB |
+| `ctrl_whole`, signoff in all | tt, slow_cold, fast_hot | 27 min 25 s, 22 min 23 s, 21 min 5 s | | |
+| `register`, signoff in all | tt, slow_cold, fast_hot | 3 min 12 s, 3 min 17 s, 2 min 59 s | 185, 191 and 174 s | 1.9 GiB |
+
+Every run was pinned to cores 2 to 5 with one ngspice thread, and up to four runs (two of them `ctrl_whole` at most) shared those cores at any time. The register bench's CPU time includes the extraction. The 480 ns of a run take 2.6 to 3.3 s of CPU per simulated nanosecond. The split run was not repeated at any corner.
+
+#### First runs at tt, before the block's routes
+
+Both runs were made at tt on 1ab695f with the bench of 641706e (the unsplit run with an earlier copy of the script that wrote the same deck). The register bench ran on the same views by `signoff sim signoff/dldo.toml register --corner tt` with `REGISTER_BENCH_JOBS=1`, before the block's routes were added to it, and its inside parts were read from its deck logs with `registerbench.parts`.
 
 | part | whole `ctrl`, split run | register bench, inside | difference |
 |---|---|---|---|
