@@ -115,9 +115,11 @@ The connections are those of the register bench's position runs: the same pin na
 | `groups` | the number of fine groups at transistor level |
 | `trim_cpu_s`, `mixed_cpu_s`, `whole_cpu_s` | CPU time of each ngspice run |
 
+A window of mixed run lengths has mode 0 and still gives its ripple, settled ripple and DC error, so it is compared like any other. The mixed-signal figures are checked before the transistor-level run starts.
+
 The light point is run by `signoff sim signoff/loop_whole.toml loop_whole --corner NAME` and the 2 mA point by the bench `loop_whole_heavy` of the same configuration, which passes `--load heavy`. That configuration includes `signoff/dldo.toml` and adds both benches with the extracted `dldo_core`, `ctrl_top` and `ctrl_group` and the kit's sky130_fd_sc_hd__buf_2. The buffer must be named, because the extraction of the core is flat and holds no kit subcircuit. Each bench has a limit of 180 minutes.
 
-`tests/test_loopwhole.py` checks the points of both loads against the loop bench's segments, the deck (every pin connected, every net with one connection an output, the gate lines of the simulated groups on the core's pins, the levels of the idle groups and of PRESET at coarse codes 0 and 3 and at the 2 mA preset, the code expression, the route loads), the choice of groups at and beside the group boundaries, the code range read from a transient, a fine code at either end and one past it, a first reversal at the last edge in time and one edge later in both directions, the comparison just inside and past 1 mV in both orders, and the two benches of the configuration. It fails a load without a point, an unknown `--load`, a missing cell, an unknown pin, a choice of groups that misses the preset's code, a code between whole numbers and a missing or non-finite figure.
+`tests/test_loopwhole.py` checks the points of both loads against the loop bench's segments, the deck (every pin connected, every net with one connection an output, the gate lines of the simulated groups on the core's pins, the levels of the idle groups and of PRESET at coarse codes 0 and 3 and at the 2 mA preset, the code expression, the route loads), the choice of groups at and beside the group boundaries, the code range read from a transient, the figures of a window with one mode and with mixed run lengths in both orders, a fine code at either end and one past it, a first reversal at the last edge in time and one edge later in both directions, the comparison just inside and past 1 mV in both orders, and the two benches of the configuration. It fails a load without a point, an unknown `--load`, a missing transient, a missing cell, an unknown pin, a choice of groups that misses the preset's code, a code between whole numbers and a missing or non-finite figure.
 
 ### Results
 
@@ -132,4 +134,34 @@ Each comparison ran at tt on one core of the shared machine, the stand-in on cor
 
 The extracted rows come from `signoff sim signoff/loop_whole.toml loop_whole --corner tt` on aed426a (the core of 46bd309 merged), about 47 minutes in all. The trim search froze code -3 (-0.07 mV) and took 57 s more. The stand-in rows come from a call of `loopwhole.run` outside signoff on 892057d with the stand-in core of the probe runs above, the same extracted `ctrl_top` and `ctrl_group` as the sign-off run, and trim code -1. Both runs agree (`agree = 1`). The modes are equal, the ripple differs by -0.11 mV (stand-in -0.30 mV), the settled ripple by less than 0.001 mV and the DC error by -0.004 mV (stand-in -0.002 mV). The settled ripple is equal, so the difference in ripple lies in the peaks between the sampling instants, where the gate lines of the extracted groups have their own slopes and feedthrough in place of the dac_bridge's ramps. It was not traced further.
 
-The transistor-level run of 6.85 us costs about 384 s of CPU per simulated microsecond on the extracted core (377 s on the stand-in) and holds about 2 GB of memory. The same point at the other corners, and at 2 mA, has not been run.
+The transistor-level run of 6.85 us costs about 384 s of CPU per simulated microsecond on the extracted core (377 s on the stand-in) and holds about 2 GB of memory.
+
+The other corners and the 2 mA point ran on the extracted core with the same configuration. Every figure below comes from the command log of one `signoff sim signoff/loop_whole.toml BENCH --corner NAME -j 1 --out build/signoff/RUN`, with the bench `loop_whole` at 0.1 mA and `loop_whole_heavy` at 2 mA, except the tt row at 0.1 mA, which is the run of aed426a above.
+
+| corner, load | commit | preset | fine code | groups | run | mode | ripple | settled ripple | DC error | CPU | agree |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 0.1 mA | aed426a | 0 | 12 to 25 | 0, 1 | mixed-signal | 1 | 15.659 mV | 8.097 mV | +1.719 mV | 59 s | 1 |
+| | | | | | transistor level | 1 | 15.550 mV | 8.097 mV | +1.715 mV | 2629 s | |
+| slow_cold, 0.1 mA | c413ad1 | 0 | 24 to 25 | 1 | mixed-signal | 1 | 8.795 mV | 3.709 mV | +1.526 mV | 31 s | 1 |
+| | | | | | transistor level | 1 | 8.674 mV | 3.709 mV | +1.526 mV | 1200 s | |
+| fast_hot, 0.1 mA | c413ad1 | 0 | 8 to 25 | 0, 1 | mixed-signal | 1 | 22.923 mV | 12.834 mV | +5.545 mV | 38 s | 1 |
+| | | | | | transistor level | 1 | 22.680 mV | 12.834 mV | +5.555 mV | 2295 s | |
+| tt, 2 mA | b8a08cc | 17 | 22 to 25 | 1 | mixed-signal | 1 | 2.543 mV | 0.422 mV | +0.349 mV | 26 s | 1 |
+| | | | | | transistor level | 1 | 2.246 mV | 0.422 mV | +0.348 mV | 917 s | |
+| slow_cold, 2 mA | 2453757 | 33 | 24 to 28 | 1 | mixed-signal | 0 (mixed lengths) | 1.604 mV | 0.397 mV | -0.192 mV | 32 s | 0 |
+| | | | 24 to 27 | | transistor level | 1 | 1.286 mV | 0.199 mV | -0.230 mV | 868 s | |
+| fast_hot, 2 mA | b8a08cc | 11 | 24 to 32 | 1, 2 | mixed-signal | 1 | 3.965 mV | 0.698 mV | +1.298 mV | 24 s | 1 |
+| | | | | | transistor level | 1 | 3.603 mV | 0.698 mV | +1.297 mV | 1689 s | |
+
+The fine code is the range at the sampling instants from the last preset edge on, and no run took a coarse step. The trim search froze code -3 at every corner (threshold -0.20 to +0.16 mV at 27 C) and took 12 to 18 s in the new runs. No mixed-signal run had to be repeated for a late first reversal. The light rows ran before the 2 mA change, whose preset follows the trimmed threshold, and that threshold moves no light-load window at these corners.
+
+Five of the six points agree. At those the transistor-level ripple lies 0.11 to 0.36 mV below the mixed-signal one, the settled ripple within 0.001 mV and the DC error within 0.01 mV. At 2 mA the difference in ripple is 9 to 12 % of the mixed-signal ripple, against about 1 % at 0.1 mA, because the peak-to-peak ripple there is mostly kickback and gate feedthrough at the edges, where the two runs differ, and the settled ripple is a single unit step.
+
+At slow_cold and 2 mA the two runs do not agree (`agree = 0`), because the modes differ. The mixed-signal run mixed run lengths 1 and 2 in its window (1 1 1 1 1 1 1 2 2 1 1 1 1 1 1 1 1 1 1 2 1 1 2 1 1 1), as the loop bench did at the same point (section Sign-off figures), and its settled ripple of 0.397 mV spans two unit steps. The transistor-level run ran mode 1 with a settled ripple of 0.199 mV, one step. The ripple differs by -0.317 mV, the settled ripple by -0.198 mV and the DC error by -0.038 mV. In the loop bench the settled level of this point lies within microvolts of the comparator's threshold, so a small difference such as the edges of the gate lines, which differ between the dac_bridge and the extracted groups, may decide the run lengths. That was not traced further. The first run of this point on b8a08cc stopped after its transistor-level run with "the mixed run gave no ripple_settled_mv", because a window of mixed run lengths gave no settled ripple then. 2453757 measures it in that case too and checks the mixed-signal figures before the transistor-level run starts, and the row above is the run on 2453757.
+
+| run | CPU per simulated us | peak memory | signoff in all |
+|---|---|---|---|
+| one fine group (slow_cold 0.1 mA, tt and slow_cold 2 mA) | 154 to 212 s | 1.4 GiB | 15 min 30 s to 21 min 5 s |
+| two fine groups (fast_hot 0.1 and 2 mA) | 284 to 317 s | 2.0 GiB | 28 min 55 s and 39 min 32 s |
+
+Every run was pinned to cores 2 to 5 of the shared machine with one ngspice thread, beside up to three other runs of this work on the same cores. Peak memory is the greatest resident set of the run's processes.
