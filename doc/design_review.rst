@@ -279,7 +279,7 @@ Found while building the loop
      - Measured and kept. The loop runs with that delay (``design/register_timing.toml``), and the settled ripple stays within 10 % of the model, so the lag does not break the analysis at these loads. It is not yet traced whether it widens the band of the finding above.
    * - The mixed-signal loop agrees with the register at transistor level at tt and 0.1 mA.
      - The first light-load point at tt (0.1 mA, no added capacitance) ran twice on the extracted ``dldo_core`` with trim code -3: once with ``ctrl`` in ``d_cosim``, and once with the extracted ``ctrl_top`` and fine groups 0 and 1 at transistor level and every other group at constant levels. The fine code ran from 25 to a limit cycle between 12 and 13 in both. Mixed-signal: mode 1, ripple 15.659 mV, settled ripple 8.097 mV, DC error +1.719 mV, 59 s of CPU. Transistor level: mode 1, ripple 15.550 mV, settled ripple 8.097 mV, DC error +1.715 mV, 2629 s of CPU.
-     - Agrees (``agree = 1``) by ``signoff sim signoff/loop_whole.toml loop_whole --corner tt`` on aed426a. The ripple differs by -0.11 mV and the DC error by -0.004 mV, against 1 mV. The same run on the schematic-level stand-in core (892057d, trim code -1) gave -0.30 and -0.002 mV. ``tests/test_loopwhole.py`` covers the deck and the comparison. The other corners and 2 mA are not run, so ``mission:whole_block_run`` stays in ``signoff/pending``.
+     - Agrees (``agree = 1``) by ``signoff sim signoff/loop_whole.toml loop_whole --corner tt`` on aed426a. The ripple differs by -0.11 mV and the DC error by -0.004 mV, against 1 mV. The same run on the schematic-level stand-in core (892057d, trim code -1) gave -0.30 and -0.002 mV. ``tests/test_loopwhole.py`` covers the deck and the comparison. The same comparison at slow_cold and fast_hot and at 2 mA (Closed-loop bench, section Register at transistor level) agrees at four more points. At slow_cold and 2 mA it does not: the mixed-signal run mixes run lengths 1 and 2 (0.397 mV settled ripple) and the transistor-level run gives mode 1 (0.199 mV), so ``mission:whole_block_run`` stays in ``signoff/pending`` with that figure.
    * - The extracted core holds no kit subcircuit.
      - The extraction of ``dldo_core`` is flat, so a deck that buffers MODE and RST_N with sky130_fd_sc_hd__buf_2 finds no such subcircuit in a netlist of ``dldo_core``, ``ctrl_top`` and ``ctrl_group`` alone.
      - ``signoff/loop_whole.toml`` names the buffer among its cells, and the bench fails before any run when a cell or the buffer is missing (``tests/test_loopwhole.py``).
