@@ -52,7 +52,7 @@ def prepare(folder, header, netlist, corner, vdd, sizes=None, timing=None, root=
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     image, inputs, outputs = loopbench.compile_register(folder, sizes, timing, root)
-    log = loopbench.run_ngspice(loopbench.trim_deck(sizes, header, netlist), folder, "trim")
+    log = loopbench.run_ngspice(loopbench.trim_deck(sizes, header, netlist), folder, "trim", stops=True)
     code, threshold = loopbench.parse_trim(log, sizes)
     return Setup(folder, header, netlist, corner, vdd, sizes, timing, image, inputs, outputs, code, threshold)
 
