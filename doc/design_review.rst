@@ -27,7 +27,7 @@ First review
      - critical
      - N = 200, C_L = 40 pF, fast_hot, 0.107 mA gives tau / T_S = 0.38. Table I allows only mode 1, but no mode-1 orbit exists and the loop runs mode 2 with 66 mV ripple.
      - C_L is kept small enough that tau / T_S is about 0.15 or less at light load. The predicted mode comes from the sampled model at the bench point, and the load sweep reports mode-1 coverage.
-     - The case at 0.107 mA is a listed miss in ``tests/test_sampled.py``: the sampled model runs mode 1 there with 25 mV of ripple. The gaps do exist, near whole multiples of the unit current (0.121 to 0.124 mA, 0.153 and 0.184 mA), and cover 5.5 % of the loads from 0.1 to 0.2 mA, with about 50 mV of ripple. A test at 0.1225 mA covers them, and the study sweeps every condition. A dense load sweep of the extracted block belongs to the long form and is not run yet.
+     - The case at 0.107 mA is a listed miss in ``tests/test_sampled.py``: the sampled model runs mode 1 there with 25 mV of ripple. The gaps do exist, near whole multiples of the unit current (0.121 to 0.124 mA, 0.153 and 0.184 mA), and cover 5.5 % of the loads from 0.1 to 0.2 mA, with about 50 mV of ripple. A test at 0.1225 mA covers them, and the study sweeps every condition. The dense load sweep of the extracted block (``signoff sim signoff/loop_dense.toml loop_dense`` at 483b5ea, 32 loads from 0.1 to 2 mA at each corner, with no added capacitance and with 2.5 pF) ran mode 1 as predicted at 184 of 192 points. It found one mode-2 gap that the sampled model misses, at slow_cold and 0.10339 mA with 2.5 pF (narrower than 0.4 uA), and seven points that mix run lengths 1 and 2 at 0.95 to 2 mA, where a level lies within a fraction of a millivolt of the comparator's threshold (``doc/dense_loads.md``). These stand with the ``mode`` and ``mode_prediction`` rows in ``signoff/pending``.
    * - 3
      - Table I approximates the plant phase.
      - major
