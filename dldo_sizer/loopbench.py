@@ -14,7 +14,7 @@ from . import decisions, df, registerbench, sampled, study
 from .numbers import UsageError, number
 from .sizing import OUTPUT as DESIGN
 from .sizing import SizingError, load_design, read_inputs
-from .units import CONDITIONS
+from .units import CONDITIONS, Condition
 
 ROOT = Path(__file__).resolve().parent.parent
 LOOP = ROOT / "benches" / "loop.sp"
@@ -96,6 +96,8 @@ def edge(index):
 
 
 def condition(corner):
+    if isinstance(corner, Condition):
+        return corner
     for found in CONDITIONS:
         if found.name == corner:
             return found
