@@ -111,8 +111,11 @@ def model_data(unit_data=unitbench.OUTPUT, capacitance=capbench.OUTPUT, out=MODE
     known_caps = set(capbench.read(capacitance)["conditions"])
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
+    note = "# rows of the crossings that the design's table lacks added by python3 -m dldo_sizer.longloop --model-data"
     units = Path(unit_data).read_text().rstrip("\n").splitlines()
     caps = Path(capacitance).read_text().rstrip("\n").splitlines()
+    units.insert(1, note)
+    caps.insert(1, note)
     sizes = unitbench.load_design(keys=unitbench.KEYS)
     width, ratio = sizes["unit_w_um"], sizes["coarse_ratio"]
     with tempfile.TemporaryDirectory() as folder:
