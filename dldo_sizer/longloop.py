@@ -157,17 +157,17 @@ def with_noise(deck, sigma, seed):
     """The loop deck with a Gaussian source in series with VREF, a new value once per clock period.
 
     trrandom holds each value for one period from time 0, so a value changes at the falling CLK edge, half a
-    period from the edge at which the comparator decides. The deck's own seed option follows the model header,
-    so it is the one that ngspice uses."""
+    period from the edge at which the comparator decides. ngspice keeps the first seed option that it reads, so
+    the noise seed goes right after the title line, ahead of the one in the model header."""
     if deck.count(REFERENCE) != 1:
         raise LongError(f"the loop deck holds {deck.count(REFERENCE)} lines {REFERENCE!r}, not one")
     if not sigma > 0:
         raise LongError(f"the noise sigma {sigma!r} is not positive")
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
         raise LongError(f"the seed {seed!r} is not a whole number of at least 1")
-    source = (f".option seed={seed}\n"
-              f"vreference vref 0 dc 0.8 trrandom(2 {loopbench.seconds(loopbench.PERIOD)} 0 {sigma:.6g} 0)")
-    return deck.replace(REFERENCE, source)
+    source = f"vreference vref 0 dc 0.8 trrandom(2 {loopbench.seconds(loopbench.PERIOD)} 0 {sigma:.6g} 0)"
+    title, rest = deck.split("\n", 1)
+    return f"{title}\n.option seed={seed}\n" + rest.replace(REFERENCE, source)
 
 
 # figures

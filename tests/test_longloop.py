@@ -110,9 +110,9 @@ def test_missing_keys_names_each_condition_once():
 def test_with_noise_replaces_the_reference():
     deck = longloop.with_noise(DECK, 284.4e-6, 3)
     assert "vreference vref 0 0.8\n" not in deck
-    assert ".option seed=3\nvreference vref 0 dc 0.8 trrandom(2 100n 0 0.0002844 0)\n" in deck
-    # the seed follows the header, so that it overrides the header's own
-    assert deck.index(".option seed=3") > deck.index(".include header.spice")
+    assert "\nvreference vref 0 dc 0.8 trrandom(2 100n 0 0.0002844 0)\n" in deck
+    # ngspice keeps the first seed, so the noise seed comes ahead of the header's own
+    assert deck.startswith("* loop\n.option seed=3\n.include header.spice\n")
 
 
 @pytest.mark.parametrize("deck, sigma, seed, reason", [
