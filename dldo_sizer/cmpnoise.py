@@ -33,7 +33,7 @@ NOISE_LINE = "noise v(dout) vref dec 10 1k 10g"
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*)$", re.IGNORECASE)
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 FIGURES = ("sigma_uv", "sigma_regen_uv", "t_int_ns", "t_regen_ns", "gm_ms", "white_nv", "gamma", "flicker_ratio",
-           "window_uv", "hand_uv", "hand_ratio")
+           "flicker_uv", "window_uv", "hand_uv", "hand_ratio")
 
 
 class NoiseError(RuntimeError):
@@ -201,6 +201,16 @@ def point_figures(frequency, output, referred):
     return gain, white, at(frequency, output, FLICKER_FREQUENCY) ** 2 / white
 
 
+def excess_noise(frequency, output, gain, white, high, low=None):
+    """Input-referred rms of the output noise above its white level between two frequencies (V)."""
+    low = frequency[0] if low is None else low
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise NoiseError(f"the band {low:g} to {high:g} Hz lies outside the spectrum")
+    inside = (frequency >= low) & (frequency <= high)
+    excess = np.clip(np.asarray(output)[inside] ** 2 - white, 0, None)
+    return math.sqrt(np.trapezoid(excess, frequency[inside])) / gain
+
+
 def integrated_sigma(instants, gains, whites, end):
     """Input-referred sigma of the charge integrated from the first instant to the end.
 
@@ -247,9 +257,10 @@ def run(folder, header, netlist, vdd, temp_c, bits=None):
     start, on, regen, instants, levels = phase_path(decisions.read_wrdata(folder / "phase.dat"), vdd)
 
     run_ngspice(noise_deck(header, netlist, bits, levels), folder, "noise")
-    gains, whites, flicker = [], [], []
+    gains, whites, flicker, spectra = [], [], [], []
     for index in range(len(levels)):
-        gain, white, ratio = point_figures(*read_spectrum(folder / f"noise{index}.dat"))
+        spectra.append(read_spectrum(folder / f"noise{index}.dat"))
+        gain, white, ratio = point_figures(*spectra[-1])
         gains.append(gain)
         whites.append(white)
         flicker.append(ratio)
@@ -268,7 +279,10 @@ def run(folder, header, netlist, vdd, temp_c, bits=None):
     figures = {"sigma_uv": sigma * 1e6, "sigma_regen_uv": integrated_sigma(instants, gains, whites, regen) * 1e6,
                "t_int_ns": (on - start) * 1e9, "t_regen_ns": (regen - start) * 1e9, "gm_ms": gm * 1e3,
                "white_nv": white_in * 1e9, "gamma": gamma(whites[middle], gains[middle], temp_c),
-               "flicker_ratio": flicker[middle], "window_uv": white_in / math.sqrt(2 * (on - start)) * 1e6,
+               "flicker_ratio": flicker[middle],
+               "flicker_uv": excess_noise(spectra[middle][0], spectra[middle][1], gains[middle], whites[middle],
+                                          1 / (2 * (on - start))) * 1e6,
+               "window_uv": white_in / math.sqrt(2 * (on - start)) * 1e6,
                "hand_uv": hand * 1e6, "hand_ratio": sigma / hand}
     return figures, report
 

@@ -108,6 +108,26 @@ def test_read_spectrum_of_a_run():
     assert flicker == pytest.approx(1.14, abs=0.01)
 
 
+def test_flicker_of_a_run():
+    frequency, output, referred = noise.read_spectrum(CASES / "cmp_noise_spectrum.dat")
+    gain, white, _ = noise.point_figures(frequency, output, referred)
+    whole = noise.excess_noise(frequency, output, gain, white, 1.34e9)
+    assert 5e-6 < whole < 20e-6
+    assert noise.excess_noise(frequency, output, gain, white, 1.34e9, low=1e5) < whole
+
+
+def test_excess_noise_of_a_flat_spectrum_is_zero():
+    frequency = np.logspace(3, 10, 8)
+    assert noise.excess_noise(frequency, np.full(8, 7e-12), 1e-3, 49e-24, 1e9) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(1e3, 2e10), (1e2, 1e9), (1e9, 1e9)])
+def test_excess_noise_outside_the_spectrum_fails(low, high):
+    frequency = np.logspace(3, 10, 8)
+    with pytest.raises(NoiseError, match="outside"):
+        noise.excess_noise(frequency, np.full(8, 7e-12), 1e-3, 49e-24, high, low=low)
+
+
 @pytest.mark.parametrize("name, reason", [("cmp_noise_spectrum_garbled.dat", "line 20 is garbled"),
                                           ("cmp_noise_spectrum_missing.dat", "missing")])
 def test_read_spectrum_fails(name, reason):
