@@ -30,6 +30,7 @@ class Row:
     samples: int
     unit: str
     statistic: str = ""
+    loads: tuple = ()
 
 
 @dataclass
@@ -60,9 +61,11 @@ def read_config(path, seen=None):
     for entry in data.get("spec", []):
         try:
             bench, figure = entry["figure"].split(".")
+            loads = entry.get("at", {}).get("iload", ())
+            loads = (loads,) if isinstance(loads, str) else tuple(loads)
             found.append(Row(entry["name"], bench, figure, entry.get("min"), entry.get("max"),
                              bool(entry.get("stretch", False)), int(entry.get("samples", 0)), entry.get("unit", ""),
-                             entry.get("statistic", "")))
+                             entry.get("statistic", ""), loads))
         except (KeyError, ValueError, AttributeError):
             raise CrossingError(f"{path}: garbled spec row {entry!r}") from None
     return found
@@ -135,12 +138,12 @@ def judge(row, value):
 
 
 def verdicts(runs, found_rows):
-    """A verdict for every row of a run's bench; a run that failed gives each of them its error. Rows of a
-    statistic over samples are left out, because a crossing runs once without mismatch."""
+    """A verdict for every row of a run's bench at the run's load; a run that failed gives each of them its
+    error. Rows of a statistic over samples are left out, because a crossing runs once without mismatch."""
     result = []
     for (bench, corner, load), figures in sorted(runs.items()):
         for row in found_rows:
-            if row.bench != bench or row.statistic:
+            if row.bench != bench or row.statistic or (row.loads and load not in row.loads):
                 continue
             if isinstance(figures, str):
                 result.append(Verdict(row, corner, load, math.nan, f"not measured: {figures}"))

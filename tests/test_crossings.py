@@ -69,6 +69,14 @@ def test_read_runs_by_bench_corner_and_load(tmp_path):
                                                                ("mode", "met")]
 
 
+def test_row_with_loads_judges_only_those(tmp_path):
+    light = Row("dc_error_mismatch", "loop", "dc_error_mv", None, 15, False, 6, "mV", loads=("0.1m",))
+    run_folder(tmp_path, "loop_long", "tt_iload_2m", "dc_error_mv = 16\n")
+    run_folder(tmp_path, "loop_long", "tt_iload_0.1m", "dc_error_mv = 14.9\n")
+    found = crossings.verdicts(crossings.read_runs(tmp_path), [light])
+    assert [(item.load, item.state) for item in found] == [("0.1m", "met")]
+
+
 def test_failed_run_is_listed_with_its_error(tmp_path):
     run_folder(tmp_path, "loop", "sf_cold_vinlow_iload_2m", "error: loopbench: no corner sf_cold_vinlow\n")
     found = crossings.verdicts(crossings.read_runs(tmp_path), [RIPPLE])
@@ -111,6 +119,7 @@ def test_rows_of_the_configurations():
     assert found["ripple"].max == 40 and found["ripple"].bench == "loop"
     assert found["trim_range"].min == 0 and found["decision_time"].max == 10
     assert found["offset_sigma"].statistic == "sigma"
+    assert found["dc_error_mismatch"].loads == ("0.1m",) and found["mode"].loads == ("0.1m", "2m")
 
 
 def test_garbled_configuration_fails(tmp_path):

@@ -28,3 +28,50 @@ The `loop` bench itself refuses the crossings. It reads the gate timing of its c
 The unit and capacitance benches needed new rows only for ff and ss at 27 C and 0.9 V, because the sizing already holds the other four conditions. The sampled model takes the comparator's decision time of the locked corner at the crossing's temperature. `longloop` checks that the process, temperature, VDD and VIN that signoff hands it equal those of its own crossing, and it records a window that holds no single mode with its ripple and DC error instead of ending the run. It also prints the run lengths of the decisions (`runs_1`, `runs_2`, `runs_longer`) and the signed DC error.
 
 `python3 -m dldo_sizer.crossings FOLDER...` reads the run folders of `signoff sim` and judges each figure against the rows of `signoff/comparator.toml` and `signoff/dldo.toml` and their locked limits. A row of a statistic over samples (`offset_sigma`) is left out, and a row with samples is judged on the run without mismatch and marked so. A run that ended in an error is listed with that error.
+
+## Comparator
+
+Run C: `taskset -c 7 signoff sim -j 1 --out build/signoff/cross_cmp signoff/crossings_comparator.toml decide offset --corner sf_cold_vinlow,ff_cold_vinhigh,fs_cold_vinhigh,ff_hot_low,ff_rchigh,ss_rclow --samples 0` at 0988dff, on the extracted `cmp`, 5 min 45 s of wall time. Every run is without mismatch, and the offset bench trims at 27 C and 1.8 V on the crossing's process and then moves to the crossing.
+
+| corner | t_decide | iq | kickback | raw offset | code | residual | trim step at 27 C | range at 27 C | range at the corner | range ratio | range margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sf_cold_vinlow | 1.793 ns | 1.974 uA | 1.139 mV | -1.111 mV | -1 | 0.330 mV | 1.196 mV | 37.06 mV | 33.69 mV | 0.909 | 12.69 mV |
+| ff_cold_vinhigh | 1.387 ns | 1.998 uA | 1.114 mV | -1.184 mV | -1 | 0.110 mV | 1.131 mV | 35.06 mV | 31.62 mV | 0.902 | 10.62 mV |
+| fs_cold_vinhigh | 1.965 ns | 2.007 uA | 0.992 mV | -1.208 mV | -1 | 0.232 mV | 0.922 mV | 28.59 mV | 25.07 mV | 0.877 | 4.07 mV |
+| ff_hot_low | 1.568 ns | 1.933 uA | 1.211 mV | -1.502 mV | -1 | 0.110 mV | 1.131 mV | 35.06 mV | 34.91 mV | 0.996 | 13.91 mV |
+| ff_rchigh | 1.389 ns | 2.042 uA | 1.188 mV | -1.282 mV | -1 | 0.159 mV | 1.131 mV | 35.06 mV | 35.06 mV | 1.000 | 14.06 mV |
+| ss_rclow | 2.231 ns | 2.021 uA | 1.084 mV | -1.233 mV | -1 | 0.012 mV | 0.972 mV | 30.13 mV | 30.13 mV | 1.000 | 9.13 mV |
+
+| row | limit | worst at the crossings | state |
+|---|---|---|---|
+| `decision_time` | at most 10 ns | 2.231 ns at ss_rclow | met |
+| `current` | at most 3 uA | 2.042 uA at ff_rchigh | met |
+| `kickback` (stretch) | at most 1 mV | 1.211 mV at ff_hot_low | past its bar at 5 of 6, as at tt and fast_hot |
+| `trim_range` | at least 0 | 4.07 mV at fs_cold_vinhigh | met |
+| `offset_residual`, `offset_residual_drift` | at most 2 mV | 0.330 mV at sf_cold_vinlow, without mismatch | met on the nominal device |
+
+The fs crossing leaves the least trim range. Its slow nfet input pair gives the smallest step at 27 C (0.92 mV), and at -40 C the frozen code keeps 0.877 of its range. The cold crossings run at 1.8 V, so their range ratio (0.88 to 0.91) lies well above that of slow_cold at 1.6 V (0.77 to 0.80 in the sign-off run). The residual of a mismatch sample grows with its correction and with one minus the ratio, so at the crossings it stays below that of slow_cold. The mismatch samples of the offset rows were not run at the crossings.
+
+## Register
+
+Run R: `REGISTER_BENCH_JOBS=1 taskset -c 7 signoff sim -j 1 --out build/signoff/cross_register signoff/crossings_dldo.toml register --corner sf_cold_vinlow,ff_cold_vinhigh,fs_cold_vinhigh,ff_hot_low,ff_rchigh,ss_rclow` at e024d18, on the extracted `ctrl_top`, `ctrl_group` and `parray` with the block's routes, 22 min 14 s of wall time. The table was written by `registerbench.summary` on that folder.
+
+| corner | worst position | top | active groups | CLK and UP pins | idle fine groups | their pins | idle coarse groups | register | inside | boundary | step |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sf_cold_vinlow | boundary | 4.741 uA | 15.323 uA | 1.366 uA | 0.358 uA | 0.392 uA | 0.004 uA | 22.18 uA | 17.56 | 22.18 | 19.60 |
+| ff_cold_vinhigh | boundary | 4.803 uA | 14.677 uA | 1.367 uA | 0.371 uA | 0.369 uA | 0.004 uA | 21.59 uA | 17.89 | 21.59 | 19.31 |
+| fs_cold_vinhigh | boundary | 4.756 uA | 14.587 uA | 1.360 uA | 0.373 uA | 0.402 uA | 0.003 uA | 21.48 uA | 17.79 | 21.48 | 19.38 |
+| ff_hot_low | boundary | 4.399 uA | 13.571 uA | 1.189 uA | 0.385 uA | 0.352 uA | 0.063 uA | 19.96 uA | 16.69 | 19.96 | 18.11 |
+| ff_rchigh | boundary | 4.876 uA | 15.189 uA | 1.331 uA | 0.374 uA | 0.374 uA | 0.004 uA | 22.15 uA | 18.19 | 22.15 | 19.89 |
+| ss_rclow | boundary | 6.193 uA | 14.382 uA | 1.366 uA | 0.351 uA | 0.440 uA | 0.003 uA | 22.74 uA | 19.15 | 22.74 | 20.57 |
+
+The `iq_register` row (at most 14 uA) is missed at every crossing, by 6.0 to 8.7 uA, as it is at the three corners (18.7 to 26.8 uA, pending as `dldo:spec:iq_register`). The crossings lie between slow_cold and fast_hot, because the current is the charge of the clocked group at VDD and 10 MHz and every crossing but ff_hot_low runs at 1.8 V. ss_rclow draws the most. Its top block draws 6.19 uA against 4.4 to 4.9 uA elsewhere, and that share was not traced further. The gate timing of the inside runs went to `design/crossings/register_timing.toml` for the loop.
+
+| corner | CLK to gate line rise | CLK to gate line fall | 10 to 90 % rise | 10 to 90 % fall |
+|---|---|---|---|---|
+| sf_cold_vinlow | 4.143 ns | 3.762 ns | 1.032 ns | 0.285 ns |
+| ff_cold_vinhigh | 3.096 ns | 2.857 ns | 0.772 ns | 0.271 ns |
+| fs_cold_vinhigh | 3.549 ns | 3.359 ns | 0.694 ns | 0.357 ns |
+| ff_hot_low | 3.908 ns | 3.652 ns | 0.847 ns | 0.410 ns |
+| ff_rchigh | 3.006 ns | 2.816 ns | 0.733 ns | 0.332 ns |
+| ss_rclow | 3.929 ns | 3.645 ns | 0.932 ns | 0.435 ns |

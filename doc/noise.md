@@ -45,3 +45,13 @@ The hand estimate 4 kT gamma / (gm t_int) with the long-channel gamma of 2/3 lie
 The flicker noise of the pair has its corner near 300 kHz and rises faster than 1/f below it. At the ninth instant of the tt run (its spectrum is kept as `tests/cases/cmp_noise_spectrum.dat`) the density is 566 times the white level at 1 kHz, 3.2 times at 100 kHz and 1.14 times at 1 MHz. Above the white level it adds 9 to 17 uV rms between 1 kHz and the window's bandwidth, against 210 to 370 uV of white noise, so it is left out of the loop. Below a loop's read window of 32 periods it acts as a slow offset drift, far smaller than the residual of the trim.
 
 Integrating on to the pmos turning on lowers the sigma by about 30 %. The loop takes the larger figure, because in that second part the latch's nmos already regenerate, so the charge is no longer a linear integral of the input and the held analysis overstates the gain.
+
+## Loop with noise
+
+`signoff/noise_dldo.toml` includes `signoff/dldo.toml` and adds the benches `loop_noise` and `loop_noise_seed2`, which run `python3 -m dldo_sizer.longloop --noise` with the seeds 1 and 2. The run is the loop bench's, with the schedule, the trim search and the figures of `doc/loop.md`, except that VREF is the source
+
+    vreference vref 0 dc 0.8 trrandom(2 100n 0 SIGMA 0)
+
+with SIGMA the corner's `sigma_uv` from `design/comparator_noise.toml`. trrandom draws a new Gaussian value every 100 ns from time 0 and holds it, so the value changes at every falling CLK edge, half a period away from the rising edge at which the comparator decides, and every decision sees one independent draw. The first 100 ns hold the DC value. The seed goes into the deck as `.option seed=N` on the line after the title, because ngspice keeps the first seed option that it reads and the model header brings its own. A seed gives the same sequence on every run. The trim search stays noiseless, as a production trim averages many decisions.
+
+A window whose runs of equal decisions have mixed lengths is recorded with its ripple and DC error (mode 0) instead of ending the run, and the bench prints the count of complete runs of each length in its windows (`runs_1`, `runs_2`, `runs_longer`). The figures without noise come from the same command without `--noise` (`loop_long` of `signoff/crossings_dldo.toml`), on the same commit.
