@@ -75,3 +75,42 @@ The `iq_register` row (at most 14 uA) is missed at every crossing, by 6.0 to 8.7
 | ff_hot_low | 3.908 ns | 3.652 ns | 0.847 ns | 0.410 ns |
 | ff_rchigh | 3.006 ns | 2.816 ns | 0.733 ns | 0.332 ns |
 | ss_rclow | 3.929 ns | 3.645 ns | 0.932 ns | 0.435 ns |
+
+## Loop
+
+The bench first ran as it is. Run L0, `taskset -c 7 signoff sim -j 1 --out build/signoff/cross_loop_plain signoff/crossings_dldo.toml loop --corner sf_cold_vinlow --at iload=2m` at e024d18, ended at once in every run with `error: loopbench: design/register_timing.toml has no corner sf_cold_vinlow`, and the sampled model's table would have refused the name next. The loop itself did not fail there, so the crossings ran through `loop_long` on the same extracted `dldo_core`.
+
+Run L: `taskset -c 7 signoff sim -j 1 --out build/signoff/cross_loop signoff/crossings_dldo.toml loop_long --corner sf_cold_vinlow,ff_cold_vinhigh,fs_cold_vinhigh,ff_hot_low,ff_rchigh,ss_rclow --at iload=2m,0.1m` at 160b6c4, 29 min 37 s of wall time for the 12 runs. Each figure is the worst of the run's points (eight at 0.1 mA, with and without `max_load_cap_pf`, and two at 2 mA), and the DC error is the signed value of the largest magnitude.
+
+| corner, load | mode | mode agrees | ripple | settled ripple | DC error | IQ | runs of 1 / 2 / more | trim code |
+|---|---|---|---|---|---|---|---|---|
+| sf_cold_vinlow, 0.1 mA | 1 | 1 | 10.60 mV | 3.44 mV | +2.88 mV | 3.17 uA | 240 / 0 / 0 | -3 |
+| sf_cold_vinlow, 2 mA | mixed | 0 | 2.17 mV | 0.35 mV | +0.89 mV | 3.20 uA | 44 / 8 / 0 | -3 |
+| ff_cold_vinhigh, 0.1 mA | 1 | 1 | 23.01 mV | 14.77 mV | +6.71 mV | 3.19 uA | 240 / 0 / 0 | -3 |
+| ff_cold_vinhigh, 2 mA | 1 | 1 | 3.38 mV | 0.75 mV | +0.91 mV | 3.20 uA | 60 / 0 / 0 | -3 |
+| fs_cold_vinhigh, 0.1 mA | 1 | 1 | 21.76 mV | 14.54 mV | +6.41 mV | 3.21 uA | 240 / 0 / 0 | -3 |
+| fs_cold_vinhigh, 2 mA | 1 | 1 | 3.05 mV | 0.75 mV | -0.09 mV | 3.22 uA | 60 / 0 / 0 | -3 |
+| ff_hot_low, 0.1 mA | 1 | 1 | 14.22 mV | 6.61 mV | +2.71 mV | 3.08 uA | 240 / 0 / 0 | -3 |
+| ff_hot_low, 2 mA | 1 | 1 | 2.23 mV | 0.32 mV | +0.11 mV | 3.09 uA | 60 / 0 / 0 | -3 |
+| ff_rchigh, 0.1 mA | 1 | 1 | 17.38 mV | 10.90 mV | +5.70 mV | 3.28 uA | 240 / 0 / 0 | -3 |
+| ff_rchigh, 2 mA | 1 | 1 | 2.90 mV | 0.50 mV | +0.61 mV | 3.30 uA | 60 / 0 / 0 | -3 |
+| ss_rclow, 0.1 mA | 1 | 1 | 13.99 mV | 6.62 mV | +3.71 mV | 3.24 uA | 240 / 0 / 0 | -3 |
+| ss_rclow, 2 mA | 1 | 1 | 2.28 mV | 0.34 mV | +0.36 mV | 3.24 uA | 60 / 0 / 0 | -3 |
+
+`python3 -m dldo_sizer.crossings --worst build/signoff/cross_cmp build/signoff/cross_register build/signoff/cross_loop` gives the state of each row over runs C, R and L.
+
+| row | limit | worst at the crossings | state |
+|---|---|---|---|
+| `iq` | at most 6 uA | 3.30 uA at ff_rchigh, 2 mA | met |
+| `load_range` | regulates | 1 in every run | met |
+| `mode` | exactly 1 | mixed run lengths at sf_cold_vinlow, 2 mA | missed |
+| `mode_prediction` | 1 | 0 at sf_cold_vinlow, 2 mA | missed |
+| `ripple` | at most 40 mV | 23.01 mV at ff_cold_vinhigh, 0.1 mA | met |
+| `dc_error` | at most 15 mV | 6.71 mV at ff_cold_vinhigh, 0.1 mA | met |
+| `iq_register` | at most 14 uA | 22.74 uA at ss_rclow | missed, as at the three corners |
+
+The strongest units (ff and fs at -40 C with VIN high) give the largest ripple and DC error at 0.1 mA, 23.0 mV and 6.7 mV, with 17 mV and 8.3 mV of margin. The settled ripple lies within 2 % of the sampled model at 51 of the 60 points. Apart from the mixed point, the largest differences are at 0.1 mA: 23 % at fs_cold_vinhigh (16.96 mV predicted, 13.13 mV measured at the first point, with and without the added capacitance), 18 % at ff_rchigh, 12 % at ss_rclow and 8 to 9 % at sf_cold_vinlow. The bound of 15 % against the sampled model that `doc/loop.md` finds at the three corners therefore does not hold at two crossings. At these light loads the code is small and the step changes with it, so a limit cycle one code away from the model's has another ripple; the cause was not traced further. Three runs at 2 mA (sf_cold_vinlow, fs_cold_vinhigh, ss_rclow) ran their segment a second time from the code of the first reversal, as the bench does when the model's code misses.
+
+### Mixed run lengths at sf_cold_vinlow and 2 mA
+
+At the row's load the decisions mixed runs of 1 and 2 (2 2 1 1 1 1 1 1 2 1 1 2 2 2 1 1 1 1 2 1 1 2), and the point one unit below ran mode 1 with 0.17 mV of settled ripple. The settled levels of codes 564, 565 and 566 were 800.695, 800.868 and 801.040 mV. The comparator always decided up at 800.695 mV and down at 801.040 mV, and at 800.868 mV it decided either way according to the decisions before, so its threshold at -40 C and 1.8 V, with the code frozen at 27 C, lies within microvolts of the level of code 565. This is the case of slow_cold at 2 mA in `doc/loop.md`, at another process. The sampled model has no comparator memory and predicts mode 1, so the `mode_prediction` row misses there as well. The step of 0.17 mV is smaller than the comparator's input-referred noise (210 to 370 uV, `doc/noise.md`), so on silicon the decisions at this load dither whatever the memory does. The case is listed and not mended.
