@@ -50,7 +50,16 @@ Run C: `taskset -c 7 signoff sim -j 1 --out build/signoff/cross_cmp signoff/cros
 | `trim_range` | at least 0 | 4.07 mV at fs_cold_vinhigh | met |
 | `offset_residual`, `offset_residual_drift` | at most 2 mV | 0.330 mV at sf_cold_vinlow, without mismatch | met on the nominal device |
 
-The fs crossing leaves the least trim range. Its slow nfet input pair gives the smallest step at 27 C (0.92 mV), and at -40 C the frozen code keeps 0.877 of its range. The cold crossings run at 1.8 V, so their range ratio (0.88 to 0.91) lies well above that of slow_cold at 1.6 V (0.77 to 0.80 in the sign-off run). The residual of a mismatch sample grows with its correction and with one minus the ratio, so at the crossings it stays below that of slow_cold. The mismatch samples of the offset rows were not run at the crossings.
+The fs crossing leaves the least trim range. Its slow nfet input pair gives the smallest step at 27 C (0.92 mV), and at -40 C the frozen code keeps 0.877 of its range. The cold crossings run at 1.8 V, so their range ratio (0.88 to 0.91) lies well above that of slow_cold at 1.6 V (0.77 to 0.80 in the sign-off run). The residual of a mismatch sample grows with its correction and with one minus the ratio, so at the crossings it stays below that of slow_cold.
+
+Run O: `taskset -c 1 signoff sim -j 1 --out build/signoff/cross_offset20 signoff/crossings_comparator.toml offset --corner fs_cold_vinhigh,sf_cold_vinlow --samples 20` at 23a59ce, 9 min 36 s, ran the 20 mismatch samples of the offset rows at the two crossings with the lowest range ratio.
+
+| corner | residual, worst sample | samples over 2 mV | raw sigma | trim step at 27 C | range ratio |
+|---|---|---|---|---|---|
+| sf_cold_vinlow | 1.306 mV (sample 11) | 0 of 20 | 5.14 mV | 1.136 to 1.199 mV | 0.904 to 0.913 |
+| fs_cold_vinhigh | 1.233 mV (sample 12) | 0 of 20 | 4.86 mV | 0.881 to 0.932 mV | 0.871 to 0.883 |
+
+Both offset rows (`offset_residual` and `offset_residual_drift`, at most 2 mV) hold at these crossings with 0.69 mV of margin. The other four crossings were run without mismatch only.
 
 ## Register
 

@@ -97,6 +97,21 @@ All runs were made on the extracted `dldo_core` with `--samples 0`, one ngspice 
 
 Run T1 at 2 mA was repeated at 23a59ce (`--out build/signoff/noise_tt_repeat`) and printed every figure to the last digit, so the seed fixes the run. The figures without noise lie within 0.16 mV of the sign-off table in `doc/loop.md` (a3c9a13), whose runs predate the deck options described there, except the settled ripple at slow_cold and 2 mA (0.40 against 0.20 mV). `loop_long` also measures the settled ripple in a window of mixed runs, which the loop bench leaves out.
 
+### Crossings at 2 mA
+
+Run X1: `taskset -c 7 signoff sim -j 1 --samples 0 --out build/signoff/noise_cross_2m signoff/noise_dldo.toml loop_noise --corner sf_cold_vinlow,ff_cold_vinhigh,fs_cold_vinhigh,ff_hot_low,ff_rchigh,ss_rclow --at iload=2m` at e5f42e4, 7 min 57 s, with each crossing's own sigma from run P2. The figures without noise are those of run L in `doc/crossings.md`.
+
+| corner | sigma | mode without noise | with noise | ripple | settled ripple without / with | DC error | runs of 1 / 2 / more |
+|---|---|---|---|---|---|---|---|
+| sf_cold_vinlow | 240.9 uV | mixed | mixed | 2.69 mV | 0.35 / 0.86 mV | +0.91 mV | 25 / 12 / 3 |
+| ff_cold_vinhigh | 232.7 uV | 1 | mixed | 4.19 mV | 0.75 / 1.51 mV | +0.91 mV | 52 / 4 / 0 |
+| fs_cold_vinhigh | 208.5 uV | 1 | mixed | 3.80 mV | 0.75 / 1.50 mV | +0.19 mV | 35 / 12 / 0 |
+| ff_hot_low | 356.1 uV | 1 | mixed | 3.58 mV | 0.32 / 1.60 mV | +0.33 mV | 19 / 14 / 3 |
+| ff_rchigh | 295.7 uV | 1 | mixed | 3.92 mV | 0.50 / 1.50 mV | +0.82 mV | 29 / 9 / 4 |
+| ss_rclow | 273.9 uV | 1 | mixed | 3.26 mV | 0.34 / 1.35 mV | +0.44 mV | 26 / 12 / 3 |
+
+Mode 1 breaks at 2 mA at every crossing as well, and the ripple and the DC error stay under 4.2 mV and 0.92 mV.
+
 ### Where mode 1 breaks
 
 At 2 mA mode 1 breaks at every corner with the noise. A unit moves VOUT by 0.2 to 0.7 mV there (the settled ripple without noise), while the comparator's sigma is 0.21 to 0.37 mV, about one step. A wrong decision every few periods turns a run of one into a run of two or three, and the settled ripple doubles to triples (1.27 mV against 0.42 mV at tt, 2.11 mV against 0.70 mV at fast_hot). The peak-to-peak ripple stays under 5.5 mV and the DC error under 1.3 mV, far inside the rows of 40 mV and 15 mV. The decisions dither by a unit or two about the balance point, which on silicon is the expected behaviour at full load, so the mode-1 rows of the loop bench at 2 mA hold only for the noiseless simulation and are not claimed for silicon.
