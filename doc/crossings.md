@@ -17,7 +17,7 @@ Where a crossing names no VDD it runs at 1.8 V, and the two transistor and capac
 
 `signoff/crossings_comparator.toml` includes `signoff/comparator.toml` and `signoff/crossings_dldo.toml` includes `signoff/dldo.toml`. Each adds the six crossings as `[[corner]]` entries, and `signoff validate` accepts both, so corners added in an including file are read like those of the locked limits. A run names the crossings with `--corner`, and the rows of the included files are judged there as usual.
 
-The `loop` bench itself refuses the crossings. It reads the gate timing of its corner from `design/register_timing.toml` and the unit currents and capacitances of its sampled model by the corner's name, and both hold only tt, slow_cold and fast_hot. `signoff/crossings_dldo.toml` therefore adds the bench `loop_long`, which runs `python3 -m dldo_sizer.longloop`. It is the loop bench's schedule, decks and figures, with three inputs of its own for a crossing:
+The `loop` bench itself refuses the crossings. It reads the gate timing of its corner from `design/register_timing.toml` and the unit currents and capacitances of its sampled model by the corner's name, and both hold only tt, slow_cold and fast_hot. `signoff/crossings_dldo.toml` therefore adds the bench `loop_long`, which runs `python3 -m dldo_sizer.longloop`. It is the loop bench's schedule, decks and figures (`loopbench.condition` passes a condition that it is handed as such, so the bench's segments take the crossing), with three inputs of its own for a crossing:
 
 | input | file | made by |
 |---|---|---|
@@ -118,7 +118,7 @@ Run L: `taskset -c 7 signoff sim -j 1 --out build/signoff/cross_loop signoff/cro
 | `dc_error` | at most 15 mV | 6.71 mV at ff_cold_vinhigh, 0.1 mA | met |
 | `iq_register` | at most 14 uA | 22.74 uA at ss_rclow | missed, as at the three corners |
 
-The strongest units (ff and fs at -40 C with VIN high) give the largest ripple and DC error at 0.1 mA, 23.0 mV and 6.7 mV, with 17 mV and 8.3 mV of margin. The settled ripple lies within 2 % of the sampled model at 51 of the 60 points. Apart from the mixed point, the largest differences are at 0.1 mA: 23 % at fs_cold_vinhigh (16.96 mV predicted, 13.13 mV measured at the first point, with and without the added capacitance), 18 % at ff_rchigh, 12 % at ss_rclow and 8 to 9 % at sf_cold_vinlow. The bound of 15 % against the sampled model that `doc/loop.md` finds at the three corners therefore does not hold at two crossings. At these light loads the code is small and the step changes with it, so a limit cycle one code away from the model's has another ripple; the cause was not traced further. Three runs at 2 mA (sf_cold_vinlow, fs_cold_vinhigh, ss_rclow) ran their segment a second time from the code of the first reversal, as the bench does when the model's code misses.
+The strongest units (ff and fs at -40 C with VIN high) give the largest ripple and DC error at 0.1 mA, 23.0 mV and 6.7 mV, with 17 mV and 8.3 mV of margin. The settled ripple lies within 2 % of the sampled model at 51 of the 60 points. Apart from the mixed point, the largest differences are at 0.1 mA: 23 % at fs_cold_vinhigh (16.96 mV predicted, 13.13 mV measured at the first point, with and without the added capacitance), 18 % at ff_rchigh, 12 % at ss_rclow and 8 to 9 % at sf_cold_vinlow. The bound of 15 % against the sampled model that `doc/loop.md` finds at the three corners therefore does not hold at two crossings. A likely cause is that the code is small at these light loads and the step changes with it, so that a cycle one code away from the model's has another ripple. It was not traced. Three runs at 2 mA (sf_cold_vinlow, fs_cold_vinhigh, ss_rclow) ran their segment a second time from the code of the first reversal, as the bench does when the model's code misses.
 
 ### Mixed run lengths at sf_cold_vinlow and 2 mA
 

@@ -6,7 +6,7 @@ An ngspice transient holds no device noise, so the loop bench shows every decisi
 
 The StrongARM latch integrates the difference of the pair's drain currents on p and q from the rising CLK edge until the latch takes over. The decision is taken on that integrated charge, so the input-referred noise is the noise charge of the integration divided by the charge that a unit input moves. A white current of one-sided density S integrated over a time T has a variance of S T / 2, while the input moves the charge by gm T. The input-referred variance is therefore S / (2 gm^2 T), which is the white input density over a noise bandwidth of 1 / (2 T).
 
-The gain and the noise change along the integration, so `python3 -m dldo_sizer.cmpnoise` measures them on the path that the comparator actually takes.
+The gain and the noise change along the integration, so `python3 -m dldo_sizer.cmpnoise` measures them on the path that the comparator actually takes. It is the bench `noise` of `signoff/noise_comparator.toml`, which includes `signoff/crossings_comparator.toml` and so reaches the crossings too.
 
 1. `benches/cmp_noise_phase.sp` runs one decision of the extracted `cmp` at code 0 with VREF and VFB at 0.8 V and 5 mV apart, and writes p, q, outa and outb.
 2. The integration starts when CLK crosses VDD / 2. Its linear part ends when the common mode of outa and outb has fallen 50 mV below its peak, which is where the latch's nmos conduct. The peak, not VDD, is the reference, because the CLK edge lifts outa and outb about 0.15 V above VDD through the reset devices. The path is followed on to the time at which outa and outb have fallen as far as p and q had at that end, which is where the latch's pmos turn on.
@@ -54,7 +54,7 @@ Integrating on to the pmos turning on lowers the sigma by about 30 %. The loop t
 
 ## Loop with noise
 
-`signoff/noise_dldo.toml` includes `signoff/dldo.toml` and adds the benches `loop_noise` and `loop_noise_seed2`, which run `python3 -m dldo_sizer.longloop --noise` with the seeds 1 and 2. The run is the loop bench's, with the schedule, the trim search and the figures of `doc/loop.md`, except that VREF is the source
+`signoff/noise_dldo.toml` includes `signoff/crossings_dldo.toml`, and so the crossings, and adds the benches `loop_noise` and `loop_noise_seed2`, which run `python3 -m dldo_sizer.longloop --noise` with the seeds 1 and 2. The run is the loop bench's, with the schedule, the trim search and the figures of `doc/loop.md`, except that VREF is the source
 
     vreference vref 0 dc 0.8 trrandom(2 100n 0 SIGMA 0)
 
@@ -116,7 +116,7 @@ Mode 1 breaks at 2 mA at every crossing as well, and the ripple and the DC error
 
 At 2 mA mode 1 breaks at every corner with the noise. A unit moves VOUT by 0.2 to 0.7 mV there (the settled ripple without noise), while the comparator's sigma is 0.21 to 0.37 mV, about one step. A wrong decision every few periods turns a run of one into a run of two or three, and the settled ripple doubles to triples (1.27 mV against 0.42 mV at tt, 2.11 mV against 0.70 mV at fast_hot). The peak-to-peak ripple stays under 5.5 mV and the DC error under 1.3 mV, far inside the rows of 40 mV and 15 mV. The decisions dither by a unit or two about the balance point, which on silicon is the expected behaviour at full load, so the mode-1 rows of the loop bench at 2 mA hold only for the noiseless simulation and are not claimed for silicon.
 
-At 0.1 mA the step is 3.9 to 14 mV, ten to forty times the sigma, and seven of the eight points of each run keep mode 1 with unchanged figures. One point each breaks, always without the added capacitance: 0.10377 mA at tt, 0.10299 mA at slow_cold and 0.10828 mA at fast_hot, the same points with both seeds. In those windows the loop leaves mode 1 for stretches of runs of two (for example 2 2 1 1 2 2 2 2 2 2 2 2 2 1 1 1 1 2 at fast_hot), which is a mode-2 cycle with about twice the settled ripple (25.44 mV against 14.11 mV at fast_hot), and returns. The loop without noise keeps mode 1 at these points with DC errors of -2.42, +2.37 and -4.59 mV. The likely cause is that a mode-2 cycle also exists at these loads and a few wrong decisions in a row move the loop onto it; it was not traced further. The ripple reaches 35.4 mV at fast_hot, 4.6 mV under the row's 40 mV, and the DC error does not change.
+At 0.1 mA the step is 3.9 to 14 mV, ten to forty times the sigma, and seven of the eight points of each run keep mode 1 with unchanged figures. One point each breaks, always without the added capacitance: 0.10377 mA at tt, 0.10299 mA at slow_cold and 0.10828 mA at fast_hot. Seed 2, run at tt and fast_hot, breaks the same points. In those windows the loop leaves mode 1 for stretches of runs of two (for example 2 2 1 1 2 2 2 2 2 2 2 2 2 1 1 1 1 2 at fast_hot), which is a mode-2 cycle with about twice the settled ripple (25.44 mV against 14.11 mV at fast_hot), and returns. The loop without noise keeps mode 1 at these points with DC errors of -2.42, +2.37 and -4.59 mV. The likely cause is that a mode-2 cycle also exists at these loads and a few wrong decisions in a row move the loop onto it; it was not traced further. The ripple reaches 35.4 mV at fast_hot, 4.6 mV under the row's 40 mV, and the DC error does not change.
 
 The listed cases, with the figures of seed 1:
 
