@@ -10,7 +10,7 @@ The gain and the noise change along the integration, so `python3 -m dldo_sizer.c
 
 1. `benches/cmp_noise_phase.sp` runs one decision of the extracted `cmp` at code 0 with VREF and VFB at 0.8 V and 5 mV apart, and writes p, q, outa and outb.
 2. The integration starts when CLK crosses VDD / 2. Its linear part ends when the common mode of outa and outb has fallen 50 mV below its peak, which is where the latch's nmos conduct. The peak, not VDD, is the reference, because the CLK edge lifts outa and outb about 0.15 V above VDD through the reset devices. The path is followed on to the time at which outa and outb have fallen as far as p and q had at that end, which is where the latch's pmos turn on.
-3. `benches/cmp_noise.sp` holds a copy of the cell in which p, q, outa and outb are ports (`cmp_hold`), each held by a voltage source at its level at one of 24 instants on that path, with CLK high. A `.noise` analysis at each instant gives the density of the differential current into the p side (p and outa) less the q side, and its gain from VREF.
+3. `benches/cmp_noise.sp` holds a copy of the cell in which p, q, outa and outb are ports (`cmp_hold`), each held by a voltage source at its level at one of 24 instants on that path, with CLK high. A `.noise` analysis at each instant gives the density of the differential current into the p side (p and outa) less the q side, and its gain from VREF. A change of VREF alone moves that difference by gm, as a differential input does, because the move of the tail node cancels in the difference.
 4. The white density is read at 1 GHz and the gain at 1 MHz. The input-referred sigma is the square root of the integral of S / 2 over time, divided by the integral of the gain, both from the start of the integration to its end.
 
 The held sources leave only the pair and the tail free, so the analysis holds the pair's thermal and flicker noise and nothing of the latch in its linear part. The reset noise of p and q is not included. It adds 2 kT / C_p divided by the square of the integration's gain gm t_int / C_p, which at tt and C_p near 20 fF is about 40 uV rms, 2 % of the variance.
@@ -26,7 +26,7 @@ The held sources leave only the pair and the tail free, so the analysis holds th
 | `flicker_ratio` | density at 1 MHz over the white density there |
 | `flicker_uv` | input-referred rms of the density above the white level, from 1 kHz to 1 / (2 t_int) |
 | `window_uv` | `white_nv` over the bandwidth 1 / (2 t_int) |
-| `hand_uv`, `hand_ratio` | 4 kT (2/3) / (gm t_int), and `sigma_uv` over it |
+| `hand_uv`, `hand_ratio` | the square root of 4 kT (2/3) / (gm t_int), and `sigma_uv` over it |
 
 ### Results
 
