@@ -112,6 +112,21 @@ Run X1: `taskset -c 7 signoff sim -j 1 --samples 0 --out build/signoff/noise_cro
 
 Mode 1 breaks at 2 mA at every crossing as well, and the ripple and the DC error stay under 4.2 mV and 0.92 mV.
 
+### Crossings at 0.1 mA
+
+Run X2 ran the light load at the crossings in two halves at 855fa7c, `taskset -c 7 signoff sim -j 1 --samples 0 --out build/signoff/noise_cross_light_a signoff/noise_dldo.toml loop_noise --corner sf_cold_vinlow,ff_cold_vinhigh,fs_cold_vinhigh --at iload=0.1m` (10 min 12 s) and the same with `taskset -c 1`, `--out build/signoff/noise_cross_light_b` and `--corner ff_hot_low,ff_rchigh,ss_rclow` (9 min 37 s).
+
+| corner | mode with noise | points broken | ripple | settled ripple without / with | DC error | runs of 1 / 2 / more |
+|---|---|---|---|---|---|---|
+| sf_cold_vinlow | mixed | 0.1 mA without and 0.10085 mA with the added C | 13.72 mV | 3.44 / 6.60 mV | +2.88 mV | 218 / 11 / 0 |
+| ff_cold_vinhigh | 1 | none | 23.00 mV | 14.77 / 14.77 mV | +6.71 mV | 240 / 0 / 0 |
+| fs_cold_vinhigh | 1 | none | 21.74 mV | 14.54 / 14.54 mV | +6.41 mV | 240 / 0 / 0 |
+| ff_hot_low | mixed | 0.10185 mA with and without the added C | 19.86 mV | 6.61 / 12.29 mV | +2.71 mV | 224 / 8 / 0 |
+| ff_rchigh | mixed | 0.1 mA with and without the added C | 27.63 mV | 10.90 / 19.82 mV | +3.85 mV | 218 / 10 / 0 |
+| ss_rclow | mixed | 0.10438 mA with the added C | 17.13 mV | 6.62 / 12.68 mV | +3.71 mV | 216 / 12 / 0 |
+
+At four of the six crossings one or two light points break into stretches of mode 2, as at the three corners, and here also with the added capacitance. The strongest units (ff and fs at -40 C), whose step is largest, keep mode 1. The largest ripple, 27.6 mV at ff_rchigh, stays 12.4 mV under the row.
+
 ### Where mode 1 breaks
 
 At 2 mA mode 1 breaks at every corner with the noise. A unit moves VOUT by 0.2 to 0.7 mV there (the settled ripple without noise), while the comparator's sigma is 0.21 to 0.37 mV, about one step. A wrong decision every few periods turns a run of one into a run of two or three, and the settled ripple doubles to triples (1.27 mV against 0.42 mV at tt, 2.11 mV against 0.70 mV at fast_hot). The peak-to-peak ripple stays under 5.5 mV and the DC error under 1.3 mV, far inside the rows of 40 mV and 15 mV. The decisions dither by a unit or two about the balance point, which on silicon is the expected behaviour at full load, so the mode-1 rows of the loop bench at 2 mA hold only for the noiseless simulation and are not claimed for silicon.
