@@ -236,7 +236,7 @@ def run(folder, header, netlist, found, iload, vdd, timing, inputs, noise=None, 
     report = []
 
     image, ins, outs = loopbench.compile_register(folder, sizes, timing)
-    log = loopbench.run_ngspice(loopbench.trim_deck(sizes, header, netlist), folder, "trim")
+    log = loopbench.run_ngspice(loopbench.trim_deck(sizes, header, netlist), folder, "trim", stops=True)
     code, threshold = loopbench.parse_trim(log, sizes)
     report.append(f"trim code {code}, threshold {threshold * 1e3:+.2f} mV at 27 C")
     if noise:
