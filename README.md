@@ -6,7 +6,7 @@ The analysis follows "Limit Cycle Oscillation Reduction for Digital Low Dropout 
 
 ## Status
 
-The StrongARM comparator `cmp`, the power path (`punit`, `punit_coarse`, `parray`, `cout`) and the register blocks `ctrl_group` and `ctrl_top` are drawn and pass DRC, LVS and extraction. The register `ctrl`, generated from the design file, is assembled from them by the project's router and passes DRC, LVS and extraction (`doc/ctrl.md`). The describing-function analysis, the paper's qualitative results, the sampled-data model with its load sweeps, the design-window study and the sizing are built. The analog core `dldo_core` is assembled from `parray`, `cout`, `cmp` and three kit buffers by the project's router and passes DRC, LVS and extraction (`doc/core.md`). The `loop` bench runs the extracted core in a closed loop with `ctrl` as its routed gate-level netlist in XSPICE d_cosim (`doc/loop.md`). On the extracted core it meets the rows `iq`, `load_range`, `ripple`, `dc_error` and `dc_error_mismatch` at every corner and load, and the `mode` and `mode_prediction` rows at every point but the 2 mA load at slow_cold, where the loop mixes run lengths 1 and 2. The block `dldo` is assembled from `dldo_core` and `ctrl` by the project's own code, with the 96 gate lines drawn through a channel between them, and passes DRC, LVS and extraction whole; it measures 471.04 um by 253.64 um (119,475 um2, `doc/dldo.md`). The faults of the specification are planted by `signoff` from `tests/faults/` (`doc/faults.md`). The `register` bench measures the register's VDD current on the extracted `ctrl_top`, `ctrl_group` and `parray` at every corner, with the routes of the assembled block (`doc/ctrl.md`): 21.6 uA at tt and 26.8 uA at fast_hot against the specification's 14 uA, so the row stands in `signoff/pending`. `signoff/pending` lists every item that is not met or not built, with its reason.
+The StrongARM comparator `cmp`, the power path (`punit`, `punit_coarse`, `parray`, `cout`) and the register blocks `ctrl_group` and `ctrl_top` are drawn and pass DRC, LVS and extraction. The register `ctrl`, generated from the design file, is assembled from them by the project's router and passes DRC, LVS and extraction (`doc/ctrl.md`). The describing-function analysis, the paper's qualitative results, the sampled-data model with its load sweeps, the design-window study and the sizing are built. The analog core `dldo_core` is assembled from `parray`, `cout`, `cmp` and three kit buffers by the project's router and passes DRC, LVS and extraction (`doc/core.md`). The `loop` bench runs the extracted core in a closed loop with `ctrl` as its routed gate-level netlist in XSPICE d_cosim (`doc/loop.md`). On the extracted core it meets the rows `iq`, `load_range`, `ripple`, `dc_error` and `dc_error_mismatch` at every corner and load, and the `mode` and `mode_prediction` rows at every point but the 2 mA load at slow_cold, where the loop mixes run lengths 1 and 2. The block `dldo` is assembled from `dldo_core` and `ctrl` by the project's own code, with the 96 gate lines drawn through a channel between them, and passes DRC, LVS and extraction whole; it measures 471.04 um by 253.64 um (119,475 um2, `doc/dldo.md`). The faults of the specification are planted by `signoff` from `tests/faults/` (`doc/faults.md`). The `register` bench measures the register's VDD current on the extracted `ctrl_top`, `ctrl_group` and `parray` at every corner, with the routes of the assembled block (`doc/ctrl.md`): 21.6 uA at tt and 26.8 uA at fast_hot against the specification's 14 uA, so the row stands in `signoff/pending`. The long-form runs outside CI (crossings, dense loads, load step, noise and the register at transistor level) are made, and `doc/datasheet.md` gives every row's least, typical and greatest figure with the predicted mode beside each measured one. `signoff/pending` lists every item that is not met or not built, with its reason.
 
 ## Set-up
 
@@ -99,6 +99,10 @@ The two benches read `build/extracted/`, which `signoff extract signoff/dldo.tom
 After a sign-off run of the comparator, the figures that the sizing reads are written from its report with `python3 -m dldo_sizer.cmpdata build/signoff/comparator/report.json` (default output `design/comparator_measured.toml`). It ends with exit code 2 and one line on standard error when a corner or figure is missing, a file is garbled or a value is not finite.
 
 `python3 -m dldo_sizer.status` writes `doc/status.md`: one table of every specification row (and of the project's own rows) with met, not met or not built, its worst figure and the sign-off run that made it, from the last reports in `build/signoff/` and `signoff/pending`.
+
+`python3 -m dldo_sizer.datasheet --reports build/signoff --run "WORDS"` writes `doc/datasheet.md` from the template `doc/datasheet.in.md`, the reports of both configurations and the loop bench's point lines, with the least, typical and greatest figure of every row and the predicted mode beside each measured one. It ends with exit code 2 on a missing or garbled table, a point line it cannot read, an unnamed run or a template without its three fields.
+
+The long form runs outside CI with `signoff sim` on configurations that include the project's own: `signoff/crossings_comparator.toml` and `signoff/crossings_dldo.toml` add the six crossing corners (`doc/crossings.md`, judged by `python3 -m dldo_sizer.crossings`), `signoff/noise_comparator.toml` and `signoff/noise_dldo.toml` hold the comparator's noise bench and the loop with noise on VREF (`doc/noise.md`), `signoff/loop_dense.toml` the dense load sweep and the load step (`doc/dense_loads.md`), and `signoff/loop_whole.toml` and `signoff/ctrl_whole.toml` the runs with the register at transistor level (`doc/loop.md`, `doc/ctrl.md`).
 
 `make views` builds every layout and schematic and copies each regenerated schematic over its committed copy in `cells/`, which the fault entries do on their patched copies. `python3 -m dldo_sizer.loopbench --predict [--sizes FILE]` prints the sampled model's mode and ripple at every point of the loop bench for a design file.
 

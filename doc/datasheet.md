@@ -29,6 +29,24 @@ The comparator's offset is trimmed once, at 27 C with VDD at 1.8 V and VIN at 0.
 
 The load may add at most 2.5 pF to VOUT. More capacitance lengthens the output time constant, which widens the load bands in which the loop runs mode 2 (the architecture, section Sizing relations), and the specification rows are met only up to this value.
 
+A step of the load from 0.1 to 2 mA in 1 ns is far faster than the loop, which adds one unit a period. VOUT then falls to ground within 10 ns and returns as the code climbs, in about one period per unit (23.7 us at tt). A step back from 2 to 0.1 mA lifts VOUT to within a few millivolts of VIN for about as long. The load should therefore change by no more than about one unit current per period, or a preset near the new code should be loaded with MODE low. The figures are in the long-form table below.
+
+Noise at the comparator's input decides the mode where a settled level lies within a fraction of a millivolt of the threshold. With the comparator's own noise the loop mixes modes 1 and 2 at 2 mA at every corner, with a ripple of at most 5.41 mV and a DC error of at most 1.26 mV, and at single light-load points, where the ripple reaches 35.42 mV at fast_hot. The ripple and DC error stay within the specification's rows in every noise run, but the noiseless mode-1 figures at 2 mA are not claimed for silicon.
+
+## Long-form runs
+
+These runs were made outside CI on the extracted views. Each document names the commit and the command of every figure.
+
+| run | what it shows | document |
+|---|---|---|
+| crossings | every row holds at sf -40 C with VIN low, ff and fs at -40 C with VIN high, ff at 100 C with VIN and VDD low, and ff with high R and C against ss with low, except `iq_register` (19.96 to 22.74 uA) and the mode at sf -40 C, VIN low and 2 mA (mixed run lengths, as at slow_cold) | `doc/crossings.md` |
+| dense loads | 32 loads from 0.1 to 2 mA at each corner with no added capacitance and with 2.5 pF: mode 1 as predicted at 184 of 192 points; a steady mode 2 at slow_cold, 0.10339 mA with 2.5 pF, and mixed run lengths at seven points from 0.95 to 2 mA; ripple at most 24.16 mV and DC error at most 7.47 mV | `doc/dense_loads.md` |
+| load step | 0.1 to 2 mA and back in 1 ns: droop 793 to 796 mV (to ground), overshoot 79 to 113 mV, mode 1 again 16.7 to 23.8 us after each step at tt and fast_hot; at slow_cold the loop stays in mode 2 at 2 mA after the up step | `doc/dense_loads.md` |
+| comparator noise | input-referred sigma 208.5 to 370.1 uV over the corners and crossings (284.4 uV at tt), by `.noise` along the integration phase, within 0.2 % of the hand estimate with the kit's gamma | `doc/noise.md` |
+| loop with noise | mode 1 breaks at 2 mA at every corner and crossing, and at one light-load point of each corner and at four crossings; ripple at most 35.42 mV | `doc/noise.md` |
+| register at transistor level | the loop with the switching groups at transistor level agrees with the mixed-signal bench at five of six corner and load points; at slow_cold and 2 mA it runs mode 1 where the bench mixes run lengths | `doc/loop.md` |
+| whole `ctrl` | the extracted `ctrl` draws 0.926 to 0.937 times the register bench's sum at the three corners | `doc/ctrl.md` |
+
 ## Specification
 
 Every figure below comes from the sign-off run named above: `signoff run signoff/comparator.toml` and `signoff run signoff/dldo.toml` on the extracted layout. Least and greatest are taken over the three corners (tt at 27 C, VDD 1.8 V, VIN 0.9 V; slow_cold: ss at -40 C, 1.6 V, 0.882 V, high R and C; fast_hot: ff at 100 C, 1.95 V, 0.918 V, low R and C), and over the mismatch samples where a row has them. The typical figure is the one at tt without mismatch, or the median of the samples. The state is that of the whole row over every condition, as in `doc/status.md`, and `signoff/pending` gives the reason of every row that is not met.
