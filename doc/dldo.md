@@ -135,7 +135,16 @@ The commits that followed build with `make -j` and run the tests beside the comp
 | tests beside `signoff run signoff/comparator.toml` | 480 s (the tests alone 275 s) |
 | `signoff run signoff/dldo.toml` | 3201 s, of which the spec check 1477 s and the faults check 1723 s |
 
-Nine light-load runs of the loop bench take about 90 % of the spec check, and the faults check repeats the loop on the patched copies (`doc/loop.md`, section Probe runs). A relative tolerance of 2e-3 in the loop deck was tried in one clean-clone run and dropped again, because it changed the mode at two load points (`doc/loop.md`, section Probe runs).
+The trim search then stopped each transient at the decision (`doc/loop.md`, section Probe runs). The clean-clone `.ci/run` of aac7411, under the same conditions on an otherwise quiet machine, ended with exit 0 after 3634 s (60 min 33 s), 33 s over the 60 minutes. It used 6150 s of CPU.
+
+| step | wall time |
+|---|---|
+| install | 5 s |
+| build | 110 s |
+| tests beside `signoff run signoff/comparator.toml` | 399 s (the tests alone 261 s) |
+| `signoff run signoff/dldo.toml` | 3119 s, of which the spec check 1284 s and the faults check 1834 s |
+
+A run with the tests and both sign-off runs side by side (clean clone of a commit that differed from aac7411 only in `.ci/run`) was stopped after the block's spec check, which took 2063 s against 1284 s. That arrangement was dropped. Nine light-load runs of the loop bench take about 90 % of the spec check, and the faults check repeats the loop on the patched copies (`doc/loop.md`, section Probe runs). A relative tolerance of 2e-3 in the loop deck was tried in one clean-clone run and dropped again, because it changed the mode at two load points (`doc/loop.md`, section Probe runs).
 
 ## Tests
 
