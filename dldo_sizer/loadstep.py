@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 
@@ -9,7 +8,6 @@ import numpy as np
 from . import decisions, loopbench, loopdense, registerbench
 from .loopbench import (BenchError, HEAVY, LIGHT, LOAD_EDGE_TIME, LOAD_OFFSET, PERIOD, READ, SETTLE, VREF,
                         WINDOW_LEAD, Point, Segment, edge)
-from .numbers import UsageError, number
 from .sizing import SizingError
 
 REGAIN_PERIODS = 16
@@ -193,15 +191,10 @@ def main(argv=None):
     found = registerbench.signoff_environment("loadstep")
     if found is None:
         return 2
-    try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
-    except KeyError as error:
-        print(f"error: loadstep: {error.args[0]} is not set; signoff runs this bench", file=sys.stderr)
+    point = loopbench.signoff_point("loadstep", load=False)
+    if point is None:
         return 2
-    except UsageError as error:
-        print(f"error: loadstep: {error}", file=sys.stderr)
-        return 2
+    corner, vdd, _ = point
     try:
         figures, report = run(*found, corner, vdd, cap=args.cap)
     except (BenchError, registerbench.BenchError, decisions.DecisionError, SizingError, OSError) as error:

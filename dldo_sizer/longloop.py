@@ -304,16 +304,10 @@ def main(argv=None):
     if found is None:
         return 2
     folder, header, netlist = found
-    try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
-        iload = number(os.environ["SIGNOFF_ILOAD"], "SIGNOFF_ILOAD")
-    except KeyError as error:
-        print(f"error: longloop: {error.args[0]} is not set; signoff runs this bench", file=sys.stderr)
+    point = loopbench.signoff_point("longloop")
+    if point is None:
         return 2
-    except UsageError as error:
-        print(f"error: longloop: {error}", file=sys.stderr)
-        return 2
+    corner, vdd, iload = point
     try:
         condition = condition_for(corner, os.environ)
         noise = (read_noise(corner), args.seed) if args.noise else None

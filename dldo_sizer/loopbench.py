@@ -602,6 +602,22 @@ def predictions(sizes, inputs=None):
     return lines
 
 
+def signoff_point(prog, load=True):
+    """Corner, VDD and, where asked, the load that signoff sets for one run, or None after a line on standard
+    error."""
+    try:
+        corner = os.environ["SIGNOFF_CORNER"]
+        vdd = number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
+        iload = number(os.environ["SIGNOFF_ILOAD"], "SIGNOFF_ILOAD") if load else None
+    except KeyError as error:
+        print(f"error: {prog}: {error.args[0]} is not set; signoff runs this bench", file=sys.stderr)
+        return None
+    except UsageError as error:
+        print(f"error: {prog}: {error}", file=sys.stderr)
+        return None
+    return corner, vdd, iload
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dldo_sizer.loopbench",
                                      description="closed-loop bench of the extracted core, run by signoff")
@@ -620,16 +636,10 @@ def main(argv=None):
     if found is None:
         return 2
     folder, header, netlist = found
-    try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
-        iload = number(os.environ["SIGNOFF_ILOAD"], "SIGNOFF_ILOAD")
-    except KeyError as error:
-        print(f"error: loopbench: {error.args[0]} is not set; signoff runs this bench", file=sys.stderr)
+    point = signoff_point("loopbench")
+    if point is None:
         return 2
-    except UsageError as error:
-        print(f"error: loopbench: {error}", file=sys.stderr)
-        return 2
+    corner, vdd, iload = point
     try:
         figures, report = run(folder, header, netlist, corner, iload, vdd)
     except (BenchError, registerbench.BenchError, decisions.DecisionError, SizingError, OSError) as error:

@@ -8,7 +8,6 @@ from pathlib import Path
 
 from . import decisions, loopbench, registerbench, sampled
 from .loopbench import BenchError, HEAVY, LIGHT
-from .numbers import UsageError, number
 from .sizing import SizingError, load_design
 
 NEAR_STEPS = 20
@@ -273,15 +272,10 @@ def main(argv=None):
     found = registerbench.signoff_environment("loopdense")
     if found is None:
         return 2
-    try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
-    except KeyError as error:
-        print(f"error: loopdense: {error.args[0]} is not set; signoff runs this bench", file=sys.stderr)
+    point = loopbench.signoff_point("loopdense", load=False)
+    if point is None:
         return 2
-    except UsageError as error:
-        print(f"error: loopdense: {error}", file=sys.stderr)
-        return 2
+    corner, vdd, _ = point
     try:
         figures, report = run(*found, corner, vdd, caps=caps, jobs=args.jobs)
     except (BenchError, registerbench.BenchError, decisions.DecisionError, SizingError, OSError) as error:

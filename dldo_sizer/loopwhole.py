@@ -1,7 +1,6 @@
 import argparse
 import dataclasses
 import math
-import os
 import resource
 import sys
 import time
@@ -10,7 +9,6 @@ from pathlib import Path
 from . import decisions
 from . import loopbench as loop
 from . import registerbench as register
-from .numbers import UsageError, number
 from .sizing import SizingError, load_design
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -335,15 +333,10 @@ def main(argv=None):
     if found is None:
         return 2
     folder, header, netlist = found
-    try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
-    except KeyError as error:
-        print(f"error: loopwhole: {error.args[0]} is not set; signoff runs this bench", file=sys.stderr)
+    point = loop.signoff_point("loopwhole", load=False)
+    if point is None:
         return 2
-    except UsageError as error:
-        print(f"error: loopwhole: {error}", file=sys.stderr)
-        return 2
+    corner, vdd, _ = point
     try:
         lines, report = run(folder, header, netlist, corner, vdd, LOADS[args.load])
     except (BenchError, loop.BenchError, register.BenchError, decisions.DecisionError, SizingError,

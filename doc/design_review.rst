@@ -148,7 +148,7 @@ The design review of the plan, section Third version, records two reviews of the
      - Some charges were counted by neither current bench.
      - minor
      - The register bench loads every gate output with the extracted route and the unit's gate, and CLK and UP arrive through copies of the core's buffers. The loop bench counts the core alone.
-     - The ``register`` bench (``doc/ctrl.md``, section Loads) and the whole-``ctrl`` comparison. Since ``dldo`` is assembled the bench loads CLK, UP and the fine gate lines with their routes in the block's extraction, less the parts that the core, the array and the macros hold (``design/ctrl_wiring.toml``, table ``block_route_ff``; ``tests/test_ctrlwiring.py`` checks the subtraction on a small case by hand).
+     - The ``register`` bench (``doc/ctrl.md``, section Loads) and the whole-``ctrl`` comparison. Since ``dldo`` is assembled the bench loads CLK, UP and the fine gate lines with their routes in the block's extraction, less the parts that the core, the array and the macros hold (``design/ctrl_wiring.toml``, table ``block_route_ff``; ``tests/test_ctrlwiring.py`` checks the subtraction on a small case against a hand calculation).
    * - 13
      - Mode-1 gaps narrow but never close.
      - major

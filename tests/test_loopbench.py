@@ -368,3 +368,16 @@ def test_trim_run_with_an_interruption_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench.subprocess, "run", lambda *args, **kwargs: Done())
     with pytest.raises(bench.BenchError, match="simulation interrupted"):
         bench.run_ngspice("* deck\n", tmp_path, "trim", stops=True)
+
+
+def test_signoff_point(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_ILOAD", "2m")
+    assert bench.signoff_point("loopbench") == ("tt", 1.8, 2e-3)
+    assert bench.signoff_point("loopdense", load=False) == ("tt", 1.8, None)
+    monkeypatch.setenv("SIGNOFF_VDD", "high")
+    assert bench.signoff_point("loopbench") is None
+    monkeypatch.delenv("SIGNOFF_VDD")
+    assert bench.signoff_point("loopdense", load=False) is None
+    assert "SIGNOFF_VDD is not set" in capsys.readouterr().err

@@ -343,4 +343,4 @@ The edge fall lies 2.6 to 8.1 % below I t / 2 C at every run, which passes the h
 
 `tests/test_loopdense.py` checks the point grid (twenty points a twentieth of a unit apart, twelve on the logarithmic scale, a unit just inside and past the first spread point, a unit current that is zero, negative or not a number), the grouping of codes just inside and past 4 units in both directions and at the segment size, the plan of every corner and cap, the mode comparison (equal and unequal modes in both orders, a mixed window), the counts with an unmeasured point, and the point lines written, parsed back and read from `tests/cases/loop_dense_log.txt`. A garbled line, a figure that is not a number, a line whose agreement contradicts its modes, a log without point lines, a missing log and an unknown cap fail.
 
-`tests/test_loadstep.py` checks the droop and the overshoot on synthetic waveforms (a dip just before and just after the step, a dip after the step down, two dips and two peaks of unequal size in both orders, the settled mean), the regained window (16 alternating decisions that open at the last decision of the slew, 15 that do not, a window just inside and just past the end of the search, alternation before the step that does not count), the edge fall against a ramp into 3 pF (316.7 mV) and against half that capacitance (a factor of 2), the schedule of every corner and its hold by hand, and the sink's fold-back in the deck. A missing or non-finite VOUT, a window past the data, a deck without exactly one sink and a run outside signoff fail.
+`tests/test_loadstep.py` checks the droop and the overshoot on synthetic waveforms (a dip just before and just after the step, a dip after the step down, two dips and two peaks of unequal size in both orders, the settled mean), the regained window (16 alternating decisions that open at the last decision of the slew, 15 that do not, a window just inside and just past the end of the search, alternation before the step that does not count), the edge fall against a ramp into 3 pF (316.7 mV) and against half that capacitance (a factor of 2), the schedule of every corner and its hold against a hand calculation, and the sink's fold-back in the deck. A missing or non-finite VOUT, a window past the data, a deck without exactly one sink and a run outside signoff fail.

@@ -112,7 +112,7 @@ The area row of the specification was not judged by a spec check, because `--onl
 | UP | 54.3 fF | 10.0 fF in `dldo_core`, 12.7 fF in `ctrl` | 31.6 fF |
 | greatest fine gate line (GF_N[5]) | 89.2 fF | 80.0 fF of routes beside the array's and the group's own part | 28.3 fF over the 51.7 fF that the register bench loads |
 
-The `loop` bench counts the core alone. By hand at 1.8 V and 10 MHz, CLK_REG toggles every period (0.58 uA), UP and one fine gate line once in two periods (0.28 and 0.25 uA), about 1.1 uA in all on VDD. `python3 -m dldo_sizer.ctrlwiring` writes these routes to the `[block_route_ff]` table of `design/ctrl_wiring.toml` (CLK_REG 39.8 fF and UP 38.5 fF with the routes inside `ctrl`, the greatest fine line 80.0 fF and the top fine line 76.7 fF), and the `register` bench loads its CLK, UP and gate lines with them (`doc/ctrl.md`, section Loads).
+The `loop` bench counts the core alone. In a hand estimate at 1.8 V and 10 MHz, CLK_REG toggles every period (0.58 uA), UP and one fine gate line once in two periods (0.28 and 0.25 uA), about 1.1 uA in all on VDD. `python3 -m dldo_sizer.ctrlwiring` writes these routes to the `[block_route_ff]` table of `design/ctrl_wiring.toml` (CLK_REG 39.8 fF and UP 38.5 fF with the routes inside `ctrl`, the greatest fine line 80.0 fF and the top fine line 76.7 fF), and the `register` bench loads its CLK, UP and gate lines with them (`doc/ctrl.md`, section Loads).
 
 ## Run times
 
