@@ -130,7 +130,7 @@ The long form runs outside CI with `signoff sim` on configurations that include 
 | VOUT | out | 0.8 V | regulated output |
 | VDD | supply | 1.8 V | comparator, logic, gate drive |
 | VSS | ground | | substrate ground |
-| VREF | in | 0.8 V | reference, gate load only |
+| VREF | in | 0.8 V | reference; the comparator's input pair draws a charge pulse from it at every decision, so it must come from a low-impedance source or be decoupled at the pin (every figure here is measured with an ideal source) |
 | CLK | in | VDD | sampling clock, 10 MHz |
 | MODE | in | VDD | 1 regulates, 0 loads the preset code |
 | PRESET[k:0] | in | VDD | start coarse code, loaded with the fine section at half while MODE is low |

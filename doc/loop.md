@@ -7,7 +7,7 @@ The `loop` bench runs the regulator as one closed loop. The extracted `dldo_core
 | part | in the deck |
 |---|---|
 | core | the extracted `dldo_core` from signoff's netlist, the first instance of both decks |
-| supplies | VIN and VDD of the corner, VSS at 0, VREF 0.8 V |
+| supplies | VIN and VDD of the corner, VSS at 0, VREF 0.8 V from an ideal source |
 | load | an ideal current sink on VOUT, stepped inside the running loop, and an ideal capacitor of 0 or `max_load_cap_pf` |
 | CLK | a 10 MHz pulse on the core's CLK pin with 0.2 ns edges |
 | register inputs | CLK_REG and UP of the core, RST_N, MODE and PRESET through one adc_bridge (VDD / 2, 10 ps) |
