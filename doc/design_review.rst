@@ -283,6 +283,6 @@ Found while building the loop
    * - The extracted core holds no kit subcircuit.
      - The extraction of ``dldo_core`` is flat, so a deck that buffers MODE and RST_N with sky130_fd_sc_hd__buf_2 finds no such subcircuit in a netlist of ``dldo_core``, ``ctrl_top`` and ``ctrl_group`` alone.
      - ``signoff/loop_whole.toml`` names the buffer among its cells, and the bench fails before any run when a cell or the buffer is missing (``tests/test_loopwhole.py``).
-   * - VREF was listed as a gate load only.
-     - The input pair's kickback draws charge from VREF at every decision; a resistive source moves the threshold.
-     - Mended: both pin tables and the loop deck table name a low-impedance source.
+   * - VREF was called a gate load only.
+     - Kickback from the input pair draws charge from VREF; a resistive source moves the threshold.
+     - Mended: pin tables ask for a stiff or decoupled source; the loop deck table names its ideal one.
