@@ -39,6 +39,7 @@ class Rules:
         self.pc_diff = rule("licon.14")
         self.pc_pdiff = rule("licon.9 + psdm.5a")
         self.npc_width = rule("npc.1")
+        self.npc_licon = rule("licon.15")
         self.li_width = rule("li.1")
         self.li_space = rule("li.3")
         self.li_licon_end = rule("li.5")
@@ -55,6 +56,7 @@ class Rules:
         self.implant = max(rule("nsd.5a"), rule("psd.5a"))
         self.implant_width = max(rule("nsdm.2"), rule("psdm.2"))
         self.lvtn_width = rule("lvtn.1a")
+        self.lvtn_gate = rule("lvtn.4b")
         self.tap_area = rule("nsd.10b")
 
 
@@ -156,6 +158,7 @@ def _gate(cell, lay, rules, x, y, w, l, kind):
     contact = box(x - rules.licon / 2, licon_low, x + rules.licon / 2, licon_low + rules.licon)
     cell.shapes(lay["licon"]).insert(contact)
     npc = pad.enlarged(max(0, (rules.npc_width - pad.width()) / 2), max(0, (rules.npc_width - pad.height()) / 2))
+    npc += contact.enlarged(rules.npc_licon, rules.npc_licon)
     cell.shapes(lay["npc"]).insert(npc)
     li_half = rules.licon / 2 + rules.li_licon_end
     gate_li = box(x - li_half, licon_low, x + li_half, licon_low + rules.licon)
@@ -209,7 +212,8 @@ def draw_mos(layout, cell, tech, name, model, w, l, x, y, tie=None, gates=1):
     shapes_out = {"diff": diff, "implant": implant, "li1": source_li + drain_li + gate_li,
                   "met1": source_m1 + drain_m1 + drawn[-1][1] + drawn[0][1]}
     if lvt:
-        marker = implant.enlarged(max(0, (rules.lvtn_width - implant.width()) / 2), 0)
+        marker = implant + diff.enlarged(rules.lvtn_gate, rules.lvtn_gate)
+        marker = marker.enlarged(max(0, (rules.lvtn_width - marker.width()) / 2), 0)
         shapes(lay["lvtn"]).insert(marker)
         shapes_out["lvtn"] = marker
     if kind == "p":

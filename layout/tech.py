@@ -64,6 +64,7 @@ def default_paths(pdk="sky130A", library="sky130_fd_sc_hd"):
         "magic": base / "libs.tech" / "magic" / f"{pdk}.tech",
         "lyp": base / "libs.tech" / "klayout" / "tech" / f"{pdk}.lyp",
         "deck": base / "libs.tech" / "klayout" / "drc" / f"{pdk}_mr.drc",
+        "macro_deck": base / "libs.tech" / "klayout" / "drc" / f"{pdk}.lydrc",
     }
 
 
@@ -285,10 +286,12 @@ def _parse_magic(path):
     return rules, unit
 
 
-# klayout drc deck, for rules that magic does not state by ID
+# klayout drc decks, for rules that magic does not state by ID; the first argument of a two-layer check may be
+# a layer expression with one level of brackets, such as gate.not(uhvi)
 
 _DECK_RULE = re.compile(
-    r"\.(width|space|separation|enclosing|isolated|notch|overlap|enclosed)\(\s*(?:[a-z_][a-z0-9_]*\s*,\s*)?([0-9.]+)[^)]*\)"
+    r"\.(width|space|separation|enclosing|isolated|notch|overlap|enclosed)"
+    r"\(\s*(?:[a-z_][a-z0-9_]*(?:\.[a-z_]+\([a-z0-9_]*\))*\s*,\s*)?([0-9.]+)[^)]*\)"
     r"\s*\.output\(\s*\"([^\"]+)\"")
 _DECK_HOLES = re.compile(
     r"^\s*(\w+)\.holes\.with_area\(\s*(?:nil|0)\s*(?:,|\.\.)\s*([0-9.]+)\s*\)\s*\.output\(\s*\"([^\"]+)\"", re.M)
@@ -304,6 +307,8 @@ def _parse_deck(path):
     for match in _DECK_AREA.finditer(text):
         value, rule_id = match.groups()
         rules.setdefault(rule_id, []).append(Rule(rule_id, float(value), "area", str(path), match.group(0)))
+    if not rules:
+        raise TechError(f"{path}: no check with a rule ID and a distance")
     return rules
 
 
@@ -337,13 +342,16 @@ class Tech:
     ROUTING = ("li1", "met1", "met2", "met3", "met4", "met5")
     CUTS = ("mcon", "via", "via2", "via3", "via4")
 
-    def __init__(self, lef, magic, lyp, deck=None):
-        self.paths = {"lef": Path(lef), "magic": Path(magic), "lyp": Path(lyp), "deck": Path(deck) if deck else None}
+    def __init__(self, lef, magic, lyp, deck=None, macro_deck=None):
+        self.paths = {"lef": Path(lef), "magic": Path(magic), "lyp": Path(lyp), "deck": Path(deck) if deck else None,
+                      "macro_deck": Path(macro_deck) if macro_deck else None}
         parsed = _parse_lef(lef)
         self.grid = parsed["grid"] or 0.005
         self.dbu = parsed["dbu"] or 0.001
         self._magic, self.magic_unit = _parse_magic(magic)
         self._deck = _parse_deck(deck) if deck else {}
+        # the kit's KLayout macro deck states front-end rules that the other deck leaves out, such as lvtn.4b
+        self._macro_deck = _parse_deck(macro_deck) if macro_deck else {}
         self._layers = _parse_lyp(lyp)
 
         self._sheet = {}
@@ -373,7 +381,7 @@ class Tech:
     @functools.lru_cache(maxsize=None)
     def load(cls, pdk="sky130A", library="sky130_fd_sc_hd"):
         paths = default_paths(pdk, library)
-        return cls(paths["lef"], paths["magic"], paths["lyp"], paths["deck"])
+        return cls(paths["lef"], paths["magic"], paths["lyp"], paths["deck"], paths["macro_deck"])
 
     def _via_from_lef(self, name, bottom, top, parsed, path):
         statements = parsed["layers"][name]["statements"]
@@ -477,13 +485,15 @@ class Tech:
     # rules by id
 
     def rules(self, rule_id):
-        found = self._magic.get(rule_id) or self._deck.get(rule_id)
+        found = self._magic.get(rule_id) or self._deck.get(rule_id) or self._macro_deck.get(rule_id)
         if not found:
-            raise TechError(f"rule {rule_id!r} is in neither {self.paths['magic']} nor {self.paths['deck']}")
+            raise TechError(f"rule {rule_id!r} is in none of {self.paths['magic']}, {self.paths['deck']} and "
+                            f"{self.paths['macro_deck']}")
         return list(found)
 
     def rule(self, rule_id):
-        """First value of a rule ID in microns (um2 for area rules), Magic tech first, then the KLayout deck."""
+        """First value of a rule ID in microns (um2 for area rules): Magic tech first, then the KLayout deck, then
+        the KLayout macro deck."""
         return self.rules(rule_id)[0].value
 
     def snap(self, value):

@@ -132,3 +132,20 @@ def test_trim_capacitors_sit_beside_the_pair(built):
         mirror = placer.drawn["xcb" + name[3:]].gate.center()
         centre = placer.drawn[name].gate.center()
         assert centre.x == pytest.approx(-mirror.x, abs=0.01) and centre.y == pytest.approx(mirror.y)
+
+
+def test_markers_enclose_gates_and_poly_contacts(built, tech):
+    # the kit's rules lvtn.4b and licon.15, over the whole cell
+    layout, _ = built
+    dbu = layout.dbu
+    gate = region(layout, tech, "poly") & region(layout, tech, "diff")
+    lvt_gate = gate.interacting(region(layout, tech, "lvtn"))
+    assert lvt_gate.count() > 0
+    lvtn = region(layout, tech, "lvtn")
+    assert lvtn.enclosing_check(lvt_gate, int(round(tech.rule("lvtn.4b") / dbu))).count() == 0
+    assert (lvt_gate - lvtn).is_empty()
+    poly_contacts = region(layout, tech, "licon") & region(layout, tech, "poly")
+    npc = region(layout, tech, "npc")
+    assert poly_contacts.count() > 0
+    assert npc.enclosing_check(poly_contacts, int(round(tech.rule("licon.15") / dbu))).count() == 0
+    assert (poly_contacts - npc).is_empty()

@@ -431,3 +431,20 @@ def test_wiring_refuses_bad_netlists(tmp_path, text, message):
 def test_wiring_missing_netlist_fails(tmp_path, capsys):
     assert wiring.main([str(tmp_path / "absent.spice")]) == 2
     assert "not found" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("cell", ["punit", "punit_coarse", "parray"])
+def test_markers_enclose_gates_and_poly_contacts(built, tech, cell):
+    # the kit's rules lvtn.4b and licon.15, over the whole cell
+    layout = read(built.folder, cell)
+    dbu = layout.dbu
+    gate = region(layout, tech, "poly") & region(layout, tech, "diff")
+    lvtn = region(layout, tech, "lvtn")
+    assert gate.count() > 0
+    assert lvtn.enclosing_check(gate, int(round(tech.rule("lvtn.4b") / dbu))).count() == 0
+    assert (gate - lvtn).is_empty()
+    poly_contacts = region(layout, tech, "licon") & region(layout, tech, "poly")
+    npc = region(layout, tech, "npc")
+    assert poly_contacts.count() > 0
+    assert npc.enclosing_check(poly_contacts, int(round(tech.rule("licon.15") / dbu))).count() == 0
+    assert (poly_contacts - npc).is_empty()

@@ -8,6 +8,18 @@ The analysis follows "Limit Cycle Oscillation Reduction for Digital Low Dropout 
 
 The StrongARM comparator `cmp`, the power path (`punit`, `punit_coarse`, `parray`, `cout`) and the register blocks `ctrl_group` and `ctrl_top` are drawn and pass DRC, LVS and extraction. The register `ctrl`, generated from the design file, is assembled from them by the project's router and passes DRC, LVS and extraction (`doc/ctrl.md`). The describing-function analysis, the paper's qualitative results, the sampled-data model with its load sweeps, the design-window study and the sizing are built. The analog core `dldo_core` is assembled from `parray`, `cout`, `cmp` and three kit buffers by the project's router and passes DRC, LVS and extraction (`doc/core.md`). The `loop` bench runs the extracted core in a closed loop with `ctrl` as its routed gate-level netlist in XSPICE d_cosim (`doc/loop.md`). On the extracted core it meets the rows `iq`, `load_range`, `ripple`, `dc_error` and `dc_error_mismatch` at every corner and load, and the `mode` and `mode_prediction` rows at every point but the 2 mA load at slow_cold, where the loop mixes run lengths 1 and 2. The block `dldo` is assembled from `dldo_core` and `ctrl` by the project's own code, with the 96 gate lines drawn through a channel between them, and passes DRC, LVS and extraction whole; it measures 471.04 um by 253.64 um (119,475 um2, `doc/dldo.md`). The faults of the specification are planted by `signoff` from `tests/faults/` (`doc/faults.md`). The `register` bench measures the register's VDD current on the extracted `ctrl_top`, `ctrl_group` and `parray` at every corner, with the routes of the assembled block (`doc/ctrl.md`): 21.6 uA at tt and 26.8 uA at fast_hot against the specification's 14 uA, so the row stands in `signoff/pending`. The long-form runs outside CI (crossings, dense loads, load step, noise and the register at transistor level) are made, and `doc/datasheet.md` gives every row's least, typical and greatest figure with the predicted mode beside each measured one. `signoff/pending` lists every item that is not met or not built, with its reason.
 
+## Known issues
+
+`signoff` runs the kit's KLayout deck `sky130A_mr.drc` and Magic's rules. The kit's older KLayout macro deck `libs.tech/klayout/drc/sky130A.lydrc` states some rules in other forms, and CI does not run it. It was run outside CI on `build/gds/CELL.gds` of each of the ten cells, one cell at a time, from a copy with `FEOL = true` (the deck fixes it to false) and one thread, in the deck's own deep mode. That run is of the layouts of the commit that adds this section. `cmp`, `punit`, `punit_coarse`, `parray`, `ctrl_group`, `ctrl_top` and `ctrl` are clean in it. Its rules lvtn.4b (lvtn around each gate, 0.18 um) and licon.15 (npc around each poly contact, 0.1 um) are met by the device generator. `tests/test_devices.py`, `tests/test_cmp_layout.py` and `tests/test_power_layout.py` check both on the drawn shapes. These items stay:
+
+| item | places | what they are |
+|---|---|---|
+| `dldo:drc:cout/m4.5ab` | 26 | each 3.0 um met4 bar where it joins a wider top-plate cover |
+| `dldo:drc:dldo_core/m4.5ab`, `dldo:drc:dldo/m4.5ab` | 58 in each | 30 ends of 3.0 um met4 bars: those of `cout` and the two that join `cout` to `parray`; 26 where the 1.08 um met4 stripes of `parray` join its met4 buses; 2 where a router wire ends on a met4 landing |
+| `dldo:drc:dldo_core/m3.3ab`, `dldo:drc:dldo/m3.3ab` | 1 and 2 | router wires of 0.3 to 0.34 um where they end on the met3 bottom plate of `cout` |
+
+The deck takes metal more than 3 um wide as huge and the rest of the same merged shape as other metal. It reports the edge that the two share as a spacing of 0 um. Every one of these places is such an edge, with no gap, on one net. `sky130A_mr.drc`, which states the same 0.4 um rules on the edges of huge metal outside the merged shape, and Magic's full rules, which hold met3.3d and met4.5b, find nothing in these cells (`signoff run signoff/dldo.toml --only drc,lvs` on the same layouts). The items stay until the geometry or the deck changes.
+
 ## Set-up
 
 On a fresh machine two commands do everything, from the project's root:
